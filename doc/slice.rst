@@ -1,0 +1,313 @@
+Slice of one output
+===================
+
+A slice holds the eight candidate threshold blocks of one converter output and
+the 8:1 trim mux that selects one of them. Thimux writes its netlists and its
+Magic layout from the spec file and the current-balance curves. This page
+describes the SKY130 slice of output 4, the only one built so far.
+
+Cells
+-----
+
+``tblk_aAbB``
+  A tied NAND4 cells and B tied NOR4 cells (``sky130_fd_sc_hd__nand4_1``,
+  ``__nor4_1``) whose outputs are joined on ``blk``, then one ``__inv_1``.
+
+``tmux8``
+  Two ``__mux4_1`` cells for codes 0 to 3 and 4 to 7 and a ``__mux2_1`` that
+  picks between them. Code k selects data input ``dk``.
+
+``tslice``
+  Eight ``tblk`` candidates, candidate k driving ``dk`` of one ``tmux8``.
+
+.. list-table:: Ports of tblk_aAbB
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - in
+     - analog input, on every NAND4 and NOR4 input
+   * - blk
+     - out
+     - joined block output
+   * - out
+     - out
+     - inverter output, high above the switching point
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+.. list-table:: Ports of tmux8
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - d0 to d7
+     - in
+     - data inputs, candidate k on dk
+   * - trim[2], trim[1], trim[0]
+     - in
+     - trim code, bit 0 least significant (trim[0] on both mux4 S0, trim[1] on
+       both S1, trim[2] on the mux2 select)
+   * - y
+     - out
+     - selected data input
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+.. list-table:: Ports of tslice
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - in
+     - analog input
+   * - trim[2], trim[1], trim[0]
+     - in
+     - trim code of the output
+   * - out
+     - out
+     - thermometer bit of the output
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+The netlists list the kit cells with their pins in the order of the kit's
+SPICE view, and body pins (VPB, VNB) go to the rails. No subcircuit of the
+project carries ``m=``. Repeated cells are repeated instances.
+
+Composition choice
+------------------
+
+With the output held at vdd/2 by a voltage source, one DC sweep of a tied
+NAND4 and one of a tied NOR4 give the output currents Inand(vin) and
+Inor(vin). A block of a NAND4 and b NOR4 cells switches where
+a Inand + b Inor = 0, so the two sweeps give every composition's switching
+point (block output at vdd/2) before mismatch and wiring.
+
+The span runs from the pure NOR4 block to the pure NAND4 block and
+LSB = span / 8. The targets of output 4 are eight points 0.25 LSB apart,
+centred on that output's ideal point, the middle of the span. Every
+composition of at most 12 gates is a candidate point, a multiple of a smaller
+block counting as the smaller block. Each target gets one composition so that
+the picks are distinct, ascend with the code and lie as near their targets as
+possible (least sum of squared distances). Ties go to fewer gates.
+
+The table below is the output of ``thimux slice specs/tflash3_sky130.spec``
+on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
+
+.. list-table:: Candidates of output 4, SKY130, tt 27 C
+   :header-rows: 1
+
+   * - code
+     - NAND4
+     - NOR4
+     - gates
+     - switching point (mV)
+     - target (mV)
+     - error (mV)
+   * - 0
+     - 4
+     - 7
+     - 11
+     - 768.43
+     - 767.94
+     - +0.49
+   * - 1
+     - 5
+     - 7
+     - 12
+     - 777.99
+     - 776.93
+     - +1.06
+   * - 2
+     - 5
+     - 6
+     - 11
+     - 784.68
+     - 785.92
+     - -1.24
+   * - 3
+     - 1
+     - 1
+     - 2
+     - 792.66
+     - 794.91
+     - -2.25
+   * - 4
+     - 5
+     - 4
+     - 9
+     - 802.50
+     - 803.90
+     - -1.40
+   * - 5
+     - 3
+     - 2
+     - 5
+     - 810.56
+     - 812.89
+     - -2.33
+   * - 6
+     - 2
+     - 1
+     - 3
+     - 823.25
+     - 821.87
+     - +1.37
+   * - 7
+     - 7
+     - 3
+     - 10
+     - 829.99
+     - 830.86
+     - -0.87
+
+The curve method is checked against a DC sweep of a whole block
+(``thimux compare``, block output at vdd/2). At tt 27 C the block of 5 NAND4
+and 7 NOR4 cells switches at 777.9890 mV by the curves and at 777.9885 mV in
+its own sweep, so the two agree far inside the 2 mV that the comparison
+allows. The test suite repeats the comparison on the block of 2 NAND4 and
+3 NOR4 cells.
+
+Layout
+------
+
+A block is one row of kit cells: a tap, twelve gate slots in groups of five
+with a tap after each group, the inverter and a closing tap. Slots that a
+composition leaves empty take fill cells, so every block of a slice has the
+same width (30.82 um) and the blocks stack into a rectangle. A met1 strap
+over the gates carries vin and meets every input through an mcon. A second
+met1 strap joins the outputs and drops onto the inverter input. The inverter
+output rises to a met2 pad labelled ``out``.
+
+The trim mux is one row of a tap, the two mux4 cells with a tap between them,
+the mux2 and a tap. Each data input leaves on a met2 column through the top
+edge of the row. The trim lines enter on met3 tracks from the left edge, and
+the two mux4 outputs reach the mux2 on met3 tracks in the same row. Thimux
+assigns the four tracks by a search that rejects any stub or pad that comes
+closer than the spacing rule to another net.
+
+The slice places the mux row at the bottom and the eight blocks above it,
+candidate k in row k + 1, with every second row flipped so that neighbours
+share a rail. Met2 columns at the left edge carry vss, vdd and vin, with a
+via1 on every rail and on every vin strap. Each candidate output goes from its
+block's met2 pad onto a met3 track in its own row and down a met2 column into
+its mux input. The ports and the nets ``blk0`` to ``blk7`` and ``cand0`` to
+``cand7`` are labelled on metal in the top cell, so that benches can probe
+them in the extracted netlist.
+
+Transitions after extraction
+----------------------------
+
+The ``slice`` bench sweeps vin on the extracted ``tslice`` with the trim code
+at 0. A coarse sweep in 10 mV steps over 0 V to vdd finds the window of the
+eight crossings, and a fine sweep in 0.5 mV steps covers that window plus
+10 mV on each side. Each transition is the vin at which a candidate's
+inverter output (``cand0`` to ``cand7``) crosses vdd/2. The figures below
+come from ``signoff run signoff/tflash_sky130.toml`` (its
+``spec/values.csv``), at 27 C. They are stretch rows and gate nothing.
+
+.. list-table:: Candidate transitions of tslice (mV)
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0
+     - 774.16
+     - 766.48
+     - 776.41
+     - 692.75
+     - 859.76
+   * - 1
+     - 783.73
+     - 774.31
+     - 788.56
+     - 702.09
+     - 869.81
+   * - 2
+     - 790.43
+     - 779.77
+     - 797.14
+     - 708.61
+     - 876.86
+   * - 3
+     - 798.41
+     - 786.26
+     - 807.45
+     - 716.37
+     - 885.29
+   * - 4
+     - 808.25
+     - 794.22
+     - 820.26
+     - 725.91
+     - 895.70
+   * - 5
+     - 816.29
+     - 800.73
+     - 830.83
+     - 733.71
+     - 904.25
+   * - 6
+     - 828.95
+     - 810.94
+     - 847.57
+     - 745.96
+     - 917.71
+   * - 7
+     - 835.67
+     - 816.37
+     - 856.51
+     - 752.46
+     - 924.88
+
+At tt every transition lies 5.68 to 5.75 mV above the block switching point
+of the composition table. The inverter output crosses vdd/2 where the block
+output reaches the inverter's own switching point rather than vdd/2, and the
+block needs that much more input to get there. At sf and fs the whole window moves by about 80 mV
+(more than two LSB), so the eight candidates of this slice cannot reach the
+ideal point at every corner. Sizing the bank from the curves at all fifteen
+corner and temperature conditions is the bank builder's work and stands on
+the pending list.
+
+Run budget
+----------
+
+One slice run was timed outside sign-off, with ngspice 45 alone on an idle
+machine, on the deck and extracted netlist that ``signoff run`` wrote for the
+tt corner (``build/signoff/tflash_sky130/spec/slice/tt``), with
+``/usr/bin/time -v ngspice -b run.sp``.
+
+.. list-table:: One extracted slice run at tt 27 C
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - transistors
+     - 584
+   * - capacitors of the extraction
+     - 1054
+   * - DC points (coarse and fine sweep)
+     - 181 + 161
+   * - analysis time
+     - 3.91 s (11.4 ms a point)
+   * - wall time, model set-up included
+     - 9.6 s
+   * - peak memory (maximum resident set)
+     - 579 MB
+
+Inside ``signoff run`` the same deck reports 56 to 71 ms a point
+(``slice.point_ms``), with the five corners and the fault runs sharing the
+machine. These figures feed the run budget of the full converter: seven such
+slices hold about 4,100 transistors.

@@ -1,0 +1,201 @@
+namespace eval thimux::spice {
+    namespace export deck run read_data
+    variable program ngspice
+
+    # kits whose models need their own init file in the run folder
+    variable spiceinit {
+        ihp-sg13g2 libs.tech/ngspice/.spiceinit
+    }
+
+    # log lines that mean the run is not to be trusted, matched without case
+    variable faults {
+        {\merror\M}
+        {could not find}
+        {can't find}
+        {cannot open}
+        {no such vector}
+        {not available}
+        {is not a valid}
+        {unknown (subckt|model|device|parameter)}
+        {^\s*meas\S*\s.*\mfailed}
+        {timestep too small}
+        {singular matrix}
+        {aborted}
+        {fatal}
+    }
+}
+
+# Whole deck around a body of circuit lines and a list of control commands.
+# Every wrdata file carries a header of vector names and one shared scale.
+proc thimux::spice::deck {title table corner temp body commands} {
+    set lines [list "* $title" \
+        [thimux::kit::corner_lib $table $corner] \
+        ".include [dict get $table spice]" \
+        ".temp $temp" \
+        "" \
+        [string trimright $body] \
+        "" \
+        .control \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames"]
+    lappend lines {*}$commands .endc .end
+    return [join $lines \n]\n
+}
+
+# Runs ngspice in batch mode on the deck in its own folder and returns the
+# log. Old data files are removed first so that a reader never picks up the
+# results of an earlier run.
+proc thimux::spice::run {table dir deck} {
+    variable program
+    variable spiceinit
+
+    set control ""
+    regexp -nocase {\n\.control[ \t]*\n(.*)\n\.endc} $deck -> control
+    if {![regexp -nocase -line {^\s*set\s+num_threads\s*=\s*1\s*$} $control]} {
+        error "spice: run $dir: the deck does not set num_threads=1 in .control"
+    }
+    if {[auto_execok $program] eq ""} {
+        error "spice: run $dir: cannot start $program, no such program"
+    }
+
+    file mkdir $dir
+    set dir [file normalize $dir]
+    foreach old [glob -nocomplain -directory $dir *.data run.log .spiceinit] {
+        file delete $old
+    }
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set environment [dict create OMP_NUM_THREADS 1]
+    set pdk [dict get $table pdk]
+    if {[dict exists $spiceinit $pdk]} {
+        set init [file join [thimux::kit::root] $pdk [dict get $spiceinit $pdk]]
+        if {![file readable $init]} {
+            error "spice: run $dir: cannot read $init"
+        }
+        file copy $init [file join $dir .spiceinit]
+        dict set environment PDK $pdk
+    }
+
+    # ngspice reads .spiceinit and writes wrdata files in its working folder
+    set saved {}
+    dict for {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec $program -b deck.sp >& run.log < /dev/null} message options]
+    } finally {
+        cd $here
+        dict for {name value} $environment {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset ::env($name)
+            }
+        }
+    }
+
+    set logfile [file join $dir run.log]
+    set log ""
+    if {[file readable $logfile]} {
+        set channel [open $logfile r]
+        set log [read $channel]
+        close $channel
+    }
+    set offending [first_fault $log]
+
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set reason "$program exited with status [lindex $code 2]"
+        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+            set reason "$program was killed by [lindex $code 2]"
+        } else {
+            error "spice: run $dir: cannot start $program: $message"
+        }
+        if {$offending eq ""} {
+            set offending [lindex [split [string trim $log] \n] end]
+        }
+        error "spice: run $dir: $reason: $offending"
+    }
+    if {$offending ne ""} {
+        error "spice: run $dir: $offending"
+    }
+    return $log
+}
+
+proc thimux::spice::first_fault {log} {
+    variable faults
+    foreach line [split $log \n] {
+        foreach pattern $faults {
+            if {[regexp -nocase $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return ""
+}
+
+# Columns of a wrdata file by vector name, scale first.
+proc thimux::spice::read_data {path} {
+    if {![file exists $path]} {
+        error "spice: no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend rows $number [regexp -all -inline {\S+} $line]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "spice: data file $path is empty"
+    }
+
+    set names [lindex $rows 1]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "spice: data file $path has no header of vector names"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "spice: data file $path names a vector twice: $names"
+    }
+    if {[llength $rows] == 2} {
+        error "spice: data file $path holds no data rows"
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    foreach {number fields} [lrange $rows 2 end] {
+        if {[llength $fields] != [llength $names]} {
+            error "spice: data file $path line $number has [llength $fields] fields, the header has [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "spice: data file $path line $number: '$field' is not a number"
+            }
+            lset columns $index end+1 $field
+            incr index
+        }
+    }
+
+    set result {}
+    foreach name $names column $columns {
+        dict set result $name $column
+    }
+    return $result
+}

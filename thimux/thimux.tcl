@@ -1,0 +1,11 @@
+package require Tcl 8.6
+package provide thimux 0.1
+
+namespace eval thimux {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {spec kit spice curves bank netlist layout} {
+    source [file join $thimux::home $part.tcl]
+}
+unset part

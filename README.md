@@ -1,0 +1,53 @@
+# Thimux
+
+Thimux sizes, lays out and trims threshold-gate flash converters built from a kit's standard cells. Each output of the thermometer code is a threshold block: NAND4 and NOR4 cells with all inputs tied to the analog input and their outputs joined, followed by an inverter. The ratio of NAND4 to NOR4 cells sets where the block switches. Because that point moves with process, temperature and mismatch, every output gets eight candidate blocks and a 3-bit trim code that selects one of them through an 8:1 mux of kit cells. The converter follows Novel Threshold-Based Standard-Cell Flash ADC (sections 2 and 3), and the target block is a 3-bit converter with a 4:1 analog input mux on SKY130 and SG13G2.
+
+What is built today is the SKY130 slice of output 4: the eight candidate blocks (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`) and the slice that joins them (`tslice`), from the spec file through netlists and Magic layout to sign-off. The rest of the converter, the input mux and the SG13G2 kit are listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine of the project's kind, these two commands do all the set-up and the work:
+
+| command | does |
+|---|---|
+| `make` | builds SKY130 from `specs/tflash3_sky130.spec` (curves, bank, netlists, layouts) and runs `signoff run signoff/tflash_sky130.toml` |
+| `make test` | runs the tcltest suites in `tests/` |
+
+`.ci/run` runs both, then prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS and extraction of every listed cell, the benches on the extracted netlists, and the planted faults |
+| `tclsh` 8.6 with tcllib | Thimux itself and its tests |
+| `ngspice` | current-balance curves, block sweeps and the benches |
+| `magic` | layout, run on the Magic Tcl that Thimux writes, and GDS |
+| `PDK_ROOT` | the kits (`sky130A`, `ihp-sg13g2`) |
+
+## Flow
+
+Each stage reads a dict and writes one folder of `build/`:
+
+| target | command | output |
+|---|---|---|
+| curves | `thimux curves SPEC -out build/sky130/curves` | Inand and Inor of a tied NAND4 and NOR4 at tt 27 C |
+| bank | `thimux slice SPEC -curves FILE -out build/sky130/bank` | the eight compositions of the slice and their switching points |
+| netlist | `thimux netlist SPEC -bank FILE -out build/sky130/spice` | SPICE of every `tblk`, `tmux8` and `tslice` |
+| layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and cells in `build/sky130/magic`, GDS in `build/sky130/gds` |
+| cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the bank's cells |
+
+`thimux compare SPEC -curves FILE -out DIR` checks the curve method against a DC sweep of one block. The reference manual is in `doc/`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `thimux/` | the Tcl package and its command |
+| `specs/` | one spec file per converter and kit, a Tcl dict read without evaluation |
+| `benches/` | ngspice decks of the sign-off benches and their post scripts |
+| `signoff/` | the configuration, the copied limits files and the pending list |
+| `doc/` | reference manual, design review table and reports |
+| `tests/` | tcltest suites, `tests/cases` (inputs written here), `tests/faults` (patches of the planted faults) |
+
+`make lock` copies the locked limits from the project's shared lock folder. GDS, netlists and extraction stay in `build/` and are not committed.
