@@ -374,6 +374,9 @@ proc thimux::layout::tblk {table macros nand nor slots} {
     if {$nand + $nor > $slots} {
         error "layout: block of [expr {$nand + $nor}] gates does not fit $slots slots"
     }
+    if {$tap_cell ne "" && $group * $gate_width > [dict get $table tap_distance]} {
+        error "layout: $group gates between taps exceed the kit's tap distance"
+    }
 
     set sequence [list $tap_cell]
     set gates {}
@@ -621,7 +624,7 @@ proc thimux::layout::tmux8 {table macros} {
                 lassign [free_access drawing $rects $net met2] xp yp
                 stack drawing $net $xp $yp met2
                 set column [wire drawing met2 $net $xp $yp $xp [expr {$height - [lindex $pad 1] / 2}]]
-                label drawing $net met2 [list [lindex $column 0] [expr {$height - 0.3}] [lindex $column 2] $height] $net
+                label drawing $net met2 [list [lindex $column 0] [expr {[lindex $column 3] - 0.3}] {*}[lrange $column 2 3]] $net
                 dict set columns $net $xp
             } else {
                 lappend others $net $rects

@@ -140,7 +140,7 @@ proc thimux::cli::cmd_netlist {spec arguments} {
 
 # cell list of a sign-off configuration
 proc thimux::netlist::config_cells {text} {
-    if {![regexp {(?n)^\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
+    if {![regexp {(?w)^\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
         error "netlist: the configuration has no cells list"
     }
     set cells {}
