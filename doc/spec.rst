@@ -1,0 +1,90 @@
+Spec file
+=========
+
+A spec file describes one converter on one kit. It is a Tcl dict of keys and
+values, one pair a line, with comment lines that start with ``#``. Thimux
+parses it as a list and never evaluates it, so brackets and dollar signs are
+data. Every key must be given exactly once. A missing, repeated or unknown
+key, a value that is not of its kind, a value outside its range and a kit
+that Thimux does not know all stop the reader with a message that names the
+key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - kind
+     - range
+     - meaning
+   * - name
+     - name
+     - letters, digits and underscores
+     - converter name (``tflash3``)
+   * - kit
+     - kit
+     - ``sky130``, ``sg13g2``
+     - process kit and cell library
+   * - bits
+     - integer
+     - 2 to 6
+     - resolution, 2^bits - 1 outputs
+   * - vdd
+     - number
+     - 0.5 to 5.0
+     - supply in volts
+   * - gates_max
+     - integer
+     - 1 to 64
+     - largest number of gates in one threshold block
+   * - candidates
+     - integer
+     - 8
+     - candidate blocks per output, the inputs of ``tmux8``
+   * - step_lsb
+     - number
+     - 0.01 to 1.0
+     - spacing of the candidate targets in LSB
+   * - slice
+     - integer
+     - 1 to 2^bits - 1
+     - output whose slice is built
+   * - sweep_mv
+     - number
+     - 0.05 to 10.0
+     - step of the current-balance sweeps in mV
+
+``specs/tflash3_sky130.spec`` holds the SKY130 converter (``bits 3``,
+``vdd 1.8``, ``gates_max 12``, ``candidates 8``, ``step_lsb 0.25``,
+``slice 4``, ``sweep_mv 0.5``).
+
+Kit tables
+----------
+
+Each kit has one table in ``thimux/kit.tcl``. It names the cells that Thimux
+places and the facts that the views do not carry. Pin orders and the devices
+of every cell are read from the kit's SPICE view when the table is loaded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - sky130
+     - sg13g2
+   * - NAND4, NOR4, inverter
+     - sky130_fd_sc_hd__nand4_1, __nor4_1, __inv_1
+     - sg13g2_nand4_1, sg13g2_nor4_1, sg13g2_inv_1
+   * - mux
+     - sky130_fd_sc_hd__mux2_1, __mux4_1
+     - sg13g2_mux2_1, sg13g2_mux4_1
+   * - tap
+     - sky130_fd_sc_hd__tapvpwrvgnd_1
+     - none (tapped cells)
+   * - devices read from the NAND4
+     - nfet_01v8 (0.65/0.15 um), pfet_01v8_hvt (1.0/0.15 um)
+     - sg13_lv_nmos (0.74/0.13 um), sg13_lv_pmos (1.12/0.13 um)
+   * - row height, site
+     - 2.72 um, 0.46 um
+     - 3.78 um, 0.48 um
+   * - model library
+     - libs.tech/combined/sky130.lib.spice
+     - libs.tech/ngspice/models/cornerMOSlv.lib
