@@ -133,16 +133,35 @@ proc thimux::layout::gap {a b} {
     return [expr {hypot($dx, $dy)}]
 }
 
+# A rectangle lies in a union of rectangles when the middle of every cell of
+# the grid cut by all their edges does, since cover is constant on each cell.
 proc thimux::layout::inside {inner rects} {
-    # a rectangle lies in a union of rectangles when every grid point of it does
     lassign $inner x0 y0 x1 y1
-    set step 0.005
-    for {set x $x0} {$x <= $x1 + 1e-9} {set x [expr {$x + $step}]} {
-        for {set y $y0} {$y <= $y1 + 1e-9} {set y [expr {$y + $step}]} {
+    set xs [list $x0 $x1]
+    set ys [list $y0 $y1]
+    foreach rect $rects {
+        lassign $rect rx0 ry0 rx1 ry1
+        foreach x [list $rx0 $rx1] {
+            if {$x > $x0 && $x < $x1} {
+                lappend xs $x
+            }
+        }
+        foreach y [list $ry0 $ry1] {
+            if {$y > $y0 && $y < $y1} {
+                lappend ys $y
+            }
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        set x [expr {($xa + $xb) / 2.0}]
+        foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+            set y [expr {($ya + $yb) / 2.0}]
             set found 0
             foreach rect $rects {
                 lassign $rect rx0 ry0 rx1 ry1
-                if {$x >= $rx0 - 1e-9 && $x <= $rx1 + 1e-9 && $y >= $ry0 - 1e-9 && $y <= $ry1 + 1e-9} {
+                if {$x >= $rx0 && $x <= $rx1 && $y >= $ry0 && $y <= $ry1} {
                     set found 1
                     break
                 }
@@ -159,7 +178,7 @@ proc thimux::layout::inside {inner rects} {
 
 proc thimux::layout::drawing {kit name width height} {
     return [dict create kit $kit name $name width $width height $height \
-        instances {} shapes {} labels {} ports {}]
+        instances {} shapes {} layers {} labels {} ports {}]
 }
 
 # Every shape carries its net, so a new shape that comes too close to another
@@ -170,16 +189,26 @@ proc thimux::layout::add {drawingVar layer net rect {checked 1}} {
     set rect [lmap value $rect {snap $kit $value}]
     if {$checked && [dict exists [rule $kit space] $layer]} {
         set space [dict get [rule $kit space] $layer]
-        foreach shape [dict get $drawing shapes] {
-            lassign $shape other_layer other_net other_rect
-            if {$other_layer ne $layer || $other_net eq $net} continue
+        foreach shape [layer_shapes $drawing $layer] {
+            lassign $shape other_net other_rect
+            if {$other_net eq $net} continue
             if {[gap $rect $other_rect] < $space - 1e-6} {
                 error "layout [dict get $drawing name]: $layer of $net at [format_rect $rect] is too close to $other_net at [format_rect $other_rect]"
             }
         }
     }
     dict lappend drawing shapes [list $layer $net $rect]
+    dict update drawing layers layers {
+        dict lappend layers $layer [list $net $rect]
+    }
     return $rect
+}
+
+proc thimux::layout::layer_shapes {drawing layer} {
+    if {[dict exists $drawing layers $layer]} {
+        return [dict get $drawing layers $layer]
+    }
+    return {}
 }
 
 proc thimux::layout::fits {drawing layer net rect} {
@@ -189,9 +218,9 @@ proc thimux::layout::fits {drawing layer net rect} {
     }
     set rect [lmap value $rect {snap $kit $value}]
     set space [dict get [rule $kit space] $layer]
-    foreach shape [dict get $drawing shapes] {
-        lassign $shape other_layer other_net other_rect
-        if {$other_layer eq $layer && $other_net ne $net && [gap $rect $other_rect] < $space - 1e-6} {
+    foreach shape [layer_shapes $drawing $layer] {
+        lassign $shape other_net other_rect
+        if {$other_net ne $net && [gap $rect $other_rect] < $space - 1e-6} {
             return 0
         }
     }
@@ -270,7 +299,10 @@ proc thimux::layout::pin_access {kit rects y {want {}}} {
         set want [expr {($low + $high) / 2.0}]
     }
     set best {}
-    for {set x [snap $kit [expr {$low + $half}]]} {$x <= $high - $half + 1e-9} {set x [expr {$x + $grid}]} {
+    set first [expr {int(ceil(($low + $half) / $grid - 1e-6))}]
+    set last [expr {int(floor(($high - $half) / $grid + 1e-6))}]
+    for {set step $first} {$step <= $last} {incr step} {
+        set x [expr {$step * $grid}]
         set cut [centred $x $y [expr {2 * $half}] [expr {2 * $half}]]
         if {![inside $cut $rects]} continue
         if {$best eq "" || abs($x - $want) < abs($best - $want)} {
@@ -553,8 +585,9 @@ proc thimux::layout::free_access {drawingVar rects net top} {
     }
     set low [expr {[tcl::mathfunc::min {*}$ys] + $half}]
     set high [expr {[tcl::mathfunc::max {*}$ys] - $half}]
-    for {set y [snap $kit $low]} {$y <= $high + 1e-9} {set y [expr {$y + 0.05}]} {
-        set y [snap $kit $y]
+    set steps [expr {int(floor(($high - $low) / 0.05 + 1e-6))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set y [snap $kit [expr {$low + $step * 0.05}]]
         if {[catch {pin_access $kit $rects $y} x]} continue
         set clear 1
         foreach {layer rect} [stack_pads $kit $x $y $top] {
