@@ -96,6 +96,7 @@ proc thimux::kit::table {kit} {
     }
 
     set table [dict get $tables $kit]
+    dict set table kit $kit
     set base [file join [root] [dict get $table pdk]]
     foreach key {spice lef gds mag magicrc models} {
         if {[dict get $table $key] ne ""} {

@@ -5,7 +5,6 @@ namespace eval thimux::layout {
     variable rules {
         sky130 {
             layers  {li1 locali mcon viali met1 metal1 via1 m2contact met2 metal2 via2 m3contact met3 metal3}
-            width   {li1 0.17 met1 0.14 met2 0.14 met3 0.30}
             space   {li1 0.17 met1 0.14 met2 0.14 met3 0.30}
             cut     {mcon 0.17 via1 0.26 via2 0.28}
             pad     {mcon {met1 {0.29 0.29}} via1 {met1 {0.32 0.32} met2 {0.32 0.32}}
@@ -411,7 +410,6 @@ proc thimux::layout::tblk {table macros nand nor slots} {
     }
 
     set sequence [list $tap_cell]
-    set gates {}
     for {set slot 0} {$slot < $slots} {incr slot} {
         if {$slot > 0 && $slot % $group == 0} {
             lappend sequence $tap_cell
@@ -437,7 +435,6 @@ proc thimux::layout::tblk {table macros nand nor slots} {
     set y_vin [rule $kit y_vin]
     set y_blk [rule $kit y_blk]
     set y_out [rule $kit y_out]
-    set cut [dict get [rule $kit cut] mcon]
     set inputs {}
     set outputs {}
     set x 0.0
@@ -499,17 +496,12 @@ proc thimux::layout::tblk {table macros nand nor slots} {
     stack drawing out $x_y $y_out met2
     set out [centred $x_y $y_out {*}[dict get [rule $kit pad] via1 met2]]
     label drawing out met2 $out out
-    dict set drawing anchors [dict create vin_y $y_vin out [list $x_y $y_out]]
+    dict set drawing anchors [dict create out [list $x_y $y_out]]
     return $drawing
 }
 
 proc thimux::layout::kit_of {table} {
-    foreach kit [thimux::kit::names] {
-        if {[dict get [thimux::kit::table $kit] pdk] eq [dict get $table pdk]} {
-            return $kit
-        }
-    }
-    error "layout: table of an unknown kit"
+    return [dict get $table kit]
 }
 
 proc thimux::layout::supply_nets {table} {
