@@ -70,10 +70,11 @@ Findings on the plan
      - high
      - Time one extracted session first, sweep coarse over the span and fine
        near crossings, hold one run to 60 s and 2.5 GB.
-     - One extracted slice run (584 transistors, coarse and fine sweep) is
+     - One extracted slice run (776 transistors, coarse and fine sweep) is
        recorded in the Slice of one output reference, section Run budget:
-       9.6 s and 579 MB alone, 56 to 71 ms a DC point inside sign-off. The
-       calibrate session of the whole converter is pending.
+       38.4 s and 579 MB alone with the kit's init, 94 to 118 ms a DC point
+       inside sign-off. The calibrate session of the whole converter is
+       pending (see also S4).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies
        absorb the zap, so the printed peak is optimistic.
@@ -82,3 +83,103 @@ Findings on the plan
        unpowered and a stated model of the power clamp.
      - Pending: hbm and leak benches, each with a hand calculation at one
        point.
+
+Findings on the first slice
+---------------------------
+
+The slice of output 4 changed the plan: a slice is a stack of nine rows (the
+mux row and one row a candidate) rather than one row, blocks are padded to
+twelve gate slots, and the eight candidates are chosen at tt 27 C only. This
+change was reviewed in the same way, by a reviewer given the requirements,
+the plan and the slice reference. The reviewer worked with curves at all
+fifteen conditions, 40-seed mismatch runs of the extracted slice and a deck
+of seven extracted slices. Those figures were read from the reviewer's runs
+and not rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The choice by least squares against fixed targets does not bound the
+       step between candidates. The tt 27 C bank has a largest step of
+       12.69 mV (0.353 LSB) between codes 5 and 6, and the curves at the
+       fifteen conditions give 0.32 to 0.41 LSB.
+     - high
+     - The slice table now prints every step and the largest step in mV and
+       LSB. A choice that minimises the largest step over all conditions
+       belongs to the bank builder.
+     - ``tests/bank.test`` (bank-step cases) for the printed step. Pending:
+       ``thimux:bank``, with a bank report that fails on a step over the
+       limit at any condition.
+   * - S2
+     - Eight candidates of at most 12 gates cannot hold 0.25 LSB over the
+       fifteen conditions with the ideal point 0.75 LSB inside the window:
+       the best largest step is 0.392 LSB (0.357 with 16 gates, 0.312 with
+       20). Mismatch spreads a candidate by 3.9 to 9.4 mV, and in 40 of 40
+       seeds the largest gap between sorted transitions exceeds 0.25 LSB
+       (median 0.52 LSB).
+     - high
+     - None yet. The candidate count, the gate limit or the step that the
+       DNL row really needs must be settled by the bank builder with a
+       mismatch run. No limit is changed.
+     - Pending: ``thimux:bank`` and ``tflash_sky130:spec:mc_trim_yield``.
+   * - S3
+     - The choice kept only the smallest block of each ratio. Over 40 seeds
+       a1b1 spreads 9.30 mV against 3.20 mV for a6b6 at the same nominal
+       point, and on the extracted slice the codes fall out of order in 32
+       of 40 seeds.
+     - high
+     - Of the compositions at one switching point the one with most gates is
+       kept. The slice grows from 63 to 87 gates (a6b6, a6b4 and a8b4 in
+       place of a1b1, a3b2 and a2b1).
+     - ``tests/bank.test`` (bank-same-point-most and its reversed order), and
+       the slice table in the Slice of one output reference. The mismatch
+       run of the slice is pending with ``thimux:bank``.
+   * - S4
+     - A deck of seven extracted slices (4,088 transistors) with the kit's
+       ngspice init needs 2.84 GB and 266 s for an operating point and a
+       181-point sweep, above the 2.5 GB and 60 s of one calibrate session.
+       The first slice figure, taken without the kit's init, understated
+       the time per point by about five times.
+     - high
+     - The run budget in the Slice of one output reference is now measured
+       with the kit's init, as sign-off runs it. Calibrating slice by slice
+       (about 0.44 GB and 21 s each) belongs to the calibrate bench.
+     - Recorded slice run in the Slice of one output reference (776
+       transistors, 38.4 s and 579 MB with the kit's init). Pending:
+       ``tflash_sky130:spec:dnl_trim`` and the timing of one calibrate
+       session.
+   * - S5
+     - Projection from one slice: the extracted slice loads vin with 0.54 pF
+       away from its window and 1.83 pF at 795 mV (29 fF a gate, against
+       19 fF assumed), so seven slices present 5.0 to 8.2 pF, and with
+       1.2 kOhm the last crossing comes after 21.0 to 24.2 ns.
+     - medium
+     - None yet. The path resistance must be set from the measured C(v) of
+       the extracted converter, not from the plan's 6 pF.
+     - Pending: ``tflash_sky130:spec:settle`` and the input capacitance of
+       the extracted converter against a hand count.
+   * - S6
+     - The slice reference said that the sf and fs windows cannot reach the
+       ideal point. Measured against each condition's own ideal point the
+       candidates sit at -0.84 to +0.86 LSB at sf 27 C and -0.90 to +0.83 LSB
+       at fs 27 C, so the ideal point moves with the window.
+     - low
+     - The sentence is replaced by the measured positions.
+     - The Slice of one output reference, section Transitions after
+       extraction.
+
+Checked and found sound by the reviewer: the trim bit order and the
+code-to-candidate order through the extracted mux (every code selects its
+candidate within 0.5 mV), DRC and LVS of all ten cells, the agreement of
+pre-layout and extracted crossings, the inverter offset (5.73 to 5.75 mV for
+mixed blocks, 4.18 to 4.24 mV for pure ones), the slice bench at ss -40 C,
+ff 125 C, ss 125 C, fs -40 C and sf 125 C, the cost of the padding (area
+only), the alternation of rails, and the resistance of a vin column through
+seven slices (about 67 Ohm).

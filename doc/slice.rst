@@ -94,10 +94,18 @@ point (block output at vdd/2) before mismatch and wiring.
 The span runs from the pure NOR4 block to the pure NAND4 block and
 LSB = span / 8. The targets of output 4 are eight points 0.25 LSB apart,
 centred on that output's ideal point, the middle of the span. Every
-composition of at most 12 gates is a candidate point, a multiple of a smaller
-block counting as the smaller block. Each target gets one composition so that
-the picks are distinct, ascend with the code and lie as near their targets as
-possible (least sum of squared distances). Ties go to fewer gates.
+composition of at most 12 gates is a candidate point. Compositions of one
+ratio (1/1, 2/2 up to 6/6) switch at the same point, and the one with most
+gates stands for that point, because its mismatch averages over more cells.
+Each target gets one composition so that the picks are distinct, ascend with
+the code and lie as near their targets as possible (least sum of squared
+distances). Equal sums go to fewer gates.
+
+The choice does not bound the step between neighbouring candidates, so the
+table prints each step and the largest one. At tt 27 C the largest step is
+12.69 mV (0.353 LSB), between codes 5 and 6, against the 0.25 LSB that the
+targets are spaced. A bank that holds the step at every condition is the
+bank builder's work.
 
 The table below is the output of ``thimux slice specs/tflash3_sky130.spec``
 on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
@@ -112,6 +120,7 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - switching point (mV)
      - target (mV)
      - error (mV)
+     - step (mV)
    * - 0
      - 4
      - 7
@@ -119,6 +128,7 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - 768.43
      - 767.94
      - +0.49
+     - 
    * - 1
      - 5
      - 7
@@ -126,6 +136,7 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - 777.99
      - 776.93
      - +1.06
+     - 9.56
    * - 2
      - 5
      - 6
@@ -133,13 +144,15 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - 784.68
      - 785.92
      - -1.24
+     - 6.69
    * - 3
-     - 1
-     - 1
-     - 2
+     - 6
+     - 6
+     - 12
      - 792.66
      - 794.91
      - -2.25
+     - 7.98
    * - 4
      - 5
      - 4
@@ -147,20 +160,23 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - 802.50
      - 803.90
      - -1.40
+     - 9.84
    * - 5
-     - 3
-     - 2
-     - 5
+     - 6
+     - 4
+     - 10
      - 810.56
      - 812.89
      - -2.33
+     - 8.06
    * - 6
-     - 2
-     - 1
-     - 3
+     - 8
+     - 4
+     - 12
      - 823.25
      - 821.87
      - +1.37
+     - 12.69
    * - 7
      - 7
      - 3
@@ -168,6 +184,7 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - 829.99
      - 830.86
      - -0.87
+     - 6.75
 
 The curve method is checked against a DC sweep of a whole block
 (``thimux compare``, block output at vdd/2). At tt 27 C the block of 5 NAND4
@@ -275,18 +292,21 @@ come from ``signoff run signoff/tflash_sky130.toml`` (its
 At tt every transition lies 5.68 to 5.75 mV above the block switching point
 of the composition table. The inverter output crosses vdd/2 where the block
 output reaches the inverter's own switching point rather than vdd/2, and the
-block needs that much more input to get there. At sf and fs the whole window moves by about 80 mV
-(more than two LSB), so the eight candidates of this slice cannot reach the
-ideal point at every corner. Sizing the bank from the curves at all fifteen
-corner and temperature conditions is the bank builder's work and stands on
-the pending list.
+block needs that much more input to get there. At sf and fs the window moves by about 80 mV, and the ideal point of
+output 4 moves with it. Measured against each condition's own ideal point
+from its curves, the candidates span -0.84 to +0.86 LSB at sf 27 C and -0.90
+to +0.83 LSB at fs 27 C, against -0.86 to +0.85 LSB at tt. Holding the step
+and the window at all fifteen corner and temperature conditions is the bank
+builder's work and stands on the pending list.
 
 Run budget
 ----------
 
-One slice run was timed outside sign-off, with ngspice 45 alone on an idle
-machine, on the deck and extracted netlist that ``signoff run`` wrote for the
-tt corner (``build/signoff/tflash_sky130/spec/slice/tt``), with
+One slice run was timed outside sign-off, on the deck and extracted netlist
+that ``signoff run signoff/tflash_sky130.toml`` wrote for the tt corner
+(``build/signoff/tflash_sky130/spec/slice/tt``), with the kit's ngspice init
+(``libs.tech/ngspice/spinit``, which selects the hsa compatibility mode as
+sign-off does) copied beside it, ngspice 45 alone on the machine, and
 ``/usr/bin/time -v ngspice -b run.sp``.
 
 .. list-table:: One extracted slice run at tt 27 C
@@ -295,19 +315,23 @@ tt corner (``build/signoff/tflash_sky130/spec/slice/tt``), with
    * - figure
      - value
    * - transistors
-     - 584
+     - 776
    * - capacitors of the extraction
-     - 1054
+     - 1277
    * - DC points (coarse and fine sweep)
      - 181 + 161
    * - analysis time
-     - 3.91 s (11.4 ms a point)
+     - 36.3 s (106 ms a point)
    * - wall time, model set-up included
-     - 9.6 s
+     - 38.4 s
    * - peak memory (maximum resident set)
      - 579 MB
 
-Inside ``signoff run`` the same deck reports 56 to 71 ms a point
-(``slice.point_ms``), with the five corners and the fault runs sharing the
-machine. These figures feed the run budget of the full converter: seven such
-slices hold about 4,100 transistors.
+Inside ``signoff run`` the same deck reports 94 to 118 ms a point
+(``slice.point_ms``) over the five corners. The same run without the kit's
+init gives the same transitions with 5.6 s of analysis (16 ms a point), 16.4 s
+of wall time and 763 MB, but sign-off does not run it that way.
+Seven such slices hold about 5,400 transistors, and a deck that holds all of
+them at once grows faster than linearly in time and memory, so the calibrate
+session of the converter must be planned slice by slice (finding S4 of the
+design review).

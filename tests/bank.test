@@ -53,13 +53,17 @@ test bank-tie-lower {a tie in distance and gates goes to the lower point} -body 
     picks [thimux::bank::assign {0.90625} [list [point 3 2 0.9375] [point 2 3 0.875]]]
 } -result {{2 3}}
 
-test bank-same-point {compositions at one switching point count once, with fewest gates} -body {
+test bank-same-point {compositions at one switching point count once} -body {
     picks [thimux::bank::assign {0.85 0.9} [list [point 4 4 0.9] [point 1 1 0.9] [point 3 3 0.9]]]
 } -returnCodes error -result {bank: only 1 distinct switching point for 2 candidates}
 
-test bank-same-point-fewest {of compositions at one point the fewest gates is chosen} -body {
+test bank-same-point-most {of compositions at one point the most gates is chosen} -body {
     picks [thimux::bank::assign {0.9} [list [point 4 4 0.9] [point 1 1 0.9] [point 3 3 0.9]]]
-} -result {{1 1}}
+} -result {{4 4}}
+
+test bank-same-point-most-order {the most gates is chosen in either order of the list} -body {
+    picks [thimux::bank::assign {0.9} [list [point 1 1 0.9] [point 3 3 0.9] [point 6 6 0.9] [point 2 2 0.9]]]
+} -result {{6 6}}
 
 test bank-order-kept {two targets nearest one point take it and its upper neighbour} -body {
     picks [thimux::bank::assign {0.49 0.52} [list [point 1 2 0.45] [point 1 1 0.5] [point 2 1 0.55]]]
@@ -79,10 +83,11 @@ test bank-points-incomplete {a point without vsw fails} -body {
     thimux::bank::assign {0.9} [list {nand 1 nor 1 gates 2}]
 } -returnCodes error -match glob -result {*has no 'vsw'}
 
-test bank-compositions {one composition for each ratio up to gates_max} -body {
+test bank-compositions {every composition up to gates_max, multiples included} -body {
     set points [thimux::bank::compositions [dict replace $spec gates_max 4] $curves]
-    list [picks $points] [lmap point $points {format %.4f [dict get $point vsw]}]
-} -result {{{0 1} {1 3} {1 2} {1 1} {2 1} {3 1} {1 0}} {0.6000 0.7500 0.8000 0.9000 1.0000 1.0500 1.2000}}
+    list [llength $points] [lsort [picks $points]] \
+        [lsort -real -unique [lmap point $points {format %.4f [dict get $point vsw]}]]
+} -result {14 {{0 1} {0 2} {0 3} {0 4} {1 0} {1 1} {1 2} {1 3} {2 0} {2 1} {2 2} {3 0} {3 1} {4 0}} {0.6000 0.7500 0.8000 0.9000 1.0000 1.0500 1.2000}}
 
 test bank-choose {every candidate is distinct, ascending and near its target} -body {
     set slice [thimux::bank::choose $spec $curves]
@@ -116,7 +121,7 @@ test bank-gates-max {a block of gates_max+1 gates is never chosen} -body {
     set wide [dict replace $narrow gates_max 5]
     list [lmap candidate [dict get [thimux::bank::choose $narrow $curves] candidates] {dict get $candidate gates}] \
         [picks [dict get [thimux::bank::choose $wide $curves] candidates]]
-} -result {{4 3 2 3} {{1 2} {2 3} {3 2} {2 1}}}
+} -result {{4 3 4 3} {{1 2} {2 3} {3 2} {2 1}}}
 
 test bank-too-few {fewer distinct points than candidates fails} -body {
     thimux::bank::choose [dict replace $spec gates_max 2] $curves
@@ -130,7 +135,27 @@ test bank-table {the table has a header with span and LSB and one row a candidat
     set lines [split [thimux::bank::format_table [thimux::bank::choose $spec $curves]] \n]
     list [llength $lines] [lindex $lines 0] [regexp -all -inline {\S+} [lindex $lines 1]] \
         [llength [regexp -all -inline {\S+} [lindex $lines 2]]]
-} -result {10 {output 4: span 600.00 mV, LSB 75.00 mV, ideal point 900.00 mV} {code NAND4 NOR4 gates switching mV target mV error mV} 7}
+} -result {11 {output 4: span 600.00 mV, LSB 75.00 mV, ideal point 900.00 mV} {code NAND4 NOR4 gates switching mV target mV error mV step mV} 7}
+
+test bank-step {the largest step is found wherever it lies, in both orders} -body {
+    set low [dict create lsb 0.075 candidates [list [point 1 1 0.80] [point 2 1 0.83] [point 3 1 0.84]]]
+    set high [dict create lsb 0.075 candidates [list [point 1 1 0.80] [point 2 1 0.81] [point 3 1 0.84]]]
+    list [format %.4f [thimux::bank::largest_step $low]] [format %.4f [thimux::bank::largest_step $high]]
+} -result {0.0300 0.0300}
+
+test bank-step-unequal {unequal steps give the larger in both orders} -body {
+    set first [dict create candidates [list [point 1 1 0.80] [point 2 1 0.82] [point 3 1 0.83]]]
+    set last [dict create candidates [list [point 1 1 0.80] [point 2 1 0.81] [point 3 1 0.83]]]
+    list [format %.4f [thimux::bank::largest_step $first]] [format %.4f [thimux::bank::largest_step $last]]
+} -result {0.0200 0.0200}
+
+test bank-step-one {a step of a single candidate fails} -body {
+    thimux::bank::largest_step [dict create candidates [list [point 1 1 0.8]]]
+} -returnCodes error -result {bank: a step needs two candidates}
+
+test bank-table-step {the closing line gives the largest step in mV and LSB} -body {
+    lindex [split [thimux::bank::format_table [thimux::bank::choose $spec $curves]] \n] end
+} -match glob -result {largest step * mV (* LSB)}
 
 test bank-cli-slice {thimux slice writes slice.dict and prints the table} -body {
     set dir [helpers::run_dir bank cli]

@@ -1,5 +1,3 @@
-package require math::numtheory
-
 namespace eval thimux::bank {
     namespace export compositions targets assign choose format_table
 
@@ -9,15 +7,14 @@ namespace eval thimux::bank {
     variable same_v 1e-9
 }
 
-# One composition for each ratio of NAND4 to NOR4 up to gates_max. A
-# multiple of a smaller block switches at the same point, so only the
-# fewest gates are kept.
+# Every composition up to gates_max. Multiples of one ratio switch at the
+# same point and stay in, since the assignment keeps the largest of them.
 proc thimux::bank::compositions {spec curves} {
     set limit [dict get $spec gates_max]
     set points {}
     for {set nand 0} {$nand <= $limit} {incr nand} {
         for {set nor 0} {$nand + $nor <= $limit} {incr nor} {
-            if {$nand + $nor == 0 || [math::numtheory::gcd $nand $nor] != 1} continue
+            if {$nand + $nor == 0} continue
             lappend points [dict create nand $nand nor $nor gates [expr {$nand + $nor}] \
                 vsw [thimux::curves::switch_point $curves $nand $nor]]
         }
@@ -46,8 +43,10 @@ proc thimux::bank::targets {spec vnor vnand} {
 }
 
 # Order-preserving choice of one point for every target (both ascending)
-# that minimises the sum of squared distances. Equal sums go to fewer gates
-# in total, then to lower switching points.
+# that minimises the sum of squared distances. Of compositions at one
+# switching point the one with most gates stands for the point, because its
+# mismatch averages over more cells. Equal sums go to fewer gates in total,
+# then to lower switching points.
 proc thimux::bank::assign {targets points} {
     variable same_v
 
@@ -67,7 +66,7 @@ proc thimux::bank::assign {targets points} {
     set distinct {}
     foreach point $sorted {
         if {[llength $distinct] && abs([dict get $point vsw] - [dict get [lindex $distinct end] vsw]) < $same_v} {
-            if {[dict get $point gates] < [dict get [lindex $distinct end] gates]} {
+            if {[dict get $point gates] > [dict get [lindex $distinct end] gates]} {
                 lset distinct end $point
             }
             continue
@@ -168,17 +167,36 @@ proc thimux::bank::millivolts {volts} {
     return [format %.2f [expr {$volts * 1000.0}]]
 }
 
+# Largest step between neighbouring candidates, in volts. The choice does
+# not bound it, so the table prints it beside the LSB.
+proc thimux::bank::largest_step {slice} {
+    set points [lmap candidate [dict get $slice candidates] {dict get $candidate vsw}]
+    if {[llength $points] < 2} {
+        error "bank: a step needs two candidates"
+    }
+    set largest 0.0
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        set largest [expr {max($largest, $high - $low)}]
+    }
+    return $largest
+}
+
 proc thimux::bank::format_table {slice} {
     set lines [list [format "output %d: span %s mV, LSB %s mV, ideal point %s mV" \
         [dict get $slice output] [millivolts [dict get $slice span]] \
         [millivolts [dict get $slice lsb]] [millivolts [dict get $slice ideal]]]]
-    lappend lines [format "%4s  %5s  %4s  %5s  %12s  %9s  %8s" \
-        code NAND4 NOR4 gates "switching mV" "target mV" "error mV"]
+    lappend lines [format "%4s  %5s  %4s  %5s  %12s  %9s  %8s  %7s" \
+        code NAND4 NOR4 gates "switching mV" "target mV" "error mV" "step mV"]
+    set previous {}
     foreach candidate [dict get $slice candidates] {
         dict with candidate {}
-        lappend lines [format "%4d  %5d  %4d  %5d  %12.2f  %9.2f  %+8.2f" \
-            $code $nand $nor $gates [expr {$vsw * 1000.0}] [expr {$target * 1000.0}] $error_mv]
+        set step [expr {$previous eq "" ? "" : [format %.2f [expr {($vsw - $previous) * 1000.0}]]}]
+        lappend lines [format "%4d  %5d  %4d  %5d  %12.2f  %9.2f  %+8.2f  %7s" \
+            $code $nand $nor $gates [expr {$vsw * 1000.0}] [expr {$target * 1000.0}] $error_mv $step]
+        set previous $vsw
     }
+    set step [largest_step $slice]
+    lappend lines [format "largest step %s mV (%.3f LSB)" [millivolts $step] [expr {$step / [dict get $slice lsb]}]]
     return [join $lines \n]
 }
 
