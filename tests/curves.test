@@ -74,10 +74,15 @@ test curves-no-crossing {a sum that never crosses zero fails} -body {
     thimux::curves::switch_point [helpers::linear_curves 1.3 1.7] 2 3
 } -returnCodes error -match glob -result {curves: current sum of 2 nand4 and 3 nor4 never crosses 0 between 0.0 and 1.0 V}
 
-foreach {case nand nor} {negative -1 2  both-zero 0 0  fraction 1.5 2  word one 2} {
+foreach {case nand nor message} {
+    negative  -1  2 {gate count '-1' is not a count}
+    both-zero  0  0 {a block needs at least one gate}
+    fraction 1.5  2 {gate count '1.5' is not a count}
+    word     one  2 {gate count 'one' is not a count}
+} {
     test curves-count-$case "counts $nand and $nor fail" -body {
         thimux::curves::switch_point $linear $nand $nor
-    } -returnCodes error -match glob -result {curves: *}
+    } -returnCodes error -result "composition: $message"
 }
 
 # Both simulations on sky130 at tt 27 C. A small block keeps the second run

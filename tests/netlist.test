@@ -121,10 +121,15 @@ test netlist-tslice-order {candidate k drives mux input k} -body {
     list [lindex $mux end] $wrong
 } -result {tmux8 {}}
 
-foreach {case nand nor} {both-zero 0 0  negative -1 3  fraction 2.5 3  word x 2} {
+foreach {case nand nor message} {
+    both-zero  0  0 {a block needs at least one gate}
+    negative  -1  3 {gate count '-1' is not a count}
+    fraction 2.5  3 {gate count '2.5' is not a count}
+    word       x  2 {gate count 'x' is not a count}
+} {
     test netlist-bad-count-$case "tblk with $nand and $nor fails" -body {
         thimux::netlist::tblk [thimux::kit::table sky130] $nand $nor
-    } -returnCodes error -match glob -result {netlist: *}
+    } -returnCodes error -result "composition: $message"
 }
 
 test netlist-tslice-seven {a slice of 7 candidates fails} -body {

@@ -50,17 +50,6 @@ proc thimux::curves::check_sweep {dir vin vdd step} {
     }
 }
 
-proc thimux::curves::check_counts {nand nor} {
-    foreach count [list $nand $nor] {
-        if {![string is entier -strict $count] || $count < 0} {
-            error "curves: gate count '$count' is not a count"
-        }
-    }
-    if {$nand + $nor == 0} {
-        error "curves: a block needs at least one gate"
-    }
-}
-
 proc thimux::curves::columns {curves} {
     set columns {}
     foreach name {vin nand nor} {
@@ -117,7 +106,7 @@ proc thimux::curves::crossing {vin values level what} {
 
 # input voltage at which a NAND4 and b NOR4 with joined outputs sit at vdd/2
 proc thimux::curves::switch_point {curves nand nor} {
-    check_counts $nand $nor
+    thimux::netlist::check_composition $nand $nor
     lassign [columns $curves] vin inand inor
     set sum {}
     foreach current $inand other $inor {
@@ -128,7 +117,7 @@ proc thimux::curves::switch_point {curves nand nor} {
 
 # DC sweep of the block itself, the check on the curve method
 proc thimux::curves::block_sweep {spec table nand nor corner temp dir} {
-    check_counts $nand $nor
+    thimux::netlist::check_composition $nand $nor
     set vdd [dict get $spec vdd]
     set step [expr {[dict get $spec sweep_mv] / 1000.0}]
 

@@ -26,11 +26,11 @@ proc thimux::netlist::instance {table name role connections} {
 proc thimux::netlist::check_composition {nand nor} {
     foreach count [list $nand $nor] {
         if {![string is entier -strict $count] || $count < 0} {
-            error "netlist: gate count '$count' is not a count"
+            error "composition: gate count '$count' is not a count"
         }
     }
     if {$nand + $nor == 0} {
-        error "netlist: a block needs at least one gate"
+        error "composition: a block needs at least one gate"
     }
 }
 
