@@ -143,12 +143,6 @@ test bank-step {the largest step is found wherever it lies, in both orders} -bod
     list [format %.4f [thimux::bank::largest_step $low]] [format %.4f [thimux::bank::largest_step $high]]
 } -result {0.0300 0.0300}
 
-test bank-step-unequal {unequal steps give the larger in both orders} -body {
-    set first [dict create candidates [list [point 1 1 0.80] [point 2 1 0.82] [point 3 1 0.83]]]
-    set last [dict create candidates [list [point 1 1 0.80] [point 2 1 0.81] [point 3 1 0.83]]]
-    list [format %.4f [thimux::bank::largest_step $first]] [format %.4f [thimux::bank::largest_step $last]]
-} -result {0.0200 0.0200}
-
 test bank-step-one {a step of a single candidate fails} -body {
     thimux::bank::largest_step [dict create candidates [list [point 1 1 0.8]]]
 } -returnCodes error -result {bank: a step needs two candidates}

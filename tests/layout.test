@@ -9,8 +9,7 @@ set macros [thimux::layout::lef $table [concat [dict values [dict get $table cel
     [dict values [dict get $table fills]]]]
 set compositions {{4 7} {5 7} {5 6} {1 1} {5 4} {3 2} {2 1} {7 3}}
 
-# A block takes over a second to draw, so every drawing is made once and
-# shared by the tests that read it.
+# every drawing is made once and shared by the tests that read it
 proc block {nand nor} {
     global table macros drawn
     if {![info exists drawn(block,$nand,$nor)]} {
