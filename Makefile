@@ -1,15 +1,30 @@
 KIT     ?= sky130
+KITS    := sky130 sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+JOBS    ?= $(shell nproc)
 SPEC    := specs/tflash3_$(KIT).spec
 BUILD   := build/$(KIT)
 THIMUX  := tclsh thimux/thimux
 CURVES  := thimux/spec.tcl thimux/kit.tcl thimux/spice.tcl thimux/netlist.tcl thimux/curves.tcl
+MODEL   := $(CURVES) thimux/fit.tcl thimux/model.tcl thimux/predict.tcl
 
-.PHONY: all curves bank netlist layout cells signoff test lock clean
+# only sky130 has cells drawn so far
+SIGNOFF_NEEDS_sky130 := netlist layout cells
+SIGNOFF_NEEDS_sg13g2 :=
+
+.PHONY: all setup kit curves bank netlist layout cells signoff test lock clean \
+	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
-all: signoff
+# both kits run even when the first fails
+all: setup
+	@status=0; for kit in $(KITS); do $(MAKE) -k kit KIT=$$kit || status=1; done; exit $$status
+
+setup:
+	.ci/setup
+
+kit: predict-short signoff
 
 curves: $(BUILD)/curves/curves.dict
 bank: $(BUILD)/bank/slice.dict
@@ -30,10 +45,39 @@ layout: $(BUILD)/bank/slice.dict
 cells: $(BUILD)/bank/slice.dict
 	$(THIMUX) cells $(SPEC) -bank $< -config signoff/tflash_$(KIT).toml
 
-signoff: netlist layout cells
+signoff: $(SIGNOFF_NEEDS_$(KIT))
 	signoff run signoff/tflash_$(KIT).toml
 
-test:
+# device fits at the fifteen conditions and the two at low supply
+fit: $(BUILD)/fit/fits.dict
+
+$(BUILD)/fit/fits.dict: $(SPEC) $(MODEL)
+	$(THIMUX) fit $(SPEC) -out $(BUILD)/fit -jobs $(JOBS)
+
+heuristic: $(BUILD)/fit/fits.dict
+	$(THIMUX) heuristic $(SPEC) -fits $< -out $(BUILD)/heuristic
+
+# typical and the two ends of the span, the part of the prediction sweep
+# that CI runs
+predict-short:
+	$(THIMUX) fit $(SPEC) -conditions short -out $(BUILD)/fit_short -jobs $(JOBS)
+	$(THIMUX) heuristic $(SPEC) -fits $(BUILD)/fit_short/fits.dict
+	$(THIMUX) predict $(SPEC) -fits $(BUILD)/fit_short/fits.dict -out $(BUILD)/predict_short \
+		-jobs $(JOBS) -max_mv 20
+
+# the check that catches a wrong model at tt 27 C
+predict-check:
+	$(THIMUX) fit $(SPEC) -conditions typical -out $(BUILD)/fit_typical -jobs $(JOBS)
+	$(THIMUX) predict $(SPEC) -fits $(BUILD)/fit_typical/fits.dict -out $(BUILD)/predict_typical \
+		-jobs $(JOBS) -max_mv 20
+
+# every condition, outside CI; the report is committed
+predict-report: $(BUILD)/fit/fits.dict
+	$(THIMUX) predict $(SPEC) -fits $< -out $(BUILD)/predict -jobs $(JOBS)
+	tclsh doc/reports/write_report.tcl $(KIT) $(SPEC) $< $(BUILD)/predict/report.txt \
+		doc/reports/predict_$(KIT).txt
+
+test: setup
 	tclsh tests/all.tcl
 
 lock:

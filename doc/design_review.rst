@@ -55,8 +55,13 @@ Findings on the plan
      - high
      - Fit each four-transistor stack as its own device and judge the stack
        form, with the paper's form printed beside it.
-     - Pending: the threshold model, spec predict at 15 conditions and the
-       unit test of pure-block prediction.
+     - Both forms against DC sweeps of every block of up to 12 gates at the
+       15 conditions (``make predict-report``, Threshold model reference):
+       the stack form stays within 16.0 mV on SKY130 and 11.3 mV on SG13G2,
+       the paper's form misses the SKY130 pure blocks by up to 27.6 mV.
+       ``tests/predict.test`` sweeps the pure blocks at tt 27 C and
+       ss -40 C, and CI runs ``make predict-short``. The predict row on the
+       trim bench is pending.
    * - R5
      - Code search ranked by DNL alone picks an LSB of 13.6 to 15.1 mV at
        ss -40 C.
@@ -183,3 +188,44 @@ mixed blocks, 4.18 to 4.24 mV for pure ones), the slice bench at ss -40 C,
 ff 125 C, ss 125 C, fs -40 C and sf 125 C, the cost of the padding (area
 only), the alternation of rails, and the resistance of a vin column through
 seven slices (about 67 Ohm).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Two cases were raised by reading the plan and the specification without
+simulation. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - At the lowest supply that the specification allows, slow and cold,
+       even the pure blocks might not span 20 mV a code. Measured on the
+       current-balance points of the pure blocks at ss -40 C: 147.7 mV at
+       1.62 V on SKY130 (an endpoint LSB of 24.6 mV), so the case does not
+       hold there, but 124.2 mV at 1.08 V on SG13G2 (20.7 mV). That meets
+       the specification's 20 mV and falls below the 21 mV floor of the
+       code search, which would then find no endpoint pair.
+     - medium
+     - None yet. The SG13G2 bank and its code search must be checked at
+       ss -40 C and 1.08 V before that bank is frozen. No limit is changed.
+     - The window of the ``ss_-40_1.08V`` and ``ss_-40_1.62V`` fits in
+       ``doc/reports/predict_sg13g2.txt`` and ``predict_sky130.txt``.
+       Pending: ``thimux:crossings`` and the SG13G2 trim rows.
+   * - C2
+     - No bench has to turn on every mux channel. A decoder that turns on
+       no switch for one select code, or swaps two codes, passes ron and
+       settle run on one channel, passes leak (which sees each channel
+       only when off) and passes LVS against the same faulty source.
+     - high
+     - Select code n joins pad n to vout. The ron bench runs all four codes,
+       each from its own pad, and reports the largest, and the leak bench
+       takes every off pad under every select code.
+     - Not built yet: amux4. The rule stands in the pending ron and leak
+       rows of both kits.

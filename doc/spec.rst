@@ -55,7 +55,8 @@ key.
 
 ``specs/tflash3_sky130.spec`` holds the SKY130 converter (``bits 3``,
 ``vdd 1.8``, ``gates_max 12``, ``candidates 8``, ``step_lsb 0.25``,
-``slice 4``, ``sweep_mv 0.5``).
+``slice 4``, ``sweep_mv 0.5``). ``specs/tflash3_sg13g2.spec`` holds the
+SG13G2 converter with the same values at ``vdd 1.2``.
 
 Kit tables
 ----------
@@ -85,6 +86,9 @@ of every cell are read from the kit's SPICE view when the table is loaded.
    * - row height, site
      - 2.72 um, 0.46 um
      - 3.78 um, 0.48 um
+   * - low supply of the fits
+     - 1.62 V
+     - 1.08 V
    * - model library
      - libs.tech/combined/sky130.lib.spice
      - libs.tech/ngspice/models/cornerMOSlv.lib

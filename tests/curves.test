@@ -104,7 +104,7 @@ test curves-sky130-agree {curve prediction and block sweep agree on sky130} -bod
 } -result {sky130 3601 1 1 1 1}
 
 test curves-sg13g2-measure {sg13g2 curves run with the kit's init file} -body {
-    set sg13g2_spec [thimux::spec::read [file join $helpers::cases tflash3_sg13g2.spec]]
+    set sg13g2_spec [thimux::spec::read [file join $helpers::root specs tflash3_sg13g2.spec]]
     set table [thimux::kit::table sg13g2]
     set dir [helpers::run_dir curves sg13g2 run_tt_27]
     set curves [thimux::curves::measure $sg13g2_spec $table tt 27 $dir]

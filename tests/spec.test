@@ -27,7 +27,7 @@ test spec-committed {the committed spec reads} -body {
 } -result {sky130 3 12 8 4 9}
 
 test spec-sg13g2 {the sg13g2 case reads} -body {
-    dict get [thimux::spec::read [file join $helpers::cases tflash3_sg13g2.spec]] kit
+    dict get [thimux::spec::read [file join $helpers::root specs tflash3_sg13g2.spec]] kit
 } -result sg13g2
 
 test spec-missing-file {a missing file fails} -body {

@@ -141,4 +141,30 @@ test spice-run-stale {data of an earlier run is removed} -body {
     file exists [file join $dir old.data]
 } -result 0
 
+test spice-run-all-order {parallel runs return their logs in the order given} -body {
+    set runs {}
+    foreach name {first second third} {
+        lappend runs [helpers::run_dir spice all $name] [divider [list op "echo name=$name"]]
+    }
+    set logs [thimux::spice::run_all [thimux::kit::table sky130] $runs 2]
+    list [lmap log $logs {regexp -inline -line {^name=\w+$} $log}] [expr {[thimux::spice::core_seconds] > 0}]
+} -result {{name=first name=second name=third} 1}
+
+test spice-run-all-failure {a failed run fails the set and the others still finish} -body {
+    set good [helpers::run_dir spice failing good]
+    set runs [list [helpers::run_dir spice failing bad] [divider {op "wrdata x.data v(nowhere)"}] \
+        $good [divider {op "let out = v(b)" "wrdata divider.data out"}]]
+    list [catch {thimux::spice::run_all [thimux::kit::table sky130] $runs 2} message] \
+        [string match "*spice/failing/bad: Error: no such vector nowhere" $message] \
+        [file exists [file join $good divider.data]]
+} -result {1 1 1}
+
+test spice-run-all-jobs {a job count that is not positive fails} -body {
+    thimux::spice::run_all [thimux::kit::table sky130] [list [helpers::run_dir spice jobs] [divider op]] 0
+} -returnCodes error -result {spice: jobs '0' is not a positive count}
+
+test spice-run-all-pairs {an odd list of runs fails} -body {
+    thimux::spice::run_all [thimux::kit::table sky130] [list [helpers::run_dir spice pairs]] 1
+} -returnCodes error -result {spice: runs must be pairs of folder and deck}
+
 cleanupTests

@@ -35,6 +35,7 @@ namespace eval thimux::kit {
             row_height     2.72
             site           0.46
             tap_distance   15.0
+            vdd_low        1.62
         }
         sg13g2 {
             pdk      ihp-sg13g2
@@ -67,6 +68,7 @@ namespace eval thimux::kit {
             row_height     3.78
             site           0.48
             tap_distance   0
+            vdd_low        1.08
         }
     }
 }
@@ -181,8 +183,8 @@ proc thimux::kit::read_subckts {path cells} {
             set current {}
             continue
         }
-        if {[regexp -nocase {^[xm]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> d g s b model params]} {
-            set device [dict create drain $d gate $g source $s bulk $b model $model]
+        if {[regexp -nocase {^([xm]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name d g s b model params]} {
+            set device [dict create name $name drain $d gate $g source $s bulk $b model $model]
             foreach pair $params {
                 if {[regexp {^(\w+)=(\S+)$} $pair -> key value]} {
                     dict set device [string tolower $key] [number $value]

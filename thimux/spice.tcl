@@ -1,6 +1,9 @@
 namespace eval thimux::spice {
-    namespace export deck run read_data
+    namespace export deck run run_all read_data
     variable program ngspice
+    variable pending {}
+    variable running 0
+    variable finished {}
 
     # kits whose models need their own init file in the run folder
     variable spiceinit {
@@ -47,16 +50,76 @@ proc thimux::spice::deck {title table corner temp body commands} {
 # log. Old data files are removed first so that a reader never picks up the
 # results of an earlier run.
 proc thimux::spice::run {table dir deck} {
+    return [lindex [run_all $table [list $dir $deck] 1] 0]
+}
+
+# Runs several decks, at most jobs at a time, and returns their logs in the
+# order given. Once a run fails no new one starts, and the first failure is
+# raised after the runs already started have ended.
+proc thimux::spice::run_all {table runs jobs} {
     variable program
+    variable pending
+    variable running
+    variable finished
+    variable seconds
+
+    if {![string is entier -strict $jobs] || $jobs < 1} {
+        error "spice: jobs '$jobs' is not a positive count"
+    }
+    if {[llength $runs] % 2} {
+        error "spice: runs must be pairs of folder and deck"
+    }
+    if {[auto_execok $program] eq ""} {
+        set dir [lindex $runs 0]
+        error "spice: run $dir: cannot start $program, no such program"
+    }
+    set prepared {}
+    foreach {dir deck} $runs {
+        lappend prepared [prepare $table $dir $deck]
+    }
+
+    set pending $prepared
+    set seconds 0.0
+    set running 0
+    set finished {}
+    set failure ""
+    set logs {}
+    while {[llength $pending] || $running} {
+        while {$failure eq "" && [llength $pending] && $running < $jobs} {
+            set pending [lassign $pending next]
+            if {[catch {start $next} message]} {
+                set failure $message
+                break
+            }
+            incr running
+        }
+        if {$running == 0} break
+        vwait [namespace current]::running
+        dict for {dir outcome} $finished {
+            if {[catch {finish $dir {*}$outcome} log]} {
+                if {$failure eq ""} {
+                    set failure $log
+                }
+            } else {
+                dict set logs $dir $log
+            }
+        }
+        set finished {}
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    return [lmap run $prepared {dict get $logs [dict get $run dir]}]
+}
+
+# deck file and init file in a clean folder
+proc thimux::spice::prepare {table dir deck} {
     variable spiceinit
 
     set control ""
     regexp -nocase {\n\.control[ \t]*\n(.*)\n\.endc} $deck -> control
     if {![regexp -nocase -line {^\s*set\s+num_threads\s*=\s*1\s*$} $control]} {
         error "spice: run $dir: the deck does not set num_threads=1 in .control"
-    }
-    if {[auto_execok $program] eq ""} {
-        error "spice: run $dir: cannot start $program, no such program"
     }
 
     file mkdir $dir
@@ -78,8 +141,16 @@ proc thimux::spice::run {table dir deck} {
         file copy $init [file join $dir .spiceinit]
         dict set environment PDK $pdk
     }
+    return [dict create dir $dir environment $environment]
+}
 
-    # ngspice reads .spiceinit and writes wrdata files in its working folder
+# ngspice reads .spiceinit and writes wrdata files in its working folder,
+# and the child takes the folder and environment at the moment it starts
+proc thimux::spice::start {run} {
+    variable program
+    set dir [dict get $run dir]
+    set environment [dict get $run environment]
+
     set saved {}
     dict for {name value} $environment {
         if {[info exists ::env($name)]} {
@@ -90,7 +161,7 @@ proc thimux::spice::run {table dir deck} {
     set here [pwd]
     cd $dir
     try {
-        set status [catch {exec $program -b deck.sp >& run.log < /dev/null} message options]
+        set status [catch {open |[list $program -b deck.sp < /dev/null 2>@1] r} channel]
     } finally {
         cd $here
         dict for {name value} $environment {
@@ -101,14 +172,44 @@ proc thimux::spice::run {table dir deck} {
             }
         }
     }
-
-    set logfile [file join $dir run.log]
-    set log ""
-    if {[file readable $logfile]} {
-        set channel [open $logfile r]
-        set log [read $channel]
-        close $channel
+    if {$status} {
+        error "spice: run $dir: cannot start $program: $channel"
     }
+    variable started
+    dict set started $dir [clock milliseconds]
+    chan configure $channel -blocking 0 -translation binary
+    chan event $channel readable [list [namespace current]::collect $channel $dir ""]
+}
+
+proc thimux::spice::collect {channel dir text} {
+    variable running
+    variable finished
+    append text [read $channel]
+    if {![eof $channel]} {
+        chan event $channel readable [list [namespace current]::collect $channel $dir $text]
+        return
+    }
+    variable started
+    variable seconds
+    chan configure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set seconds [expr {$seconds + ([clock milliseconds] - [dict get $started $dir]) / 1000.0}]
+    dict set finished $dir [list $status $message $options $text]
+    incr running -1
+}
+
+# summed run time of the decks of the last run_all
+proc thimux::spice::core_seconds {} {
+    variable seconds
+    return $seconds
+}
+
+proc thimux::spice::finish {dir status message options text} {
+    variable program
+    set channel [open [file join $dir run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    set log [encoding convertfrom utf-8 $text]
     set offending [first_fault $log]
 
     if {$status} {

@@ -2,7 +2,12 @@
 
 Thimux sizes, lays out and trims threshold-gate flash converters built from a kit's standard cells. Each output of the thermometer code is a threshold block: NAND4 and NOR4 cells with all inputs tied to the analog input and their outputs joined, followed by an inverter. The ratio of NAND4 to NOR4 cells sets where the block switches. Because that point moves with process, temperature and mismatch, every output gets eight candidate blocks and a 3-bit trim code that selects one of them through an 8:1 mux of kit cells. The converter follows Novel Threshold-Based Standard-Cell Flash ADC (sections 2 and 3), and the target block is a 3-bit converter with a 4:1 analog input mux on SKY130 and SG13G2.
 
-What is built today is the SKY130 slice of output 4: the eight candidate blocks (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`) and the slice that joins them (`tslice`), from the spec file through netlists and Magic layout to sign-off. The rest of the converter, the input mux and the SG13G2 kit are listed in `signoff/pending`.
+What is built today:
+
+- the threshold model on both kits: square-law fits of the cells' devices and stacks at every corner and temperature, the paper's equation (4) and its mixed-block form, the paper's NAND-count heuristic, and the model checked against DC sweeps of every block of up to 12 gates (`doc/model.rst`);
+- the SKY130 slice of output 4: the eight candidate blocks (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`) and the slice that joins them (`tslice`), from the spec file through netlists and Magic layout to sign-off (`doc/slice.rst`).
+
+The rest of the converter, the input mux and the SG13G2 cells are listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,8 +15,10 @@ On a fresh machine of the project's kind, these two commands do all the set-up a
 
 | command | does |
 |---|---|
-| `make` | builds SKY130 from `specs/tflash3_sky130.spec` (curves, bank, netlists, layouts) and runs `signoff run signoff/tflash_sky130.toml` |
+| `make` | for each kit, runs the short prediction sweep and `signoff run signoff/tflash_KIT.toml`; SKY130 first builds its curves, bank, netlists and layouts from `specs/tflash3_sky130.spec` |
 | `make test` | runs the tcltest suites in `tests/` |
+
+`make kit KIT=sg13g2` does the same for one kit. `JOBS` sets the number of ngspice runs at once (default: the number of cores).
 
 `.ci/run` runs both, then prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
@@ -36,8 +43,11 @@ Each stage reads a dict and writes one folder of `build/`:
 | netlist | `thimux netlist SPEC -bank FILE -out build/sky130/spice` | SPICE of every `tblk`, `tmux8` and `tslice` |
 | layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and cells in `build/sky130/magic`, GDS in `build/sky130/gds` |
 | cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the bank's cells |
+| fit | `thimux fit SPEC -out DIR [-conditions all\|short\|typical]` | k and vt of the single devices and stacks, the fit window and every composition's current-balance point, per condition |
+| heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
+| predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
 
-`thimux compare SPEC -curves FILE -out DIR` checks the curve method against a DC sweep of one block. The reference manual is in `doc/`.
+`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `thimux compare SPEC -curves FILE -out DIR` checks the curve method against a DC sweep of one block. The reference manual is in `doc/`.
 
 ## Repository
 
@@ -47,7 +57,7 @@ Each stage reads a dict and writes one folder of `build/`:
 | `specs/` | one spec file per converter and kit, a Tcl dict read without evaluation |
 | `benches/` | ngspice decks of the sign-off benches and their post scripts |
 | `signoff/` | the configuration, the copied limits files and the pending list |
-| `doc/` | reference manual, design review table and reports |
+| `doc/` | reference manual, design review table and reports (`doc/reports`, with the script that writes them) |
 | `tests/` | tcltest suites, `tests/cases` (inputs written here), `tests/faults` (patches of the planted faults) |
 
 `make lock` copies the locked limits from the project's shared lock folder. GDS, netlists and extraction stay in `build/` and are not committed.
