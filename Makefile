@@ -7,7 +7,7 @@ SPEC    := specs/tflash3_$(KIT).spec
 BUILD   := build/$(KIT)
 THIMUX  := tclsh thimux/thimux
 CURVES  := thimux/spec.tcl thimux/kit.tcl thimux/spice.tcl thimux/netlist.tcl thimux/curves.tcl
-MODEL   := $(CURVES) thimux/fit.tcl thimux/model.tcl thimux/predict.tcl
+FIT     := $(CURVES) thimux/fit.tcl
 
 # only sky130 has cells drawn so far
 SIGNOFF_NEEDS_sky130 := netlist layout cells
@@ -51,7 +51,7 @@ signoff: $(SIGNOFF_NEEDS_$(KIT))
 # device fits at the fifteen conditions and the two at low supply
 fit: $(BUILD)/fit/fits.dict
 
-$(BUILD)/fit/fits.dict: $(SPEC) $(MODEL)
+$(BUILD)/fit/fits.dict: $(SPEC) $(FIT)
 	$(THIMUX) fit $(SPEC) -out $(BUILD)/fit -jobs $(JOBS)
 
 heuristic: $(BUILD)/fit/fits.dict
