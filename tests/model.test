@@ -27,10 +27,6 @@ test model-pure-nor-value {pure NOR4 at 1.8 V, by hand: r = sqrt(4 kN / kP4)} -b
     thimux::model::switch_point [thimux::model::parameters [fits] stack] 1.8 0 5
 } -match near_mv -result [expr {(1.8 - 0.52 + sqrt(60.0) * 0.40) / (1 + sqrt(60.0))}]
 
-test model-equation4 {the closed form agrees with the hand value} -body {
-    thimux::model::equation4 1.8 0.40 0.52 [expr {sqrt(60.0)}]
-} -match near_mv -result [expr {(1.8 - 0.52 + sqrt(60.0) * 0.40) / (1 + sqrt(60.0))}]
-
 test model-paper-mixed {the paper's form of a mixed block is equation (4) with summed betas} -body {
     set parameters [thimux::model::parameters [fits] paper]
     set r [expr {sqrt((2 * 300e-6 / 4 + 4 * 3 * 300e-6) / (2 * 4 * 100e-6 + 3 * 100e-6 / 4))}]

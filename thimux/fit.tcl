@@ -58,8 +58,9 @@ proc thimux::fit::conditions {spec table set} {
 }
 
 # Device lines of one network of a kit cell, gates on vin and the output on
-# the given net. A single device is one that joins the output to a supply,
-# a stack is every device of the polarity, which must form a chain.
+# the given net. A single device is one that joins the output to a supply.
+# A stack is every device of the polarity, four of them, none of which joins
+# the output straight to a supply.
 proc thimux::fit::network {table role polarity shape output prefix} {
     set cell [thimux::kit::cell $table $role]
     set pins [thimux::kit::pins $table $cell]
@@ -225,11 +226,8 @@ proc thimux::fit::read_run {spec table condition dir} {
     }
 
     set curve {}
-    for {set nand 0} {$nand <= [dict get $spec gates_max]} {incr nand} {
-        for {set nor 0} {$nand + $nor <= [dict get $spec gates_max]} {incr nor} {
-            if {$nand + $nor == 0} continue
-            dict set curve a${nand}b$nor [thimux::curves::switch_point $curves $nand $nor]
-        }
+    foreach composition [thimux::predict::compositions [dict get $spec gates_max]] {
+        dict set curve a[join $composition b] [thimux::curves::switch_point $curves {*}$composition]
     }
     return [dict merge $condition [dict create window [list $low $high] devices $devices curve $curve]]
 }

@@ -1,5 +1,5 @@
 namespace eval thimux::model {
-    namespace export parameters switch_point equation4 heuristic
+    namespace export parameters switch_point heuristic
 
     variable forms {stack paper}
     variable bisections 60
@@ -89,11 +89,6 @@ proc thimux::model::switch_point {parameters vdd nand nor} {
         }
     }
     return [expr {($low + $high) / 2.0}]
-}
-
-# equation (4) in closed form
-proc thimux::model::equation4 {vdd vtn vtp r} {
-    return [expr {($vdd - $vtp + $r * $vtn) / (1.0 + $r)}]
 }
 
 # The paper's heuristic (section 3.1): for every output, the NAND count of a

@@ -85,13 +85,14 @@ proc thimux::predict::check_fits {spec fits} {
 # DC sweep of every block at every condition of the fits. Returns the block
 # output's vdd/2 crossing of each composition by condition, and the run times.
 proc thimux::predict::sweep {spec table fits dir jobs} {
+    variable gates_per_deck
     check_fits $spec $fits
-    set groups [groups [compositions [dict get $spec gates_max]] [set [namespace current]::gates_per_deck]]
+    set groups [groups [compositions [dict get $spec gates_max]] $gates_per_deck]
 
     set runs {}
     set plan {}
     dict for {name condition} [dict get $fits conditions] {
-        foreach key {corner temp vdd curve} {
+        foreach key {corner temp vdd low curve} {
             if {![dict exists $condition $key]} {
                 error "predict: condition $name has no '$key'"
             }

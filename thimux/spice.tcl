@@ -4,6 +4,9 @@ namespace eval thimux::spice {
     variable pending {}
     variable running 0
     variable finished {}
+    variable output {}
+    variable started {}
+    variable seconds 0.0
 
     # kits whose models need their own init file in the run folder
     variable spiceinit {
@@ -176,25 +179,27 @@ proc thimux::spice::start {run} {
         error "spice: run $dir: cannot start $program: $channel"
     }
     variable started
+    variable output
     dict set started $dir [clock milliseconds]
+    dict set output $dir ""
     chan configure $channel -blocking 0 -translation binary
-    chan event $channel readable [list [namespace current]::collect $channel $dir ""]
+    chan event $channel readable [list [namespace current]::collect $channel $dir]
 }
 
-proc thimux::spice::collect {channel dir text} {
+proc thimux::spice::collect {channel dir} {
     variable running
     variable finished
-    append text [read $channel]
-    if {![eof $channel]} {
-        chan event $channel readable [list [namespace current]::collect $channel $dir $text]
-        return
-    }
+    variable output
     variable started
     variable seconds
+    dict append output $dir [read $channel]
+    if {![eof $channel]} return
+
     chan configure $channel -blocking 1
     set status [catch {close $channel} message options]
     set seconds [expr {$seconds + ([clock milliseconds] - [dict get $started $dir]) / 1000.0}]
-    dict set finished $dir [list $status $message $options $text]
+    dict set finished $dir [list $status $message $options [dict get $output $dir]]
+    dict unset output $dir
     incr running -1
 }
 
