@@ -27,22 +27,22 @@ setup:
 kit: predict-short signoff
 
 curves: $(BUILD)/curves/curves.dict
-bank: $(BUILD)/bank/slice.dict
+bank: $(BUILD)/bank/bank.dict
 
 $(BUILD)/curves/curves.dict: $(SPEC) $(CURVES)
 	$(THIMUX) curves $(SPEC) -out $(BUILD)/curves
 
-$(BUILD)/bank/slice.dict: $(BUILD)/curves/curves.dict thimux/bank.tcl
+$(BUILD)/bank/bank.dict: $(BUILD)/curves/curves.dict thimux/bank.tcl
 	$(THIMUX) slice $(SPEC) -curves $< -out $(BUILD)/bank
 
-netlist: $(BUILD)/bank/slice.dict
+netlist: $(BUILD)/bank/bank.dict
 	$(THIMUX) netlist $(SPEC) -bank $< -out $(BUILD)/spice
 
-layout: $(BUILD)/bank/slice.dict
+layout: $(BUILD)/bank/bank.dict
 	$(THIMUX) layout $(SPEC) -bank $< -magic $(BUILD)/magic -gds $(BUILD)/gds
 
 # the configuration must list exactly the cells that the bank asks for
-cells: $(BUILD)/bank/slice.dict
+cells: $(BUILD)/bank/bank.dict
 	$(THIMUX) cells $(SPEC) -bank $< -config signoff/tflash_$(KIT).toml
 
 signoff: $(SIGNOFF_NEEDS_$(KIT))

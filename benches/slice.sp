@@ -1,5 +1,5 @@
-* slice: candidate transitions of tslice
-xdut vin trim2 trim1 trim0 out vdd vss tslice
+* slice: candidate transitions of tslice4
+xdut vin trim2 trim1 trim0 out vdd vss tslice4
 vdd vdd 0 {vdd}
 vss vss 0 0
 vin vin 0 0

@@ -151,7 +151,7 @@ test bank-table-step {the closing line gives the largest step in mV and LSB} -bo
     lindex [split [thimux::bank::format_table [thimux::bank::choose $spec $curves]] \n] end
 } -match glob -result {largest step * mV (* LSB)}
 
-test bank-cli-slice {thimux slice writes slice.dict and prints the table} -body {
+test bank-cli-slice {thimux slice writes bank.dict with the slice's output and prints the table} -body {
     set dir [helpers::run_dir bank cli]
     file mkdir $dir
     set channel [open [file join $dir curves.dict] w]
@@ -159,9 +159,10 @@ test bank-cli-slice {thimux slice writes slice.dict and prints the table} -body 
     close $channel
     set output [exec [info nameofexecutable] [file join $helpers::root thimux thimux] slice \
         [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] -out $dir]
-    set channel [open [file join $dir slice.dict] r]
-    set slice [string trim [read $channel]]
+    set channel [open [file join $dir bank.dict] r]
+    set slice [dict get [string trim [read $channel]] outputs 4]
     close $channel
+    dict unset slice gates_max
     list [lindex [split $output \n] 0] [llength [dict get $slice candidates]] \
         [expr {$slice eq [thimux::bank::choose $spec $curves]}]
 } -result {{output 4: span 600.00 mV, LSB 75.00 mV, ideal point 900.00 mV} 8 1}

@@ -4,8 +4,12 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. th
 package require thimux
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-proc candidate {nand nor} {
-    dict create nand $nand nor $nor gates [expr {$nand + $nor}]
+proc candidate {code nand nor} {
+    dict create code $code nand $nand nor $nor gates [expr {$nand + $nor}]
+}
+
+proc bank {output args} {
+    dict create kit sky130 outputs [dict create $output [dict create gates_max 12 candidates $args]]
 }
 
 # exit status and output of the cells command
@@ -27,10 +31,10 @@ proc run_cells {bank config} {
 
 test cells-config-one-line {a cells list on one line reads in order} -body {
     thimux::netlist::config_cells {[library]
-cells = ["tblk_a1b1", "tblk_a2b1", "tmux8", "tslice"]
+cells = ["tblk_a1b1", "tblk_a2b1", "tmux8", "tslice4"]
 layout = "build/sky130/gds/{cell}.gds"
 }
-} -result {tblk_a1b1 tblk_a2b1 tmux8 tslice}
+} -result {tblk_a1b1 tblk_a2b1 tmux8 tslice4}
 
 test cells-config-lines {a cells list over several lines with a trailing comma reads} -body {
     thimux::netlist::config_cells {[library]
@@ -38,11 +42,11 @@ cells = [
     "tblk_a1b1",
     "tblk_a2b1",
     "tmux8",
-    "tslice",
+    "tslice4",
 ]
 layout = "build/sky130/gds/{cell}.gds"
 }
-} -result {tblk_a1b1 tblk_a2b1 tmux8 tslice}
+} -result {tblk_a1b1 tblk_a2b1 tmux8 tslice4}
 
 test cells-config-no-key {a configuration without a cells key fails} -body {
     thimux::netlist::config_cells {[library]
@@ -65,36 +69,64 @@ test cells-config-space {a name with a space fails} -body {
 # compare_cells
 
 test cells-compare-missing {a built cell that is not listed is reported} -body {
-    thimux::netlist::compare_cells {tblk_a1b1 tslice} {tblk_a1b1 tmux8 tslice}
+    thimux::netlist::compare_cells {tblk_a1b1 tslice4} {tblk_a1b1 tmux8 tslice4}
 } -result {{not listed: tmux8}}
 
 test cells-compare-extra {a listed cell that is not built is reported} -body {
-    thimux::netlist::compare_cells {tblk_a1b1 tmux8 tslice} {tblk_a1b1 tslice}
+    thimux::netlist::compare_cells {tblk_a1b1 tmux8 tslice4} {tblk_a1b1 tslice4}
 } -result {{listed but not built: tmux8}}
 
 test cells-compare-both {a renamed block is reported on both sides} -body {
-    thimux::netlist::compare_cells {tblk_a2b1 tmux8 tslice} {tblk_a1b1 tmux8 tslice}
+    thimux::netlist::compare_cells {tblk_a2b1 tmux8 tslice4} {tblk_a1b1 tmux8 tslice4}
 } -result {{not listed: tblk_a1b1} {listed but not built: tblk_a2b1}}
 
 test cells-compare-order {equal sets in another order give no difference} -body {
-    list [thimux::netlist::compare_cells {tslice tmux8 tblk_a2b1 tblk_a1b1} {tblk_a1b1 tblk_a2b1 tmux8 tslice}] \
-        [thimux::netlist::compare_cells {tblk_a1b1 tblk_a2b1 tmux8 tslice} {tslice tmux8 tblk_a2b1 tblk_a1b1}]
+    list [thimux::netlist::compare_cells {tslice4 tmux8 tblk_a2b1 tblk_a1b1} {tblk_a1b1 tblk_a2b1 tmux8 tslice4}] \
+        [thimux::netlist::compare_cells {tblk_a1b1 tblk_a2b1 tmux8 tslice4} {tslice4 tmux8 tblk_a2b1 tblk_a1b1}]
 } -result {{} {}}
 
 # slice_cells
 
 test cells-slice-shared {a composition shared by two candidates gives one block} -body {
-    thimux::netlist::slice_cells [dict create candidates \
-        [list [candidate 4 7] [candidate 1 1] [candidate 4 7] [candidate 2 1]]]
-} -result {tblk_a4b7 tblk_a1b1 tblk_a2b1 tmux8 tslice}
+    thimux::netlist::slice_cells [bank 4 [candidate 0 4 7] [candidate 1 1 1] [candidate 2 4 7] [candidate 3 2 1]] 4
+} -result {tblk_a4b7 tblk_a1b1 tblk_a2b1 tmux8 tslice4}
 
 test cells-slice-no-candidates {a slice without candidates fails} -body {
-    thimux::netlist::slice_cells {kit sky130 output 4}
-} -returnCodes error -result {netlist: the slice has no candidates}
+    thimux::netlist::slice_cells {kit sky130 outputs {4 {gates_max 12}}} 4
+} -returnCodes error -result {netlist: output 4 has no candidates}
+
+test cells-slice-no-output {an output that the bank does not hold fails} -body {
+    thimux::netlist::slice_cells [bank 4 [candidate 0 1 1]] 3
+} -returnCodes error -result {netlist: the bank has no output 3}
+
+test cells-slice-no-outputs {a bank without outputs fails} -body {
+    thimux::netlist::slice_cells {kit sky130} 4
+} -returnCodes error -result {netlist: the bank has no outputs}
 
 test cells-slice-no-nor {a candidate without nor fails} -body {
-    thimux::netlist::slice_cells [dict create candidates [list [candidate 1 1] {nand 2 gates 2}]]
-} -returnCodes error -result {netlist: a candidate has no 'nor'}
+    thimux::netlist::slice_cells [bank 4 [candidate 0 1 1] {code 1 nand 2 gates 2}] 4
+} -returnCodes error -result {netlist: a candidate of output 4 has no 'nor'}
+
+test cells-slice-code-order {a candidate out of code order fails} -body {
+    thimux::netlist::slice_cells [bank 4 [candidate 1 1 1] [candidate 0 2 1]] 4
+} -returnCodes error -result {netlist: output 4 lists code 1 where code 0 belongs}
+
+# bank_cells
+
+test cells-bank-shared {blocks shared by two slices are listed once, tflash3 only with every output} -body {
+    set bank [dict create kit sky130 outputs [dict create \
+        1 [dict create candidates [list [candidate 0 0 4] [candidate 1 1 4]]] \
+        2 [dict create candidates [list [candidate 0 1 4] [candidate 1 1 2]]]]]
+    list [thimux::netlist::bank_cells $bank 3] [thimux::netlist::bank_cells $bank 1]
+} -result {{tblk_a0b4 tblk_a1b4 tblk_a1b2 tmux8 tslice1 tslice2} {tblk_a0b4 tblk_a1b4 tblk_a1b2 tmux8 tslice1 tslice2}}
+
+test cells-bank-whole {a bank of outputs 1 to 3 of a 2-bit converter ends in tflash3} -body {
+    set bank [dict create outputs [dict create \
+        3 [dict create candidates [list [candidate 0 2 0]]] \
+        1 [dict create candidates [list [candidate 0 0 2]]] \
+        2 [dict create candidates [list [candidate 0 1 1]]]]]
+    thimux::netlist::bank_cells $bank 2
+} -result {tblk_a0b2 tblk_a1b1 tblk_a2b0 tmux8 tslice1 tslice2 tslice3 tflash3}
 
 # command line
 

@@ -30,7 +30,7 @@ proc slice {} {
     global table macros drawn compositions
     if {![info exists drawn(slice)]} {
         set blocks [lmap composition $compositions {block {*}$composition}]
-        set drawn(slice) [thimux::layout::tslice $table $macros $blocks [mux]]
+        set drawn(slice) [thimux::layout::tslice $table $macros 4 $blocks [mux]]
     }
     return $drawn(slice)
 }
@@ -251,13 +251,13 @@ test layout-tmux8-anchors {the column anchors are distinct and at least one site
 
 test layout-tslice-seven {a slice of 7 blocks fails} -body {
     set blocks [lmap composition [lrange $compositions 0 6] {block {*}$composition}]
-    thimux::layout::tslice $table $macros $blocks [mux]
+    thimux::layout::tslice $table $macros 4 $blocks [mux]
 } -returnCodes error -result {layout: a slice takes 8 blocks, got 7}
 
 test layout-tslice-widths {blocks of unequal width fail} -body {
     set blocks [lmap composition [lrange $compositions 0 6] {block {*}$composition}]
     lappend blocks [thimux::layout::tblk $table $macros 2 1 3]
-    thimux::layout::tslice $table $macros $blocks [mux]
+    thimux::layout::tslice $table $macros 4 $blocks [mux]
 } -returnCodes error -result {layout: blocks of one slice must share a width}
 
 test layout-tslice-rows {the slice is 8 block rows over the mux row} -body {

@@ -100,7 +100,7 @@ foreach kit {sky130 sg13g2} {
 
 test netlist-tslice-order {candidate k drives mux input k} -body {
     set compositions {{4 7} {5 7} {5 6} {1 1} {5 4} {3 2} {2 1} {7 3}}
-    set text [thimux::netlist::tslice [thimux::kit::table sky130] $compositions]
+    set text [thimux::netlist::tslice [thimux::kit::table sky130] 4 $compositions]
     set lines [split $text \n]
     set mux [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^xmux }]]
     set ports [lrange [regexp -all -inline {\S+} [thimux::netlist::tmux8 [thimux::kit::table sky130]]] 2 end]
@@ -118,8 +118,20 @@ test netlist-tslice-order {candidate k drives mux input k} -body {
         }
         incr k
     }
-    list [lindex $mux end] $wrong
-} -result {tmux8 {}}
+    list [lindex $lines 0] [lindex $mux end] $wrong
+} -result {{.subckt tslice4 vin trim[2] trim[1] trim[0] out vdd vss} tmux8 {}}
+
+test netlist-tflash3-ports {output N drives therm[N-1] from trim(N-1)} -body {
+    set text [thimux::netlist::tflash3 {1 2 3 4 5 6 7}]
+    set lines [split $text \n]
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
+    set slice3 [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^xslice3 }]]
+    list [llength $ports] [join [lrange $ports 0 3]] [join [lrange $ports 22 end]] [join [lrange $slice3 1 end]]
+} -result {31 {vin trim0[2] trim0[1] trim0[0]} {therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] therm[0] vdd vss} {vin trim2[2] trim2[1] trim2[0] therm[2] vdd vss tslice3}}
+
+test netlist-tflash3-gap {a converter with an output missing fails} -body {
+    thimux::netlist::tflash3 {1 2 4}
+} -returnCodes error -result {netlist: the converter needs outputs 1 to 3 in order, got 1, 2, 4}
 
 foreach {case nand nor message} {
     both-zero  0  0 {a block needs at least one gate}
@@ -133,11 +145,11 @@ foreach {case nand nor message} {
 }
 
 test netlist-tslice-seven {a slice of 7 candidates fails} -body {
-    thimux::netlist::tslice [thimux::kit::table sky130] {{1 1} {1 2} {2 1} {1 3} {3 1} {2 3} {3 2}}
+    thimux::netlist::tslice [thimux::kit::table sky130] 4 {{1 1} {1 2} {2 1} {1 3} {3 1} {2 3} {3 2}}
 } -returnCodes error -match glob -result {*8 candidates, got 7*}
 
 test netlist-tslice-bad-count {a slice with an empty block fails} -body {
-    thimux::netlist::tslice [thimux::kit::table sky130] {{1 1} {1 2} {2 1} {1 3} {3 1} {2 3} {3 2} {0 0}}
+    thimux::netlist::tslice [thimux::kit::table sky130] 4 {{1 1} {1 2} {2 1} {1 3} {3 1} {2 3} {3 2} {0 0}}
 } -returnCodes error -match glob -result {*at least one gate*}
 
 # Every case (code k and one polarity) is one point of a DC sweep of a case

@@ -221,6 +221,8 @@ proc thimux::cli::cmd_slice {spec arguments} {
     }
 
     set slice [thimux::bank::choose $spec $curves]
-    write_dict [file join [dict get $options out] slice.dict] $slice
+    dict set slice gates_max [dict get $spec gates_max]
+    set bank [dict create kit [dict get $spec kit] outputs [dict create [dict get $slice output] $slice]]
+    write_dict [file join [dict get $options out] bank.dict] $bank
     puts [thimux::bank::format_table $slice]
 }

@@ -771,7 +771,7 @@ proc thimux::layout::assign_tracks {drawing pins nets tracks} {
 # rows flipped in turn so that they share rails. Supplies and vin run up the
 # left edge on met2, each candidate output reaches its mux column on a met3
 # track in its own row.
-proc thimux::layout::tslice {table macros blocks mux} {
+proc thimux::layout::tslice {table macros output blocks mux} {
     set kit [kit_of $table]
     set height [dict get $table row_height]
     set site [dict get $table site]
@@ -795,7 +795,7 @@ proc thimux::layout::tslice {table macros blocks mux} {
 
     set rows [expr {[llength $blocks] + 1}]
     set width [expr {max($block_width, $x_mux + [dict get $mux width])}]
-    set drawing [drawing $kit tslice $width [expr {$rows * $height}]]
+    set drawing [drawing $kit [thimux::netlist::tslice_name $output] $width [expr {$rows * $height}]]
     dict set drawing ports {vin trim[2] trim[1] trim[0] out vdd vss}
 
     set mux_nets {y out vdd vdd vss vss trim[0] trim[0] trim[1] trim[1] trim[2] trim[2]}
@@ -897,20 +897,26 @@ proc thimux::layout::row_y {local y orient height} {
     return [expr {$y + $local}]
 }
 
-# every cell of a slice, as drawings
-proc thimux::layout::slice {table slice gates_max} {
+# Every cell of one output's slice, as drawings. Every block of the slice
+# takes as many gate slots as the output's gate limit.
+proc thimux::layout::slice {table bank output} {
     set cells [concat [dict values [dict get $table cells]] [dict values [dict get $table fills]]]
     set macros [lef $table [lsearch -all -inline -not $cells {}]]
+    set composition [thimux::netlist::slice_blocks $bank $output]
+    if {![dict exists $bank outputs $output gates_max]} {
+        error "layout: output $output of the bank has no gate limit"
+    }
+    set slots [dict get $bank outputs $output gates_max]
     set blocks {}
     set drawings {}
-    foreach block [thimux::netlist::slice_blocks $slice] {
-        set drawing [tblk $table $macros {*}$block $gates_max]
+    foreach block $composition {
+        set drawing [tblk $table $macros {*}$block $slots]
         lappend blocks $drawing
         dict set drawings [dict get $drawing name] $drawing
     }
     set mux [tmux8 $table $macros]
     dict set drawings tmux8 $mux
-    dict set drawings tslice [tslice $table $macros $blocks $mux]
+    dict set drawings [thimux::netlist::tslice_name $output] [tslice $table $macros $output $blocks $mux]
     return $drawings
 }
 
@@ -919,12 +925,12 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_layout {spec arguments} {
     set options [options $arguments {bank magic gds}]
     require $options {bank magic gds}
-    set slice [read_dict [dict get $options bank]]
+    set bank [read_dict [dict get $options bank]]
     set table [thimux::kit::table [dict get $spec kit]]
     if {[dict get $table magicrc] eq "" || ![file readable [dict get $table magicrc]]} {
         fail "kit [dict get $spec kit] has no Magic set-up"
     }
-    set drawings [thimux::layout::slice $table $slice [dict get $spec gates_max]]
+    set drawings [thimux::layout::slice $table $bank [dict get $spec slice]]
 
     # fresh folders, since Magic would load a stale cell of the same name
     set magic [file normalize [dict get $options magic]]

@@ -1,5 +1,5 @@
 namespace eval thimux::netlist {
-    namespace export tblk_name tblk tmux8 tslice instance
+    namespace export tblk_name tblk tmux8 tslice tflash3 instance
 }
 
 proc thimux::netlist::tblk_name {nand nor} {
@@ -64,11 +64,12 @@ proc thimux::netlist::tmux8 {table} {
 
 # Candidates are listed by switching point, lowest first, and candidate k
 # drives data input k.
-proc thimux::netlist::tslice {table candidates} {
+proc thimux::netlist::tslice {table output candidates} {
     if {[llength $candidates] != 8} {
         error "netlist: a slice takes 8 candidates, got [llength $candidates]"
     }
-    set lines [list ".subckt tslice vin trim\[2\] trim\[1\] trim\[0\] out vdd vss"]
+    set name [tslice_name $output]
+    set lines [list ".subckt $name vin trim\[2\] trim\[1\] trim\[0\] out vdd vss"]
     set k 0
     foreach composition $candidates {
         lassign $composition nand nor
@@ -77,37 +78,112 @@ proc thimux::netlist::tslice {table candidates} {
         incr k
     }
     lappend lines "xmux cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 trim\[2\] trim\[1\] trim\[0\] out vdd vss tmux8"
-    lappend lines ".ends tslice"
+    lappend lines ".ends $name"
     return [join $lines \n]\n
 }
 
-# candidate compositions of a slice, in code order
-proc thimux::netlist::slice_blocks {slice} {
+proc thimux::netlist::tslice_name {output} {
+    if {![string is entier -strict $output] || $output < 1} {
+        error "netlist: '$output' is not an output"
+    }
+    return tslice$output
+}
+
+# Output N drives therm[N-1] and takes trim(N-1)[2:0], so therm[0] switches
+# first as vin rises.
+proc thimux::netlist::tflash3_ports {count} {
+    set ports vin
+    for {set index 0} {$index < $count} {incr index} {
+        lappend ports "trim${index}\[2\]" "trim${index}\[1\]" "trim${index}\[0\]"
+    }
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        lappend ports "therm\[$index\]"
+    }
+    return [concat $ports vdd vss]
+}
+
+proc thimux::netlist::tflash3 {outputs} {
+    set count [llength $outputs]
+    set lines [list ".subckt tflash3 [join [tflash3_ports $count]]"]
+    set index 0
+    foreach output $outputs {
+        if {$output != $index + 1} {
+            error "netlist: the converter needs outputs 1 to $count in order, got [join $outputs {, }]"
+        }
+        lappend lines "xslice$output vin trim${index}\[2\] trim${index}\[1\] trim${index}\[0\] therm\[$index\] vdd vss [tslice_name $output]"
+        incr index
+    }
+    lappend lines ".ends tflash3"
+    return [join $lines \n]\n
+}
+
+proc thimux::netlist::bank_outputs {bank} {
+    if {![dict exists $bank outputs] || [dict size [dict get $bank outputs]] == 0} {
+        error "netlist: the bank has no outputs"
+    }
+    return [lsort -integer [dict keys [dict get $bank outputs]]]
+}
+
+# candidate compositions of one output's slice, in code order
+proc thimux::netlist::slice_blocks {bank output} {
+    if {$output ni [bank_outputs $bank]} {
+        error "netlist: the bank has no output $output"
+    }
+    set slice [dict get $bank outputs $output]
     if {![dict exists $slice candidates]} {
-        error "netlist: the slice has no candidates"
+        error "netlist: output $output has no candidates"
     }
     set blocks {}
+    set code 0
     foreach candidate [dict get $slice candidates] {
-        foreach key {nand nor} {
+        foreach key {code nand nor} {
             if {![dict exists $candidate $key]} {
-                error "netlist: a candidate has no '$key'"
+                error "netlist: a candidate of output $output has no '$key'"
             }
         }
+        if {[dict get $candidate code] != $code} {
+            error "netlist: output $output lists code [dict get $candidate code] where code $code belongs"
+        }
         lappend blocks [list [dict get $candidate nand] [dict get $candidate nor]]
+        incr code
     }
     return $blocks
 }
 
-# every cell that a slice needs, leaves first
-proc thimux::netlist::slice_cells {slice} {
+# every cell that one output's slice needs, leaves first
+proc thimux::netlist::slice_cells {bank output} {
     set cells {}
-    foreach block [slice_blocks $slice] {
+    foreach block [slice_blocks $bank $output] {
         set name [tblk_name {*}$block]
         if {$name ni $cells} {
             lappend cells $name
         }
     }
-    return [concat $cells tmux8 tslice]
+    return [concat $cells tmux8 [tslice_name $output]]
+}
+
+# every cell of the converter, leaves first; tflash3 only once all outputs
+# of the code are in the bank
+proc thimux::netlist::bank_cells {bank bits} {
+    set blocks {}
+    set slices {}
+    foreach output [bank_outputs $bank] {
+        foreach cell [slice_cells $bank $output] {
+            if {[string match tblk_* $cell] && $cell ni $blocks} {
+                lappend blocks $cell
+            }
+        }
+        lappend slices [tslice_name $output]
+    }
+    set cells [concat $blocks tmux8 $slices]
+    set all {}
+    for {set output 1} {$output < (1 << $bits)} {incr output} {
+        lappend all $output
+    }
+    if {[bank_outputs $bank] eq $all} {
+        lappend cells tflash3
+    }
+    return $cells
 }
 
 namespace eval thimux::cli {}
@@ -115,27 +191,34 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_netlist {spec arguments} {
     set options [options $arguments {bank out}]
     require $options {bank out}
-    set slice [read_dict [dict get $options bank]]
+    set bank [read_dict [dict get $options bank]]
     set table [thimux::kit::table [dict get $spec kit]]
-    set blocks [thimux::netlist::slice_blocks $slice]
+    set outputs [thimux::netlist::bank_outputs $bank]
 
-    set texts [dict create tmux8 [thimux::netlist::tmux8 $table] \
-        tslice [thimux::netlist::tslice $table $blocks]]
-    foreach block $blocks {
-        dict set texts [thimux::netlist::tblk_name {*}$block] [thimux::netlist::tblk $table {*}$block]
+    set texts [dict create tmux8 [thimux::netlist::tmux8 $table]]
+    foreach output $outputs {
+        set blocks [thimux::netlist::slice_blocks $bank $output]
+        dict set texts [thimux::netlist::tslice_name $output] [thimux::netlist::tslice $table $output $blocks]
+        foreach block $blocks {
+            dict set texts [thimux::netlist::tblk_name {*}$block] [thimux::netlist::tblk $table {*}$block]
+        }
+    }
+    set cells [thimux::netlist::bank_cells $bank [dict get $spec bits]]
+    if {"tflash3" in $cells} {
+        dict set texts tflash3 [thimux::netlist::tflash3 $outputs]
     }
 
     set directory [dict get $options out]
     file mkdir $directory
-    foreach cell [thimux::netlist::slice_cells $slice] {
+    foreach cell $cells {
         set channel [open [file join $directory $cell.spice] w]
         puts -nonewline $channel "* $cell, written by thimux netlist\n[dict get $texts $cell]"
         close $channel
     }
     set channel [open [file join $directory cells.txt] w]
-    puts $channel [join [thimux::netlist::slice_cells $slice] \n]
+    puts $channel [join $cells \n]
     close $channel
-    puts "[llength [dict keys $texts]] cells in $directory"
+    puts "[llength $cells] cells in $directory"
 }
 
 # cell list of a sign-off configuration
@@ -177,7 +260,7 @@ proc thimux::netlist::compare_cells {listed built} {
 proc thimux::cli::cmd_cells {spec arguments} {
     set options [options $arguments {bank config}]
     require $options {bank config}
-    set built [thimux::netlist::slice_cells [read_dict [dict get $options bank]]]
+    set built [thimux::netlist::slice_cells [read_dict [dict get $options bank]] [dict get $spec slice]]
     set listed [thimux::netlist::config_cells [read_file [dict get $options config]]]
     set problems [thimux::netlist::compare_cells $listed $built]
     if {[llength $problems]} {
