@@ -6,14 +6,15 @@ JOBS    ?= $(shell nproc)
 SPEC    := specs/tflash3_$(KIT).spec
 BUILD   := build/$(KIT)
 THIMUX  := tclsh thimux/thimux
-CURVES  := thimux/spec.tcl thimux/kit.tcl thimux/spice.tcl thimux/netlist.tcl thimux/curves.tcl
-FIT     := $(CURVES) thimux/fit.tcl
+CURVES  := thimux/spec.tcl thimux/kit.tcl thimux/spice.tcl thimux/netlist.tcl thimux/curves.tcl thimux/fit.tcl
+FIT     := $(CURVES)
+BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 
 # only sky130 has cells drawn so far
 SIGNOFF_NEEDS_sky130 := netlist layout cells
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves bank netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -27,13 +28,23 @@ setup:
 kit: predict-short signoff
 
 curves: $(BUILD)/curves/curves.dict
+mismatch: $(BUILD)/mismatch/mismatch.dict
 bank: $(BUILD)/bank/bank.dict
 
+# current balance at the fifteen conditions and the two at low supply
 $(BUILD)/curves/curves.dict: $(SPEC) $(CURVES)
-	$(THIMUX) curves $(SPEC) -out $(BUILD)/curves
+	$(THIMUX) curves $(SPEC) -out $(BUILD)/curves -jobs $(JOBS)
 
-$(BUILD)/bank/bank.dict: $(BUILD)/curves/curves.dict thimux/bank.tcl
-	$(THIMUX) slice $(SPEC) -curves $< -out $(BUILD)/bank
+$(BUILD)/mismatch/mismatch.dict: $(SPEC) $(CURVES)
+	$(THIMUX) mismatch $(SPEC) -out $(BUILD)/mismatch -jobs $(JOBS)
+
+$(BUILD)/bank/bank.dict: $(BUILD)/curves/curves.dict $(BUILD)/mismatch/mismatch.dict $(BANK)
+	$(THIMUX) bank $(SPEC) -curves $(BUILD)/curves/curves.dict -mismatch $(BUILD)/mismatch/mismatch.dict \
+		-out $(BUILD)/bank
+
+# the committed bank report
+bank-report: $(BUILD)/bank/bank.dict
+	tclsh doc/reports/write_bank.tcl $(KIT) $(BUILD)/bank/report.txt doc/reports/bank_$(KIT).txt
 
 netlist: $(BUILD)/bank/bank.dict
 	$(THIMUX) netlist $(SPEC) -bank $< -out $(BUILD)/spice

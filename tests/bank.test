@@ -5,176 +5,223 @@ package require thimux
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set spec [thimux::spec::read [file join $helpers::root specs tflash3_sky130.spec]]
+set table [thimux::kit::table sky130]
 
-# Equal slopes put a block of a and b at vnor + (vnand - vnor) a/(a+b), so
-# with vnor 0.6 V and vnand 1.2 V the span is 600 mV and the LSB 75 mV.
-set curves [helpers::linear_curves 0.6 1.2 1e-4 1e-4 121 1.8]
-
-proc point {nand nor vsw} {
-    dict create nand $nand nor $nor gates [expr {$nand + $nor}] vsw $vsw
+# Equal slopes put a block of a and b at vnor + (vnand - vnor) a/(a+b).
+proc condition {corner temp low vnor vnand {slope 1e-4} {vdd 1.8}} {
+    dict merge [helpers::linear_curves $vnor $vnand $slope $slope 361 $vdd] \
+        [dict create corner $corner temp $temp low $low]
 }
 
-proc picks {chosen} {
-    lmap pick $chosen {list [dict get $pick nand] [dict get $pick nor]}
+set curves [dict create kit sky130 vdd 1.8 conditions [dict create \
+    tt_27 [condition tt 27 0 0.6 1.2] \
+    ss_-40 [condition ss -40 0 0.62 1.0 0.8e-4] \
+    ss_-40_1.62V [condition ss -40 1 0.62 0.78 0.8e-4 1.62]]]
+
+# a spread of sigma amperes on every gate at every input
+proc mismatch {sigma} {
+    set base [condition tt 27 0 0.6 1.2]
+    set flat [lrepeat [llength [dict get $base vin]] $sigma]
+    dict merge $base [dict create nand_sigma $flat nor_sigma $flat draws 240 seeds {1 2} checks {}]
 }
 
-test bank-targets {targets are spaced step_lsb around the ideal point of the output} -body {
-    set slice [thimux::bank::targets $spec 0.6 1.2]
-    list [dict get $slice output] [dict get $slice span] [dict get $slice lsb] [dict get $slice ideal] \
-        {*}[dict get $slice targets]
-} -match near -result {4 0.6 0.075 0.9
-    0.834375 0.853125 0.871875 0.890625 0.909375 0.928125 0.946875 0.965625}
+proc compositions {bank output} {
+    lmap candidate [dict get $bank outputs $output candidates] {
+        list [dict get $candidate nand] [dict get $candidate nor]
+    }
+}
 
-test bank-targets-low-output {output 1 is one LSB above the pure NOR4 point} -body {
-    dict get [thimux::bank::targets [dict replace $spec slice 1 candidates 2 step_lsb 1.0] 0.6 1.2] targets
-} -match near -result {0.6375 0.7125}
+# pool
 
-test bank-targets-span {a span that is not positive fails} -body {
-    thimux::bank::targets $spec 0.9 0.8
-} -returnCodes error -match glob -result {*not above pure nor4*}
+test bank-pool-three {compositions of up to three gates in lowest terms, by NAND4 share} -body {
+    thimux::bank::pool 3
+} -result {{0 1} {1 2} {1 1} {2 1} {1 0}}
 
-test bank-nearer-lower {the nearer point below the target is chosen} -body {
-    picks [thimux::bank::assign {0.9} [list [point 1 1 0.89] [point 2 1 0.92]]]
-} -result {{1 1}}
+test bank-pool-no-multiples {no multiple of a ratio is in the pool} -body {
+    set pool [thimux::bank::pool 12]
+    list [expr {{2 2} in $pool}] [expr {{6 4} in $pool}] [expr {{5 7} in $pool}] [llength $pool]
+} -result {0 0 1 47}
 
-test bank-nearer-upper {the nearer point above the target is chosen} -body {
-    picks [thimux::bank::assign {0.9} [list [point 1 1 0.87] [point 2 1 0.91]]]
-} -result {{2 1}}
+test bank-pool-bad {a gate limit that is not a count fails} -body {
+    thimux::bank::pool 0
+} -returnCodes error -result {bank: gate limit '0' is not a count}
 
-test bank-tie-gates-upper {a tie goes to fewer gates above the target} -body {
-    picks [thimux::bank::assign {0.90625} [list [point 2 3 0.875] [point 1 1 0.9375]]]
-} -result {{1 1}}
+# ideal ratios
 
-test bank-tie-gates-lower {a tie goes to fewer gates below the target} -body {
-    picks [thimux::bank::assign {0.90625} [list [point 1 1 0.875] [point 2 3 0.9375]]]
-} -result {{1 1}}
+test bank-ideal-ratios {with equal slopes output i sits at a share of (i-1)/6} -body {
+    thimux::bank::ideal_ratios $spec [dict get $curves conditions tt_27]
+} -match near -result {0.2 0.5 1.0 2.0 5.0}
 
-test bank-tie-lower {a tie in distance and gates goes to the lower point} -body {
-    picks [thimux::bank::assign {0.90625} [list [point 3 2 0.9375] [point 2 3 0.875]]]
-} -result {{2 3}}
+test bank-ideal-ratios-slopes {a steeper NAND4 current moves every ideal ratio down by the slope ratio} -body {
+    set steep [dict merge [helpers::linear_curves 0.6 1.2 1e-4 2e-4 361 1.8] {corner tt temp 27 low 0}]
+    thimux::bank::ideal_ratios $spec $steep
+} -match near -result {0.1 0.25 0.5 1.0 2.5}
 
-test bank-same-point {compositions at one switching point count once} -body {
-    picks [thimux::bank::assign {0.85 0.9} [list [point 4 4 0.9] [point 1 1 0.9] [point 3 3 0.9]]]
-} -returnCodes error -result {bank: only 1 distinct switching point for 2 candidates}
+# pair figures
 
-test bank-same-point-most {of compositions at one point the most gates is chosen} -body {
-    picks [thimux::bank::assign {0.9} [list [point 4 4 0.9] [point 1 1 0.9] [point 3 3 0.9]]]
-} -result {{4 4}}
+test bank-pair-dnl-floor {a pair under the LSB floor gives no figure} -body {
+    set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.720}}
+    list [thimux::bank::pair_dnl $table 0 0 0.021] [format %.3f [thimux::bank::pair_dnl $table 0 0 0.019]]
+} -result {{} 2.500}
 
-test bank-same-point-most-order {the most gates is chosen in either order of the list} -body {
-    picks [thimux::bank::assign {0.9} [list [point 1 1 0.9] [point 3 3 0.9] [point 6 6 0.9] [point 2 2 0.9]]]
-} -result {{6 6}}
+test bank-meets-limit {a table meets a limit just above its DNL and misses one just below} -body {
+    # steps of 30, 36, 24, 30, 30 and 30 mV: largest |DNL| 0.2 LSB
+    set table {{0.600} {0.630} {0.666} {0.690} {0.720} {0.750} {0.780}}
+    list [thimux::bank::meets $table 0.021 0.201 {}] [thimux::bank::meets $table 0.021 0.199 {}]
+} -result {{0 0} {}}
 
-test bank-order-kept {two targets nearest one point take it and its upper neighbour} -body {
-    picks [thimux::bank::assign {0.49 0.52} [list [point 1 2 0.45] [point 1 1 0.5] [point 2 1 0.55]]]
-} -result {{1 1} {2 1}}
+test bank-holds-inl {a design within the DNL limit but over the INL limit does not hold} -body {
+    # DNL 0.3, 0.3, -0.3, -0.3 piles the INL up to 0.6
+    set table {{0} {.030} {.069} {.108} {.129} {.150} {.180}}
+    list [thimux::bank::holds [list $table] 0.021 {0.35 0.65} {{}}] [thimux::bank::holds [list $table] 0.021 {0.35 0.55} {{}}]
+} -result {{{0 0}} {}}
 
-test bank-order-kept-lower {two targets nearest one point take it and its lower neighbour} -body {
-    picks [thimux::bank::assign {0.48 0.51} [list [point 1 2 0.45] [point 1 1 0.5] [point 2 1 0.55]]]
-} -result {{1 2} {1 1}}
+# yield
 
-test bank-nearest-distinct {distinct nearest points are the choice} -body {
-    set points [list [point 0 1 0.30] [point 1 3 0.41] [point 1 2 0.43] [point 2 3 0.47] \
-        [point 1 1 0.50] [point 3 2 0.53] [point 2 1 0.56] [point 3 1 0.60]]
-    picks [thimux::bank::assign {0.40 0.44 0.52 0.59} $points]
-} -result {{1 3} {1 2} {3 2} {3 1}}
+test bank-yield-none {no spread keeps a straight table at a yield of 1} -body {
+    set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
+    thimux::bank::yield $table [lrepeat 7 {0.0}] [thimux::bank::normals 1 50 7] 0.021 0.5
+} -result 1.0
 
-test bank-points-incomplete {a point without vsw fails} -body {
-    thimux::bank::assign {0.9} [list {nand 1 nor 1 gates 2}]
-} -returnCodes error -match glob -result {*has no 'vsw'}
+test bank-yield-order {a wider spread never yields more, in either order of the outputs} -body {
+    set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
+    set normals [thimux::bank::normals 1 200 7]
+    set small [lrepeat 7 {0.004}]
+    set large [lrepeat 7 {0.012}]
+    set yields [list [thimux::bank::yield $table $small $normals 0.021 0.5] \
+        [thimux::bank::yield $table $large $normals 0.021 0.5]]
+    list [expr {[lindex $yields 0] > [lindex $yields 1]}] [expr {[lindex $yields 1] < 0.9}]
+} -result {1 1}
 
-test bank-compositions {every composition up to gates_max, multiples included} -body {
-    set points [thimux::bank::compositions [dict replace $spec gates_max 4] $curves]
-    list [llength $points] [lsort [picks $points]] \
-        [lsort -real -unique [lmap point $points {format %.4f [dict get $point vsw]}]]
-} -result {14 {{0 1} {0 2} {0 3} {0 4} {1 0} {1 1} {1 2} {1 3} {2 0} {2 1} {2 2} {3 0} {3 1} {4 0}} {0.6000 0.7500 0.8000 0.9000 1.0000 1.0500 1.2000}}
+test bank-yield-hand {one output moved half an LSB by a fixed draw fails, a smaller move passes} -body {
+    set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
+    set sigmas {{0} {0} {0} {0.001} {0} {0} {0}}
+    list [thimux::bank::yield $table $sigmas {{0 0 0 15.1 0 0 0}} 0.021 0.5] \
+        [thimux::bank::yield $table $sigmas {{0 0 0 14.9 0 0 0}} 0.021 0.5]
+} -result {0.0 1.0}
 
-test bank-choose {every candidate is distinct, ascending and near its target} -body {
-    set slice [thimux::bank::choose $spec $curves]
-    set candidates [dict get $slice candidates]
-    set vsw [lmap candidate $candidates {dict get $candidate vsw}]
-    list [lmap candidate $candidates {dict get $candidate code}] \
-        [expr {$vsw eq [lsort -real -unique $vsw]}] \
-        [llength [lsort -unique [picks $candidates]]] \
-        [lmap candidate $candidates {expr {abs([dict get $candidate error_mv]) < 0.5 * 75.0}}] \
-        [lmap candidate $candidates {expr {[dict get $candidate gates] <= 12}}]
-} -result {{0 1 2 3 4 5 6 7} 1 8 {1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1}}
+test bank-normals {fixed-seed draws repeat and have about zero mean and unit spread} -body {
+    set rows [thimux::bank::normals 7 500 8]
+    set values [concat {*}$rows]
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    list [expr {$rows eq [thimux::bank::normals 7 500 8]}] [expr {$rows ne [thimux::bank::normals 8 500 8]}] \
+        [expr {abs($mean) < 0.05}] [expr {abs([thimux::curves::spread $values] - 1.0) < 0.05}]
+} -result {1 1 1 1}
 
-test bank-choose-values {candidate fields agree with the curves and targets} -body {
-    set slice [thimux::bank::choose $spec $curves]
+# build
+
+test bank-build {every output holds eight candidates in switching order within its gate limit and the limits} -body {
+    set bank [thimux::bank::build $spec $curves [mismatch 0.0]]
     set wrong {}
-    foreach candidate [dict get $slice candidates] target [dict get $slice targets] {
-        dict with candidate {}
-        if {abs($vsw - [thimux::curves::switch_point $curves $nand $nor]) > 1e-12
-                || $gates != $nand + $nor
-                || abs($error_mv - 1000.0 * ($vsw - $target)) > 1e-9} {
-            lappend wrong $code
+    dict for {output slice} [dict get $bank outputs] {
+        set previous -1
+        foreach candidate [dict get $slice candidates] {
+            if {[dict get $candidate vsw] <= $previous} {
+                lappend wrong "output $output code [dict get $candidate code] out of order"
+            }
+            if {[dict get $candidate gates] > 12} {
+                lappend wrong "output $output code [dict get $candidate code] over the gate limit"
+            }
+            set previous [dict get $candidate vsw]
+        }
+        if {[llength [dict get $slice candidates]] != 8} {
+            lappend wrong "output $output has [llength [dict get $slice candidates]] candidates"
         }
     }
-    list [format %.6f [dict get $slice vnor]] [format %.6f [dict get $slice vnand]] $wrong
-} -result {0.600000 1.200000 {}}
+    dict for {name result} [dict get $bank conditions] {
+        if {![dict get $result low] && ([dict get $result dnl_max] > 0.35 || [dict get $result inl_max] > 0.35)} {
+            lappend wrong "$name over the limits"
+        }
+    }
+    list [dict keys [dict get $bank outputs]] [lindex [compositions $bank 1] 0] [lindex [compositions $bank 7] end] \
+        [dict get $bank yield] $wrong
+} -match glob -result {{1 2 3 4 5 6 7} {0 *} {* 0} 1.0 {}}
 
-# With at most 4 gates the 5-gate blocks 2/5 (840 mV) and 3/5 (960 mV)
-# would be nearest to the two inner targets (862.5 and 937.5 mV).
-test bank-gates-max {a block of gates_max+1 gates is never chosen} -body {
-    set narrow [dict replace $spec gates_max 4 candidates 4 step_lsb 1.0]
-    set wide [dict replace $narrow gates_max 5]
-    list [lmap candidate [dict get [thimux::bank::choose $narrow $curves] candidates] {dict get $candidate gates}] \
-        [picks [dict get [thimux::bank::choose $wide $curves] candidates]]
-} -result {{4 3 4 3} {{1 2} {2 3} {3 2} {2 1}}}
+test bank-build-smaller {the search ends with fewer gates than the first design} -body {
+    set bank [thimux::bank::build $spec $curves [mismatch 0.0]]
+    set limits [thimux::bank::limits $spec]
+    set first [thimux::bank::initial $spec $limits {{0.2 0.2} {0.5 0.5} {1 1} {2 2} {5 5}}]
+    expr {[thimux::bank::total_gates $bank] < [thimux::bank::design_gates $first]}
+} -result 1
 
-test bank-too-few {fewer distinct points than candidates fails} -body {
-    thimux::bank::choose [dict replace $spec gates_max 2] $curves
-} -returnCodes error -result {bank: only 3 distinct switching points for 8 candidates}
+test bank-build-limit {with blocks of up to 5 gates output 2 cannot hold a DNL of 0.01 LSB} -body {
+    thimux::bank::build [dict replace $spec block_gates {12 5 12 12 12 12 12} bank_dnl_lsb 0.01] $curves [mismatch 0.0]
+} -returnCodes error -match glob -result {bank: no design within the gate limits 12/5/12/12/12/12/12 keeps*}
 
-test bank-missing-curve {a missing curve fails} -body {
-    thimux::bank::choose $spec [dict remove $curves nor]
-} -returnCodes error -result {curves: no 'nor' curve}
+test bank-build-scaled {a gate spread that the smallest blocks cannot average scales candidates up} -body {
+    set bank [thimux::bank::build $spec $curves [mismatch 1.5e-6]]
+    list [expr {[dict get $bank scale_steps] > 0}] [expr {[thimux::bank::total_gates $bank] > [dict get $bank nominal_gates]}]
+} -result {1 1}
 
-test bank-table {the table has a header with span and LSB and one row a candidate} -body {
-    set lines [split [thimux::bank::format_table [thimux::bank::choose $spec $curves]] \n]
-    list [llength $lines] [lindex $lines 0] [regexp -all -inline {\S+} [lindex $lines 1]] \
-        [llength [regexp -all -inline {\S+} [lindex $lines 2]]]
-} -result {11 {output 4: span 600.00 mV, LSB 75.00 mV, ideal point 900.00 mV} {code NAND4 NOR4 gates switching mV target mV error mV step mV} 7}
+test bank-build-low-reported {a low-supply condition over the limits is kept and marked} -body {
+    set bank [thimux::bank::build $spec $curves [mismatch 0.0]]
+    lassign [thimux::bank::condition_rows $spec $bank 1] rows missed
+    list [llength $rows] [dict get $bank conditions ss_-40_1.62V low] $missed
+} -match glob -result {1 1 *}
 
-test bank-step {the largest step is found wherever it lies, in both orders} -body {
-    set low [dict create lsb 0.075 candidates [list [point 1 1 0.80] [point 2 1 0.83] [point 3 1 0.84]]]
-    set high [dict create lsb 0.075 candidates [list [point 1 1 0.80] [point 2 1 0.81] [point 3 1 0.84]]]
-    list [format %.4f [thimux::bank::largest_step $low]] [format %.4f [thimux::bank::largest_step $high]]
-} -result {0.0300 0.0300}
+test bank-build-no-typical {curves without tt_27 fail} -body {
+    thimux::bank::build $spec [dict create kit sky130 conditions [dict create ss_-40 [dict get $curves conditions ss_-40]]] [mismatch 0.0]
+} -returnCodes error -result {bank: the curves hold no tt_27 condition}
 
-test bank-step-one {a step of a single candidate fails} -body {
-    thimux::bank::largest_step [dict create candidates [list [point 1 1 0.8]]]
-} -returnCodes error -result {bank: a step needs two candidates}
+test bank-build-other-kit {a spread of another kit fails} -body {
+    thimux::bank::build $spec $curves [dict replace [mismatch 0.0] kit nokit]
+} -returnCodes error -result {bank: the mismatch spread is not of sky130 at tt 27 C}
 
-test bank-table-step {the closing line gives the largest step in mV and LSB} -body {
-    lindex [split [thimux::bank::format_table [thimux::bank::choose $spec $curves]] \n] end
-} -match glob -result {largest step * mV (* LSB)}
+test bank-limits-count {a gate limit list of the wrong length fails} -body {
+    thimux::bank::limits [dict replace $spec block_gates {12 12 12}]
+} -returnCodes error -result {bank: block_gates gives 3 gate limits for 7 outputs}
 
-test bank-cli-slice {thimux slice writes bank.dict with the slice's output and prints the table} -body {
+test bank-too-few {a gate limit with fewer than eight compositions fails} -body {
+    thimux::bank::initial $spec {3 12 12 12 12 12 12} {{0.2 0.2} {0.5 0.5} {1 1} {2 2} {5 5}}
+} -returnCodes error -result {bank: output 1 has 5 distinct compositions of at most 3 gates, fewer than 8 candidates}
+
+# report rows
+
+test bank-rows-over {a condition over either limit is marked, in both orders} -body {
+    set bank [dict create conditions [dict create \
+        a_1 {low 0 lsb 0.03 dnl_max 0.36 inl_max 0.10 codes {0 0 0 0 0 0 0}} \
+        b_1 {low 0 lsb 0.03 dnl_max 0.10 inl_max 0.36 codes {0 0 0 0 0 0 0}} \
+        c_1 {low 0 lsb 0.03 dnl_max 0.35 inl_max 0.35 codes {0 0 0 0 0 0 0}}]]
+    lindex [thimux::bank::condition_rows $spec $bank 0] 1
+} -result {a_1 b_1}
+
+test bank-rows-failed {a condition without a pair is listed with its message} -body {
+    set bank [dict create conditions [dict create a_1 {low 1 failed {codes: no pair}}]]
+    thimux::bank::condition_rows $spec $bank 1
+} -result {{{a_1             codes: no pair}} a_1}
+
+# command line
+
+proc run_bank {dir curves mismatch} {
+    file mkdir $dir
+    foreach {name value} [list curves.dict $curves mismatch.dict $mismatch] {
+        set channel [open [file join $dir $name] w]
+        puts $channel $value
+        close $channel
+    }
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] bank \
+        [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] \
+        -mismatch [file join $dir mismatch.dict] -out $dir} output]
+    list $code $output
+}
+
+test bank-cli {thimux bank writes bank.dict and the report} -body {
     set dir [helpers::run_dir bank cli]
-    file mkdir $dir
-    set channel [open [file join $dir curves.dict] w]
-    puts $channel $curves
-    close $channel
-    set output [exec [info nameofexecutable] [file join $helpers::root thimux thimux] slice \
-        [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] -out $dir]
+    lassign [run_bank $dir $curves [mismatch 0.0]] code output
     set channel [open [file join $dir bank.dict] r]
-    set slice [dict get [string trim [read $channel]] outputs 4]
+    set bank [read $channel]
     close $channel
-    dict unset slice gates_max
-    list [lindex [split $output \n] 0] [llength [dict get $slice candidates]] \
-        [expr {$slice eq [thimux::bank::choose $spec $curves]}]
-} -result {{output 4: span 600.00 mV, LSB 75.00 mV, ideal point 900.00 mV} 8 1}
+    list $code [lindex [split $output \n] 0] [dict keys [dict get $bank outputs]] [file exists [file join $dir report.txt]]
+} -match glob -result {0 {Bank of sky130: * gates, * transistors in blocks and muxes, gate limits 12/12/12/12/12/12/12 (output 1 first)} {1 2 3 4 5 6 7} 1}
 
-test bank-cli-corner {thimux slice refuses curves of another corner} -body {
-    set dir [helpers::run_dir bank corner]
-    file mkdir $dir
-    set channel [open [file join $dir curves.dict] w]
-    puts $channel [dict replace $curves corner ss]
-    close $channel
-    exec [info nameofexecutable] [file join $helpers::root thimux thimux] slice \
-        [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] -out $dir
-} -returnCodes error -match glob -result {*curves of sky130 at ss 27 C, the slice needs sky130 at tt 27 C*}
+test bank-cli-no-checks {a spread without its check on sampled blocks fails} -body {
+    lassign [run_bank [helpers::run_dir bank checks] $curves [dict remove [mismatch 0.0] checks]] code output
+    list $code $output
+} -match glob -result {1 *holds no check of the spread*}
+
+test bank-cli-garbled {a curves file that is not a dict fails} -body {
+    lassign [run_bank [helpers::run_dir bank garbled] "kit sky130 conditions" [mismatch 0.0]] code output
+    list $code $output
+} -match glob -result {1 *is not a dict*}
 
 cleanupTests

@@ -91,7 +91,7 @@ set spec [thimux::spec::read [file join $helpers::root specs tflash3_sky130.spec
 
 test curves-sky130-agree {curve prediction and block sweep agree on sky130} -body {
     set table [thimux::kit::table sky130]
-    set curves [thimux::curves::measure $spec $table tt 27 [helpers::run_dir curves sky130 run_tt_27]]
+    set curves [thimux::curves::measure $spec $table {corner tt temp 27 vdd 1.8 low 0} [helpers::run_dir curves sky130 run]]
     set result [thimux::curves::compare $spec $table $curves 2 3 [helpers::run_dir curves sky130 run_block]]
     set vnor [thimux::curves::switch_point $curves 0 1]
     set vnand [thimux::curves::switch_point $curves 1 0]
@@ -106,8 +106,9 @@ test curves-sky130-agree {curve prediction and block sweep agree on sky130} -bod
 test curves-sg13g2-measure {sg13g2 curves run with the kit's init file} -body {
     set sg13g2_spec [thimux::spec::read [file join $helpers::root specs tflash3_sg13g2.spec]]
     set table [thimux::kit::table sg13g2]
-    set dir [helpers::run_dir curves sg13g2 run_tt_27]
-    set curves [thimux::curves::measure $sg13g2_spec $table tt 27 $dir]
+    set dir [helpers::run_dir curves sg13g2]
+    set curves [thimux::curves::measure $sg13g2_spec $table {corner tt temp 27 vdd 1.2 low 0} $dir]
+    set dir [file join $dir run_tt_27]
     set vnor [thimux::curves::switch_point $curves 0 1]
     set vnand [thimux::curves::switch_point $curves 1 0]
     list [file exists [file join $dir .spiceinit]] [llength [dict get $curves vin]] \
@@ -118,7 +119,7 @@ test curves-cli-compare {thimux compare exits non-zero when the two differ by mo
     set dir [helpers::run_dir curves cli]
     file mkdir $dir
     set channel [open [file join $dir curves.dict] w]
-    puts $channel [helpers::linear_curves 0.3 0.7 1e-4 2e-4 181 1.8]
+    puts $channel [dict create kit sky130 conditions [dict create tt_27 [helpers::linear_curves 0.3 0.7 1e-4 2e-4 181 1.8]]]
     close $channel
     set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] compare \
         [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] \
@@ -131,5 +132,120 @@ test curves-compare-kit {curves of another kit are refused} -body {
     thimux::curves::compare $spec [thimux::kit::table sky130] [dict replace $linear kit sg13g2] 2 3 \
         [helpers::run_dir curves refused]
 } -returnCodes error -match glob -result {*curves are for kit sg13g2*}
+
+test curves-cli-compare-condition {thimux compare names a condition that the curves do not hold} -body {
+    set dir [helpers::run_dir curves cli_condition]
+    file mkdir $dir
+    set channel [open [file join $dir curves.dict] w]
+    puts $channel [dict create kit sky130 conditions [dict create tt_27 $linear]]
+    close $channel
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] compare \
+        [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] \
+        -out $dir -condition ss_-40} message]
+    list $code $message
+} -result {1 {thimux: curves: no condition 'ss_-40' in the curves (held: tt_27)}}
+
+# balance points and their slope
+
+test curves-balance-equal {the bisection gives the same point as the scan, for every composition} -body {
+    set prepared [thimux::curves::prepare $linear]
+    set wrong {}
+    foreach {nand nor} {0 1  1 0  1 1  3 1  1 3  5 7  12 1} {
+        if {abs([lindex [thimux::curves::balance $prepared $nand $nor] 0] - [thimux::curves::switch_point $linear $nand $nor]) > 1e-12} {
+            lappend wrong a${nand}b$nor
+        }
+    }
+    set wrong
+} -result {}
+
+test curves-balance-slope {the slope of the current sum is a gnand + b gnor, falling} -body {
+    lindex [thimux::curves::balance [thimux::curves::prepare $linear] 3 2] 1
+} -match near -result -8e-4
+
+test curves-balance-none {a sum that never falls through zero fails} -body {
+    set flat [dict replace $linear nand [lrepeat 101 1e-5] nor [lrepeat 101 1e-5]]
+    thimux::curves::balance [thimux::curves::prepare $flat] 1 1
+} -returnCodes error -match glob -result {curves: current sum of 1 nand4 and 1 nor4 does not fall through zero*}
+
+# sigma of a composition: sqrt(a + b) s over a gnand + b gnor
+test curves-sigma-hand {a spread of 1 uA a gate gives the hand-computed sigma} -body {
+    set flat [lrepeat 101 1e-6]
+    set mismatch [dict merge $linear [dict create nand_sigma $flat nor_sigma $flat]]
+    set prepared [thimux::curves::prepare $mismatch]
+    list [thimux::curves::sigma $mismatch $prepared 2 3] [thimux::curves::sigma $mismatch $prepared 8 12]
+} -match near -result [list [expr {sqrt(5) * 1e-6 / 7e-4}] [expr {sqrt(20) * 1e-6 / 28e-4}]]
+
+test curves-sigma-kinds {the two spreads are weighted by their own counts, in both orders} -body {
+    set mismatch [dict merge $linear [dict create nand_sigma [lrepeat 101 2e-6] nor_sigma [lrepeat 101 1e-6]]]
+    set prepared [thimux::curves::prepare $mismatch]
+    list [thimux::curves::sigma $mismatch $prepared 1 3] [thimux::curves::sigma $mismatch $prepared 3 1]
+} -match near -result [list [expr {sqrt(4e-12 + 3e-12) / 5e-4}] [expr {sqrt(12e-12 + 1e-12) / 7e-4}]]
+
+test curves-spread-hand {the sample spread of 1, 2, 3 and 4 is sqrt(5/3)} -body {
+    thimux::curves::spread {1 2 3 4}
+} -match near -result [expr {sqrt(5.0 / 3)}]
+
+test curves-spread-one {a spread of one value fails} -body {
+    thimux::curves::spread {1}
+} -returnCodes error -result {curves: a spread needs two values or more, got 1}
+
+test curves-at {a column read between samples and outside the sweep} -body {
+    list [thimux::curves::at {0 1 2} {0 10 30} 1.5] [catch {thimux::curves::at {0 1 2} {0 10 30} 2.5}]
+} -result {20.0 1}
+
+test curves-mismatch-live {two seeds of two cells each give a spread, and seeds draw differently} -body {
+    set table [thimux::kit::table sky130]
+    set dir [helpers::run_dir curves mismatch]
+    set coarse [dict replace $spec sweep_mv 10]
+    set mismatch [thimux::curves::mismatch $coarse $table 2 2 $dir 2]
+    set one [thimux::spice::read_data [file join $dir run_seed1 curves.data]]
+    set two [thimux::spice::read_data [file join $dir run_seed2 curves.data]]
+    set index 80
+    list [dict get $mismatch draws] [expr {[lindex [dict get $mismatch nand_sigma] $index] > 0}] \
+        [expr {[lindex [dict get $one nand0] $index] != [lindex [dict get $two nand0] $index]}] \
+        [expr {[lindex [dict get $one nand0] $index] != [lindex [dict get $one nand1] $index]}] \
+        [regexp -line {^\.option seed=2$} [helpers::read_text [file join $dir run_seed2 deck.sp]]] \
+        [regexp -line {tt_mm$} [helpers::read_text [file join $dir run_seed2 deck.sp]]]
+} -result {4 1 1 1 1 1}
+
+# failures of the command, with a stand-in ngspice first on the path
+proc fake_ngspice {dir script} {
+    file mkdir $dir
+    set path [file join $dir ngspice]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$script"
+    close $channel
+    file attributes $path -permissions 0755
+    return $dir
+}
+
+proc run_curves {bin out} {
+    set saved $::env(PATH)
+    set ::env(PATH) "$bin:$saved"
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] curves \
+        [file join $helpers::root specs tflash3_sky130.spec] -out $out -conditions typical} message]
+    set ::env(PATH) $saved
+    list $code $message
+}
+
+test curves-cli-ngspice-exits {ngspice exiting with an error fails the command} -body {
+    set dir [helpers::run_dir curves fake_exit]
+    run_curves [fake_ngspice [file join $dir bin] "echo 'simulation interrupted'; exit 3"] [file join $dir out]
+} -match glob -result {1 {thimux: spice: run */run_tt_27: ngspice exited with status 3: simulation interrupted}}
+
+test curves-cli-error-line {an error line in a log of a run that exits 0 fails the command} -body {
+    set dir [helpers::run_dir curves fake_error]
+    run_curves [fake_ngspice [file join $dir bin] "echo 'Error: unknown subckt: xnand'; exit 0"] [file join $dir out]
+} -match glob -result {1 {thimux: spice: run */run_tt_27: Error: unknown subckt: xnand}}
+
+test curves-cli-garbled-data {a data file with a garbled number fails the command} -body {
+    set dir [helpers::run_dir curves fake_data]
+    run_curves [fake_ngspice [file join $dir bin] "printf 'v-sweep nand nor\\n0 1e-5 2x\\n' > curves.data; exit 0"] [file join $dir out]
+} -match glob -result {1 {thimux: spice: data file */curves.data line 2: '2x' is not a number}}
+
+test curves-cli-no-data {a run that writes no data file fails the command} -body {
+    set dir [helpers::run_dir curves fake_none]
+    run_curves [fake_ngspice [file join $dir bin] "exit 0"] [file join $dir out]
+} -match glob -result {1 {thimux: spice: no data file */curves.data}}
 
 cleanupTests

@@ -42,3 +42,10 @@ proc ::helpers::linear_curves {{vnor 0.3} {vnand 0.7} {gnor 1e-4} {gnand 2e-4} {
 proc ::helpers::linear_point {a b {vnor 0.3} {vnand 0.7} {gnor 1e-4} {gnand 2e-4}} {
     return [expr {($a * $gnand * $vnand + $b * $gnor * $vnor) / ($a * $gnand + $b * $gnor)}]
 }
+
+proc ::helpers::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -23,8 +23,8 @@ proc variant {args} {
 test spec-committed {the committed spec reads} -body {
     set spec [thimux::spec::read $committed]
     list [dict get $spec kit] [dict get $spec bits] [dict get $spec gates_max] \
-        [dict get $spec candidates] [dict get $spec slice] [dict size $spec]
-} -result {sky130 3 12 8 4 9}
+        [dict get $spec candidates] [dict get $spec slice] [dict get $spec block_gates] [dict size $spec]
+} -result {sky130 3 12 8 4 {12 12 12 12 12 12 12} 18}
 
 test spec-sg13g2 {the sg13g2 case reads} -body {
     dict get [thimux::spec::read [file join $helpers::root specs tflash3_sg13g2.spec]] kit
@@ -76,7 +76,10 @@ foreach {key value} {
     bits       three
     gates_max  12x
     candidates {}
-    step_lsb   0..25
+    block_gates {12 12 x 12 12 12 12}
+    block_gates {12 12 12.5 12 12 12 12}
+    bank_yield 0.9x
+    draw_seed  seven
     slice      4.0
     sweep_mv   0x
     name       3tflash
@@ -93,7 +96,14 @@ foreach {key low high} {
     vdd        0.499  5.001
     gates_max  0      65
     candidates 7      9
-    step_lsb   0.0099 1.001
+    lsb_floor_mv 0.999 1000.001
+    dnl_limit_lsb 0.0099 2.001
+    bank_dnl_lsb 0.0099 2.001
+    bank_yield -0.001 1.001
+    bank_draws 9 100001
+    draw_seed  0 2147483648
+    mismatch_samples 1 1001
+    mismatch_gates 0 65
     slice      0      64
     sweep_mv   0.0499 10.001
 } {
@@ -106,17 +116,20 @@ foreach {key low high} {
 
 # the limits themselves are in range
 foreach {case overrides} {
-    bits-low       {bits 2 slice 2}
-    bits-high      {bits 6}
+    bits-low       {bits 2 slice 2 block_gates {{12 12 12}}}
+    bits-high      {bits 6 block_gates {{12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12 12}}}
     vdd-low        {vdd 0.5}
     vdd-high       {vdd 5.0}
     gates-low      {gates_max 1}
     gates-high     {gates_max 64}
-    candidates     {candidates 8}
-    step-low       {step_lsb 0.01}
-    step-high      {step_lsb 1.0}
+    floor-low      {lsb_floor_mv 1.0}
+    yield-low      {bank_yield 0.0}
+    yield-high     {bank_yield 1.0}
+    draws-low      {bank_draws 10}
+    samples-low    {mismatch_samples 2}
+    gates-limits   {block_gates {{1 64 1 64 1 64 1}}}
     slice-low      {slice 1}
-    slice-high     {bits 6 slice 63}
+    slice-high     {bits 6 slice 63 block_gates {{1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}}
     sweep-low      {sweep_mv 0.05}
     sweep-high     {sweep_mv 10.0}
 } {
@@ -124,13 +137,32 @@ foreach {case overrides} {
         set spec [thimux::spec::parse [variant {*}$overrides]]
         set wrong {}
         foreach {key value} $overrides {
-            if {[dict get $spec $key] != $value} {
+            if {[join [dict get $spec $key]] ne [join $value]} {
                 lappend wrong $key
             }
         }
         set wrong
     } -result {}
 }
+
+foreach {case value message} {
+    zero  {{12 12 12 0 12 12 12}}  {*key 'block_gates'*0 is outside 1 to 64*}
+    over  {{12 12 12 65 12 12 12}} {*key 'block_gates'*65 is outside 1 to 64*}
+    six   {{12 12 12 12 12 12}}    {*key 'block_gates'*6 gate limits for the 7 outputs*}
+    eight {{12 12 12 12 12 12 12 12}} {*key 'block_gates'*8 gate limits for the 7 outputs*}
+} {
+    test spec-block-gates-$case "block_gates $value fails" -body {
+        thimux::spec::parse [variant block_gates $value]
+    } -returnCodes error -match glob -result $message
+}
+
+test spec-bank-dnl-above {a bank DNL just above the DNL limit fails} -body {
+    thimux::spec::parse [variant bank_dnl_lsb 0.51]
+} -returnCodes error -match glob -result {*key 'bank_dnl_lsb'*above the DNL limit*}
+
+test spec-bank-dnl-equal {a bank DNL equal to the DNL limit is accepted} -body {
+    dict get [thimux::spec::parse [variant bank_dnl_lsb 0.5]] bank_dnl_lsb
+} -result 0.5
 
 test spec-candidates-mux {a bank other than the 8 inputs of tmux8 fails} -body {
     thimux::spec::parse [variant candidates 4]
@@ -140,7 +172,7 @@ test spec-slice-missing-output {a slice past the last output fails} -body {
     thimux::spec::parse [variant slice 8]
 } -returnCodes error -match glob -result {*key 'slice'*does not exist*}
 
-foreach key {vdd step_lsb sweep_mv} {
+foreach key {vdd sweep_mv bank_dnl_lsb bank_yield} {
     test spec-nan-$key "$key NaN fails naming the key" -body {
         thimux::spec::parse [variant $key NaN]
     } -returnCodes error -match glob -result "*key '$key'*"

@@ -1,228 +1,690 @@
 namespace eval thimux::bank {
-    namespace export compositions targets assign choose format_table
-
-    # squared distances closer than this (V^2) tie, and so do switching
-    # points closer than this (V)
-    variable tie_v2 1e-15
-    variable same_v 1e-9
+    namespace export pool positions ideal_ratios build yield format_report
 }
 
-# Every composition up to gates_max. Multiples of one ratio switch at the
-# same point and stay in, since the assignment keeps the largest of them.
-proc thimux::bank::compositions {spec curves} {
-    set limit [dict get $spec gates_max]
-    set points {}
+# Every composition of at most limit gates in lowest terms, ordered by the
+# share of NAND4 cells, which orders the switching points at every condition.
+# Multiples of one ratio switch at the same point, so only the smallest
+# stands for it here and the yield step scales it up.
+proc thimux::bank::pool {limit} {
+    if {![string is entier -strict $limit] || $limit < 1} {
+        error "bank: gate limit '$limit' is not a count"
+    }
+    set pool {}
     for {set nand 0} {$nand <= $limit} {incr nand} {
         for {set nor 0} {$nand + $nor <= $limit} {incr nor} {
-            if {$nand + $nor == 0} continue
-            lappend points [dict create nand $nand nor $nor gates [expr {$nand + $nor}] \
-                vsw [thimux::curves::switch_point $curves $nand $nor]]
+            if {[gcd $nand $nor] != 1} continue
+            lappend pool [list $nand $nor [expr {double($nand) / ($nand + $nor)}]]
         }
     }
-    return [lsort -real -index end $points]
+    return [lmap entry [lsort -real -index 2 $pool] {lrange $entry 0 1}]
 }
 
-# the slice output's ideal point and the candidate targets around it
-proc thimux::bank::targets {spec vnor vnand} {
-    set span [expr {$vnand - $vnor}]
-    if {$span <= 0} {
-        error "bank: pure nand4 switches at [millivolts $vnand] mV, not above pure nor4 at [millivolts $vnor] mV"
+proc thimux::bank::gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
     }
-    set lsb [expr {$span / double(1 << [dict get $spec bits])}]
-    set output [dict get $spec slice]
-    set ideal [expr {$vnor + $output * $lsb}]
-    set count [dict get $spec candidates]
-    set pitch [expr {[dict get $spec step_lsb] * $lsb}]
-
-    set targets {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend targets [expr {$ideal + ($k - ($count - 1) / 2.0) * $pitch}]
-    }
-    return [dict create output $output lsb $lsb span $span vnor $vnor vnand $vnand \
-        ideal $ideal targets $targets]
+    return $a
 }
 
-# Order-preserving choice of one point for every target (both ascending)
-# that minimises the sum of squared distances. Of compositions at one
-# switching point the one with most gates stands for the point, because its
-# mismatch averages over more cells. Equal sums go to fewer gates in total,
-# then to lower switching points.
-proc thimux::bank::assign {targets points} {
-    variable same_v
+proc thimux::bank::share {composition} {
+    lassign $composition nand nor
+    return [expr {double($nand) / ($nand + $nor)}]
+}
 
-    foreach point $points {
-        foreach key {nand nor gates vsw} {
-            if {![dict exists $point $key]} {
-                error "bank: composition '$point' has no '$key'"
+proc thimux::bank::gates {composition} {
+    return [expr {[lindex $composition 0] + [lindex $composition 1]}]
+}
+
+# switching point of every composition at every condition, in the order of
+# the conditions given
+proc thimux::bank::positions {curves names compositions} {
+    set prepared [lmap name $names {thimux::curves::prepare [thimux::curves::condition $curves $name]}]
+    set result {}
+    foreach composition $compositions {
+        lassign $composition nand nor
+        set key "$nand $nor"
+        if {[dict exists $result $key]} continue
+        dict set result $key [lmap columns $prepared {lindex [thimux::curves::balance $columns $nand $nor] 0}]
+    }
+    return $result
+}
+
+# NAND4 to NOR4 ratio that puts each inner output on its ideal point with
+# the pure blocks as outputs 1 and 7, at one condition
+proc thimux::bank::ideal_ratios {spec condition} {
+    set prepared [thimux::curves::prepare $condition]
+    set vnor [lindex [thimux::curves::balance $prepared 0 1] 0]
+    set vnand [lindex [thimux::curves::balance $prepared 1 0] 0]
+    set outputs [expr {(1 << [dict get $spec bits]) - 1}]
+    set lsb [expr {($vnand - $vnor) / ($outputs - 1)}]
+    set vin [dict get $prepared vin]
+    set ratios {}
+    for {set output 2} {$output < $outputs} {incr output} {
+        set v [expr {$vnor + ($output - 1) * $lsb}]
+        set inand [thimux::curves::at $vin [dict get $prepared nand] $v]
+        set inor [thimux::curves::at $vin [dict get $prepared nor] $v]
+        lappend ratios [expr {-$inor / $inand}]
+    }
+    return $ratios
+}
+
+# Candidate tables of a design at every condition: one list of transitions
+# per output, codes in order.
+proc thimux::bank::tables {design points count} {
+    set tables [lrepeat $count {}]
+    foreach candidates $design {
+        set rows [lrepeat $count {}]
+        foreach composition $candidates {
+            set index 0
+            foreach v [dict get $points [join $composition]] {
+                lset rows $index end+1 $v
+                incr index
             }
         }
+        set index 0
+        foreach row $rows {
+            lset tables $index end+1 $row
+            incr index
+        }
     }
-    set sorted [lmap point $points {
-        dict create nand [dict get $point nand] nor [dict get $point nor] \
-            gates [dict get $point gates] vsw [dict get $point vsw]
-    }]
-    set sorted [lsort -real -index 7 [lsort -integer -index 5 $sorted]]
+    return $tables
+}
 
-    set distinct {}
-    foreach point $sorted {
-        if {[llength $distinct] && abs([dict get $point vsw] - [dict get [lindex $distinct end] vsw]) < $same_v} {
-            if {[dict get $point gates] > [dict get [lindex $distinct end] gates]} {
-                lset distinct end $point
+# Largest |DNL| of one endpoint pair, inner outputs nearest their ideal
+# point, or an empty result for a pair under the LSB floor.
+proc thimux::bank::pair_dnl {table k1 k7 floor} {
+    set t1 [lindex $table 0 $k1]
+    set t7 [lindex $table end $k7]
+    set steps [expr {[llength $table] - 1}]
+    set lsb [expr {($t7 - $t1) / double($steps)}]
+    if {$lsb < $floor} {
+        return {}
+    }
+    set previous $t1
+    set largest 0.0
+    set index 1
+    foreach row [lrange $table 1 end-1] {
+        set ideal [expr {$t1 + $index * $lsb}]
+        set pick [lindex $row 0]
+        foreach value $row {
+            if {abs($value - $ideal) < abs($pick - $ideal)} {
+                set pick $value
             }
+        }
+        set largest [expr {max($largest, abs(($pick - $previous) / $lsb - 1.0))}]
+        set previous $pick
+        incr index
+    }
+    return [expr {max($largest, abs(($t7 - $previous) / $lsb - 1.0))}]
+}
+
+# A pair of codes that meets the limit, tried from the hint on, or an empty
+# list. The code search itself would take the best pair, so a table that
+# has any such pair meets the limit after the search.
+proc thimux::bank::meets {table floor limit hint} {
+    set count1 [llength [lindex $table 0]]
+    set count7 [llength [lindex $table end]]
+    set pairs {}
+    if {$hint ne ""} {
+        lappend pairs $hint
+    }
+    for {set k1 0} {$k1 < $count1} {incr k1} {
+        for {set k7 [expr {$count7 - 1}]} {$k7 >= 0} {incr k7 -1} {
+            lappend pairs [list $k1 $k7]
+        }
+    }
+    foreach pair $pairs {
+        set dnl [pair_dnl $table {*}$pair $floor]
+        if {$dnl ne "" && $dnl <= $limit} {
+            return $pair
+        }
+    }
+    return {}
+}
+
+# Shortfall of a design over the conditions: the sum of every condition's
+# largest |DNL| and |INL| after the code search above their limits, zero for
+# a design that meets them.
+proc thimux::bank::shortfall {tables floor limits} {
+    lassign $limits dnl_limit inl_limit
+    set total 0.0
+    foreach table $tables {
+        if {[catch {thimux::codes::search $table $floor} result]} {
+            set total [expr {$total + 10.0}]
             continue
         }
-        lappend distinct $point
+        set total [expr {$total + max(0.0, [dict get $result dnl_max] - $dnl_limit)
+            + max(0.0, [dict get $result inl_max] - $inl_limit)}]
     }
+    return $total
+}
 
-    set count [llength $targets]
-    set available [llength $distinct]
-    if {$available < $count} {
-        set noun [expr {$available == 1 ? "point" : "points"}]
-        error "bank: only $available distinct switching $noun for $count candidates"
+# Pairs that the code search takes at every condition when the design meets
+# both limits there, else an empty list. A table with no pair under the DNL
+# limit is refused before the whole search runs.
+proc thimux::bank::holds {tables floor limits hints} {
+    lassign $limits dnl_limit inl_limit
+    set pairs {}
+    foreach table $tables hint $hints {
+        if {[meets $table $floor $dnl_limit $hint] eq ""} {
+            return {}
+        }
+        set result [thimux::codes::search $table $floor]
+        if {[dict get $result dnl_max] > $dnl_limit || [dict get $result inl_max] > $inl_limit} {
+            return {}
+        }
+        set codes [dict get $result codes]
+        lappend pairs [list [lindex $codes 0] [lindex $codes end]]
     }
+    return $pairs
+}
 
-    # best(k, j): cost of targets 0..k with target k on point j
-    set best {}
-    set from {}
-    for {set k 0} {$k < $count} {incr k} {
-        set target [lindex $targets $k]
-        set row [lrepeat $available {}]
-        set links [lrepeat $available -1]
-        set running {}
-        set running_at -1
-        for {set j $k} {$j <= $available - $count + $k} {incr j} {
-            if {$k > 0} {
-                set earlier [lindex $best end $j-1]
-                if {$earlier ne "" && ($running eq "" || [better $earlier $running])} {
-                    set running $earlier
-                    set running_at [expr {$j - 1}]
+proc thimux::bank::design_gates {design} {
+    set total 0
+    foreach candidates $design {
+        foreach composition $candidates {
+            incr total [gates $composition]
+        }
+    }
+    return $total
+}
+
+# first design: outputs 1 and 7 hold the pure blocks and the compositions
+# next to them, inner outputs spread over the range of their ideal ratio
+proc thimux::bank::initial {spec limits ranges} {
+    set count [dict get $spec candidates]
+    set outputs [llength $limits]
+    set design {}
+    for {set output 1} {$output <= $outputs} {incr output} {
+        set pool [pool [lindex $limits $output-1]]
+        if {[llength $pool] < $count} {
+            error "bank: output $output has [llength $pool] distinct compositions of at most [lindex $limits $output-1] gates, fewer than $count candidates"
+        }
+        if {$output == 1} {
+            lappend design [lrange $pool 0 $count-1]
+            continue
+        }
+        if {$output == $outputs} {
+            lappend design [lrange $pool end-[expr {$count - 1}] end]
+            continue
+        }
+        lassign [lindex $ranges $output-2] low high
+        set low [expr {log($low) - 0.15}]
+        set high [expr {log($high) + 0.15}]
+        set chosen {}
+        set available $pool
+        for {set k 0} {$k < $count} {incr k} {
+            set target [expr {$low + ($high - $low) * $k / double($count - 1)}]
+            set best -1
+            set index 0
+            foreach composition $available {
+                lassign $composition nand nor
+                if {$nand > 0 && $nor > 0} {
+                    set distance [expr {abs(log(double($nand) / $nor) - $target)}]
+                    if {$best < 0 || $distance < $nearest} {
+                        set best $index
+                        set nearest $distance
+                    }
                 }
-                if {$running eq ""} continue
+                incr index
             }
-            set point [lindex $distinct $j]
-            set vsw [dict get $point vsw]
-            set cost [list [expr {($vsw - $target) ** 2}] [dict get $point gates] $vsw]
-            if {$k > 0} {
-                set cost [lmap own $cost prior $running {expr {$own + $prior}}]
+            if {$best < 0} {
+                error "bank: output $output has too few mixed compositions"
             }
-            lset row $j $cost
-            lset links $j $running_at
+            lappend chosen [lindex $available $best]
+            set available [lreplace $available $best $best]
         }
-        lappend best $row
-        lappend from $links
+        lappend design [lsort -real -command compare_share $chosen]
     }
+    return $design
+}
 
-    set end -1
-    set last [lindex $best end]
-    for {set j 0} {$j < $available} {incr j} {
-        set cost [lindex $last $j]
-        if {$cost ne "" && ($end < 0 || [better $cost [lindex $last $end]])} {
-            set end $j
+proc thimux::bank::compare_share {a b} {
+    set difference [expr {[share $a] - [share $b]}]
+    return [expr {$difference < 0 ? -1 : $difference > 0 ? 1 : 0}]
+}
+
+# Compositions of the pool that may replace the candidate at code k, the
+# others keeping their places in switching order. The pure blocks of outputs
+# 1 and 7 stay where they are.
+proc thimux::bank::alternatives {pool candidates k output outputs} {
+    set count [llength $candidates]
+    if {($output == 1 && $k == 0) || ($output == $outputs && $k == $count - 1)} {
+        return {}
+    }
+    set low [expr {$output == 1 ? 0.0 : -1.0}]
+    set high [expr {$output == $outputs ? 1.0 : 2.0}]
+    set result {}
+    foreach composition $pool {
+        set value [share $composition]
+        if {$value > $low && $value < $high && $composition ni $candidates} {
+            lappend result $composition
         }
     }
-    set picks {}
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
-        set picks [linsert $picks 0 [lindex $distinct $end]]
-        set end [lindex $from $k $end]
-    }
-    return $picks
+    return [lsort -command compare_gates $result]
 }
 
-proc thimux::bank::better {cost other} {
-    variable tie_v2
-    lassign $cost square gates vsw
-    lassign $other other_square other_gates other_vsw
-    if {abs($square - $other_square) > $tie_v2} {
-        return [expr {$square < $other_square}]
-    }
-    if {$gates != $other_gates} {
-        return [expr {$gates < $other_gates}]
-    }
-    return [expr {$vsw < $other_vsw}]
+proc thimux::bank::compare_gates {a b} {
+    return [expr {[gates $a] - [gates $b]}]
 }
 
-proc thimux::bank::choose {spec curves} {
-    set vnor [thimux::curves::switch_point $curves 0 1]
-    set vnand [thimux::curves::switch_point $curves 1 0]
-    set slice [targets $spec $vnor $vnand]
-    set picks [assign [dict get $slice targets] [compositions $spec $curves]]
+# Local search on the nominal tables. While the design misses, a move is
+# taken when it lowers the shortfall; once it meets both limits everywhere,
+# a move is taken when it saves gates and still meets them.
+proc thimux::bank::optimise {spec limits curves names design} {
+    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
+    set bounds [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
+    set outputs [llength $limits]
+    set pools {}
+    set every {}
+    for {set output 1} {$output <= $outputs} {incr output} {
+        set pool [pool [lindex $limits $output-1]]
+        lappend pools $pool
+        lappend every {*}$pool
+    }
+    set points [positions $curves $names $every]
+    set count [llength $names]
 
-    set candidates {}
-    set code 0
-    foreach pick $picks target [dict get $slice targets] {
-        set vsw [dict get $pick vsw]
-        lappend candidates [dict create code $code nand [dict get $pick nand] nor [dict get $pick nor] \
-            gates [dict get $pick gates] vsw $vsw target $target \
-            error_mv [expr {($vsw - $target) * 1000.0}]]
-        incr code
+    set missing [shortfall [tables $design $points $count] $floor $bounds]
+    set hints [lrepeat $count {}]
+    if {$missing == 0} {
+        set hints [holds [tables $design $points $count] $floor $bounds $hints]
     }
-    if {[dict exists $curves kit]} {
-        dict set slice kit [dict get $curves kit]
+    set moves 0
+    set changed 1
+    while {$changed} {
+        set changed 0
+        for {set output 1} {$output <= $outputs} {incr output} {
+            set candidates [lindex $design $output-1]
+            for {set k 0} {$k < [llength $candidates]} {incr k} {
+                set here [lindex $candidates $k]
+                foreach other [alternatives [lindex $pools $output-1] $candidates $k $output $outputs] {
+                    if {$missing == 0 && [gates $other] >= [gates $here]} break
+                    set trial [lsort -command compare_share [lreplace $candidates $k $k $other]]
+                    set trial_design [lreplace $design $output-1 $output-1 $trial]
+                    set trial_tables [tables $trial_design $points $count]
+                    set accept 0
+                    if {$missing > 0} {
+                        set value [shortfall $trial_tables $floor $bounds]
+                        if {$value < $missing - 1e-12 || ($value <= $missing && [gates $other] < [gates $here])} {
+                            set accept 1
+                            set missing $value
+                            if {$missing == 0} {
+                                set hints [holds $trial_tables $floor $bounds $hints]
+                            }
+                        }
+                    } else {
+                        set pairs [holds $trial_tables $floor $bounds $hints]
+                        if {[llength $pairs]} {
+                            set accept 1
+                            set hints $pairs
+                        }
+                    }
+                    if {$accept} {
+                        set candidates $trial
+                        set design $trial_design
+                        set changed 1
+                        incr moves
+                        break
+                    }
+                }
+            }
+        }
     }
-    dict set slice candidates $candidates
-    return $slice
+    return [dict create design $design shortfall $missing moves $moves]
 }
 
-proc thimux::bank::millivolts {volts} {
-    return [format %.2f [expr {$volts * 1000.0}]]
+# Normal draws of a fixed seed, one row a draw and one value a candidate.
+# Tcl's own generator is seeded here so that every run draws the same.
+proc thimux::bank::normals {seed draws width} {
+    expr {srand($seed)}
+    set rows {}
+    for {set draw 0} {$draw < $draws} {incr draw} {
+        set row {}
+        while {[llength $row] < $width} {
+            set u [expr {1.0 - rand()}]
+            set angle [expr {2.0 * acos(-1) * rand()}]
+            set radius [expr {sqrt(-2.0 * log($u))}]
+            lappend row [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+        }
+        lappend rows [lrange $row 0 $width-1]
+    }
+    return $rows
 }
 
-# Largest step between neighbouring candidates, in volts. The choice does
-# not bound it, so the table prints it beside the LSB.
-proc thimux::bank::largest_step {slice} {
-    set points [lmap candidate [dict get $slice candidates] {dict get $candidate vsw}]
-    if {[llength $points] < 2} {
-        error "bank: a step needs two candidates"
+# Share of mismatch draws whose trimmed largest |DNL| meets the limit, with
+# every candidate moved by its own sigma times a normal draw.
+proc thimux::bank::yield {table sigmas normals floor limit} {
+    set passed 0
+    set hint {}
+    foreach row $normals {
+        set drawn {}
+        set index 0
+        foreach values $table spreads $sigmas {
+            set moved {}
+            foreach value $values sigma $spreads {
+                lappend moved [expr {$value + $sigma * [lindex $row $index]}]
+                incr index
+            }
+            lappend drawn $moved
+        }
+        set pair [meets $drawn $floor $limit $hint]
+        if {$pair ne ""} {
+            incr passed
+            set hint $pair
+        }
     }
-    set largest 0.0
-    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-        set largest [expr {max($largest, $high - $low)}]
-    }
-    return $largest
+    return [expr {double($passed) / [llength $normals]}]
 }
 
-proc thimux::bank::format_table {slice} {
-    set lines [list [format "output %d: span %s mV, LSB %s mV, ideal point %s mV" \
-        [dict get $slice output] [millivolts [dict get $slice span]] \
-        [millivolts [dict get $slice lsb]] [millivolts [dict get $slice ideal]]]]
-    lappend lines [format "%4s  %5s  %4s  %5s  %12s  %9s  %8s  %7s" \
-        code NAND4 NOR4 gates "switching mV" "target mV" "error mV" "step mV"]
-    set previous {}
-    foreach candidate [dict get $slice candidates] {
-        dict with candidate {}
-        set step [expr {$previous eq "" ? "" : [format %.2f [expr {($vsw - $previous) * 1000.0}]]}]
-        lappend lines [format "%4d  %5d  %4d  %5d  %12.2f  %9.2f  %+8.2f  %7s" \
-            $code $nand $nor $gates [expr {$vsw * 1000.0}] [expr {$target * 1000.0}] $error_mv $step]
-        set previous $vsw
+proc thimux::bank::sigmas {design mismatch} {
+    set prepared [thimux::curves::prepare $mismatch]
+    return [lmap candidates $design {
+        lmap composition $candidates {thimux::curves::sigma $mismatch $prepared {*}$composition}
+    }]
+}
+
+# Multiples that keep the switching points and average the mismatch over
+# more cells. While the yield is short, the candidate whose next multiple
+# gains most yield a gate is scaled up.
+proc thimux::bank::scale_up {spec limits design table mismatch normals} {
+    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
+    set limit [dict get $spec dnl_limit_lsb]
+    set target [dict get $spec bank_yield]
+    set value [yield $table [sigmas $design $mismatch] $normals $floor $limit]
+    set steps 0
+    while {$value < $target} {
+        set best {}
+        set output 0
+        foreach candidates $design {
+            set k 0
+            foreach composition $candidates {
+                lassign $composition nand nor
+                set base [gcd $nand $nor]
+                set next [list [expr {$nand / $base * ($base + 1)}] [expr {$nor / $base * ($base + 1)}]]
+                if {[gates $next] <= [lindex $limits $output]} {
+                    set trial [lreplace $design $output $output [lreplace $candidates $k $k $next]]
+                    set gain [expr {([yield $table [sigmas $trial $mismatch] $normals $floor $limit] - $value)
+                        / ([gates $next] - [gates $composition])}]
+                    if {$best eq "" || $gain > [lindex $best 0]} {
+                        set best [list $gain $trial]
+                    }
+                }
+                incr k
+            }
+            incr output
+        }
+        if {$best eq ""} break
+        set design [lindex $best 1]
+        set value [yield $table [sigmas $design $mismatch] $normals $floor $limit]
+        incr steps
     }
-    set step [largest_step $slice]
-    lappend lines [format "largest step %s mV (%.3f LSB)" [millivolts $step] [expr {$step / [dict get $slice lsb]}]]
+    return [dict create design $design yield $value steps $steps]
+}
+
+proc thimux::bank::limits {spec} {
+    set limits [dict get $spec block_gates]
+    set outputs [expr {(1 << [dict get $spec bits]) - 1}]
+    if {[llength $limits] != $outputs} {
+        error "bank: block_gates gives [llength $limits] gate limits for $outputs outputs"
+    }
+    return $limits
+}
+
+# The bank: candidates of every output from the nominal curves at the
+# conditions that gate, then scaled for the mismatch yield at tt 27 C.
+proc thimux::bank::build {spec curves mismatch} {
+    set limits [limits $spec]
+    set all [dict keys [dict get $curves conditions]]
+    set gating [lmap name $all {expr {[dict get $curves conditions $name low] ? [continue] : $name}}]
+    set low [lmap name $all {expr {[dict get $curves conditions $name low] ? $name : [continue]}}]
+    if {"tt_27" ni $gating} {
+        error "bank: the curves hold no tt_27 condition"
+    }
+    foreach key {kit corner temp} value [list [dict get $spec kit] tt 27] {
+        if {![dict exists $mismatch $key] || [dict get $mismatch $key] ne $value} {
+            error "bank: the mismatch spread is not of [dict get $spec kit] at tt 27 C"
+        }
+    }
+
+    # range of the ideal ratio of each inner output
+    set ratios {}
+    foreach name $gating {
+        dict set ratios $name [ideal_ratios $spec [thimux::curves::condition $curves $name]]
+    }
+    set ranges {}
+    for {set index 0} {$index < [llength $limits] - 2} {incr index} {
+        set values [lmap name $gating {lindex [dict get $ratios $name] $index}]
+        lappend ranges [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+
+    set nominal [optimise $spec $limits $curves $gating [initial $spec $limits $ranges]]
+    set design [dict get $nominal design]
+    if {[dict get $nominal shortfall] > 0} {
+        error [format "bank: no design within the gate limits %s keeps the largest |DNL| and |INL| at %.2f and %.2f LSB at every condition (short by %.3f LSB in all)" \
+            [join $limits /] [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb] [dict get $nominal shortfall]]
+    }
+    set nominal_gates [design_gates $design]
+
+    set points [positions $curves [list tt_27] [concat {*}$design]]
+    set typical [lindex [tables $design $points 1] 0]
+    set width [llength [concat {*}$design]]
+    set normals [normals [dict get $spec draw_seed] [dict get $spec bank_draws] $width]
+    set scaled [scale_up $spec $limits $design $typical $mismatch $normals]
+    set design [dict get $scaled design]
+
+    # results at every condition, the low-supply ones included
+    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
+    set points [positions $curves $all [concat {*}$design]]
+    set results {}
+    set index 0
+    foreach table [tables $design $points [llength $all]] {
+        set name [lindex $all $index]
+        if {[catch {thimux::codes::search $table $floor} result]} {
+            set result [dict create failed $result]
+        }
+        dict set result low [dict get $curves conditions $name low]
+        dict set results $name $result
+        incr index
+    }
+
+    set sigmas [sigmas $design $mismatch]
+    set outputs {}
+    set output 1
+    foreach candidates $design spreads $sigmas limit $limits {
+        set listed {}
+        set code 0
+        foreach composition $candidates sigma $spreads {
+            lassign $composition nand nor
+            lappend listed [dict create code $code nand $nand nor $nor gates [expr {$nand + $nor}] \
+                vsw [lindex [dict get $points "$nand $nor"] [lsearch $all tt_27]] sigma $sigma]
+            incr code
+        }
+        dict set outputs $output [dict create gates_max $limit candidates $listed]
+        incr output
+    }
+    return [dict create kit [dict get $spec kit] vdd [dict get $spec vdd] outputs $outputs \
+        conditions $results ratios $ratios yield [dict get $scaled yield] \
+        nominal_gates $nominal_gates scale_steps [dict get $scaled steps] \
+        draws [dict get $spec bank_draws] draw_seed [dict get $spec draw_seed] \
+        mismatch_draws [dict get $mismatch draws] mismatch_seeds [dict get $mismatch seeds]]
+}
+
+proc thimux::bank::transistors {table bank} {
+    set count {}
+    foreach role {nand4 nor4 inv mux4 mux2} {
+        dict set count $role [llength [thimux::kit::devices $table [thimux::kit::cell $table $role]]]
+    }
+    set total 0
+    dict for {output slice} [dict get $bank outputs] {
+        foreach candidate [dict get $slice candidates] {
+            incr total [expr {[dict get $candidate nand] * [dict get $count nand4]
+                + [dict get $candidate nor] * [dict get $count nor4] + [dict get $count inv]}]
+        }
+        incr total [expr {2 * [dict get $count mux4] + [dict get $count mux2]}]
+    }
+    return $total
+}
+
+proc thimux::bank::total_gates {bank} {
+    set total 0
+    dict for {output slice} [dict get $bank outputs] {
+        foreach candidate [dict get $slice candidates] {
+            incr total [dict get $candidate gates]
+        }
+    }
+    return $total
+}
+
+# conditions at which each code of an output is chosen
+proc thimux::bank::chosen_at {bank output code} {
+    set names {}
+    dict for {name result} [dict get $bank conditions] {
+        if {[dict exists $result codes] && ![dict get $result low]
+                && [lindex [dict get $result codes] $output-1] == $code} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# rows of one condition set; a row above the bank's limits or without a
+# pair is marked and listed
+proc thimux::bank::condition_rows {spec bank low} {
+    set rows {}
+    set missed {}
+    dict for {name result} [dict get $bank conditions] {
+        if {[dict get $result low] != $low} continue
+        if {[dict exists $result failed]} {
+            lappend rows [format "%-14s  %s" $name [dict get $result failed]]
+            lappend missed $name
+            continue
+        }
+        set mark ""
+        if {[dict get $result dnl_max] > [dict get $spec bank_dnl_lsb] || [dict get $result inl_max] > [dict get $spec bank_inl_lsb]} {
+            set mark "  over"
+            lappend missed $name
+        }
+        lappend rows [format "%-14s  %7.2f  %8.3f  %8.3f  %s%s" $name [expr {[dict get $result lsb] * 1000}] \
+            [dict get $result dnl_max] [dict get $result inl_max] [join [dict get $result codes]] $mark]
+    }
+    return [list $rows $missed]
+}
+
+proc thimux::bank::format_report {spec table bank mismatch} {
+    set lines {}
+    set total [total_gates $bank]
+    lappend lines [format "Bank of %s: %d gates, %d transistors in blocks and muxes, gate limits %s (output 1 first)" \
+        [dict get $bank kit] $total [transistors $table $bank] [join [dict get $spec block_gates] /]]
+    lappend lines "" "Ideal NAND4:NOR4 ratio of the inner outputs, pure blocks as outputs 1 and 7" ""
+    set header [format "%-14s" condition]
+    for {set output 2} {$output < [dict size [dict get $bank outputs]]} {incr output} {
+        append header [format "  %9s" "output $output"]
+    }
+    lappend lines $header
+    dict for {name ratios} [dict get $bank ratios] {
+        lappend lines [format "%-14s[string repeat {  %9.3f} [llength $ratios]]" $name {*}$ratios]
+    }
+
+    lappend lines "" "Candidates (switching point and sigma at tt 27 C; conditions whose code search takes the candidate)"
+    dict for {output slice} [dict get $bank outputs] {
+        lappend lines "" "output $output, gate limit [dict get $slice gates_max]" \
+            [format "%4s  %5s  %4s  %5s  %8s  %8s  %s" code NAND4 NOR4 gates "vsw mV" "sigma mV" "chosen at"]
+        foreach candidate [dict get $slice candidates] {
+            dict with candidate {}
+            set at [chosen_at $bank $output $code]
+            lappend lines [format "%4d  %5d  %4d  %5d  %8.2f  %8.2f  %s" $code $nand $nor $gates \
+                [expr {$vsw * 1000}] [expr {$sigma * 1000}] [expr {[llength $at] ? [join $at] : "none"}]]
+        }
+    }
+
+    set columns [format "%-14s  %7s  %8s  %8s  %s" condition "LSB mV" "|DNL|" "|INL|" "codes, output 1 first"]
+    lassign [condition_rows $spec $bank 0] rows missed
+    lappend lines "" [format "Code search on the nominal curves (limits %.2f LSB DNL and %.2f LSB INL, LSB floor %s mV)" \
+        [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb] [dict get $spec lsb_floor_mv]] "" $columns {*}$rows
+    lassign [condition_rows $spec $bank 1] rows low_missed
+    lappend lines "" "Low supply, gating nothing" "" $columns {*}$rows
+    if {[llength $low_missed]} {
+        lappend lines "" "Missed at low supply: [join $low_missed {, }]"
+    }
+
+    lappend lines "" "Mismatch at tt 27 C" ""
+    lappend lines [format "gate spread from %d draws of each gate (%d seeds of %d cells of each kind)" \
+        [dict get $mismatch draws] [llength [dict get $mismatch seeds]] [dict get $spec mismatch_gates]]
+    foreach check [dict get $mismatch checks] {
+        dict with check {}
+        lappend lines [format "%s: sigma %.2f mV from the gate spread, %.2f mV over %d sampled blocks, ratio %.2f" \
+            [thimux::netlist::tblk_name $nand $nor] [expr {$predicted * 1000}] [expr {$sampled * 1000}] $blocks $ratio]
+    }
+    lappend lines [format "predicted yield %.3f of %d draws (seed %d) with |DNL| at most %.2f LSB, %.3f needed" \
+        [dict get $bank yield] [dict get $bank draws] [dict get $bank draw_seed] [dict get $spec dnl_limit_lsb] \
+        [dict get $spec bank_yield]]
+
+    lappend lines "" "Binding constraint" ""
+    set worst {}
+    dict for {name result} [dict get $bank conditions] {
+        if {[dict get $result low] || [dict exists $result failed]} continue
+        if {$worst eq "" || [dict get $result dnl_max] > [lindex $worst 1]} {
+            set worst [list $name [dict get $result dnl_max]]
+        }
+    }
+    lappend lines [format "The compositions are set by the nominal limit: no change of one candidate to fewer gates keeps every condition within it (largest |DNL| %.3f LSB at %s)." \
+        [lindex $worst 1] [lindex $worst 0]]
+    if {[dict get $bank scale_steps]} {
+        lappend lines [format "The mismatch yield binds the multiples: %d steps of one candidate to its next multiple took the bank from %d to %d gates." \
+            [dict get $bank scale_steps] [dict get $bank nominal_gates] $total]
+    } else {
+        lappend lines [format "The mismatch yield does not bind: the smallest multiples give %.3f against %.3f." \
+            [dict get $bank yield] [dict get $spec bank_yield]]
+    }
+    set full {}
+    dict for {output slice} [dict get $bank outputs] {
+        foreach candidate [dict get $slice candidates] {
+            if {[dict get $candidate gates] == [dict get $slice gates_max]} {
+                lappend full "output $output code [dict get $candidate code]"
+            }
+        }
+    }
+    if {[llength $full]} {
+        lappend lines "At the gate limit: [join $full {, }]."
+    }
     return [join $lines \n]
 }
 
 namespace eval thimux::cli {}
 
-proc thimux::cli::cmd_slice {spec arguments} {
-    set options [options $arguments {curves out}]
-    require $options {curves out}
+proc thimux::cli::cmd_bank {spec arguments} {
+    set options [options $arguments {curves mismatch out}]
+    require $options {curves mismatch out}
     set curves [read_dict [dict get $options curves]]
-
-    # the choice is made on nominal curves only
-    set path [dict get $options curves]
-    foreach key {kit corner temp} {
-        if {![dict exists $curves $key]} {
-            fail "$path has no '$key'"
+    set mismatch [read_dict [dict get $options mismatch]]
+    foreach {what data} [list [dict get $options curves] $curves [dict get $options mismatch] $mismatch] {
+        if {![dict exists $data kit] || [dict get $data kit] ne [dict get $spec kit]} {
+            fail "$what does not hold curves of [dict get $spec kit]"
         }
     }
-    if {[dict get $curves kit] ne [dict get $spec kit] || [dict get $curves corner] ne "tt"
-            || [dict get $curves temp] != 27} {
-        fail "$path holds curves of [dict get $curves kit] at [dict get $curves corner]\
-            [dict get $curves temp] C, the slice needs [dict get $spec kit] at tt 27 C"
+    if {![dict exists $mismatch checks]} {
+        fail "[dict get $options mismatch] holds no check of the spread against sampled blocks"
     }
 
-    set slice [thimux::bank::choose $spec $curves]
-    dict set slice gates_max [dict get $spec gates_max]
-    set bank [dict create kit [dict get $spec kit] outputs [dict create [dict get $slice output] $slice]]
-    write_dict [file join [dict get $options out] bank.dict] $bank
-    puts [thimux::bank::format_table $slice]
+    set table [thimux::kit::table [dict get $spec kit]]
+    set bank [thimux::bank::build $spec $curves $mismatch]
+    set report [thimux::bank::format_report $spec $table $bank $mismatch]
+    set out [dict get $options out]
+    write_dict [file join $out bank.dict] $bank
+    set channel [open [file join $out report.txt] w]
+    puts $channel $report
+    close $channel
+    puts $report
+
+    if {[dict get $bank yield] < [dict get $spec bank_yield]} {
+        fail [format "predicted yield %.3f is under %.3f with every candidate at its gate limit's largest multiple" \
+            [dict get $bank yield] [dict get $spec bank_yield]]
+    }
+    foreach {name result} [dict get $bank conditions] {
+        if {![dict get $result low] && [dict exists $result failed]} {
+            fail "$name: [dict get $result failed]"
+        }
+    }
 }

@@ -13,7 +13,7 @@ namespace eval thimux::kit {
             mag      libs.ref/sky130_fd_sc_hd/mag
             magicrc  libs.tech/magic/sky130A.magicrc
             models   libs.tech/combined/sky130.lib.spice
-            sections {tt tt ss ss ff ff sf sf fs fs}
+            sections {tt tt ss ss ff ff sf sf fs fs tt_mm tt_mm}
             device_prefix sky130_fd_pr__
             size_um  1.0
             cells {
@@ -46,7 +46,7 @@ namespace eval thimux::kit {
             mag      {}
             magicrc  libs.tech/magic/ihp-sg13g2.magicrc
             models   libs.tech/ngspice/models/cornerMOSlv.lib
-            sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+            sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs tt_mm mos_tt_mismatch}
             device_prefix {}
             size_um  1e6
             cells {

@@ -7,9 +7,18 @@ namespace eval thimux::spec {
         vdd        {number 0.5 5.0}
         gates_max  {integer 1 64}
         candidates {integer 8 8}
-        step_lsb   {number 0.01 1.0}
+        block_gates {counts 1 64}
         slice      {integer 1 63}
         sweep_mv   {number 0.05 10.0}
+        lsb_floor_mv {number 1.0 1000.0}
+        dnl_limit_lsb {number 0.01 2.0}
+        bank_dnl_lsb {number 0.01 2.0}
+        bank_inl_lsb {number 0.01 2.0}
+        bank_yield {number 0.0 1.0}
+        bank_draws {integer 10 100000}
+        draw_seed  {integer 1 2147483647}
+        mismatch_samples {integer 2 1000}
+        mismatch_gates {integer 1 64}
     }
 }
 
@@ -56,6 +65,12 @@ proc thimux::spec::parse {text {source spec}} {
     }
 
     set outputs [expr {(1 << [dict get $spec bits]) - 1}]
+    if {[llength [dict get $spec block_gates]] != $outputs} {
+        error "spec $source: key 'block_gates': [llength [dict get $spec block_gates]] gate limits for the $outputs outputs of a [dict get $spec bits]-bit converter"
+    }
+    if {[dict get $spec bank_dnl_lsb] > [dict get $spec dnl_limit_lsb]} {
+        error "spec $source: key 'bank_dnl_lsb': [dict get $spec bank_dnl_lsb] LSB lies above the DNL limit of [dict get $spec dnl_limit_lsb] LSB"
+    }
     if {[dict get $spec slice] > $outputs} {
         error "spec $source: key 'slice': output [dict get $spec slice] does not exist in a [dict get $spec bits]-bit converter"
     }
@@ -81,6 +96,19 @@ proc thimux::spec::check {source key rule value} {
             }
             if {$value < $low || $value > $high} {
                 error "spec $source: key '$key': $value is outside $low to $high"
+            }
+        }
+        counts {
+            if {![string is list $value] || [llength $value] == 0} {
+                error "spec $source: key '$key': '$value' is not a list of counts"
+            }
+            foreach item $value {
+                if {![string is entier -strict $item]} {
+                    error "spec $source: key '$key': '$item' is not an integer"
+                }
+                if {$item < $low || $item > $high} {
+                    error "spec $source: key '$key': $item is outside $low to $high"
+                }
             }
         }
         number {
