@@ -223,13 +223,46 @@ them in the extracted netlist.
 Transitions after extraction
 ----------------------------
 
-The ``slice`` bench sweeps vin on the extracted ``tslice`` with the trim code
+The ``slice`` bench sweeps vin on the extracted ``tslice4`` with the trim code
 at 0. A coarse sweep in 10 mV steps over 0 V to vdd finds the window of the
 eight crossings, and a fine sweep in 0.5 mV steps covers that window plus
 10 mV on each side. Each transition is the vin at which a candidate's
-inverter output (``cand0`` to ``cand7``) crosses vdd/2. The figures below
-come from ``signoff run signoff/tflash_sky130.toml`` (its
-``spec/values.csv``), at 27 C. They are stretch rows and gate nothing.
+inverter output (``cand0`` to ``cand7``) crosses vdd/2. The bench then applies
+each trim code k on the trim sources (``alter`` in the same run, which keeps
+its mismatch) and sweeps vin in 0.5 mV steps from 3 mV below to 3 mV above
+the transition of candidate k. The transition of ``out`` at code k is the vin
+at which ``out`` crosses vdd/2 in that sweep.
+
+.. list-table:: Figures of the slice bench
+   :header-rows: 1
+
+   * - figure
+     - description
+   * - t0_mv to t7_mv
+     - transition of candidate k, trim code 0
+   * - out0_mv to out7_mv
+     - transition of out at trim code k
+   * - mux_err_mv
+     - largest \|out_k - t_k\| over the eight codes
+   * - point_ms
+     - analysis time per DC point (``benches/point_time.tcl``)
+
+Every measure has its own name and a later line uses it, so a measure that
+finds no crossing voids the run in sign-off. A failed ``dc`` leaves the
+previous plot current, and a measure would then read the previous sweep.
+Every measure after the coarse pass is therefore bounded to its own sweep
+window (``from`` and ``to``), and the largest error is a single expression
+over the eight codes, so no figure is printed from a sweep that did not run.
+A copy of the bench with ``cand3`` tied to vss through 1 Ohm, run by
+``signoff sim`` at tt and by ``signoff run --only spec`` at every corner,
+printed no figure and gave no value for any slice row. A copy with trim[0]
+and trim[2] swapped at the instance printed ``out0``, ``out2``, ``out5`` and
+``out7``, found no crossing of ``out`` for codes 1, 3, 4 and 6 and gave no value
+either. The slice rows are stretch rows, so a voided run shows only as
+a note of the spec check and leaves the verdict as it was.
+
+The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
+``spec/values.csv``), at 27 C. They gate nothing.
 
 .. list-table:: Candidate transitions of tslice (mV)
    :header-rows: 1
@@ -299,10 +332,116 @@ to +0.83 LSB at fs 27 C, against -0.86 to +0.85 LSB at tt. Holding the step
 and the window at all fifteen corner and temperature conditions is the bank
 builder's work and stands on the pending list.
 
+.. list-table:: Transitions of out through the trim mux (mV)
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0
+     - 773.91
+     - 766.23
+     - 775.66
+     - 692.00
+     - 860.01
+   * - 1
+     - 783.48
+     - 774.06
+     - 787.81
+     - 701.34
+     - 870.06
+   * - 2
+     - 790.18
+     - 779.52
+     - 796.39
+     - 707.86
+     - 877.11
+   * - 3
+     - 798.16
+     - 786.01
+     - 806.70
+     - 715.62
+     - 885.54
+   * - 4
+     - 808.00
+     - 793.97
+     - 819.51
+     - 725.16
+     - 895.95
+   * - 5
+     - 816.04
+     - 800.48
+     - 830.08
+     - 732.96
+     - 904.50
+   * - 6
+     - 828.70
+     - 810.69
+     - 846.82
+     - 745.21
+     - 917.96
+   * - 7
+     - 835.42
+     - 816.12
+     - 855.76
+     - 751.71
+     - 925.13
+   * - largest \|out - t\|
+     - 0.25
+     - 0.25
+     - 0.75
+     - 0.75
+     - 0.25
+
+Note that ``out`` steps from rail to rail within 10 uV of input, because the
+mux cells add gain after the candidate. A 0.5 mV sweep therefore reads the
+transition of ``out`` as the middle of the step in which it switched. The
+points of each code's sweep lie on the candidate's own transition, so a
+reading of 0.25 mV means that ``out`` switched less than 0.5 mV from the
+candidate, and 0.75 mV means 0.5 to 1 mV. At tt, ss and fs every code reads
+0.25 mV. At ff and sf every code reads 0.75 mV, so there ``out`` misses the
+candidate by more than 0.5 mV.
+
+``out`` switches where the candidate output reaches the input threshold of
+the mux cells rather than vdd/2. At tt that is about 0.78 V, and the
+candidate output moves about 330 mV per mV of input there. A DC sweep in
+10 uV steps around codes 0 and 7, run outside sign-off on each corner's deck
+and extracted netlist with the kit's ngspice init, gives the offsets below.
+
+.. list-table:: Offset of out from its candidate, 10 uV steps (mV)
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0
+     - -0.356
+     - -0.226
+     - -0.795
+     - -0.755
+     - +0.034
+   * - 7
+     - -0.356
+     - -0.217
+     - -0.836
+     - -0.736
+     - +0.034
+
+Within a corner the offset of codes 0 and 7 differs by at most 0.041 mV, so
+it moves the transitions of ``out`` together and barely changes the steps
+between codes.
+
 Run budget
 ----------
 
-One slice run was timed outside sign-off, on the deck and extracted netlist
+One slice run was timed outside sign-off, on the deck of the coarse and fine
+sweeps alone and the extracted netlist
 that ``signoff run signoff/tflash_sky130.toml`` wrote for the tt corner
 (``build/signoff/tflash_sky130/spec/slice/tt``), with the kit's ngspice init
 (``libs.tech/ngspice/spinit``, which selects the hsa compatibility mode as
@@ -327,10 +466,50 @@ sign-off does) copied beside it, ngspice 45 alone on the machine, and
    * - peak memory (maximum resident set)
      - 579 MB
 
-Inside ``signoff run`` the same deck reports 94 to 118 ms a point
-(``slice.point_ms``) over the five corners. The same run without the kit's
-init gives the same transitions with 5.6 s of analysis (16 ms a point), 16.4 s
-of wall time and 763 MB, but sign-off does not run it that way.
+The same run without the kit's init gives the same transitions with 5.6 s of
+analysis (16 ms a point), 16.4 s of wall time and 763 MB, but sign-off does
+not run it that way.
+
+The eight sweeps of ``out`` add 104 DC points to every corner. The table
+gives the analysis time of each corner's run (``rusage time`` in its
+``run.log``) in one ``signoff run -j 3`` on three cores with the current
+bench, and in one run of the same kind with the coarse and fine sweeps alone.
+The spec check took 84.8 s against 65.8 s (``report.json``).
+
+.. list-table:: Slice runs inside signoff run, 27 C
+   :header-rows: 1
+
+   * - corner
+     - DC points
+     - analysis (s)
+     - per point (ms)
+     - coarse and fine only (s)
+   * - tt
+     - 446
+     - 36.4
+     - 81.7
+     - 29.6
+   * - ss
+     - 425
+     - 37.8
+     - 89.0
+     - 27.7
+   * - ff
+     - 486
+     - 43.9
+     - 90.4
+     - 32.3
+   * - sf
+     - 445
+     - 34.5
+     - 77.4
+     - 22.5
+   * - fs
+     - 457
+     - 39.1
+     - 85.5
+     - 26.9
+
 Seven such slices hold about 5,400 transistors, and a deck that holds all of
 them at once grows faster than linearly in time and memory, so the calibrate
 session of the converter must be planned slice by slice (finding S4 of the

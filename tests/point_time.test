@@ -46,6 +46,15 @@ test point-time-last {the last analysis time counts} -body {
         "sweep points 161" "Total analysis time (seconds) = 3.42"]
 } -result 10.0
 
+# 44.6 s over 181 + 161 + 8 * 13 = 446 points
+test point-time-trim-sweeps {the short sweep of every trim code counts with the two long ones} -body {
+    set lines [list "sweep points 181" "sweep points 161"]
+    for {set code 0} {$code < 8} {incr code} {
+        lappend lines "sweep points 13"
+    }
+    point_time [ngspice_log {*}$lines "Total analysis time (seconds) = 44.6"]
+} -result 100.0
+
 test point-time-no-sweep {a log without sweep lines fails} -body {
     point_time [ngspice_log "Total analysis time (seconds) = 3.42"]
 } -returnCodes error -result {no sweep points in the log}
