@@ -14,7 +14,7 @@ BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 SIGNOFF_NEEDS_sky130 := netlist layout cells
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves mismatch bank bank-report netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report slice-report netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -58,6 +58,11 @@ cells: $(BUILD)/bank/bank.dict
 
 signoff: $(SIGNOFF_NEEDS_$(KIT))
 	signoff run signoff/tflash_$(KIT).toml
+
+# the extracted slice against the curves, from the last sign-off run
+slice-report: $(BUILD)/bank/bank.dict
+	tclsh doc/reports/write_slice.tcl $(KIT) $$(sed -n 's/^slice *//p' $(SPEC)) $(BUILD)/curves/curves.dict \
+		$< build/signoff/tflash_$(KIT)/spec/values.csv doc/reports/slice_$(KIT).txt
 
 # device fits at the fifteen conditions and the two at low supply
 fit: $(BUILD)/fit/fits.dict

@@ -45,10 +45,18 @@ Findings on the plan
      - high
      - Bank built from exact current-balance curves at all 15 conditions,
        with pure blocks as the outer candidates of outputs 1 and 7.
-     - The current-balance curves exist (``thimux curves``) and agree with a
-       DC sweep of the block itself within 0.5 uV at tt 27 C (``thimux
-       compare``, ``tests/curves.test``). The bank over 15 conditions and the
-       rows dnl_trim, inl_trim and lsb are pending.
+     - ``thimux bank`` on the curves at all fifteen conditions (Trim bank
+       reference, ``doc/reports/bank_sky130.txt``): with blocks of up to 12
+       gates the code search keeps the pure endpoints everywhere and the
+       largest nominal |DNL| at 0.345 LSB (sf -40 C) or less, LSB 28.72 mV
+       at ss -40 C. ``tests/bank.test`` and ``tests/codes.test`` cover the
+       builder and the search. ``thimux compare`` agrees with a DC sweep of
+       the block within 0.5 uV, but that is no independent check: with the
+       block output free its crossing at vdd/2 is the current sum of the
+       curves by Kirchhoff's law, so the agreement shows only the instance
+       counts. The independent checks are the threshold model against DC
+       sweeps (R4) and the transitions of the extracted slice. The rows
+       dnl_trim, inl_trim and lsb are pending the calibrate bench.
    * - R4
      - Prediction at the ends. The paper's series form misses pure blocks by
        19 to 28 mV, above the 20 mV of the predict row.
@@ -68,7 +76,12 @@ Findings on the plan
      - high
      - Drop every endpoint pair whose LSB is below 21 mV before ranking, and
        fail with a message when no pair is left.
-     - Pending: the calibration and its unit tests.
+     - ``thimux::codes::search``, used by the bank builder and to be used by
+       the calibrate bench. ``tests/codes.test``: a hand-computed DNL and INL
+       case, unequal candidates in both orders, ties, a pair of 20.99 mV
+       dropped for a bent one of 30 mV, a pair exactly at the floor, no pair
+       left, and empty or garbled tables. The calibration on measured
+       transitions is pending.
    * - R6
      - Run budget. About 90 converter runs a kit, and a DC sweep of 2,800
        transistors took 15 to 158 s, so CI could exceed 100 minutes.
@@ -88,6 +101,66 @@ Findings on the plan
        unpowered and a stated model of the power clamp.
      - Pending: hbm and leak benches, each with a hand calculation at one
        point.
+
+Findings on the bank and calibration change
+-------------------------------------------
+
+The bank section of the plan was changed once the first slice existed:
+candidates are chosen by the trimmed DNL over the fifteen conditions and a
+predicted mismatch yield, the gate limit is set per output, and calibration
+runs in two stages. The change was reviewed by a reviewer given the
+requirements, the changed plan and the project as built (Design review of the
+Thimux plan, Review of the bank and calibration change). The run times of R8
+and the mismatch shift of R9 come from the reviewer's decks and were not
+rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R8
+     - Stage 2 on the whole converter. Seven pre-layout slices on one vin
+       (5,432 transistors) took 60 s for the operating point, 4.2 s a DC
+       point and 3.78 GB, so about 88 sessions a kit would take over two
+       hours of CI.
+     - high
+     - Both stages run slice by slice on the extracted slices, and the
+       whole converter is simulated only for settling and one nominal DC
+       check. The top-level straps are sized so that the mid-scale current
+       drops less than 1 mV across them.
+     - Pending: the calibrate bench, its per-stage times, the DC check of
+       the whole extracted converter and the hand calculation of the strap
+       drop. The bank of 186 gates (Trim bank reference) holds 2048
+       transistors in blocks and muxes, against the 5,432 of that deck.
+   * - R9
+     - Mismatch across decks. The kit draws mismatch in the order the
+       netlist is expanded, so one seed gives other devices in another deck
+       and the estimated yield falls from 1.00 to 0.83.
+     - high
+     - Each slice of a sample gets its own seed derived from the sample's
+       seed, and both stages of a slice run in one deck.
+     - Pending: the calibrate bench and its two seed tests. The bank's own
+       mismatch decks take only a spread from each gate kind, so no sample
+       has to be repeated across decks there (``tests/curves.test``,
+       curves-mismatch-live, shows that seeds and instances draw apart).
+   * - R10
+     - Input load. The plan's 3 fF a gate away from the window is half the
+       extracted 6.2 fF, and near the ends of the span two banks that share
+       compositions switch together, so a 572-gate bank presents 4.7 to
+       7.7 pF.
+     - medium
+     - The vin load is taken from the extracted C(v) of the chosen bank, and
+       the poly resistor and switch are sized from it.
+     - Pending: C(vin) of the extracted converter. Scaled from the extracted
+       output 4 slice (6.2 fF a gate away from its window, 1.83 pF for 87
+       gates at it), the 186-gate bank gives about 1.2 pF away from every
+       window and about 1.4 pF at 793 mV, where the 16 gates of every a1b1
+       and a2b2 candidate switch together.
 
 Findings on the first slice
 ---------------------------
@@ -116,12 +189,13 @@ and not rerun here.
        12.69 mV (0.353 LSB) between codes 5 and 6, and the curves at the
        fifteen conditions give 0.32 to 0.41 LSB.
      - high
-     - The slice table now prints every step and the largest step in mV and
-       LSB. A choice that minimises the largest step over all conditions
-       belongs to the bank builder.
-     - ``tests/bank.test`` (bank-step cases) for the printed step. Pending:
-       ``thimux:bank``, with a bank report that fails on a step over the
-       limit at any condition.
+     - The targets are gone. The bank builder holds the largest |DNL| and
+       |INL| after the code search at every one of the fifteen conditions,
+       which bounds the steps between the chosen transitions rather than
+       between candidates.
+     - ``thimux bank`` and its report (Trim bank reference): 0.345 LSB or
+       less at every condition. ``tests/bank.test`` (bank-build, bank-meets-limit,
+       bank-holds-inl).
    * - S2
      - Eight candidates of at most 12 gates cannot hold 0.25 LSB over the
        fifteen conditions with the ideal point 0.75 LSB inside the window:
@@ -130,10 +204,16 @@ and not rerun here.
        seeds the largest gap between sorted transitions exceeds 0.25 LSB
        (median 0.52 LSB).
      - high
-     - None yet. The candidate count, the gate limit or the step that the
-       DNL row really needs must be settled by the bank builder with a
-       mismatch run. No limit is changed.
-     - Pending: ``thimux:bank`` and ``tflash_sky130:spec:mc_trim_yield``.
+     - The bank is judged by the DNL after the code search on the curves
+       (0.35 LSB at most) and by a predicted mismatch yield from the
+       measured per-gate spread, not by the step between candidates. No
+       limit is changed.
+     - ``make bank``: per-gate spread from 240 draws of each gate at tt
+       27 C, checked against 40 sampled blocks (a1b1 9.36 against 10.01 mV,
+       a6b6 3.82 against 3.74 mV); a bank of 186 gates within 12 gates a
+       block meets 0.345 LSB nominally and a predicted yield of 0.975 of 200
+       draws. Pending: ``tflash_sky130:spec:mc_trim_yield`` on the extracted
+       converter.
    * - S3
      - The choice kept only the smallest block of each ratio. Over 40 seeds
        a1b1 spreads 9.30 mV against 3.20 mV for a6b6 at the same nominal
@@ -147,17 +227,18 @@ and not rerun here.
        the slice table in the Slice of one output reference. The mismatch
        run of the slice is pending with ``thimux:bank``.
    * - S4
-     - A deck of seven extracted slices (4,088 transistors) with the kit's
-       ngspice init needs 2.84 GB and 266 s for an operating point and a
-       181-point sweep, above the 2.5 GB and 60 s of one calibrate session.
-       The first slice figure, taken without the kit's init, understated
-       the time per point by about five times.
+     - A deck of seven extracted slices of the older 63-gate slice (4,088
+       transistors) with the kit's ngspice init needs 2.84 GB and 266 s for
+       an operating point and a 181-point sweep, above the 2.5 GB and 60 s
+       of one calibrate session. The first slice figure, taken without the
+       kit's init, understated the time per point by about five times.
      - high
-     - The run budget in the Slice of one output reference is now measured
-       with the kit's init, as sign-off runs it. Calibrating slice by slice
-       (about 0.44 GB and 21 s each) belongs to the calibrate bench.
-     - Recorded slice run in the Slice of one output reference (776
-       transistors, 38.4 s and 579 MB with the kit's init). Pending:
+     - The run budget in the Slice of one output reference is measured with
+       the kit's init, as sign-off runs it, and calibration runs slice by
+       slice.
+     - The 87-gate slice of the earlier bank took 38.4 s and 579 MB alone
+       (776 transistors), recorded in the Slice of one output reference, and
+       the present slice of output 4 is timed there too. Pending:
        ``tflash_sky130:spec:dnl_trim`` and the timing of one calibrate
        session.
    * - S5
@@ -180,14 +261,18 @@ and not rerun here.
      - The Slice of one output reference, section Transitions after
        extraction.
 
-Checked and found sound by the reviewer: the trim bit order and the
+Checked and found sound by the reviewer, in runs whose decks are not in the
+repository and which were not rerun here: the trim bit order and the
 code-to-candidate order through the extracted mux (every code selects its
 candidate within 0.5 mV), DRC and LVS of all ten cells, the agreement of
-pre-layout and extracted crossings, the inverter offset (5.73 to 5.75 mV for
-mixed blocks, 4.18 to 4.24 mV for pure ones), the slice bench at ss -40 C,
-ff 125 C, ss 125 C, fs -40 C and sf 125 C, the cost of the padding (area
-only), the alternation of rails, and the resistance of a vin column through
-seven slices (about 67 Ohm).
+pre-layout and extracted crossings, the inverter offset at tt (5.73 to
+5.75 mV for mixed blocks, 4.18 to 4.24 mV for pure ones), the slice bench at
+ss -40 C, ff 125 C, ss 125 C, fs -40 C and sf 125 C, the cost of the padding
+(area only), the alternation of rails, and the resistance of a vin column
+through seven slices (about 67 Ohm). Of these, the code order through the
+mux is now measured by the slice bench at every corner (``out0_mv`` to
+``out7_mv`` and the row ``slice_mux_err``), and DRC and LVS run on every
+sign-off.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -213,11 +298,16 @@ simulation. Each was checked with the shortest run that shows it.
        the specification's 20 mV and falls below the 21 mV floor of the
        code search, which would then find no endpoint pair.
      - medium
-     - None yet. The SG13G2 bank and its code search must be checked at
-       ss -40 C and 1.08 V before that bank is frozen. No limit is changed.
-     - The window of the ``ss_-40_1.08V`` and ``ss_-40_1.62V`` fits in
-       ``doc/reports/predict_sg13g2.txt`` and ``predict_sky130.txt``.
-       Pending: ``thimux:crossings`` and the SG13G2 trim rows.
+     - None yet on SG13G2. The SG13G2 bank and its code search must be
+       checked at ss -40 C and 1.08 V before that bank is frozen. No limit is
+       changed.
+     - SKY130: the bank report carries ss -40 C and ff 125 C at 1.62 V as
+       rows that gate nothing. At ss -40 C and 1.62 V the code search finds
+       LSB 24.61 mV with pure endpoints and a largest |DNL| of 0.439 LSB,
+       above the bank's 0.35 and inside the specification's 0.5
+       (``doc/reports/bank_sky130.txt``). SG13G2: the window of the
+       ``ss_-40_1.08V`` fit in ``doc/reports/predict_sg13g2.txt``. Pending:
+       ``thimux:crossings`` and the SG13G2 trim rows.
    * - C2
      - No bench has to turn on every mux channel. A decoder that turns on
        no switch for one select code, or swaps two codes, passes ron and

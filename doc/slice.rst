@@ -2,9 +2,10 @@ Slice of one output
 ===================
 
 A slice holds the eight candidate threshold blocks of one converter output and
-the 8:1 trim mux that selects one of them. Thimux writes its netlists and its
-Magic layout from the spec file and the current-balance curves. This page
-describes the SKY130 slice of output 4, the only one built so far.
+the 8:1 trim mux that selects one of them. Thimux writes the netlists of all
+seven slices and of tflash3 from the bank (Trim bank reference), and the
+Magic layout of the slice that the spec file names. This page describes the
+SKY130 slice of output 4, the only one laid out so far (``tslice4``).
 
 Cells
 -----
@@ -17,8 +18,13 @@ Cells
   Two ``__mux4_1`` cells for codes 0 to 3 and 4 to 7 and a ``__mux2_1`` that
   picks between them. Code k selects data input ``dk``.
 
-``tslice``
-  Eight ``tblk`` candidates, candidate k driving ``dk`` of one ``tmux8``.
+``tsliceN``
+  The slice of output N: eight ``tblk`` candidates, candidate k driving
+  ``dk`` of one ``tmux8``.
+
+``tflash3``
+  The seven slices on one vin, slice N driving ``therm[N-1]`` from
+  ``trim(N-1)[2:0]`` (netlist only so far).
 
 .. list-table:: Ports of tblk_aAbB
    :header-rows: 1
@@ -59,7 +65,7 @@ Cells
      - supply
      - 1.8 V
 
-.. list-table:: Ports of tslice
+.. list-table:: Ports of tsliceN
    :header-rows: 1
 
    * - port
@@ -85,30 +91,12 @@ project carries ``m=``. Repeated cells are repeated instances.
 Composition choice
 ------------------
 
-With the output held at vdd/2 by a voltage source, one DC sweep of a tied
-NAND4 and one of a tied NOR4 give the output currents Inand(vin) and
-Inor(vin). A block of a NAND4 and b NOR4 cells switches where
-a Inand + b Inor = 0, so the two sweeps give every composition's switching
-point (block output at vdd/2) before mismatch and wiring.
-
-The span runs from the pure NOR4 block to the pure NAND4 block and
-LSB = span / 8. The targets of output 4 are eight points 0.25 LSB apart,
-centred on that output's ideal point, the middle of the span. Every
-composition of at most 12 gates is a candidate point. Compositions of one
-ratio (1/1, 2/2 up to 6/6) switch at the same point, and the one with most
-gates stands for that point, because its mismatch averages over more cells.
-Each target gets one composition so that the picks are distinct, ascend with
-the code and lie as near their targets as possible (least sum of squared
-distances). Equal sums go to fewer gates.
-
-The choice does not bound the step between neighbouring candidates, so the
-table prints each step and the largest one. At tt 27 C the largest step is
-12.69 mV (0.353 LSB), between codes 5 and 6, against the 0.25 LSB that the
-targets are spaced. A bank that holds the step at every condition is the
-bank builder's work.
-
-The table below is the output of ``thimux slice specs/tflash3_sky130.spec``
-on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
+The candidates of every output come from ``thimux bank`` (Trim bank
+reference). Those of output 4 are below, with their switching points on the
+tt 27 C curves and the spread of that point from the measured per-gate
+mismatch (``doc/reports/bank_sky130.txt``). Codes 3 and 4 are the ones that
+the code search takes on the nominal curves, and the other six are the
+cheapest compositions that keep the switching order.
 
 .. list-table:: Candidates of output 4, SKY130, tt 27 C
    :header-rows: 1
@@ -118,80 +106,64 @@ on the tt 27 C curves (span 287.62 mV, LSB 35.95 mV, ideal point 799.40 mV).
      - NOR4
      - gates
      - switching point (mV)
-     - target (mV)
-     - error (mV)
-     - step (mV)
+     - sigma (mV)
    * - 0
-     - 4
-     - 7
-     - 11
-     - 768.43
-     - 767.94
-     - +0.49
-     - 
+     - 0
+     - 1
+     - 1
+     - 655.59
+     - 12.53
    * - 1
-     - 5
-     - 7
-     - 12
-     - 777.99
-     - 776.93
-     - +1.06
-     - 9.56
-   * - 2
-     - 5
-     - 6
-     - 11
-     - 784.68
-     - 785.92
-     - -1.24
-     - 6.69
-   * - 3
-     - 6
-     - 6
-     - 12
-     - 792.66
-     - 794.91
-     - -2.25
-     - 7.98
-   * - 4
-     - 5
-     - 4
-     - 9
-     - 802.50
-     - 803.90
-     - -1.40
-     - 9.84
-   * - 5
-     - 6
-     - 4
-     - 10
-     - 810.56
-     - 812.89
-     - -2.33
-     - 8.06
-   * - 6
-     - 8
-     - 4
-     - 12
-     - 823.25
-     - 821.87
-     - +1.37
-     - 12.69
-   * - 7
-     - 7
+     - 1
      - 3
-     - 10
-     - 829.99
-     - 830.86
-     - -0.87
-     - 6.75
+     - 4
+     - 746.23
+     - 6.33
+   * - 2
+     - 1
+     - 2
+     - 3
+     - 762.80
+     - 7.38
+   * - 3
+     - 2
+     - 2
+     - 4
+     - 792.66
+     - 6.62
+   * - 4
+     - 3
+     - 2
+     - 5
+     - 810.56
+     - 6.12
+   * - 5
+     - 2
+     - 1
+     - 3
+     - 823.25
+     - 8.12
+   * - 6
+     - 3
+     - 1
+     - 4
+     - 840.85
+     - 7.32
+   * - 7
+     - 1
+     - 0
+     - 1
+     - 943.22
+     - 7.30
 
-The curve method is checked against a DC sweep of a whole block
-(``thimux compare``, block output at vdd/2). At tt 27 C the block of 5 NAND4
-and 7 NOR4 cells switches at 777.9890 mV by the curves and at 777.9885 mV in
-its own sweep, so the two agree far inside the 2 mV that the comparison
-allows. The test suite repeats the comparison on the block of 2 NAND4 and
-3 NOR4 cells.
+``thimux compare`` sweeps one block with its output free and compares its
+crossing of vdd/2 with the curves. The two agree within 0.5 uV at tt 27 C
+(``tests/curves.test``), but this is no independent check of the method:
+with the output free, the crossing is where the summed currents of the
+block's gates are zero, which is the curve method itself by Kirchhoff's law.
+The agreement shows only that the instance counts are right. The independent
+checks are the threshold model against DC sweeps (Threshold model reference)
+and the transitions of the extracted slice below.
 
 Layout
 ------
@@ -257,14 +229,17 @@ A copy of the bench with ``cand3`` tied to vss through 1 Ohm, run by
 ``signoff sim`` at tt and by ``signoff run --only spec`` at every corner,
 printed no figure and gave no value for any slice row. A copy with trim[0]
 and trim[2] swapped at the instance printed ``out0``, ``out2``, ``out5`` and
-``out7``, found no crossing of ``out`` for codes 1, 3, 4 and 6 and gave no value
-either. The slice rows are stretch rows, so a voided run shows only as
-a note of the spec check and leaves the verdict as it was.
+``out7``, found no crossing of ``out`` for codes 1, 3, 4 and 6 and gave no
+value either. Both copies ran on the slice of the earlier bank. The row
+``slice_mux_err`` holds the largest error to 2 mV at every corner, so a
+voided run or a code that selects another candidate (12 mV away or more on
+this slice) fails sign-off. The other slice rows are stretch rows.
 
 The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
-``spec/values.csv``), at 27 C. They gate nothing.
+``spec/values.csv``), at 27 C, and ``doc/reports/slice_sky130.txt`` sets
+them beside the curves (``make slice-report``).
 
-.. list-table:: Candidate transitions of tslice (mV)
+.. list-table:: Candidate transitions of tslice4 (mV)
    :header-rows: 1
 
    * - code
@@ -274,23 +249,23 @@ The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
      - sf
      - fs
    * - 0
-     - 774.16
-     - 766.48
-     - 776.41
-     - 692.75
-     - 859.76
+     - 659.77
+     - 669.04
+     - 642.66
+     - 579.02
+     - 743.03
    * - 1
-     - 783.73
-     - 774.31
-     - 788.56
-     - 702.09
-     - 869.81
+     - 751.87
+     - 748.09
+     - 748.69
+     - 670.93
+     - 836.49
    * - 2
-     - 790.43
-     - 779.77
-     - 797.14
-     - 708.61
-     - 876.86
+     - 768.51
+     - 761.84
+     - 769.31
+     - 687.24
+     - 853.84
    * - 3
      - 798.41
      - 786.26
@@ -298,39 +273,65 @@ The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
      - 716.37
      - 885.29
    * - 4
-     - 808.25
-     - 794.22
-     - 820.26
-     - 725.91
-     - 895.70
-   * - 5
      - 816.29
      - 800.73
      - 830.83
      - 733.71
      - 904.25
-   * - 6
+   * - 5
      - 828.95
      - 810.94
      - 847.57
      - 745.96
      - 917.71
+   * - 6
+     - 846.49
+     - 825.10
+     - 870.92
+     - 762.90
+     - 936.43
    * - 7
-     - 835.67
-     - 816.37
-     - 856.51
-     - 752.46
-     - 924.88
+     - 947.45
+     - 910.22
+     - 999.74
+     - 860.21
+     - 1043.93
 
-At tt every transition lies 5.68 to 5.75 mV above the block switching point
-of the composition table. The inverter output crosses vdd/2 where the block
-output reaches the inverter's own switching point rather than vdd/2, and the
-block needs that much more input to get there. At sf and fs the window moves by about 80 mV, and the ideal point of
-output 4 moves with it. Measured against each condition's own ideal point
-from its curves, the candidates span -0.84 to +0.86 LSB at sf 27 C and -0.90
-to +0.83 LSB at fs 27 C, against -0.86 to +0.85 LSB at tt. Holding the step
-and the window at all fifteen corner and temperature conditions is the bank
-builder's work and stands on the pending list.
+Every transition lies above the block switching point of its composition on
+the curves. The inverter output crosses vdd/2 where the block output reaches
+the inverter's own switching point rather than vdd/2, and the block needs
+that much more input to get there. The offset depends on the corner and is
+smaller for the pure blocks, whose output moves faster with the input.
+
+.. list-table:: Transition minus switching point on the curves, 27 C (mV)
+   :header-rows: 1
+
+   * - blocks
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - mixed (codes 1 to 6)
+     - 5.64 to 5.75
+     - 4.32 to 4.71
+     - 6.39 to 6.80
+     - 10.21 to 10.45
+     - 0.83 to 0.85
+   * - pure (codes 0 and 7)
+     - 4.18 and 4.24
+     - 4.01 and 2.84
+     - 4.80 and 3.72
+     - 7.70 and 7.65
+     - 0.61 and 0.63
+
+The pure blocks are the endpoints of the converter, so the difference of
+up to 2.8 mV (sf) moves every ideal point by up to that much against the
+mixed candidates. The bank builder works on the curves and does not see it,
+and the calibration, which measures transitions, does. Measured against
+each condition's own ideal point of output 4, the two candidates that the
+code search takes (codes 3 and 4) lie at -0.02 and +0.35 LSB at tt 27 C,
++0.09 and +0.46 at sf and -0.15 and +0.23 at fs.
 
 .. list-table:: Transitions of out through the trim mux (mV)
    :header-rows: 1
@@ -342,23 +343,23 @@ builder's work and stands on the pending list.
      - sf
      - fs
    * - 0
-     - 773.91
-     - 766.23
-     - 775.66
-     - 692.00
-     - 860.01
+     - 659.52
+     - 668.79
+     - 641.91
+     - 578.27
+     - 743.28
    * - 1
-     - 783.48
-     - 774.06
-     - 787.81
-     - 701.34
-     - 870.06
+     - 751.62
+     - 747.84
+     - 747.94
+     - 670.18
+     - 836.74
    * - 2
-     - 790.18
-     - 779.52
-     - 796.39
-     - 707.86
-     - 877.11
+     - 768.26
+     - 761.59
+     - 768.57
+     - 686.49
+     - 854.10
    * - 3
      - 798.16
      - 786.01
@@ -366,29 +367,29 @@ builder's work and stands on the pending list.
      - 715.62
      - 885.54
    * - 4
-     - 808.00
-     - 793.97
-     - 819.51
-     - 725.16
-     - 895.95
-   * - 5
      - 816.04
      - 800.48
      - 830.08
      - 732.96
      - 904.50
-   * - 6
+   * - 5
      - 828.70
      - 810.69
      - 846.82
      - 745.21
      - 917.96
+   * - 6
+     - 846.24
+     - 824.85
+     - 870.17
+     - 762.15
+     - 936.68
    * - 7
-     - 835.42
-     - 816.12
-     - 855.76
-     - 751.71
-     - 925.13
+     - 947.20
+     - 909.97
+     - 998.99
+     - 859.46
+     - 1044.18
    * - largest \|out - t\|
      - 0.25
      - 0.25
@@ -401,52 +402,22 @@ mux cells add gain after the candidate. A 0.5 mV sweep therefore reads the
 transition of ``out`` as the middle of the step in which it switched. The
 points of each code's sweep lie on the candidate's own transition, so a
 reading of 0.25 mV means that ``out`` switched less than 0.5 mV from the
-candidate, and 0.75 mV means 0.5 to 1 mV. At tt, ss and fs every code reads
-0.25 mV. At ff and sf every code reads 0.75 mV, so there ``out`` misses the
-candidate by more than 0.5 mV.
-
-``out`` switches where the candidate output reaches the input threshold of
-the mux cells rather than vdd/2. At tt that is about 0.78 V, and the
-candidate output moves about 330 mV per mV of input there. A DC sweep in
-10 uV steps around codes 0 and 7, run outside sign-off on each corner's deck
-and extracted netlist with the kit's ngspice init, gives the offsets below.
-
-.. list-table:: Offset of out from its candidate, 10 uV steps (mV)
-   :header-rows: 1
-
-   * - code
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - 0
-     - -0.356
-     - -0.226
-     - -0.795
-     - -0.755
-     - +0.034
-   * - 7
-     - -0.356
-     - -0.217
-     - -0.836
-     - -0.736
-     - +0.034
-
-Within a corner the offset of codes 0 and 7 differs by at most 0.041 mV, so
-it moves the transitions of ``out`` together and barely changes the steps
-between codes.
+candidate, and 0.75 mV means 0.5 to 1 mV. ``out`` switches where the
+candidate output reaches the input threshold of the mux cells rather than
+vdd/2, so the offset moves the transitions of ``out`` together and barely
+changes the steps between codes. On the slice of the earlier bank, DC sweeps
+in 10 uV steps around codes 0 and 7 put the offset at -0.36 mV (tt), -0.22
+(ss), -0.80 to -0.84 (ff), -0.74 to -0.76 (sf) and +0.03 (fs). They were not
+rerun on this slice.
 
 Run budget
 ----------
 
-One slice run was timed outside sign-off, on the deck of the coarse and fine
-sweeps alone and the extracted netlist
+One slice run was timed outside sign-off, on the deck and extracted netlist
 that ``signoff run signoff/tflash_sky130.toml`` wrote for the tt corner
-(``build/signoff/tflash_sky130/spec/slice/tt``), with the kit's ngspice init
-(``libs.tech/ngspice/spinit``, which selects the hsa compatibility mode as
-sign-off does) copied beside it, ngspice 45 alone on the machine, and
-``/usr/bin/time -v ngspice -b run.sp``.
+(``build/signoff/tflash_sky130/spec/slice/tt``), with the start-up lines of
+sign-off (its hsa compatibility mode) in a ``.spiceinit`` beside it, ngspice
+45 on one core, and ``/usr/bin/time -v ngspice -b run.sp``.
 
 .. list-table:: One extracted slice run at tt 27 C
    :header-rows: 1
@@ -454,63 +425,26 @@ sign-off does) copied beside it, ngspice 45 alone on the machine, and
    * - figure
      - value
    * - transistors
-     - 776
+     - 280
    * - capacitors of the extraction
-     - 1277
-   * - DC points (coarse and fine sweep)
-     - 181 + 161
+     - 671
+   * - DC points (coarse, fine and eight sweeps of out)
+     - 181 + 613 + 104
    * - analysis time
-     - 36.3 s (106 ms a point)
+     - 18.2 s (20.3 ms a point)
    * - wall time, model set-up included
-     - 38.4 s
+     - 19.1 s
    * - peak memory (maximum resident set)
-     - 579 MB
+     - 285 MB
 
-The same run without the kit's init gives the same transitions with 5.6 s of
-analysis (16 ms a point), 16.4 s of wall time and 763 MB, but sign-off does
-not run it that way.
+The fine sweep covers the whole window of the slice, which now runs from
+the pure NOR4 block to the pure NAND4 block, so it holds 613 points. Inside
+``signoff run`` the bench reports 20.2 to 23.1 ms a point over the five
+corners (``slice.point_ms``). The slice of the earlier bank (87 gates, 776
+transistors) took 36.3 s for 342 points (106 ms a point) and 579 MB in the
+same kind of run.
 
-The eight sweeps of ``out`` add 104 DC points to every corner. The table
-gives the analysis time of each corner's run (``rusage time`` in its
-``run.log``) in one ``signoff run -j 3`` on three cores with the current
-bench, and in one run of the same kind with the coarse and fine sweeps alone.
-The spec check took 84.8 s against 65.8 s (``report.json``).
-
-.. list-table:: Slice runs inside signoff run, 27 C
-   :header-rows: 1
-
-   * - corner
-     - DC points
-     - analysis (s)
-     - per point (ms)
-     - coarse and fine only (s)
-   * - tt
-     - 446
-     - 36.4
-     - 81.7
-     - 29.6
-   * - ss
-     - 425
-     - 37.8
-     - 89.0
-     - 27.7
-   * - ff
-     - 486
-     - 43.9
-     - 90.4
-     - 32.3
-   * - sf
-     - 445
-     - 34.5
-     - 77.4
-     - 22.5
-   * - fs
-     - 457
-     - 39.1
-     - 85.5
-     - 26.9
-
-Seven such slices hold about 5,400 transistors, and a deck that holds all of
-them at once grows faster than linearly in time and memory, so the calibrate
-session of the converter must be planned slice by slice (finding S4 of the
-design review).
+Seven slices of this bank hold about 2,050 transistors in blocks and muxes
+(Trim bank reference). A deck that holds several slices at once grows faster
+than linearly in time and memory, so the calibrate session of the converter
+is planned slice by slice (finding S4 of the design review).

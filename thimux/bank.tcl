@@ -629,7 +629,7 @@ proc thimux::bank::format_report {spec table bank mismatch} {
             set worst [list $name [dict get $result dnl_max]]
         }
     }
-    lappend lines [format "The compositions are set by the nominal limit: no change of one candidate to fewer gates keeps every condition within it (largest |DNL| %.3f LSB at %s)." \
+    lappend lines [format "The compositions are set by the nominal limits: no exchange of one candidate for a composition of fewer gates keeps every condition within them (largest |DNL| %.3f LSB at %s)." \
         [lindex $worst 1] [lindex $worst 0]]
     if {[dict get $bank scale_steps]} {
         lappend lines [format "The mismatch yield binds the multiples: %d steps of one candidate to its next multiple took the bank from %d to %d gates." \
