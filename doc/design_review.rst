@@ -88,11 +88,13 @@ Findings on the plan
      - high
      - Time one extracted session first, sweep coarse over the span and fine
        near crossings, hold one run to 60 s and 2.5 GB.
-     - One extracted slice run (776 transistors, coarse and fine sweep) is
-       recorded in the Slice of one output reference, section Run budget:
-       38.4 s and 579 MB alone with the kit's init, 94 to 118 ms a DC point
-       inside sign-off. The calibrate session of the whole converter is
-       pending (see also S4).
+     - Extracted slice runs with sign-off's start-up lines, recorded in the
+       Slice of one output reference, section Run budget: the slice of
+       output 4 of the present bank (280 transistors, 898 DC points) takes
+       19.1 s and 285 MB alone, 20 to 23 ms a DC point inside sign-off. The
+       87-gate slice of the earlier bank took 38.4 s and 579 MB. The bank
+       stage costs about 380 s of ngspice (Trim bank reference). The
+       calibrate session of the whole converter is pending (see also S4).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies
        absorb the zap, so the printed peak is optimistic.

@@ -5,9 +5,11 @@ Thimux sizes, lays out and trims threshold-gate flash converters built from a ki
 What is built today:
 
 - the threshold model on both kits: square-law fits of the cells' devices and stacks at every corner and temperature, the paper's equation (4) and its mixed-block form, the paper's NAND-count heuristic, and the model checked against DC sweeps of every block of up to 12 gates (`doc/model.rst`);
-- the SKY130 slice of output 4: the eight candidate blocks (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`) and the slice that joins them (`tslice`), from the spec file through netlists and Magic layout to sign-off (`doc/slice.rst`).
+- the SKY130 trim bank: eight candidate blocks for each of the seven outputs, chosen on current-balance curves at fifteen conditions and on the measured per-gate mismatch, with the code search of the calibration (`doc/bank.rst`);
+- the netlists of every candidate block (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`), the seven slices (`tslice1` to `tslice7`) and `tflash3`;
+- the SKY130 slice of output 4 from the spec file through Magic layout to sign-off (`doc/slice.rst`).
 
-The rest of the converter, the input mux and the SG13G2 cells are listed in `signoff/pending`.
+The layout of the other slices and of tflash3, the calibration, the input mux and the SG13G2 cells are listed in `signoff/pending`.
 
 ## Commands
 
@@ -15,7 +17,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up a
 
 | command | does |
 |---|---|
-| `make` | for each kit, runs the short prediction sweep and `signoff run signoff/tflash_KIT.toml`; SKY130 first builds its curves, bank, netlists and layouts from `specs/tflash3_sky130.spec` |
+| `make` | for each kit, runs the short prediction sweep and `signoff run signoff/tflash_KIT.toml`; SKY130 first builds its curves, mismatch spread, bank, netlists and layout from `specs/tflash3_sky130.spec` |
 | `make test` | runs the tcltest suites in `tests/` |
 
 `make kit KIT=sg13g2` does the same for one kit. `JOBS` sets the number of ngspice runs at once (default: the number of cores).
@@ -38,16 +40,17 @@ Each stage reads a dict and writes one folder of `build/`:
 
 | target | command | output |
 |---|---|---|
-| curves | `thimux curves SPEC -out build/sky130/curves` | Inand and Inor of a tied NAND4 and NOR4 at tt 27 C |
-| bank | `thimux slice SPEC -curves FILE -out build/sky130/bank` | the eight compositions of the slice and their switching points |
-| netlist | `thimux netlist SPEC -bank FILE -out build/sky130/spice` | SPICE of every `tblk`, `tmux8` and `tslice` |
-| layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and cells in `build/sky130/magic`, GDS in `build/sky130/gds` |
-| cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the bank's cells |
+| curves | `thimux curves SPEC -out DIR [-conditions all\|short\|typical]` | Inand and Inor of a tied NAND4 and NOR4 at every condition |
+| mismatch | `thimux mismatch SPEC -out DIR` | per-gate spread of both currents at tt 27 C from 40 seeds, checked against DC sweeps of sampled blocks |
+| bank | `thimux bank SPEC -curves FILE -mismatch FILE -out DIR` | the eight candidates of every output and the bank report |
+| netlist | `thimux netlist SPEC -bank FILE -out DIR` | SPICE of every `tblk`, `tmux8`, `tsliceN` and `tflash3` |
+| layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and GDS of the slice that the spec names |
+| cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the cells of that slice |
 | fit | `thimux fit SPEC -out DIR [-conditions all\|short\|typical]` | k and vt of the single devices and stacks, the fit window and every composition's current-balance point, per condition |
 | heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
 | predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
 
-`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `thimux compare SPEC -curves FILE -out DIR` checks the curve method against a DC sweep of one block. The reference manual is in `doc/`.
+`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-report` and `make slice-report` write `doc/reports/bank_KIT.txt` and `doc/reports/slice_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
 
 ## Repository
 
