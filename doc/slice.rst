@@ -196,29 +196,157 @@ allows. The test suite repeats the comparison on the block of 2 NAND4 and
 Layout
 ------
 
-A block is one row of kit cells: a tap, twelve gate slots in groups of five
-with a tap after each group, the inverter and a closing tap. Slots that a
-composition leaves empty take fill cells, so every block of a slice has the
-same width (30.82 um) and the blocks stack into a rectangle. A met1 strap
-over the gates carries vin and meets every input through an mcon. A second
-met1 strap joins the outputs and drops onto the inverter input. The inverter
-output rises to a met2 pad labelled ``out``.
+A block is one row of kit cells: a tap, the gate slots in groups of five with
+a tap after each group, the inverter and a closing tap. Every block of a slice
+has as many slots as the gate limit of its output (``gates_max`` in the bank),
+and slots that a composition leaves empty take fill cells, so the blocks of a
+slice share one width and stack into a rectangle. A block of 12 slots is
+30.82 um wide and one of 24 slots 59.34 um. The generator refuses a row in
+which more than the kit's tap distance (15 um on SKY130) of cells lies between
+two taps.
+
+The NAND4 cells, the NOR4 cells and the fill are interleaved along the row,
+so that a drop along the rails moves both kinds alike. Each slot goes to the
+kind that lies furthest behind its share of the slots placed so far, and a tie
+goes to the kind with more cells. In every composition of 12 and of 24 slots,
+every prefix of the row holds each kind to within one cell of its share, and
+a composition and its mirror (``a4b7`` and ``a7b4``) give mirrored rows. The block of 7 NAND4 and 5 NOR4
+cells, for example, reads NAND NOR NAND NOR NAND NAND NOR NAND NOR NAND NOR
+NAND.
+
+A met1 strap over the gates carries vin and meets every input through an
+mcon. A second met1 strap joins the outputs and drops onto the inverter
+input. The inverter output rises to a met2 pad labelled ``out``.
 
 The trim mux is one row of a tap, the two mux4 cells with a tap between them,
 the mux2 and a tap. Each data input leaves on a met2 column through the top
 edge of the row. The trim lines enter on met3 tracks from the left edge, and
 the two mux4 outputs reach the mux2 on met3 tracks in the same row. Thimux
 assigns the four tracks by a search that rejects any stub or pad that comes
-closer than the spacing rule to another net.
+closer than the spacing rule to another net, and fails when no assignment
+exists.
 
 The slice places the mux row at the bottom and the eight blocks above it,
 candidate k in row k + 1, with every second row flipped so that neighbours
-share a rail. Met2 columns at the left edge carry vss, vdd and vin, with a
-via1 on every rail and on every vin strap. Each candidate output goes from its
-block's met2 pad onto a met3 track in its own row and down a met2 column into
-its mux input. The ports and the nets ``blk0`` to ``blk7`` and ``cand0`` to
-``cand7`` are labelled on metal in the top cell, so that benches can probe
-them in the extracted netlist.
+share a rail. Each candidate output goes from its block's met2 pad up to a
+met3 track in the middle of its own row and down a met2 column into its mux
+input. vin runs up the left edge on met2, with a via1 on every vin strap. The
+ports and the nets ``blk0`` to ``blk7`` and ``cand0`` to ``cand7`` are
+labelled on metal in the top cell, so that benches can probe them in the
+extracted netlist.
+
+Supply network
+~~~~~~~~~~~~~~
+
+vdd enters on a met3 column at the left edge and vss on a met3 column past
+the right end of the blocks, both 2.90 um wide, just under the 3 um above
+which the wide-metal spacing of met3 applies. Each column feeds met3 straps
+over the rails of its net, so the straps of the two nets interleave like the
+teeth of two combs and never cross. A strap reaches from its rail to 0.30 um
+from the candidate tracks of the rows on either side, which makes it 1.79 um
+wide. The strap of the mux's top rail must clear the mux's highest track, so
+it is 0.86 um wide and sits above the rail, and the strap of the top rail
+stops at the slice edge (1.135 um). The bottom rail carries only the mux and
+is drawn in met1 to the vss column. Via stacks (one via1 and one via2) join
+each strap to its rail every 0.69 um wherever they clear the candidate
+columns and the vin column, which leaves at most 2.07 um between two stacks.
+
+The supply network is sized from a hand calculation of the static drop with
+the input at mid-scale, at tt. Every slot is taken to hold a gate that draws
+9 uA, the supply budgets' estimate for one gate at tt with vin at mid-scale,
+which was not simulated here. The inverters, the mux, the taps and the fill
+are not counted. Each column is taken to be fed at one end only, the end
+that gives the larger drop (the bottom for vss, either end for vdd). The drop
+to a gate is the sum of four parts:
+
+- the column from the feed to the strap of the gate's rail;
+- the strap from the column to the gate;
+- one via stack, which carries the current of half the rail length to the
+  next stack on either side (at most 1.38 um of both rows);
+- the met1 rail between two stacks.
+
+For the column and the strap, a conductor of width w and sheet resistance R
+that feeds loads I at distances d along it drops
+R / w × sum(I × min(d, D)) at distance D. A strap between two block rows
+carries the gates of both rows, the straps of the bottom block rail and of
+the top rail one row each. The sheet and via resistances are the typical
+values of the extraction section of the PDK's Magic technology file
+(``libs.tech/magic/sky130A.tech`` in ``sky130A``), which lists them in
+milliohms per square and per cut.
+
+.. list-table:: Inputs of the drop calculation
+   :header-rows: 1
+
+   * - input
+     - value
+   * - gate current, tt, vin at mid-scale
+     - 9 uA
+   * - met1 and met2 sheet resistance
+     - 0.125 Ohm/sq
+   * - met3 sheet resistance
+     - 0.047 Ohm/sq
+   * - via1, via2
+     - 4.5 Ohm, 3.41 Ohm a cut
+   * - row height, gate slot, tap, inverter
+     - 2.72 um, 2.30 um, 0.46 um, 1.38 um
+   * - met1 rail width
+     - 0.48 um
+   * - supply column width (met3)
+     - 2.90 um (before: 0.40 um of met2)
+   * - strap width (met3)
+     - 1.79 um between block rows, 0.86 um over the mux's top rail
+
+Before this network the slice had a met2 column of 0.40 um for each supply at
+the left edge, one via1 onto each rail and no straps, so every rail carried
+its rows' whole current from the left end. The largest drop of both layouts
+falls on the vss rail between candidates 6 and 7, at the far end of the rail
+from the vss column.
+
+.. list-table:: Largest supply drop with the input at mid-scale, tt (mV)
+   :header-rows: 1
+
+   * - layout
+     - slots
+     - column
+     - vias
+     - strap or rail
+     - total
+   * - before
+     - 12
+     - 3.67
+     - 0.97
+     - 0.80
+     - 5.44
+   * - before
+     - 24
+     - 7.34
+     - 1.94
+     - 3.21
+     - 12.50
+   * - after
+     - 12
+     - 0.19
+     - 0.09
+     - 0.09
+     - 0.37
+   * - after
+     - 24
+     - 0.39
+     - 0.09
+     - 0.33
+     - 0.81
+
+After the change the rail between two stacks adds about 1 uV. The strap part
+grows with the square of the row length and the column part with the slot
+count, so the drop stays under 1 mV up to 28 slots (0.99 mV) and passes it at
+29 (1.04 mV). The drop has not been checked by an extraction with wire
+resistance or by a simulation.
+
+A slice of 24-slot blocks was drawn once from a bank case of its own
+(``tests/cases/bank_gates24.dict``, output 4 with ``gates_max`` 24) and passed
+DRC, LVS and extraction in ``signoff run`` on a copy of the configuration
+that listed its cells. The slice is 61.40 um by 24.48 um, against 32.88 um by
+24.48 um for 12 slots.
 
 Transitions after extraction
 ----------------------------

@@ -74,16 +74,26 @@ test layout-gap-diagonal {a diagonal gap is Euclidean} -body {
     thimux::layout::gap {0 0 1 1} {1.3 1.4 2 2}
 } -match near -result 0.5
 
-foreach {case a b} {
-    side     {0 0 1 1} {1.25 0.5 2 3}
-    below    {0 0 1 1} {0.2 -2 0.8 -0.5}
-    diagonal {0 0 1 1} {1.3 1.4 2 2}
-    overlap  {0 0 1 1} {0.5 0.5 2 2}
+# known gaps, each pair in both orders
+foreach {case a b gap} {
+    right     {0 0 1 1} {1.25 0.5 2 3}      0.25
+    left      {0 0 1 1} {-1.2 0.2 -0.4 0.8} 0.4
+    above     {0 0 1 1} {0.2 1.7 0.8 2}     0.7
+    below     {0 0 1 1} {0.2 -2 0.8 -0.5}   0.5
+    upper     {0 0 1 1} {1.3 1.4 2 2}       0.5
+    lower     {0 0 1 1} {-2 -3 -0.6 -0.8}   1.0
+    overlap   {0 0 1 1} {0.5 0.5 2 2}       0
 } {
-    test layout-gap-order-$case "the $case gap is the same in both orders" -body {
-        expr {[thimux::layout::gap $a $b] == [thimux::layout::gap $b $a]}
-    } -result 1
+    test layout-gap-known-$case "the $case gap is $gap in both orders" -body {
+        list [thimux::layout::gap $a $b] [thimux::layout::gap $b $a]
+    } -match near -result [list $gap $gap]
 }
+
+test layout-apart-limit {rectangles exactly the spacing apart are apart, one grid step closer they are not} -body {
+    list [thimux::layout::apart {0 0 1 1} {1.14 0 2 1} 0.14] [thimux::layout::apart {1.14 0 2 1} {0 0 1 1} 0.14] \
+        [thimux::layout::apart {0 0 1 1} {1.135 0 2 1} 0.14] [thimux::layout::apart {1.135 0 2 1} {0 0 1 1} 0.14] \
+        [thimux::layout::apart {0 0 1 1} {0.5 1.14 2 2} 0.14] [thimux::layout::apart {0.5 1.135 2 2} {0 0 1 1} 0.14]
+} -result {1 1 0 0 1 0}
 
 # inside
 
@@ -202,6 +212,112 @@ test layout-tblk-ports {the block ports are each labelled} -body {
     list [dict get $drawing ports] [unlabelled_ports $drawing]
 } -result {{vin blk out vdd vss} {}}
 
+# gate kinds along a drawn block row, taps and fill left out
+proc gate_kinds {drawing} {
+    global table
+    set kinds {}
+    foreach instance [dict get $drawing instances] {
+        set cell [lindex $instance 1]
+        if {$cell eq [thimux::kit::cell $table nand4]} {
+            lappend kinds nand
+        } elseif {$cell eq [thimux::kit::cell $table nor4]} {
+            lappend kinds nor
+        }
+    }
+    return $kinds
+}
+
+proc longest_run {kinds} {
+    set longest 0
+    set run 0
+    set previous {}
+    foreach kind $kinds {
+        set run [expr {$kind eq $previous ? $run + 1 : 1}]
+        set longest [expr {max($longest, $run)}]
+        set previous $kind
+    }
+    return $longest
+}
+
+test layout-tblk-interleave-a7b5 {tblk_a7b5 holds 7 nand4 and 5 nor4 with no run longer than two} -body {
+    set kinds [gate_kinds [thimux::layout::tblk $table $macros 7 5 12]]
+    list [llength [lsearch -all -exact $kinds nand]] [llength [lsearch -all -exact $kinds nor]] [longest_run $kinds]
+} -result {7 5 2}
+
+test layout-tblk-interleave-fill {the fill of tblk_a1b1 lies on both sides of each gate and between them} -body {
+    set kinds [thimux::layout::slot_kinds 1 1 12]
+    set nand [lsearch -exact $kinds nand]
+    set nor [lsearch -exact $kinds nor]
+    list [llength $kinds] [llength [lsearch -all -exact $kinds fill]] [expr {min($nand, $nor) >= 3}] \
+        [expr {abs($nor - $nand) >= 3}] [expr {max($nand, $nor) <= 8}]
+} -result {12 10 1 1 1}
+
+test layout-tblk-interleave-mirror {a composition and its mirror give mirrored rows} -body {
+    set wrong {}
+    foreach {nand nor slots} {4 7 12 7 4 12 1 3 12 3 2 12 5 9 24 14 10 24} {
+        set mirror [string map {nand nor nor nand} [thimux::layout::slot_kinds $nor $nand $slots]]
+        if {[thimux::layout::slot_kinds $nand $nor $slots] ne $mirror} {
+            lappend wrong a${nand}b$nor
+        }
+    }
+    list [thimux::layout::slot_kinds 4 7 12] $wrong
+} -result {{nor nand nor nor nand nor fill nor nand nor nand nor} {}}
+
+test layout-tblk-interleave-prefix {every prefix of every composition of up to 24 slots is within one cell of its share} -body {
+    set wrong {}
+    foreach slots {12 24} {
+        for {set nand 0} {$nand <= $slots} {incr nand} {
+            for {set nor 0} {$nand + $nor <= $slots} {incr nor} {
+                set shares [dict create nand $nand nor $nor fill [expr {$slots - $nand - $nor}]]
+                set placed [dict create nand 0 nor 0 fill 0]
+                set slot 0
+                foreach kind [thimux::layout::slot_kinds $nand $nor $slots] {
+                    incr slot
+                    dict incr placed $kind
+                    dict for {name share} $shares {
+                        if {abs([dict get $placed $name] - double($slot) * $share / $slots) >= 1.0} {
+                            lappend wrong "a${nand}b$nor slot $slot $name"
+                        }
+                    }
+                }
+                if {$placed ne $shares} {
+                    lappend wrong "a${nand}b$nor counts $placed"
+                }
+            }
+        }
+    }
+    lrange $wrong 0 4
+} -result {}
+
+test layout-tblk-24 {a block of 24 slots holds its gates between six taps within the tap distance} -body {
+    set drawing [thimux::layout::tblk $table $macros 14 10 24]
+    set cells [lmap instance [dict get $drawing instances] {lindex $instance 1}]
+    set tap [thimux::kit::cell $table tap]
+    set stretch 0.0
+    set widest 0.0
+    foreach instance [dict get $drawing instances] {
+        lassign $instance id cell x
+        if {$cell eq $tap} {
+            set widest [expr {max($widest, $stretch)}]
+            set stretch 0.0
+        } else {
+            set stretch [expr {$stretch + [lindex [dict get $macros $cell size] 0]}]
+        }
+    }
+    set kinds [gate_kinds $drawing]
+    list [format %.3f [dict get $drawing width]] [llength [lsearch -all -exact $cells $tap]] \
+        [llength [lsearch -all -exact $kinds nand]] [llength [lsearch -all -exact $kinds nor]] \
+        [format %.2f $widest] [longest_run $kinds] [unlabelled_ports $drawing]
+} -result {59.340 6 14 10 11.50 2 {}}
+
+test layout-tblk-tap-distance {a group of gates wider than the tap distance fails} -body {
+    thimux::layout::tblk [dict replace $table tap_distance 11.45] $macros 4 7 12
+} -returnCodes error -result {layout: 11.50 um of cells between taps exceed the kit's tap distance of 11.45 um}
+
+test layout-tblk-tap-distance-limit {a group exactly as wide as the tap distance passes} -body {
+    dict get [thimux::layout::tblk [dict replace $table tap_distance 11.5] $macros 4 7 12] name
+} -result tblk_a4b7
+
 # tmux8
 
 test layout-tmux8-columns {every data input has a labelled met2 column up to the top edge} -body {
@@ -247,6 +363,15 @@ test layout-tmux8-anchors {the column anchors are distinct and at least one site
     list $names $close
 } -result {{d0 d1 d2 d3 d4 d5 d6 d7} {}}
 
+test layout-tmux8-tracks-short {two met3 tracks cannot carry the mux nets and fail} -setup {
+    set saved $thimux::layout::rules
+    dict set thimux::layout::rules sky130 tracks {0.40 1.03}
+} -body {
+    thimux::layout::tmux8 $table $macros
+} -cleanup {
+    set thimux::layout::rules $saved
+} -returnCodes error -result {layout tmux8: no assignment of met3 tracks clears every net}
+
 # tslice
 
 test layout-tslice-seven {a slice of 7 blocks fails} -body {
@@ -284,6 +409,66 @@ test layout-tslice-ports {the slice ports are each labelled} -body {
     list [dict get $drawing ports] [unlabelled_ports $drawing]
 } -result {{vin trim[2] trim[1] trim[0] out vdd vss} {}}
 
+test layout-tslice-columns {the supply columns are met3 of 2.90 um at the two edges, labelled as ports} -body {
+    set drawing [slice]
+    set columns [dict get $drawing anchors columns]
+    lassign [dict get $columns vdd] x0 y0 x1 y1
+    lassign [dict get $columns vss] u0 v0 u1 v1
+    list [format %.2f [expr {$x1 - $x0}]] [format %.2f [expr {$u1 - $u0}]] [format %.2f $x0] \
+        [format %.2f [expr {[dict get $drawing width] - $u1}]] [lrange [labelled $drawing vdd] 0 0] \
+        [lrange [labelled $drawing vss] 0 0]
+} -result {2.90 2.90 0.15 0.15 met3 met3}
+
+test layout-tslice-straps {every rail but the bottom one has a strap of its net, 1.79 um wide between block rows} -body {
+    set drawing [slice]
+    lmap k {1 2 3 4 5 6 7 8 9} {
+        lassign [dict get $drawing anchors straps $k] net from low to high
+        list $k $net [format %.3f [expr {$high - $low}]]
+    }
+} -result {{1 vdd 0.860} {2 vss 1.790} {3 vdd 1.790} {4 vss 1.790} {5 vdd 1.790} {6 vss 1.790} {7 vdd 1.790} {8 vss 1.790} {9 vdd 1.135}}
+
+# the layout section of the slice reference uses these stitch gaps
+test layout-tslice-stitches {every rail has via stacks no more than 2.07 um apart along its strap} -body {
+    set drawing [slice]
+    set wrong {}
+    dict for {k xs} [dict get $drawing anchors stitches] {
+        if {[llength $xs] < 2} {
+            lappend wrong "rail $k has [llength $xs] stacks"
+            continue
+        }
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left > 2.07 + 1e-6} {
+                lappend wrong "rail $k from $left to $right"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-slice-24 {a bank with a gate limit of 24 gives blocks of 24 slots and a slice stitched on every rail} -body {
+    set channel [open [file join $helpers::cases bank_gates24.dict] r]
+    set bank [read $channel]
+    close $channel
+    set drawings [thimux::layout::slice $table $bank 4]
+    set slice [dict get $drawings tslice4]
+    set widths {}
+    foreach name [dict keys $drawings] {
+        if {[string match tblk_* $name]} {
+            lappend widths [format %.3f [dict get $drawings $name width]]
+        }
+    }
+    set widths [lsort -unique $widths]
+    set wide {}
+    dict for {k xs} [dict get $slice anchors stitches] {
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left > 2.07 + 1e-6} {
+                lappend wide "rail $k from $left to $right"
+            }
+        }
+    }
+    list [dict size $drawings] $widths [format %.2f [dict get $slice width]] $wide [unlabelled_ports $slice]
+} -result {10 59.340 61.40 {} {}}
+
 # magic script
 
 test layout-magic-label-quoting {a label with brackets is one quoted word of its line} -body {
@@ -305,5 +490,47 @@ test layout-magic-gds {the script ends by writing the cell's GDS} -body {
     set script [thimux::layout::magic_script [mux] /tmp/gds]
     lindex [split [string trimright $script \n] \n] end
 } -result {gds write /tmp/gds/tmux8.gds}
+
+# thimux layout against a fake magic first on PATH
+
+proc fake_magic {name body} {
+    set dir [helpers::run_dir layout $name]
+    file mkdir [file join $dir bin]
+    set path [file join $dir bin magic]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes $path -permissions 0755
+    return $dir
+}
+
+proc run_layout {dir} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $dir bin]:$saved
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] layout \
+        [file join $helpers::root specs tflash3_sky130.spec] -bank [file join $helpers::cases cells_bank.dict] \
+        -magic [file join $dir magic] -gds [file join $dir gds]} message options]
+    set ::env(PATH) $saved
+    set status 0
+    if {$code} {
+        set status -1
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+    }
+    list $status $message
+}
+
+test layout-cli-magic-status {magic exiting non-zero fails the command} -body {
+    run_layout [fake_magic status {echo "loading"; exit 3}]
+} -match glob -result {1 {thimux: magic failed (*), see */layout/status/magic/magic.out}}
+
+test layout-cli-magic-error {an error line in the magic log fails the command} -body {
+    run_layout [fake_magic error {echo "Error: cell tslice4 could not be read"; exit 0}]
+} -match glob -result {1 {thimux: magic: Error: cell tslice4 could not be read, see */layout/error/magic/magic.out}}
+
+test layout-cli-magic-no-gds {magic that writes no GDS fails the command} -body {
+    run_layout [fake_magic silent {exit 0}]
+} -match glob -result {1 {thimux: magic wrote no */layout/silent/gds/*.gds, see *}}
 
 cleanupTests

@@ -18,6 +18,10 @@ namespace eval thimux::layout {
             y_blk   1.90
             y_out   0.60
             tracks  {0.40 1.03 1.66 2.29}
+            y_track 1.36
+            jog     0.50
+            power   {column 2.90 stitch 0.69}
+            wide    {met3 3.00}
         }
     }
 }
@@ -132,6 +136,14 @@ proc thimux::layout::gap {a b} {
     return [expr {hypot($dx, $dy)}]
 }
 
+# cheap test that two rectangles are at least space apart along one axis
+proc thimux::layout::apart {a b space} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set space [expr {$space - 1e-6}]
+    expr {$bx0 - $ax1 >= $space || $ax0 - $bx1 >= $space || $by0 - $ay1 >= $space || $ay0 - $by1 >= $space}
+}
+
 # A rectangle lies in a union of rectangles when the middle of every cell of
 # the grid cut by all their edges does, since cover is constant on each cell.
 proc thimux::layout::inside {inner rects} {
@@ -190,7 +202,7 @@ proc thimux::layout::add {drawingVar layer net rect {checked 1}} {
         set space [dict get [rule $kit space] $layer]
         foreach shape [layer_shapes $drawing $layer] {
             lassign $shape other_net other_rect
-            if {$other_net eq $net} continue
+            if {$other_net eq $net || [apart $rect $other_rect $space]} continue
             if {[gap $rect $other_rect] < $space - 1e-6} {
                 error "layout [dict get $drawing name]: $layer of $net at [format_rect $rect] is too close to $other_net at [format_rect $other_rect]"
             }
@@ -219,7 +231,7 @@ proc thimux::layout::fits {drawing layer net rect} {
     set space [dict get [rule $kit space] $layer]
     foreach shape [layer_shapes $drawing $layer] {
         lassign $shape other_net other_rect
-        if {$other_net ne $net && [gap $rect $other_rect] < $space - 1e-6} {
+        if {$other_net ne $net && ![apart $rect $other_rect $space] && [gap $rect $other_rect] < $space - 1e-6} {
             return 0
         }
     }
@@ -389,6 +401,31 @@ proc thimux::layout::fill_cells {table sites} {
     return $cells
 }
 
+# Kinds of the gate slots in row order. Each slot goes to the kind furthest
+# behind its share of the slots placed so far, so NAND4, NOR4 and fill all
+# spread evenly and every prefix of the row holds close to the block's ratio.
+# A tie goes to the kind with more cells, so that a composition and its mirror
+# (a4b7 and a7b4) give mirrored rows.
+proc thimux::layout::slot_kinds {nand nor slots} {
+    set counts [dict create nand $nand nor $nor fill [expr {$slots - $nand - $nor}]]
+    set placed [dict create nand 0 nor 0 fill 0]
+    set kinds {}
+    for {set slot 1} {$slot <= $slots} {incr slot} {
+        set best {}
+        dict for {kind count} $counts {
+            if {[dict get $placed $kind] >= $count} continue
+            set behind [expr {$slot * $count - [dict get $placed $kind] * $slots}]
+            if {$best eq "" || $behind > $most || ($behind == $most && $count > [dict get $counts $best])} {
+                set best $kind
+                set most $behind
+            }
+        }
+        dict incr placed $best
+        lappend kinds $best
+    }
+    return $kinds
+}
+
 # Row of one block: a tap, the gate slots in groups with a tap after each,
 # the inverter and a closing tap. Unused slots take fill, so every block of a
 # slice has the same width.
@@ -405,24 +442,37 @@ proc thimux::layout::tblk {table macros nand nor slots} {
     if {$nand + $nor > $slots} {
         error "layout: block of [expr {$nand + $nor}] gates does not fit $slots slots"
     }
-    if {$tap_cell ne "" && $group * $gate_width > [dict get $table tap_distance]} {
-        error "layout: $group gates between taps exceed the kit's tap distance"
-    }
 
+    set fill [fill_cells $table [expr {round($gate_width / $site)}]]
     set sequence [list $tap_cell]
-    for {set slot 0} {$slot < $slots} {incr slot} {
+    set slot 0
+    foreach kind [slot_kinds $nand $nor $slots] {
         if {$slot > 0 && $slot % $group == 0} {
             lappend sequence $tap_cell
         }
-        if {$slot < $nand} {
-            lappend sequence $nand_cell
-        } elseif {$slot < $nand + $nor} {
-            lappend sequence $nor_cell
-        } else {
-            lappend sequence {*}[fill_cells $table [expr {round($gate_width / $site)}]]
+        switch -- $kind {
+            nand {lappend sequence $nand_cell}
+            nor {lappend sequence $nor_cell}
+            fill {lappend sequence {*}$fill}
         }
+        incr slot
     }
     lappend sequence $inv_cell $tap_cell
+
+    # widest stretch between two taps
+    set widest 0.0
+    set stretch 0.0
+    foreach cell $sequence {
+        if {$cell eq $tap_cell} {
+            set stretch 0.0
+            continue
+        }
+        set stretch [expr {$stretch + [lindex [dict get $macros $cell size] 0]}]
+        set widest [expr {max($widest, $stretch)}]
+    }
+    if {$widest > [dict get $table tap_distance] + 1e-6} {
+        error "layout: [format %.2f $widest] um of cells between taps exceed the kit's tap distance of [dict get $table tap_distance] um"
+    }
 
     set width 0.0
     foreach cell $sequence {
@@ -768,9 +818,11 @@ proc thimux::layout::assign_tracks {drawing pins nets tracks} {
 }
 
 # Slice: the mux row at the bottom and one block row above it per candidate,
-# rows flipped in turn so that they share rails. Supplies and vin run up the
-# left edge on met2, each candidate output reaches its mux column on a met3
-# track in its own row.
+# rows flipped in turn so that they share rails. vdd comes in on a met3 column
+# at the left edge and vss on one past the end of the blocks, and each column
+# feeds met3 straps over the rails of its net. vin runs up the left edge on
+# met2, and each candidate output reaches its mux column on a met3 track in
+# the middle of its own row, clear of the straps.
 proc thimux::layout::tslice {table macros output blocks mux} {
     set kit [kit_of $table]
     set height [dict get $table row_height]
@@ -785,17 +837,33 @@ proc thimux::layout::tslice {table macros output blocks mux} {
         }
     }
 
-    # left columns for vss, vdd and vin, then the mux
-    set power [expr {[lindex [dict get [rule $kit pad] via1 met2] 0] + 0.08}]
-    set space [dict get [rule $kit space] met2]
-    set x_vss [expr {$power / 2 + 0.2}]
-    set x_vdd [expr {$x_vss + $power + 0.3}]
-    set x_vin [expr {$x_vdd + $power + 0.3}]
-    set x_mux [expr {ceil(($x_vin + $power) / $site + 1) * $site}]
+    set space3 [dict get [rule $kit space] met3]
+    set via2 [dict get [rule $kit cut] via2]
+    set pad2 [dict get [rule $kit pad] via2 met2]
+    set pad3 [dict get [rule $kit pad] via2 met3]
+    set m3 [expr {[dict get [rule $kit strap] met3] / 2.0}]
+    set m2 [expr {[dict get [rule $kit strap] met2] / 2.0}]
+    set rail [rule $kit rail met1]
+    set jog [rule $kit jog]
+    set column [dict get [rule $kit power] column]
+    if {$column > [dict get [rule $kit wide] met3] + 1e-6} {
+        error "layout: a supply column of $column um falls under the wide met3 spacing"
+    }
+
+    # vdd column and vin at the left edge, the mux clear of them, and the vss
+    # column past the last via of every candidate track
+    set x_vdd [expr {$space3 / 2.0}]
+    set x_vin [snap $kit [expr {$x_vdd + $column / 2.0}]]
+    set columns [dict get $mux anchors columns]
+    set first_column [tcl::mathfunc::min {*}[dict values $columns]]
+    set x_mux [expr {ceil(($x_vdd + $column + $space3 + [lindex $pad3 0] / 2.0 - $first_column) / $site - 1e-6) * $site}]
+    set x_out [tcl::mathfunc::max {*}[lmap block $blocks {lindex [dict get $block anchors out] 0}]]
+    set x_vss [snap $kit [expr {$x_out - $jog + [lindex $pad3 0] / 2.0 + $space3}]]
 
     set rows [expr {[llength $blocks] + 1}]
-    set width [expr {max($block_width, $x_mux + [dict get $mux width])}]
-    set drawing [drawing $kit [thimux::netlist::tslice_name $output] $width [expr {$rows * $height}]]
+    set top [expr {$rows * $height}]
+    set width [snap $kit [expr {max($x_vss + $column + $space3 / 2.0, $x_mux + [dict get $mux width])}]]
+    set drawing [drawing $kit [thimux::netlist::tslice_name $output] $width $top]
     dict set drawing ports {vin trim[2] trim[1] trim[0] out vdd vss}
 
     set mux_nets {y out vdd vdd vss vss trim[0] trim[0] trim[1] trim[1] trim[2] trim[2]}
@@ -815,22 +883,7 @@ proc thimux::layout::tslice {table macros output blocks mux} {
         incr k
     }
 
-    # supply and vin columns
-    set rail [rule $kit rail met1]
-    paint drawing met1 vss [list [expr {$x_vss - $power / 2}] [expr {-$rail / 2}] $x_mux [expr {$rail / 2}]]
-    set top [expr {$rows * $height}]
-    set vss [paint drawing met2 vss [list [expr {$x_vss - $power / 2}] [expr {-$rail / 2}] [expr {$x_vss + $power / 2}] [expr {$top - $height + $rail / 2}]]]
-    set vdd [paint drawing met2 vdd [list [expr {$x_vdd - $power / 2}] [expr {$height - $rail / 2}] [expr {$x_vdd + $power / 2}] [expr {$top + $rail / 2}]]]
-    for {set row 0} {$row <= $rows} {incr row} {
-        if {$row % 2} {
-            contact drawing via1 vdd $x_vdd [expr {$row * $height}]
-        } elseif {$row < $rows} {
-            contact drawing via1 vss $x_vss [expr {$row * $height}]
-        }
-    }
-    label drawing vss met2 $vss vss
-    label drawing vdd met2 $vdd vdd
-
+    # vin column
     set first {}
     set last {}
     dict for {k info} $rowinfo {
@@ -846,24 +899,21 @@ proc thimux::layout::tslice {table macros output blocks mux} {
     set vin [paint drawing met2 vin [list [expr {$x_vin - $strap}] [expr {$first - $strap}] [expr {$x_vin + $strap}] [expr {$last + $strap}]]]
     label drawing vin met2 $vin vin
 
-    # candidate outputs: from the block's met2 pad over a via2 onto a met3
+    # candidate outputs: from the block's met2 pad up to a via2 onto a met3
     # track, then down a met2 column into the mux
-    set columns [dict get $mux anchors columns]
-    set via2 [dict get [rule $kit cut] via2]
-    set pad2 [dict get [rule $kit pad] via2 met2]
-    set pad3 [dict get [rule $kit pad] via2 met3]
-    set m3 [expr {[dict get [rule $kit strap] met3] / 2.0}]
-    set m2 [expr {[dict get [rule $kit strap] met2] / 2.0}]
     dict for {k info} $rowinfo {
         lassign $info y orient
         set block [lindex $blocks $k]
-        lassign [dict get $block anchors out] x_out y_local
-        set y_track [row_y $y_local $y $orient $height]
-        set x_via [expr {$x_out - 0.5}]
+        lassign [dict get $block anchors out] x_pin y_local
+        set y_pin [row_y $y_local $y $orient $height]
+        set y_track [row_y [rule $kit y_track] $y $orient $height]
+        set x_via [expr {$x_pin - $jog}]
         set x_col [expr {$x_mux + [dict get $columns d$k]}]
 
-        paint drawing met2 cand$k [list [expr {$x_via - [lindex $pad2 0] / 2}] [expr {$y_track - [lindex $pad2 1] / 2}] \
-            $x_out [expr {$y_track + [lindex $pad2 1] / 2}]]
+        paint drawing met2 cand$k [list [expr {$x_via - [lindex $pad2 0] / 2}] [expr {$y_pin - [lindex $pad2 1] / 2}] \
+            $x_pin [expr {$y_pin + [lindex $pad2 1] / 2}]]
+        paint drawing met2 cand$k [list [expr {$x_via - [lindex $pad2 0] / 2}] [expr {min($y_pin, $y_track)}] \
+            [expr {$x_via + [lindex $pad2 0] / 2}] [expr {max($y_pin, $y_track)}]]
         foreach x [list $x_via $x_col] {
             paint drawing met2 cand$k [centred $x $y_track {*}$pad2]
             paint drawing met3 cand$k [centred $x $y_track {*}$pad3]
@@ -885,9 +935,94 @@ proc thimux::layout::tslice {table macros output blocks mux} {
         set rect [paint drawing met3 $net [list 0 [expr {$track - $m3}] [expr {$x_mux + 0.5}] [expr {$track + $m3}]]]
         label drawing $net met3 [list 0 [lindex $rect 1] 0.3 [lindex $rect 3]] $net
     }
-    lassign [dict get $mux anchors out] x_out y_out
-    label drawing out met2 [paint drawing met2 out [centred [expr {$x_mux + $x_out}] $y_out {*}[dict get [rule $kit pad] via1 met2]]] out
+    lassign [dict get $mux anchors out] x_mux_out y_mux_out
+    label drawing out met2 [paint drawing met2 out [centred [expr {$x_mux + $x_mux_out}] $y_mux_out {*}[dict get [rule $kit pad] via1 met2]]] out
+
+    # Straps reach from each rail to the spacing of the candidate tracks on
+    # either side. The one over the mux's top rail starts above the mux's
+    # highest track instead, so it sits off the rail and its vias are offset.
+    set reach [expr {[rule $kit y_track] - [lindex $pad3 1] / 2.0 - $space3}]
+    set mux_top [expr {[tcl::mathfunc::max {*}[dict values [dict get $mux anchors tracks]]] + [lindex $pad3 1] / 2.0 + $space3}]
+    set spans [dict create \
+        vdd [list $x_vdd [expr {$x_vss - $space3}]] \
+        vss [list [expr {$x_vdd + $column + $space3}] [expr {$x_vss + $column}]]]
+    set straps {}
+    for {set k 1} {$k <= $rows} {incr k} {
+        set y [expr {$k * $height}]
+        set net [expr {$k % 2 ? "vdd" : "vss"}]
+        set low [expr {$k == 1 ? max($y - $reach, $mux_top) : $y - $reach}]
+        set high [expr {$k == $rows ? $y + $rail / 2 : $y + $reach}]
+        lassign [dict get $spans $net] from to
+        paint drawing met3 $net [list $from $low $to $high]
+        dict set straps $k [list $net $from $low $to $high]
+    }
+
+    # supply columns
+    set vdd [paint drawing met3 vdd [list $x_vdd [lindex [dict get $straps 1] 2] [expr {$x_vdd + $column}] [expr {$top + $rail / 2}]]]
+    set vss [paint drawing met3 vss [list $x_vss [expr {-$rail / 2}] [expr {$x_vss + $column}] [expr {$top + $rail / 2}]]]
+    label drawing vdd met3 $vdd vdd
+    label drawing vss met3 $vss vss
+
+    # the mux's bottom rail runs on to the vss column
+    paint drawing met1 vss [list $x_mux [expr {-$rail / 2}] [expr {$x_vss + $column}] [expr {$rail / 2}]]
+    dict set straps 0 [list vss $x_vss [expr {-$rail / 2}] [expr {$x_vss + $column}] [expr {$rail / 2}]]
+
+    # via stacks from every strap down to its rail, wherever they clear the
+    # other nets
+    set pitch [dict get [rule $kit power] stitch]
+    set margin [expr {[lindex $pad2 0] / 2.0}]
+    set stitches {}
+    dict for {k strap} $straps {
+        lassign $strap net from low to high
+        set y [expr {$k * $height}]
+        set y_via [expr {($y - [lindex $pad3 1] / 2.0 < $low - 1e-6) ? ($low + $high) / 2.0 : $y}]
+        set y_via [snap $kit $y_via]
+        set end [expr {min($to, $k == 0 ? $to : $block_width) - $margin}]
+        set xs {}
+        for {set x [expr {max($from, 0.0) + $margin}]} {$x <= $end + 1e-6} {set x [expr {$x + $pitch}]} {
+            set x [snap $kit $x]
+            if {[stitch drawing $net $x $y $y_via]} {
+                lappend xs $x
+            }
+        }
+        dict set stitches $k $xs
+    }
+
+    dict set drawing anchors [dict create straps $straps stitches $stitches \
+        columns [dict create vdd $vdd vss $vss]]
     return $drawing
+}
+
+# Via1 on the rail and via2 under the strap, joined on met2 when the two sit
+# at different heights. Nothing is drawn unless every pad clears the other
+# nets.
+proc thimux::layout::stitch {drawingVar net x y y_via} {
+    upvar 1 $drawingVar drawing
+    set kit [dict get $drawing kit]
+    set pad1 [dict get [rule $kit pad] via1]
+    set pad2 [dict get [rule $kit pad] via2 met2]
+    set shapes [list \
+        met1 [centred $x $y {*}[dict get $pad1 met1]] \
+        met2 [centred $x $y {*}[dict get $pad1 met2]] \
+        met2 [centred $x $y_via {*}$pad2] \
+        met3 [centred $x $y_via {*}[dict get [rule $kit pad] via2 met3]]]
+    if {abs($y_via - $y) > 1e-6} {
+        lappend shapes met2 [list [expr {$x - [lindex $pad2 0] / 2.0}] [expr {min($y, $y_via)}] \
+            [expr {$x + [lindex $pad2 0] / 2.0}] [expr {max($y, $y_via)}]]
+    }
+    foreach {layer rect} $shapes {
+        if {![fits $drawing $layer $net $rect]} {
+            return 0
+        }
+    }
+    foreach {layer rect} $shapes {
+        paint drawing $layer $net $rect
+    }
+    set via1 [dict get [rule $kit cut] via1]
+    set via2 [dict get [rule $kit cut] via2]
+    paint drawing via1 $net [centred $x $y $via1 $via1]
+    paint drawing via2 $net [centred $x $y_via $via2 $via2]
+    return 1
 }
 
 proc thimux::layout::row_y {local y orient height} {
