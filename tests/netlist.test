@@ -196,4 +196,59 @@ test netlist-tmux8-sim {tmux8 on sky130 at tt passes d_k for every code k} -body
     list [llength [dict get $data out]] $wrong
 } -result {16 {}}
 
+# command line
+
+proc run_netlist {bank out} {
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] netlist \
+        [file join $helpers::root specs tflash3_sky130.spec] -bank $bank -out $out} message]
+    list $code $message
+}
+
+proc write_case {dir name text} {
+    file mkdir $dir
+    set path [file join $dir $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test netlist-cli-bank {the command writes every cell of a one-output bank and lists them} -body {
+    set dir [helpers::run_dir netlist cli]
+    lassign [run_netlist [file join $helpers::cases cells_bank.dict] $dir] code message
+    list $code $message [string trim [helpers::read_text [file join $dir cells.txt]]]
+} -result [list 0 "10 cells in [file join $helpers::root build tests netlist cli]" \
+    "tblk_a4b7\ntblk_a5b7\ntblk_a5b6\ntblk_a1b1\ntblk_a5b4\ntblk_a3b2\ntblk_a2b1\ntblk_a7b3\ntmux8\ntslice4"]
+
+test netlist-cli-missing {a bank file that does not exist fails} -body {
+    set dir [helpers::run_dir netlist missing]
+    run_netlist [file join $dir no_bank.dict] $dir
+} -match glob -result {1 {thimux: cannot read '*no_bank.dict'}}
+
+test netlist-cli-garbled {a bank file that is not a dict fails} -body {
+    set dir [helpers::run_dir netlist garbled]
+    run_netlist [write_case $dir bank.dict "kit sky130 outputs"] $dir
+} -match glob -result {1 {thimux: '*bank.dict' is not a dict}}
+
+test netlist-cli-no-outputs {a bank without outputs fails} -body {
+    set dir [helpers::run_dir netlist empty]
+    run_netlist [write_case $dir bank.dict "kit sky130"] $dir
+} -result {1 {thimux: netlist: the bank has no outputs}}
+
+test netlist-cli-bad-block {a candidate with an empty block fails and writes no cell} -body {
+    set dir [helpers::run_dir netlist bad]
+    set candidates [list {code 0 nand 0 nor 0}]
+    for {set code 1} {$code < 8} {incr code} {
+        lappend candidates [list code $code nand $code nor 1]
+    }
+    set bank [write_case $dir bank.dict [list kit sky130 outputs [list 4 [list gates_max 12 candidates $candidates]]]]
+    list {*}[run_netlist $bank [file join $dir out]] [file exists [file join $dir out]]
+} -result {1 {thimux: composition: a block needs at least one gate} 0}
+
+test netlist-cli-out-is-file {an output folder that is a file fails} -body {
+    set dir [helpers::run_dir netlist file]
+    set out [write_case $dir taken ""]
+    lindex [run_netlist [file join $helpers::cases cells_bank.dict] $out] 0
+} -result 1
+
 cleanupTests
