@@ -22,7 +22,9 @@ composition's switching point before mismatch and wiring.
 
 ``thimux mismatch`` draws the same two gates with the kit's mismatch models,
 the ``tt_mm`` section of the SKY130 model library (``MC_MM_SWITCH`` set),
-which is the section that sign-off loads for its sampled runs. It runs 40
+which is the section that sign-off loads for its sampled runs. The decks run
+without sign-off's hsa compatibility mode, which changes which devices a
+seed draws. Whether it also changes the spread was not checked. It runs 40
 decks with seeds 1 to 40, each holding six NAND4 and six NOR4 cells, and the
 kit draws every instance on its own, so each gate kind gets 240 draws. The
 spread of the switching point of any composition then follows from the
@@ -216,6 +218,7 @@ stand pending until the calibrate bench measures the extracted converter.
 Run cost
 --------
 
-On SKY130 the curves take about 88 s of ngspice over 17 runs, the mismatch
-decks about 250 s over 40 runs and the sampled blocks about 40 s more, and
-the search about 10 s of Tcl. ``make bank`` runs on every CI build.
+``make bank`` runs on every CI build. In the ``.ci/run`` of a clean clone
+on 2026-12-25 (8 cores, eight runs at once) the curves took 95 s of ngspice
+over 17 runs, the mismatch decks and the sampled blocks 412 s over 46 runs,
+and the search about 8 s of Tcl. The whole CI run took 7 min 45 s.
