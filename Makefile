@@ -14,7 +14,7 @@ BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 SIGNOFF_NEEDS_sky130 := netlist layout cells
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves mismatch bank bank-report slice-report netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -58,6 +58,14 @@ cells: $(BUILD)/bank/bank.dict
 
 signoff: $(SIGNOFF_NEEDS_$(KIT))
 	signoff run signoff/tflash_$(KIT).toml
+
+# the whole bank under mismatch at 27 C and -40 C, outside CI (about 45
+# core-minutes each); the report is committed
+bank-mc: $(BUILD)/bank/bank.dict
+	$(THIMUX) montecarlo $(SPEC) -bank $< -out $(BUILD)/montecarlo_27 -samples 40 -temp 27 -jobs $(JOBS)
+	$(THIMUX) montecarlo $(SPEC) -bank $< -out $(BUILD)/montecarlo_-40 -samples 40 -temp -40 -jobs $(JOBS)
+	tclsh doc/reports/write_mc.tcl $(KIT) doc/reports/bank_mc_$(KIT).txt \
+		$(BUILD)/montecarlo_27/montecarlo.txt $(BUILD)/montecarlo_-40/montecarlo.txt
 
 # the extracted slice against the curves, from the last sign-off run
 slice-report: $(BUILD)/bank/bank.dict

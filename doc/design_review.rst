@@ -48,13 +48,13 @@ Findings on the plan
      - ``thimux bank`` on the curves at all fifteen conditions (Trim bank
        reference, ``doc/reports/bank_sky130.txt``): with blocks of up to 12
        gates the code search keeps the pure endpoints everywhere and the
-       largest nominal |DNL| at 0.345 LSB (sf -40 C) or less, LSB 28.72 mV
+       largest nominal |DNL| at 0.321 LSB (ss -40 C) or less, LSB 28.56 mV
        at ss -40 C. ``tests/bank.test`` and ``tests/codes.test`` cover the
        builder and the search. ``thimux compare`` agrees with a DC sweep of
-       the block within 0.5 uV, but that is no independent check: with the
-       block output free its crossing at vdd/2 is the current sum of the
-       curves by Kirchhoff's law, so the agreement shows only the instance
-       counts. The independent checks are the threshold model against DC
+       the block within a few uV, but that is no independent check: with the
+       block output free it reaches the inverter threshold where the summed
+       currents of the curves are zero, by Kirchhoff's law, so the agreement
+       shows only the instance counts. The independent checks are the threshold model against DC
        sweeps (R4) and the transitions of the extracted slice. The rows
        dnl_trim, inl_trim and lsb are pending the calibrate bench.
    * - R4
@@ -90,8 +90,8 @@ Findings on the plan
        near crossings, hold one run to 60 s and 2.5 GB.
      - Extracted slice runs with sign-off's start-up lines, recorded in the
        Slice of one output reference, section Run budget: the slice of
-       output 4 of the present bank (280 transistors, 898 DC points) takes
-       19.1 s and 285 MB alone, 20 to 23 ms a DC point inside sign-off. The
+       output 4 of the present bank (264 transistors, 898 DC points) takes
+       21.2 s and 270 MB alone, 20.5 to 23.3 ms a DC point inside sign-off. The
        87-gate slice of the earlier bank took 38.4 s and 579 MB. The bank
        stage took about 510 s of ngspice in CI (Trim bank reference). The
        calibrate session of the whole converter is pending (see also S4).
@@ -137,7 +137,7 @@ rerun here.
        drops less than 1 mV across them.
      - Pending: the calibrate bench, its per-stage times, the DC check of
        the whole extracted converter and the hand calculation of the strap
-       drop. The bank of 186 gates (Trim bank reference) holds 2048
+       drop. The bank of 196 gates (Trim bank reference) holds 2128
        transistors in blocks and muxes, against the 5,432 of that deck.
    * - R9
      - Mismatch across decks. The kit draws mismatch in the order the
@@ -160,9 +160,93 @@ rerun here.
        the poly resistor and switch are sized from it.
      - Pending: C(vin) of the extracted converter. Scaled from the extracted
        output 4 slice (6.2 fF a gate away from its window, 1.83 pF for 87
-       gates at it), the 186-gate bank gives about 1.2 pF away from every
-       window and about 1.4 pF at 793 mV, where the 16 gates of every a1b1
-       and a2b2 candidate switch together.
+       gates at it), the 196-gate bank gives about 1.2 pF away from every
+       window and about 1.4 pF at 798 mV, where the 14 gates of the seven
+       a1b1 candidates switch together.
+
+Findings on the bank builder
+----------------------------
+
+The bank builder as first built (186 gates, curves held at vdd/2, the yield
+met on 200 draws) was reviewed by a reviewer given only the requirements,
+the plan and the changed plan as built (the Trim bank and Slice of one
+output references, the bank report and the spec file). The reviewer worked
+cases with pre-layout ngspice runs of the whole bank under the kit's
+mismatch models (40 seeds at 27 C, 20 at -40 C, plain ngspice init, no trim
+mux) and with the package's own yield code. Those figures were read from
+the reviewer's runs. The builder was changed for B1, B2 and B5, and the
+figures of the changed bank below come from runs here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The predicted yield held only for seed 1. The scale-up stopped at
+       the first design that reached 0.975 on the 200 draws of seed 1. On
+       the same bank 98 of seeds 2 to 101 gave less (mean 0.948), and
+       20,000 draws gave 0.946.
+     - high
+     - The yield is decided on 2000 draws and on the low end of its 95 %
+       interval, and the same bank is reported on 20,000 draws of another
+       seed.
+     - ``make bank``: 0.9875 of 2000 draws (0.9816 to 0.9915 at 95 %) and
+       0.9828 on 20,000 draws of seed 2 for the changed bank of 196 gates.
+       ``tests/bank.test`` (bank-interval-hand,
+       bank-yield-hand, bank-yield-order).
+   * - B2
+     - The 40-sample Monte Carlo passed with no margin. The whole bank at
+       tt 27 C, seeds 1 to 40, passed in 36 of 40 samples, exactly the
+       specification's 90 %. Inner outputs 2, 5 and 6 had one usable
+       candidate each, and the inverter offset, which the curves at vdd/2
+       leave out, took the nominal worst case from 0.345 to 0.434 LSB at
+       sf -40 C.
+     - high
+     - The curves hold the gate outputs at the inverter threshold, so the
+       bank works on transitions. The mismatch phase can give an inner
+       output a second candidate near its ideal point as well as scale a
+       used one up.
+     - ``thimux montecarlo`` on the changed bank (``make bank-mc``,
+       ``doc/reports/bank_mc_sky130.txt``): 40 of 40 samples at tt 27 C,
+       worst 0.416 LSB. The row itself is pending on the extracted
+       converter.
+       ``tests/curves.test`` (curves-sky130-agree, now on the inverter
+       output).
+   * - B3
+     - Cold samples could not be trimmed. At tt -40 C, seeds 1 to 20, only
+       14 of 20 samples reached 0.5 LSB (worst 0.780). The builder checks
+       the yield at tt 27 C only, and the specification's row runs at tt.
+     - medium
+     - None in the builder. The per-gate spread is measured at 27 C only.
+       The changed bank was run at -40 C to show where it stands.
+     - ``make bank-mc`` on the changed bank: 37 of 40 samples at tt -40 C,
+       worst 0.662 LSB. Nothing gates it.
+   * - B4
+     - The run budget missed by a factor of four. Every slice now spans from
+       the pure NOR4 block to the pure NAND4 block, so the slice bench needs
+       181 + 613 + 104 DC points and 19.1 s. Seven slices take 134 s a
+       session against the 30 s of the plan.
+     - medium
+     - None yet. The calibrate bench must sweep coarse only over the window
+       predicted from the curves and fine only near the candidates that the
+       search can take, and one whole session must be timed before that
+       bench is written.
+     - Pending: ``tflash_sky130:spec:dnl_trim`` and the timing of one
+       calibrate session.
+   * - B5
+     - The docs claimed more than was run: the calibration was said to see
+       the pure and mixed offsets, the offset difference was given from
+       27 C runs only, and the low-supply figure came from curves at vdd/2.
+     - low
+     - The offsets now enter the bank through the curves, the text says
+       which runs give each figure, and the low-supply rows come from the
+       same transition curves.
+     - The Trim bank and Slice of one output references.
 
 Findings on the first slice
 ---------------------------
@@ -195,7 +279,7 @@ and not rerun here.
        |INL| after the code search at every one of the fifteen conditions,
        which bounds the steps between the chosen transitions rather than
        between candidates.
-     - ``thimux bank`` and its report (Trim bank reference): 0.345 LSB or
+     - ``thimux bank`` and its report (Trim bank reference): 0.321 LSB or
        less at every condition. ``tests/bank.test`` (bank-build, bank-meets-limit,
        bank-holds-inl).
    * - S2
@@ -211,10 +295,11 @@ and not rerun here.
        measured per-gate spread, not by the step between candidates. No
        limit is changed.
      - ``make bank``: per-gate spread from 240 draws of each gate at tt
-       27 C, checked against 40 sampled blocks (a1b1 9.36 against 10.01 mV,
-       a6b6 3.82 against 3.74 mV); a bank of 186 gates within 12 gates a
-       block meets 0.345 LSB nominally and a predicted yield of 0.975 of 200
-       draws. Pending: ``tflash_sky130:spec:mc_trim_yield`` on the extracted
+       27 C, checked against 40 sampled blocks (a1b1 9.93 against 10.06 mV,
+       a6b6 4.05 against 3.91 mV); a bank of 196 gates within 12 gates a
+       block meets 0.321 LSB nominally, a predicted yield of 0.9875 of 2000
+       draws, and 40 of 40 samples of a transistor-level Monte Carlo of the
+       whole bank before layout. Pending: ``tflash_sky130:spec:mc_trim_yield`` on the extracted
        converter.
    * - S3
      - The choice kept only the smallest block of each ratio. Over 40 seeds
@@ -305,7 +390,7 @@ simulation. Each was checked with the shortest run that shows it.
        changed.
      - SKY130: the bank report carries ss -40 C and ff 125 C at 1.62 V as
        rows that gate nothing. At ss -40 C and 1.62 V the code search finds
-       LSB 24.61 mV with pure endpoints and a largest |DNL| of 0.439 LSB,
+       LSB 24.50 mV with pure endpoints and a largest |DNL| of 0.424 LSB,
        above the bank's 0.35 and inside the specification's 0.5
        (``doc/reports/bank_sky130.txt``). SG13G2: the window of the
        ``ss_-40_1.08V`` fit in ``doc/reports/predict_sg13g2.txt``. Pending:

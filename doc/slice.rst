@@ -92,8 +92,8 @@ Composition choice
 ------------------
 
 The candidates of every output come from ``thimux bank`` (Trim bank
-reference). Those of output 4 are below, with their switching points on the
-tt 27 C curves and the spread of that point from the measured per-gate
+reference). Those of output 4 are below, with their transitions on the
+tt 27 C curves and the spread of the transition from the measured per-gate
 mismatch (``doc/reports/bank_sky130.txt``). Codes 3 and 4 are the ones that
 the code search takes on the nominal curves, and the other six are the
 cheapest compositions that keep the switching order.
@@ -105,65 +105,68 @@ cheapest compositions that keep the switching order.
      - NAND4
      - NOR4
      - gates
-     - switching point (mV)
+     - transition (mV)
      - sigma (mV)
    * - 0
      - 0
      - 1
      - 1
-     - 655.59
-     - 12.53
+     - 659.77
+     - 13.32
    * - 1
      - 1
      - 3
      - 4
-     - 746.23
-     - 6.33
+     - 751.87
+     - 6.75
    * - 2
      - 1
      - 2
      - 3
-     - 762.80
-     - 7.38
+     - 768.51
+     - 7.83
    * - 3
+     - 1
+     - 1
      - 2
-     - 2
-     - 4
-     - 792.66
-     - 6.62
+     - 798.41
+     - 9.93
    * - 4
      - 3
      - 2
      - 5
-     - 810.56
-     - 6.12
+     - 816.30
+     - 6.48
    * - 5
      - 2
      - 1
      - 3
-     - 823.25
-     - 8.12
+     - 828.95
+     - 8.58
    * - 6
      - 3
      - 1
      - 4
-     - 840.85
-     - 7.32
+     - 846.49
+     - 7.73
    * - 7
      - 1
      - 0
      - 1
-     - 943.22
-     - 7.30
+     - 947.45
+     - 8.19
 
-``thimux compare`` sweeps one block with its output free and compares its
-crossing of vdd/2 with the curves. The two agree within 0.5 uV at tt 27 C
-(``tests/curves.test``), but this is no independent check of the method:
-with the output free, the crossing is where the summed currents of the
-block's gates are zero, which is the curve method itself by Kirchhoff's law.
-The agreement shows only that the instance counts are right. The independent
-checks are the threshold model against DC sweeps (Threshold model reference)
-and the transitions of the extracted slice below.
+``thimux compare`` sweeps one block with its output free and compares the
+transition at its inverter output with the curves. For tblk_a2b3 at tt
+27 C they give 780.755 and 780.753 mV, and ``tests/curves.test`` repeats
+the comparison against its 2 mV bound, but this is no
+independent check of the method: with the output free, the block output
+reaches the inverter threshold where the summed currents of its gates are
+zero there, which is the curve method itself by Kirchhoff's law. The
+agreement shows only that the instance counts and the threshold are right.
+The independent checks are the threshold model against DC sweeps
+(Threshold model reference), the transitions of the extracted slice below,
+and the whole bank under mismatch (Trim bank reference).
 
 Layout
 ------
@@ -425,41 +428,24 @@ them beside the curves (``make slice-report``).
      - 860.21
      - 1043.93
 
-Every transition lies above the block switching point of its composition on
-the curves. The inverter output crosses vdd/2 where the block output reaches
-the inverter's own switching point rather than vdd/2, and the block needs
-that much more input to get there. The offset depends on the corner and is
-smaller for the pure blocks, whose output moves faster with the input.
+Each transition lies where the block output reaches the inverter's own
+threshold, not vdd/2, so it lies above the block's vdd/2 crossing by 0.8 to
+10.5 mV at 27 C, least at fs and most at sf, and by up to 3 mV less for
+the pure blocks, whose output moves faster with the input. These figures
+were read from the slice of the earlier bank, which shares its nominal
+transitions with this one, against curves held at vdd/2. The bank's curves
+now hold the gate outputs at the inverter threshold of each condition, so
+they include the offset (Trim bank reference). Against those curves the
+extracted transitions differ by less than 0.01 mV at tt, sf and fs. At ss
+and ff they differ by up to 0.53 and 3.04 mV, most for the pure NAND4
+block. The sign-off corners ss and ff carry the high and the low passive
+corner, which the curves do not, and that difference was not traced
+further.
 
-.. list-table:: Transition minus switching point on the curves, 27 C (mV)
-   :header-rows: 1
-
-   * - blocks
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - mixed (codes 1 to 6)
-     - 5.64 to 5.75
-     - 4.32 to 4.71
-     - 6.39 to 6.80
-     - 10.21 to 10.45
-     - 0.83 to 0.85
-   * - pure (codes 0 and 7)
-     - 4.18 and 4.24
-     - 4.01 and 2.84
-     - 4.80 and 3.72
-     - 7.70 and 7.65
-     - 0.61 and 0.63
-
-The pure blocks are the endpoints of the converter, so the difference of
-up to 2.8 mV (sf) moves every ideal point by up to that much against the
-mixed candidates. The bank builder works on the curves and does not see it,
-and the calibration, which measures transitions, does. Measured against
-each condition's own ideal point of output 4, the two candidates that the
-code search takes (codes 3 and 4) lie at -0.02 and +0.35 LSB at tt 27 C,
-+0.09 and +0.46 at sf and -0.15 and +0.23 at fs.
+Measured against each condition's own ideal point of output 4, the two
+candidates that the code search takes there (codes 3 and 4) lie at -0.11
+and +0.26 LSB at tt 27 C, -0.07 and +0.30 at sf and -0.16 and +0.21 at fs
+(``doc/reports/slice_sky130.txt``).
 
 .. list-table:: Transitions of out through the trim mux (mV)
    :header-rows: 1
@@ -553,26 +539,27 @@ sign-off (its hsa compatibility mode) in a ``.spiceinit`` beside it, ngspice
    * - figure
      - value
    * - transistors
-     - 280
+     - 264
    * - capacitors of the extraction
-     - 671
+     - 638
    * - DC points (coarse, fine and eight sweeps of out)
      - 181 + 613 + 104
    * - analysis time
-     - 18.2 s (20.3 ms a point)
+     - 20.0 s (22.3 ms a point)
    * - wall time, model set-up included
-     - 19.1 s
+     - 21.2 s
    * - peak memory (maximum resident set)
-     - 285 MB
+     - 270 MB
 
+Two runs of the same deck on an otherwise quiet core took 21.2 and 24.3 s.
 The fine sweep covers the whole window of the slice, which now runs from
 the pure NOR4 block to the pure NAND4 block, so it holds 613 points. Inside
-``signoff run`` the bench reports 20.2 to 23.1 ms a point over the five
+``signoff run`` the bench reports 20.5 to 23.3 ms a point over the five
 corners (``slice.point_ms``). The slice of the earlier bank (87 gates, 776
 transistors) took 36.3 s for 342 points (106 ms a point) and 579 MB in the
 same kind of run.
 
-Seven slices of this bank hold about 2,050 transistors in blocks and muxes
+Seven slices of this bank hold about 2,130 transistors in blocks and muxes
 (Trim bank reference). A deck that holds several slices at once grows faster
 than linearly in time and memory, so the calibrate session of the converter
 is planned slice by slice (finding S4 of the design review).

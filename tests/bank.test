@@ -108,6 +108,19 @@ test bank-normals {fixed-seed draws repeat and have about zero mean and unit spr
         [expr {abs($mean) < 0.05}] [expr {abs([thimux::curves::spread $values] - 1.0) < 0.05}]
 } -result {1 1 1 1}
 
+test bank-interval-hand {the Wilson interval of 50 of 100 and of 195 of 200} -body {
+    lmap value [concat [thimux::bank::interval 0.5 100] [thimux::bank::interval 0.975 200]] {format %.4f $value}
+} -result {0.4038 0.5962 0.9428 0.9893}
+
+test bank-key {a multiple keeps its point under the composition in lowest terms} -body {
+    list [thimux::bank::key {6 4}] [thimux::bank::key {0 7}] [thimux::bank::key {5 0}] [thimux::bank::key {3 5}]
+} -result {{3 2} {0 1} {1 0} {3 5}}
+
+test bank-used {without spread the search takes the nominal codes only} -body {
+    set table {{0.600 0.640} {0.630 0.700} {0.660} {0.690 0.650} {0.720} {0.750} {0.700 0.780}}
+    thimux::bank::used $table [lmap row $table {lrepeat [llength $row] 0.0}] [thimux::bank::normals 1 20 11] 0.021
+} -result {{0 0} {1 0} {2 0} {3 0} {4 0} {5 0} {6 1}}
+
 # build
 
 test bank-build {every output holds eight candidates in switching order within its gate limit and the limits} -body {
@@ -223,5 +236,47 @@ test bank-cli-garbled {a curves file that is not a dict fails} -body {
     lassign [run_bank [helpers::run_dir bank garbled] "kit sky130 conditions" [mismatch 0.0]] code output
     list $code $output
 } -match glob -result {1 *is not a dict*}
+
+# transistor-level check of the yield
+
+proc two_output_bank {} {
+    dict create kit sky130 outputs [dict create \
+        1 [dict create candidates [list {code 0 nand 0 nor 1 vsw 0.66} {code 1 nand 1 nor 3 vsw 0.75}]] \
+        2 [dict create candidates [list {code 0 nand 1 nor 3 vsw 0.75} {code 1 nand 1 nor 0 vsw 0.95}]]]
+}
+
+test bank-sample-deck {one instance a candidate, shared blocks written once, mismatch section and seed, range with 100 mV to spare} -body {
+    set deck [thimux::bank::sample_deck $spec [thimux::kit::table sky130] [two_output_bank] 7 -40]
+    set lines [split $deck \n]
+    list [llength [lsearch -all -regexp $lines {^xc[12]_[01] }]] [llength [lsearch -all $lines {.subckt tblk_a1b3 *}]] \
+        [expr {[lsearch $lines {.option seed=7}] >= 0}] [expr {[lsearch -regexp $lines {tt_mm$}] >= 0}] \
+        [expr {[lsearch $lines {.temp -40}] >= 0}] [lsearch -inline -regexp $lines {^dc vin}] \
+        [lsearch -inline -regexp $lines {^xc2_1 }]
+} -result {4 1 1 1 1 {dc vin 0.5600 1.0500 0.0005} {xc2_1 vin bc2_1 c2_1 vdd vss tblk_a1b0}}
+
+test bank-sample-table {transitions read from the inverter outputs, output by output} -body {
+    set vin {0.6 0.7 0.8 0.9 1.0}
+    set data [dict create v-sweep $vin c1_0 {0 0 1.8 1.8 1.8} c1_1 {0 0 0 1.8 1.8} c2_0 {0 0 0 0.9 1.8} c2_1 {0 0 0 0 1.8}]
+    concat {*}[thimux::bank::sample_table [two_output_bank] $data 1.8 run]
+} -match near -result {0.75 0.85 0.9 0.95}
+
+test bank-sample-table-missing {a candidate missing from the data fails} -body {
+    set data [dict create v-sweep {0.6 0.7} c1_0 {0 1.8} c1_1 {0 1.8} c2_0 {0 1.8}]
+    thimux::bank::sample_table [two_output_bank] $data 1.8 run_seed3
+} -returnCodes error -result {bank: run run_seed3: no column 'c2_1' in sample.data}
+
+test bank-sample-table-no-crossing {a candidate that never switches fails} -body {
+    set data [dict create v-sweep {0.6 0.7} c1_0 {0 1.8} c1_1 {0 1.8} c2_0 {0 1.8} c2_1 {0 0}]
+    thimux::bank::sample_table [two_output_bank] $data 1.8 run_seed3
+} -returnCodes error -match glob -result {curves: c2_1 in run_seed3 never crosses*}
+
+test bank-montecarlo-count {samples just over and just under the limit, in both orders, and one with no pair} -body {
+    set over {lsb 0.03 dnl_max 0.501 inl_max 0.2 codes {0 0 0 0 0 0 0}}
+    set under {lsb 0.03 dnl_max 0.499 inl_max 0.2 codes {0 0 0 0 0 0 0}}
+    set none {failed {codes: no pair}}
+    lmap results [list [list $over $under $none] [list $none $under $over]] {
+        lindex [split [thimux::bank::format_montecarlo $spec $results 27 1] \n] end
+    }
+} -result {{1 of 3 samples at tt 27 C with |DNL| at most 0.50 LSB after the code search (1 s of ngspice)} {1 of 3 samples at tt 27 C with |DNL| at most 0.50 LSB after the code search (1 s of ngspice)}}
 
 cleanupTests

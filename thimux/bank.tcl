@@ -42,12 +42,18 @@ proc thimux::bank::positions {curves names compositions} {
     set prepared [lmap name $names {thimux::curves::prepare [thimux::curves::condition $curves $name]}]
     set result {}
     foreach composition $compositions {
-        lassign $composition nand nor
-        set key "$nand $nor"
+        set key [key $composition]
         if {[dict exists $result $key]} continue
-        dict set result $key [lmap columns $prepared {lindex [thimux::curves::balance $columns $nand $nor] 0}]
+        dict set result $key [lmap columns $prepared {lindex [thimux::curves::balance $columns {*}$key] 0}]
     }
     return $result
+}
+
+# a composition in lowest terms, which is where its switching point is kept
+proc thimux::bank::key {composition} {
+    lassign $composition nand nor
+    set base [gcd $nand $nor]
+    return [list [expr {$nand / $base}] [expr {$nor / $base}]]
 }
 
 # NAND4 to NOR4 ratio that puts each inner output on its ideal point with
@@ -77,7 +83,7 @@ proc thimux::bank::tables {design points count} {
         set rows [lrepeat $count {}]
         foreach composition $candidates {
             set index 0
-            foreach v [dict get $points [join $composition]] {
+            foreach v [dict get $points [key $composition]] {
                 lset rows $index end+1 $v
                 incr index
             }
@@ -385,42 +391,119 @@ proc thimux::bank::sigmas {design mismatch} {
     }]
 }
 
-# Multiples that keep the switching points and average the mismatch over
-# more cells. While the yield is short, the candidate whose next multiple
-# gains most yield a gate is scaled up.
-proc thimux::bank::scale_up {spec limits design table mismatch normals} {
-    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
-    set limit [dict get $spec dnl_limit_lsb]
-    set target [dict get $spec bank_yield]
-    set value [yield $table [sigmas $design $mismatch] $normals $floor $limit]
-    set steps 0
-    while {$value < $target} {
-        set best {}
+# Candidates that the code search takes in any of the draws, by output
+# index and code. Only these are worth scaling up.
+proc thimux::bank::used {table sigmas normals floor} {
+    set used {}
+    foreach row $normals {
+        set drawn {}
+        set index 0
+        foreach values $table spreads $sigmas {
+            set moved {}
+            foreach value $values sigma $spreads {
+                lappend moved [expr {$value + $sigma * [lindex $row $index]}]
+                incr index
+            }
+            lappend drawn $moved
+        }
+        if {[catch {thimux::codes::search $drawn $floor} result]} continue
         set output 0
-        foreach candidates $design {
-            set k 0
-            foreach composition $candidates {
-                lassign $composition nand nor
-                set base [gcd $nand $nor]
-                set next [list [expr {$nand / $base * ($base + 1)}] [expr {$nor / $base * ($base + 1)}]]
-                if {[gates $next] <= [lindex $limits $output]} {
-                    set trial [lreplace $design $output $output [lreplace $candidates $k $k $next]]
-                    set gain [expr {([yield $table [sigmas $trial $mismatch] $normals $floor $limit] - $value)
-                        / ([gates $next] - [gates $composition])}]
-                    if {$best eq "" || $gain > [lindex $best 0]} {
-                        set best [list $gain $trial]
-                    }
-                }
-                incr k
+        foreach code [dict get $result codes] {
+            if {[list $output $code] ni $used} {
+                lappend used [list $output $code]
             }
             incr output
         }
+    }
+    return [lsort -index 0 -integer [lsort -index 1 -integer $used]]
+}
+
+# Mismatch step. While the lower end of the yield's 95 % interval is short
+# of the target, one of two moves is taken, whichever gains most yield for
+# each gate that it adds: a candidate that the search takes in the first
+# 200 draws goes to its next multiple, which keeps its switching point and
+# averages over more cells, or the unused candidate of most gates of an
+# output gives way to a composition near that output's ideal point at
+# tt 27 C, which gives the trim a second choice there. A move must keep the
+# nominal limits at every condition.
+proc thimux::bank::strengthen {spec limits design curves names mismatch normals} {
+    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
+    set limit [dict get $spec dnl_limit_lsb]
+    set bounds [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
+    set target [dict get $spec bank_yield]
+    set count [llength $names]
+    set typical [lsearch $names tt_27]
+    set outputs [llength $limits]
+    set pools [lmap gate_limit $limits {pool $gate_limit}]
+    set points [positions $curves $names [lsort -unique [concat {*}$pools]]]
+
+    set value [yield [lindex [tables $design $points $count] $typical] [sigmas $design $mismatch] $normals $floor $limit]
+    set steps 0
+    while {[lindex [interval $value [llength $normals]] 0] < $target} {
+        set table [lindex [tables $design $points $count] $typical]
+        set sigmas [sigmas $design $mismatch]
+        set places [used $table $sigmas [lrange $normals 0 199] $floor]
+        set trials {}
+
+        # next multiples
+        foreach place $places {
+            lassign $place output k
+            lassign [lindex $design $output $k] nand nor
+            set base [gcd $nand $nor]
+            set next [list [expr {$nand / $base * ($base + 1)}] [expr {$nor / $base * ($base + 1)}]]
+            if {[gates $next] <= [lindex $limits $output]} {
+                lappend trials [lreplace $design $output $output [lreplace [lindex $design $output] $k $k $next]]
+            }
+        }
+
+        # a second choice near each ideal point
+        set first [lindex $table 0 0]
+        set lsb [expr {([lindex $table end end] - $first) / ($outputs - 1.0)}]
+        for {set output 1} {$output < $outputs - 1} {incr output} {
+            set candidates [lindex $design $output]
+            set spare -1
+            for {set k 0} {$k < [llength $candidates]} {incr k} {
+                if {[list $output $k] in $places} continue
+                if {$spare < 0 || [gates [lindex $candidates $k]] > [gates [lindex $candidates $spare]]} {
+                    set spare $k
+                }
+            }
+            if {$spare < 0} continue
+            set ideal [expr {$first + $output * $lsb}]
+            set near {}
+            foreach composition [lindex $pools $output] {
+                if {$composition in $candidates} continue
+                lappend near [list [expr {abs([lindex [dict get $points [join $composition]] $typical] - $ideal)}] $composition]
+            }
+            foreach entry [lrange [lsort -real -index 0 $near] 0 2] {
+                set trial [lsort -command compare_share [lreplace $candidates $spare $spare [lindex $entry 1]]]
+                lappend trials [lreplace $design $output $output $trial]
+            }
+        }
+
+        set best {}
+        foreach trial $trials {
+            set tables [tables $trial $points $count]
+            if {[holds $tables $floor $bounds [lrepeat $count {}]] eq ""} continue
+            set gain [expr {[yield [lindex $tables $typical] [sigmas $trial $mismatch] $normals $floor $limit] - $value}]
+            set added [expr {max(1, [design_gates $trial] - [design_gates $design])}]
+            if {$gain > 0 && ($best eq "" || $gain / $added > [lindex $best 0])} {
+                set best [list [expr {$gain / $added}] $trial [expr {$value + $gain}]]
+            }
+        }
         if {$best eq ""} break
-        set design [lindex $best 1]
-        set value [yield $table [sigmas $design $mismatch] $normals $floor $limit]
+        lassign $best rate design value
         incr steps
     }
     return [dict create design $design yield $value steps $steps]
+}
+
+# Wilson interval of a share at about two standard errors
+proc thimux::bank::interval {share count} {
+    set z 1.96
+    set centre [expr {($share + $z * $z / (2.0 * $count)) / (1 + $z * $z / $count)}]
+    set half [expr {$z / (1 + $z * $z / $count) * sqrt($share * (1 - $share) / $count + $z * $z / (4.0 * $count * $count))}]
+    return [list [expr {$centre - $half}] [expr {$centre + $half}]]
 }
 
 proc thimux::bank::limits {spec} {
@@ -467,12 +550,17 @@ proc thimux::bank::build {spec curves mismatch} {
     }
     set nominal_gates [design_gates $design]
 
-    set points [positions $curves [list tt_27] [concat {*}$design]]
-    set typical [lindex [tables $design $points 1] 0]
     set width [llength [concat {*}$design]]
     set normals [normals [dict get $spec draw_seed] [dict get $spec bank_draws] $width]
-    set scaled [scale_up $spec $limits $design $typical $mismatch $normals]
+    set scaled [strengthen $spec $limits $design $curves $gating $mismatch $normals]
     set design [dict get $scaled design]
+    set points [positions $curves [list tt_27] [concat {*}$design]]
+    set typical [lindex [tables $design $points 1] 0]
+
+    # the same bank on ten times as many draws of another seed
+    set fresh [normals [expr {[dict get $spec draw_seed] + 1}] [expr {10 * [dict get $spec bank_draws]}] $width]
+    set confirmed [yield $typical [sigmas $design $mismatch] $fresh [expr {[dict get $spec lsb_floor_mv] / 1000.0}] \
+        [dict get $spec dnl_limit_lsb]]
 
     # results at every condition, the low-supply ones included
     set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
@@ -498,14 +586,14 @@ proc thimux::bank::build {spec curves mismatch} {
         foreach composition $candidates sigma $spreads {
             lassign $composition nand nor
             lappend listed [dict create code $code nand $nand nor $nor gates [expr {$nand + $nor}] \
-                vsw [lindex [dict get $points "$nand $nor"] [lsearch $all tt_27]] sigma $sigma]
+                vsw [lindex [dict get $points [key $composition]] [lsearch $all tt_27]] sigma $sigma]
             incr code
         }
         dict set outputs $output [dict create gates_max $limit candidates $listed]
         incr output
     }
     return [dict create kit [dict get $spec kit] vdd [dict get $spec vdd] outputs $outputs \
-        conditions $results ratios $ratios yield [dict get $scaled yield] \
+        conditions $results ratios $ratios yield [dict get $scaled yield] confirmed $confirmed \
         nominal_gates $nominal_gates scale_steps [dict get $scaled steps] \
         draws [dict get $spec bank_draws] draw_seed [dict get $spec draw_seed] \
         mismatch_draws [dict get $mismatch draws] mismatch_seeds [dict get $mismatch seeds]]
@@ -617,9 +705,12 @@ proc thimux::bank::format_report {spec table bank mismatch} {
         lappend lines [format "%s: sigma %.2f mV from the gate spread, %.2f mV over %d sampled blocks, ratio %.2f" \
             [thimux::netlist::tblk_name $nand $nor] [expr {$predicted * 1000}] [expr {$sampled * 1000}] $blocks $ratio]
     }
-    lappend lines [format "predicted yield %.3f of %d draws (seed %d) with |DNL| at most %.2f LSB, %.3f needed" \
-        [dict get $bank yield] [dict get $bank draws] [dict get $bank draw_seed] [dict get $spec dnl_limit_lsb] \
-        [dict get $spec bank_yield]]
+    lassign [interval [dict get $bank yield] [dict get $bank draws]] low high
+    lappend lines [format "predicted yield %.4f of %d draws (seed %d, %.4f to %.4f at 95 %%) with |DNL| at most %.2f LSB, %.3f needed" \
+        [dict get $bank yield] [dict get $bank draws] [dict get $bank draw_seed] $low $high \
+        [dict get $spec dnl_limit_lsb] [dict get $spec bank_yield]]
+    lappend lines [format "the same bank on %d draws of seed %d: %.4f" [expr {10 * [dict get $bank draws]}] \
+        [expr {[dict get $bank draw_seed] + 1}] [dict get $bank confirmed]]
 
     lappend lines "" "Binding constraint" ""
     set worst {}
@@ -629,13 +720,14 @@ proc thimux::bank::format_report {spec table bank mismatch} {
             set worst [list $name [dict get $result dnl_max]]
         }
     }
-    lappend lines [format "The compositions are set by the nominal limits: no exchange of one candidate for a composition of fewer gates keeps every condition within them (largest |DNL| %.3f LSB at %s)." \
-        [lindex $worst 1] [lindex $worst 0]]
+    lappend lines [format "The nominal limits bind the first phase: it ends at %d gates, where no exchange of one candidate for a composition of fewer gates keeps every condition within them." \
+        [dict get $bank nominal_gates]] \
+        [format "The largest nominal |DNL| of the bank is %.3f LSB, at %s." [lindex $worst 1] [lindex $worst 0]]
     if {[dict get $bank scale_steps]} {
-        lappend lines [format "The mismatch yield binds the multiples: %d steps of one candidate to its next multiple took the bank from %d to %d gates." \
+        lappend lines [format "The mismatch yield binds the rest: %d moves (next multiples and second choices near an ideal point) took the bank from %d to %d gates." \
             [dict get $bank scale_steps] [dict get $bank nominal_gates] $total]
     } else {
-        lappend lines [format "The mismatch yield does not bind: the smallest multiples give %.3f against %.3f." \
+        lappend lines [format "The mismatch yield does not bind: the nominal design gives %.4f against %.3f." \
             [dict get $bank yield] [dict get $spec bank_yield]]
     }
     set full {}
@@ -678,13 +770,126 @@ proc thimux::cli::cmd_bank {spec arguments} {
     close $channel
     puts $report
 
-    if {[dict get $bank yield] < [dict get $spec bank_yield]} {
-        fail [format "predicted yield %.3f is under %.3f with every candidate at its gate limit's largest multiple" \
-            [dict get $bank yield] [dict get $spec bank_yield]]
+    set low [lindex [thimux::bank::interval [dict get $bank yield] [dict get $bank draws]] 0]
+    if {$low < [dict get $spec bank_yield]} {
+        fail [format "predicted yield %.4f (%.4f at the low end of its interval) is under %.3f and no move within the gate limits raises it" \
+            [dict get $bank yield] $low [dict get $spec bank_yield]]
     }
     foreach {name result} [dict get $bank conditions] {
         if {![dict get $result low] && [dict exists $result failed]} {
             fail "$name: [dict get $result failed]"
         }
     }
+}
+
+# Transistor-level check of the predicted yield: every candidate of the bank
+# in one deck a seed with the kit's mismatch models, swept over the bank's
+# range at tt 27 C with 100 mV to spare, each transition where a candidate's
+# inverter output crosses vdd/2, and then the code search.
+proc thimux::bank::sample_deck {spec table bank seed temp} {
+    set points {}
+    set lines {}
+    set names {}
+    set blocks {}
+    dict for {output slice} [dict get $bank outputs] {
+        foreach candidate [dict get $slice candidates] {
+            set name [thimux::netlist::tblk_name [dict get $candidate nand] [dict get $candidate nor]]
+            if {$name ni $blocks} {
+                lappend blocks $name
+                lappend lines [string trimright [thimux::netlist::tblk $table [dict get $candidate nand] [dict get $candidate nor]]]
+            }
+            set net c${output}_[dict get $candidate code]
+            lappend lines "x$net vin b$net $net vdd vss $name"
+            lappend names $net
+            lappend points [dict get $candidate vsw]
+        }
+    }
+    set vdd [dict get $spec vdd]
+    set low [expr {max(0.0, [tcl::mathfunc::min {*}$points] - 0.1)}]
+    set high [expr {min($vdd, [tcl::mathfunc::max {*}$points] + 0.1)}]
+    lappend lines ".option seed=$seed" "vdd vdd 0 $vdd" "vss vss 0 0" "vin vin 0 0"
+    set commands [list [format "dc vin %.4f %.4f %g" $low $high [expr {[dict get $spec sweep_mv] / 1000.0}]]]
+    foreach net $names {
+        lappend commands "let $net = v($net)"
+    }
+    lappend commands "wrdata sample.data [join $names]"
+    return [thimux::spice::deck "bank of tflash3, mismatch seed $seed" $table tt_mm $temp [join $lines \n] $commands]
+}
+
+proc thimux::bank::sample_table {bank data vdd dir} {
+    set table {}
+    dict for {output slice} [dict get $bank outputs] {
+        set row {}
+        foreach candidate [dict get $slice candidates] {
+            set net c${output}_[dict get $candidate code]
+            if {![dict exists $data $net]} {
+                error "bank: run $dir: no column '$net' in sample.data"
+            }
+            lappend row [thimux::curves::crossing [dict get $data v-sweep] [dict get $data $net] [expr {$vdd / 2.0}] \
+                "$net in $dir"]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+proc thimux::bank::montecarlo {spec table bank samples temp dir jobs} {
+    set runs {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend runs [file join $dir run_seed$seed] [sample_deck $spec $table $bank $seed $temp]
+    }
+    thimux::spice::run_all $table $runs $jobs
+    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
+    set results {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set run [file join $dir run_seed$seed]
+        set data [thimux::spice::read_data [file join $run sample.data]]
+        set found [sample_table $bank $data [dict get $spec vdd] $run]
+        if {[catch {thimux::codes::search $found $floor} result]} {
+            set result [dict create failed $result]
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+proc thimux::bank::format_montecarlo {spec results temp seconds} {
+    set limit [dict get $spec dnl_limit_lsb]
+    set lines [list [format "%-5s  %7s  %8s  %8s  %-14s  %s" seed "LSB mV" "|DNL|" "|INL|" codes verdict]]
+    set passed 0
+    set seed 1
+    foreach result $results {
+        if {[dict exists $result failed]} {
+            lappend lines [format "%-5d  %s  fail" $seed [dict get $result failed]]
+        } else {
+            set pass [expr {[dict get $result dnl_max] <= $limit}]
+            incr passed $pass
+            lappend lines [format "%-5d  %7.2f  %8.3f  %8.3f  %-14s  %s" $seed [expr {[dict get $result lsb] * 1000}] \
+                [dict get $result dnl_max] [dict get $result inl_max] [join [dict get $result codes]] \
+                [expr {$pass ? "pass" : "fail"}]]
+        }
+        incr seed
+    }
+    lappend lines "" [format "%d of %d samples at tt %s C with |DNL| at most %.2f LSB after the code search (%.0f s of ngspice)" \
+        $passed [llength $results] $temp $limit $seconds]
+    return [join $lines \n]
+}
+
+proc thimux::cli::cmd_montecarlo {spec arguments} {
+    set options [dict merge {samples 40 temp 27 jobs 1} [options $arguments {bank out samples temp jobs}]]
+    require $options {bank out}
+    dict with options {}
+    if {![string is entier -strict $samples] || $samples < 1} {
+        fail "option -samples: '$samples' is not a count"
+    }
+    if {![string is double -strict $temp]} {
+        fail "option -temp: '$temp' is not a temperature"
+    }
+    set table [thimux::kit::table [dict get $spec kit]]
+    set results [thimux::bank::montecarlo $spec $table [read_dict $bank] $samples $temp $out $jobs]
+    set text [thimux::bank::format_montecarlo $spec $results $temp [thimux::spice::core_seconds]]
+    set channel [open [file join $out montecarlo.txt] w]
+    puts $channel $text
+    close $channel
+    puts $text
 }

@@ -12,32 +12,42 @@ namespace eval thimux::curves {
     variable sigma_ratio 1.4
 }
 
-# Output currents of tied NAND4 and NOR4 cells with each output held at
-# vdd/2, positive when the gate sources current. A mismatch deck holds
-# several of each, and the kit draws every instance on its own.
+# Output currents of tied NAND4 and NOR4 cells with each output held at the
+# input of an inverter that puts its own output at vdd/2, positive when the
+# gate sources current. A block whose current sum is zero there has its
+# inverter output at vdd/2, so the balance points are the transitions of the
+# candidates. A mismatch deck holds several cells of each kind, and the kit
+# draws every instance on its own.
 proc thimux::curves::deck {spec table condition {seed {}} {count 1}} {
     set vdd [dict get $condition vdd]
     set half [expr {$vdd / 2.0}]
     set step [expr {[dict get $spec sweep_mv] / 1000.0}]
     set corner [dict get $condition corner]
-    set body [list "vdd vdd 0 $vdd" "vss vss 0 0" "vin vin 0 0"]
+    set body [list "vdd vdd 0 $vdd" "vss vss 0 0" "vin vin 0 0" "vthreshold threshold 0 0" \
+        [thimux::netlist::instance $table xthreshold inv {A threshold Y ythreshold}]]
     if {$seed ne ""} {
         set corner tt_mm
         lappend body ".option seed=$seed"
     }
+
+    # inverter threshold first, then every held output moved onto it
+    set commands [list "dc vthreshold 0 $vdd $step" "meas dc held when v(ythreshold)=$half cross=1" \
+        "set held = \$&held"]
     set names {}
-    set commands [list "dc vin 0 $vdd $step"]
+    set sweep {}
     for {set index 0} {$index < $count} {incr index} {
         set suffix [expr {$seed eq "" ? "" : $index}]
         foreach {role kind} {nand4 nand nor4 nor} {
             lappend body "v$kind$suffix y$kind$suffix 0 $half" \
                 [thimux::netlist::instance $table x$kind$suffix $role [list A vin B vin C vin D vin Y y$kind$suffix]]
-            lappend commands "let $kind$suffix = i(v$kind$suffix)"
+            lappend commands "alter v$kind$suffix dc = \$held"
+            lappend sweep "let $kind$suffix = i(v$kind$suffix)"
             lappend names $kind$suffix
         }
     }
-    lappend commands "wrdata curves.data [join $names]"
-    set title "current balance of nand4 and nor4 at [thimux::fit::condition_name $condition]"
+    lappend commands "dc vin 0 $vdd $step" {*}$sweep "let threshold = \$held + 0 * v(vin)" \
+        "wrdata curves.data [join $names] threshold"
+    set title "current balance of nand4 and nor4 at the inverter threshold, [thimux::fit::condition_name $condition]"
     if {$seed ne ""} {
         append title ", mismatch seed $seed"
     }
@@ -72,8 +82,9 @@ proc thimux::curves::measure_all {spec table conditions dir jobs} {
     set result [dict create kit [dict get $spec kit] vdd [dict get $spec vdd] conditions {}]
     foreach condition $conditions {
         set name [thimux::fit::condition_name $condition]
-        set data [read_run $spec $condition [file join $dir run_$name] {nand nor}]
+        set data [read_run $spec $condition [file join $dir run_$name] {nand nor threshold}]
         dict set result conditions $name [dict merge $condition [dict create kit [dict get $spec kit] \
+            threshold [lindex [dict get $data threshold] 0] \
             vin [dict get $data v-sweep] nand [dict get $data nand] nor [dict get $data nor]]]
     }
     return $result
@@ -251,7 +262,7 @@ proc thimux::curves::at {vin values v} {
 
 # Second look at the spread: DC sweeps of sampled blocks themselves, each
 # instance drawn on its own, in decks of at most limit gates with seeds
-# counted on from first_seed. Returns the switching points, block output at
+# counted on from first_seed. Returns the transitions, inverter output at
 # vdd/2.
 proc thimux::curves::sampled_blocks {spec table nand nor count centre width first_seed limit dir jobs} {
     thimux::netlist::check_composition $nand $nor
@@ -272,7 +283,7 @@ proc thimux::curves::sampled_blocks {spec table nand nor count centre width firs
         set names {}
         for {set index $first} {$index <= $last} {incr index} {
             lappend body "xblock$index vin blk$index out$index vdd vss $name"
-            lappend names blk$index
+            lappend names out$index
         }
         set commands [list "dc vin $low $high $step" {*}[lmap net $names {string cat "let $net = v($net)"}] \
             "wrdata block.data [join $names]"]
@@ -352,7 +363,7 @@ proc thimux::curves::balance {prepared nand nor} {
     return [list [expr {$v0 - $before / $slope}] $slope]
 }
 
-# DC sweep of the block itself, the check on the curve method
+# DC sweep of the block itself, its transition at the inverter output
 proc thimux::curves::block_sweep {spec table nand nor corner temp dir} {
     thimux::netlist::check_composition $nand $nor
     set vdd [dict get $spec vdd]
@@ -366,7 +377,7 @@ proc thimux::curves::block_sweep {spec table nand nor corner temp dir} {
         "xblock vin blk out vdd vss [thimux::netlist::tblk_name $nand $nor]"] \n]
     set commands [list \
         "dc vin 0 $vdd $step" \
-        "let block = v(blk)" \
+        "let block = v(out)" \
         "wrdata block.data block"]
     set deck [thimux::spice::deck "dc sweep of [thimux::netlist::tblk_name $nand $nor]" \
         $table $corner $temp $body $commands]
@@ -381,7 +392,7 @@ proc thimux::curves::block_sweep {spec table nand nor corner temp dir} {
     set vin [dict get $data v-sweep]
     check_sweep $dir $vin $vdd $step
     return [crossing $vin [dict get $data block] [expr {$vdd / 2.0}] \
-        "v(blk) of [thimux::netlist::tblk_name $nand $nor]"]
+        "v(out) of [thimux::netlist::tblk_name $nand $nor]"]
 }
 
 # curve prediction against the block sweep at the corner of the curves
