@@ -93,7 +93,7 @@ Findings on the plan
        output 4 of the present bank (264 transistors, 898 DC points) takes
        21.2 s and 270 MB alone, 20.5 to 23.3 ms a DC point inside sign-off. The
        87-gate slice of the earlier bank took 38.4 s and 579 MB. The bank
-       stage took about 510 s of ngspice in CI (Trim bank reference). The
+       stage took about 440 s of ngspice in CI (Trim bank reference). The
        calibrate session of the whole converter is pending (see also S4).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies

@@ -224,7 +224,7 @@ ngspice on SKY130 and 75 s on SG13G2 in the CI run below) with
 ``-max_mv 20``, and fails when any block at those conditions misses the
 predict row. A whole ``.ci/run`` on a clean clone, with the SKY130 bank
 stage, both kits' sign-off and the ``pmos_sign_flip`` fault (run clean and
-planted on each kit), took 7 min 45 s on 8 cores and 18 min 22 s of user
+planted on each kit), took 10 min 45 s on 8 cores and 23 min 27 s of user
 time (2026-12-25), so it fits the 60 minutes of CI on 2 cores. Thimux's own runs take
 the model library without the kit's ngspice init. That changes only the
 mismatch draw, and these runs have none.
