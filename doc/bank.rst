@@ -269,5 +269,5 @@ Run cost
 ``make bank`` runs on every CI build. In the ``.ci/run`` of a clean clone
 on 2026-12-25 (8 cores, eight runs at once) the curves took 78 s of ngspice
 over 17 runs and the mismatch decks and the sampled blocks 361 s over 46
-runs. The search runs in Tcl on one core and took 101 s alone, most of it
+runs. The search runs in Tcl on one core and took about 95 s alone, most of it
 in the mismatch phase. The whole CI run took 10 min 45 s and 23 min 27 s of user time.

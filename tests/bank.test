@@ -59,9 +59,11 @@ test bank-ideal-ratios-slopes {a steeper NAND4 current moves every ideal ratio d
 
 # pair figures
 
-test bank-pair-dnl-floor {a pair under the LSB floor gives no figure} -body {
+test bank-pair-floor {a pair under the LSB floor gives no choice, one over it a DNL of -2.5} -body {
+    # LSB 20 mV and a last step of -30 mV: -30 / 20 - 1
     set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.720}}
-    list [thimux::bank::pair_dnl $table 0 0 0.021] [format %.3f [thimux::bank::pair_dnl $table 0 0 0.019]]
+    list [thimux::codes::choose $table 0 0 0.021] \
+        [format %.3f [dict get [thimux::codes::linearity [lindex [thimux::codes::choose $table 0 0 0.019] 1]] dnl_max]]
 } -result {{} 2.500}
 
 test bank-meets-limit {a table meets a limit just above its DNL and misses one just below} -body {

@@ -72,7 +72,7 @@ test curves-one-point {a single point fails} -body {
 
 test curves-no-crossing {a sum that never crosses zero fails} -body {
     thimux::curves::switch_point [helpers::linear_curves 1.3 1.7] 2 3
-} -returnCodes error -match glob -result {curves: current sum of 2 nand4 and 3 nor4 never crosses 0 between 0.0 and 1.0 V}
+} -returnCodes error -match glob -result {curves: current sum of 2 nand4 and 3 nor4 does not fall through zero between 0.0 and 1.0 V}
 
 foreach {case nand nor message} {
     negative  -1  2 {gate count '-1' is not a count}
@@ -91,7 +91,8 @@ set spec [thimux::spec::read [file join $helpers::root specs tflash3_sky130.spec
 
 test curves-sky130-agree {curve prediction and block sweep agree on sky130} -body {
     set table [thimux::kit::table sky130]
-    set curves [thimux::curves::measure $spec $table {corner tt temp 27 vdd 1.8 low 0} [helpers::run_dir curves sky130 run]]
+    set curves [dict get [thimux::curves::measure_all $spec $table {{corner tt temp 27 vdd 1.8 low 0}} \
+        [helpers::run_dir curves sky130 run] 1] conditions tt_27]
     set result [thimux::curves::compare $spec $table $curves 2 3 [helpers::run_dir curves sky130 run_block]]
     set vnor [thimux::curves::switch_point $curves 0 1]
     set vnand [thimux::curves::switch_point $curves 1 0]
@@ -107,7 +108,8 @@ test curves-sg13g2-measure {sg13g2 curves run with the kit's init file} -body {
     set sg13g2_spec [thimux::spec::read [file join $helpers::root specs tflash3_sg13g2.spec]]
     set table [thimux::kit::table sg13g2]
     set dir [helpers::run_dir curves sg13g2]
-    set curves [thimux::curves::measure $sg13g2_spec $table {corner tt temp 27 vdd 1.2 low 0} $dir]
+    set curves [dict get [thimux::curves::measure_all $sg13g2_spec $table {{corner tt temp 27 vdd 1.2 low 0}} $dir 1] \
+        conditions tt_27]
     set dir [file join $dir run_tt_27]
     set vnor [thimux::curves::switch_point $curves 0 1]
     set vnand [thimux::curves::switch_point $curves 1 0]
@@ -146,17 +148,6 @@ test curves-cli-compare-condition {thimux compare names a condition that the cur
 } -result {1 {thimux: curves: no condition 'ss_-40' in the curves (held: tt_27)}}
 
 # balance points and their slope
-
-test curves-balance-equal {the bisection gives the same point as the scan, for every composition} -body {
-    set prepared [thimux::curves::prepare $linear]
-    set wrong {}
-    foreach {nand nor} {0 1  1 0  1 1  3 1  1 3  5 7  12 1} {
-        if {abs([lindex [thimux::curves::balance $prepared $nand $nor] 0] - [thimux::curves::switch_point $linear $nand $nor]) > 1e-12} {
-            lappend wrong a${nand}b$nor
-        }
-    }
-    set wrong
-} -result {}
 
 test curves-balance-slope {the slope of the current sum is a gnand + b gnor, falling} -body {
     lindex [thimux::curves::balance [thimux::curves::prepare $linear] 3 2] 1

@@ -97,56 +97,27 @@ proc thimux::bank::tables {design points count} {
     return $tables
 }
 
-# Largest |DNL| of one endpoint pair, inner outputs nearest their ideal
-# point, or an empty result for a pair under the LSB floor.
-proc thimux::bank::pair_dnl {table k1 k7 floor} {
-    set t1 [lindex $table 0 $k1]
-    set t7 [lindex $table end $k7]
-    set steps [expr {[llength $table] - 1}]
-    set lsb [expr {($t7 - $t1) / double($steps)}]
-    if {$lsb < $floor} {
-        return {}
-    }
-    set previous $t1
-    set largest 0.0
-    set index 1
-    foreach row [lrange $table 1 end-1] {
-        set ideal [expr {$t1 + $index * $lsb}]
-        set pick [lindex $row 0]
-        foreach value $row {
-            if {abs($value - $ideal) < abs($pick - $ideal)} {
-                set pick $value
-            }
-        }
-        set largest [expr {max($largest, abs(($pick - $previous) / $lsb - 1.0))}]
-        set previous $pick
-        incr index
-    }
-    return [expr {max($largest, abs(($t7 - $previous) / $lsb - 1.0))}]
-}
-
 # A pair of codes that meets the limit, tried from the hint on, or an empty
 # list. The code search itself would take the best pair, so a table that
 # has any such pair meets the limit after the search.
 proc thimux::bank::meets {table floor limit hint} {
-    set count1 [llength [lindex $table 0]]
+    if {$hint ne "" && [pair_meets $table $hint $floor $limit]} {
+        return $hint
+    }
     set count7 [llength [lindex $table end]]
-    set pairs {}
-    if {$hint ne ""} {
-        lappend pairs $hint
-    }
-    for {set k1 0} {$k1 < $count1} {incr k1} {
+    for {set k1 0} {$k1 < [llength [lindex $table 0]]} {incr k1} {
         for {set k7 [expr {$count7 - 1}]} {$k7 >= 0} {incr k7 -1} {
-            lappend pairs [list $k1 $k7]
-        }
-    }
-    foreach pair $pairs {
-        set dnl [pair_dnl $table {*}$pair $floor]
-        if {$dnl ne "" && $dnl <= $limit} {
-            return $pair
+            if {[pair_meets $table [list $k1 $k7] $floor $limit]} {
+                return [list $k1 $k7]
+            }
         }
     }
     return {}
+}
+
+proc thimux::bank::pair_meets {table pair floor limit} {
+    set chosen [thimux::codes::choose $table {*}$pair $floor]
+    return [expr {$chosen ne "" && [dict get [thimux::codes::linearity [lindex $chosen 1]] dnl_max] <= $limit}]
 }
 
 # Shortfall of a design over the conditions: the sum of every condition's
@@ -241,7 +212,7 @@ proc thimux::bank::initial {spec limits ranges} {
             lappend chosen [lindex $available $best]
             set available [lreplace $available $best $best]
         }
-        lappend design [lsort -real -command compare_share $chosen]
+        lappend design [lsort -command compare_share $chosen]
     }
     return $design
 }
@@ -278,19 +249,10 @@ proc thimux::bank::compare_gates {a b} {
 # Local search on the nominal tables. While the design misses, a move is
 # taken when it lowers the shortfall; once it meets both limits everywhere,
 # a move is taken when it saves gates and still meets them.
-proc thimux::bank::optimise {spec limits curves names design} {
+proc thimux::bank::optimise {spec pools points count design} {
     set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
     set bounds [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
-    set outputs [llength $limits]
-    set pools {}
-    set every {}
-    for {set output 1} {$output <= $outputs} {incr output} {
-        set pool [pool [lindex $limits $output-1]]
-        lappend pools $pool
-        lappend every {*}$pool
-    }
-    set points [positions $curves $names $every]
-    set count [llength $names]
+    set outputs [llength $pools]
 
     set missing [shortfall [tables $design $points $count] $floor $bounds]
     set hints [lrepeat $count {}]
@@ -359,23 +321,28 @@ proc thimux::bank::normals {seed draws width} {
     return $rows
 }
 
+# a table with every candidate moved by its own sigma times one row of draws
+proc thimux::bank::drawn {table sigmas row} {
+    set result {}
+    set index 0
+    foreach values $table spreads $sigmas {
+        set moved {}
+        foreach value $values sigma $spreads {
+            lappend moved [expr {$value + $sigma * [lindex $row $index]}]
+            incr index
+        }
+        lappend result $moved
+    }
+    return $result
+}
+
 # Share of mismatch draws whose trimmed largest |DNL| meets the limit, with
 # every candidate moved by its own sigma times a normal draw.
 proc thimux::bank::yield {table sigmas normals floor limit} {
     set passed 0
     set hint {}
     foreach row $normals {
-        set drawn {}
-        set index 0
-        foreach values $table spreads $sigmas {
-            set moved {}
-            foreach value $values sigma $spreads {
-                lappend moved [expr {$value + $sigma * [lindex $row $index]}]
-                incr index
-            }
-            lappend drawn $moved
-        }
-        set pair [meets $drawn $floor $limit $hint]
+        set pair [meets [drawn $table $sigmas $row] $floor $limit $hint]
         if {$pair ne ""} {
             incr passed
             set hint $pair
@@ -384,10 +351,23 @@ proc thimux::bank::yield {table sigmas normals floor limit} {
     return [expr {double($passed) / [llength $normals]}]
 }
 
-proc thimux::bank::sigmas {design mismatch} {
+# transition sigma of every composition of up to limit gates, multiples
+# included, so that the search only looks them up
+proc thimux::bank::spreads {mismatch limit} {
     set prepared [thimux::curves::prepare $mismatch]
+    set result {}
+    for {set nand 0} {$nand <= $limit} {incr nand} {
+        for {set nor 0} {$nand + $nor <= $limit} {incr nor} {
+            if {$nand + $nor == 0} continue
+            dict set result [list $nand $nor] [thimux::curves::sigma $mismatch $prepared $nand $nor]
+        }
+    }
+    return $result
+}
+
+proc thimux::bank::sigmas {design spreads} {
     return [lmap candidates $design {
-        lmap composition $candidates {thimux::curves::sigma $mismatch $prepared {*}$composition}
+        lmap composition $candidates {dict get $spreads $composition}
     }]
 }
 
@@ -396,17 +376,7 @@ proc thimux::bank::sigmas {design mismatch} {
 proc thimux::bank::used {table sigmas normals floor} {
     set used {}
     foreach row $normals {
-        set drawn {}
-        set index 0
-        foreach values $table spreads $sigmas {
-            set moved {}
-            foreach value $values sigma $spreads {
-                lappend moved [expr {$value + $sigma * [lindex $row $index]}]
-                incr index
-            }
-            lappend drawn $moved
-        }
-        if {[catch {thimux::codes::search $drawn $floor} result]} continue
+        if {[catch {thimux::codes::search [drawn $table $sigmas $row] $floor} result]} continue
         set output 0
         foreach code [dict get $result codes] {
             if {[list $output $code] ni $used} {
@@ -426,7 +396,7 @@ proc thimux::bank::used {table sigmas normals floor} {
 # output gives way to a composition near that output's ideal point at
 # tt 27 C, which gives the trim a second choice there. A move must keep the
 # nominal limits at every condition.
-proc thimux::bank::strengthen {spec limits design curves names mismatch normals} {
+proc thimux::bank::strengthen {spec limits pools points names spreads design normals} {
     set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
     set limit [dict get $spec dnl_limit_lsb]
     set bounds [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
@@ -434,14 +404,12 @@ proc thimux::bank::strengthen {spec limits design curves names mismatch normals}
     set count [llength $names]
     set typical [lsearch $names tt_27]
     set outputs [llength $limits]
-    set pools [lmap gate_limit $limits {pool $gate_limit}]
-    set points [positions $curves $names [lsort -unique [concat {*}$pools]]]
 
-    set value [yield [lindex [tables $design $points $count] $typical] [sigmas $design $mismatch] $normals $floor $limit]
+    set value [yield [lindex [tables $design $points $count] $typical] [sigmas $design $spreads] $normals $floor $limit]
     set steps 0
     while {[lindex [interval $value [llength $normals]] 0] < $target} {
         set table [lindex [tables $design $points $count] $typical]
-        set sigmas [sigmas $design $mismatch]
+        set sigmas [sigmas $design $spreads]
         set places [used $table $sigmas [lrange $normals 0 199] $floor]
         set trials {}
 
@@ -473,7 +441,7 @@ proc thimux::bank::strengthen {spec limits design curves names mismatch normals}
             set near {}
             foreach composition [lindex $pools $output] {
                 if {$composition in $candidates} continue
-                lappend near [list [expr {abs([lindex [dict get $points [join $composition]] $typical] - $ideal)}] $composition]
+                lappend near [list [expr {abs([lindex [dict get $points [key $composition]] $typical] - $ideal)}] $composition]
             }
             foreach entry [lrange [lsort -real -index 0 $near] 0 2] {
                 set trial [lsort -command compare_share [lreplace $candidates $spare $spare [lindex $entry 1]]]
@@ -485,7 +453,7 @@ proc thimux::bank::strengthen {spec limits design curves names mismatch normals}
         foreach trial $trials {
             set tables [tables $trial $points $count]
             if {[holds $tables $floor $bounds [lrepeat $count {}]] eq ""} continue
-            set gain [expr {[yield [lindex $tables $typical] [sigmas $trial $mismatch] $normals $floor $limit] - $value}]
+            set gain [expr {[yield [lindex $tables $typical] [sigmas $trial $spreads] $normals $floor $limit] - $value}]
             set added [expr {max(1, [design_gates $trial] - [design_gates $design])}]
             if {$gain > 0 && ($best eq "" || $gain / $added > [lindex $best 0])} {
                 set best [list [expr {$gain / $added}] $trial [expr {$value + $gain}]]
@@ -521,7 +489,6 @@ proc thimux::bank::build {spec curves mismatch} {
     set limits [limits $spec]
     set all [dict keys [dict get $curves conditions]]
     set gating [lmap name $all {expr {[dict get $curves conditions $name low] ? [continue] : $name}}]
-    set low [lmap name $all {expr {[dict get $curves conditions $name low] ? $name : [continue]}}]
     if {"tt_27" ni $gating} {
         error "bank: the curves hold no tt_27 condition"
     }
@@ -542,7 +509,14 @@ proc thimux::bank::build {spec curves mismatch} {
         lappend ranges [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
 
-    set nominal [optimise $spec $limits $curves $gating [initial $spec $limits $ranges]]
+    # transitions of every composition at every condition, once
+    set pools [lmap gate_limit $limits {pool $gate_limit}]
+    set all_points [positions $curves $all [lsort -unique [concat {*}$pools]]]
+    set columns [lmap name $gating {lsearch $all $name}]
+    set points [dict map {key values} $all_points {lmap column $columns {lindex $values $column}}]
+    set spreads [spreads $mismatch [tcl::mathfunc::max {*}$limits]]
+
+    set nominal [optimise $spec $pools $points [llength $gating] [initial $spec $limits $ranges]]
     set design [dict get $nominal design]
     if {[dict get $nominal shortfall] > 0} {
         error [format "bank: no design within the gate limits %s keeps the largest |DNL| and |INL| at %.2f and %.2f LSB at every condition (short by %.3f LSB in all)" \
@@ -552,22 +526,20 @@ proc thimux::bank::build {spec curves mismatch} {
 
     set width [llength [concat {*}$design]]
     set normals [normals [dict get $spec draw_seed] [dict get $spec bank_draws] $width]
-    set scaled [strengthen $spec $limits $design $curves $gating $mismatch $normals]
+    set scaled [strengthen $spec $limits $pools $points $gating $spreads $design $normals]
     set design [dict get $scaled design]
-    set points [positions $curves [list tt_27] [concat {*}$design]]
-    set typical [lindex [tables $design $points 1] 0]
+    set typical [lindex [tables $design $points [llength $gating]] [lsearch $gating tt_27]]
 
     # the same bank on ten times as many draws of another seed
     set fresh [normals [expr {[dict get $spec draw_seed] + 1}] [expr {10 * [dict get $spec bank_draws]}] $width]
-    set confirmed [yield $typical [sigmas $design $mismatch] $fresh [expr {[dict get $spec lsb_floor_mv] / 1000.0}] \
+    set confirmed [yield $typical [sigmas $design $spreads] $fresh [expr {[dict get $spec lsb_floor_mv] / 1000.0}] \
         [dict get $spec dnl_limit_lsb]]
 
     # results at every condition, the low-supply ones included
     set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
-    set points [positions $curves $all [concat {*}$design]]
     set results {}
     set index 0
-    foreach table [tables $design $points [llength $all]] {
+    foreach table [tables $design $all_points [llength $all]] {
         set name [lindex $all $index]
         if {[catch {thimux::codes::search $table $floor} result]} {
             set result [dict create failed $result]
@@ -577,7 +549,7 @@ proc thimux::bank::build {spec curves mismatch} {
         incr index
     }
 
-    set sigmas [sigmas $design $mismatch]
+    set sigmas [sigmas $design $spreads]
     set outputs {}
     set output 1
     foreach candidates $design spreads $sigmas limit $limits {
@@ -586,7 +558,7 @@ proc thimux::bank::build {spec curves mismatch} {
         foreach composition $candidates sigma $spreads {
             lassign $composition nand nor
             lappend listed [dict create code $code nand $nand nor $nor gates [expr {$nand + $nor}] \
-                vsw [lindex [dict get $points [key $composition]] [lsearch $all tt_27]] sigma $sigma]
+                vsw [lindex [dict get $all_points [key $composition]] [lsearch $all tt_27]] sigma $sigma]
             incr code
         }
         dict set outputs $output [dict create gates_max $limit candidates $listed]

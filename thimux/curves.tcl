@@ -1,7 +1,7 @@
 package require math::interpolate
 
 namespace eval thimux::curves {
-    namespace export measure measure_all mismatch sigma balance switch_point block_sweep compare
+    namespace export measure_all mismatch sigma balance switch_point block_sweep compare
     variable agreement_mv 2.0
 
     # compositions whose sigma is checked against sampled blocks, and the
@@ -64,11 +64,6 @@ proc thimux::curves::read_run {spec condition dir names} {
     set vin [dict get $data v-sweep]
     check_sweep $dir $vin [dict get $condition vdd] [expr {[dict get $spec sweep_mv] / 1000.0}]
     return $data
-}
-
-proc thimux::curves::measure {spec table condition dir} {
-    return [dict get [measure_all $spec $table [list $condition] $dir 1] conditions \
-        [thimux::fit::condition_name $condition]]
 }
 
 # one run a condition, each in its own folder
@@ -166,13 +161,7 @@ proc thimux::curves::crossing {vin values level what} {
 
 # input voltage at which a NAND4 and b NOR4 with joined outputs sit at vdd/2
 proc thimux::curves::switch_point {curves nand nor} {
-    thimux::netlist::check_composition $nand $nor
-    lassign [columns $curves] vin inand inor
-    set sum {}
-    foreach current $inand other $inor {
-        lappend sum [expr {$nand * $current + $nor * $other}]
-    }
-    return [crossing $vin $sum 0.0 "current sum of $nand nand4 and $nor nor4"]
+    return [lindex [balance [prepare $curves] $nand $nor] 0]
 }
 
 # Per-gate spread of Inand and Inor at tt 27 C from the kit's mismatch
