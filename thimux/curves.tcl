@@ -38,8 +38,22 @@ proc thimux::curves::deck {spec table condition {seed {}} {count 1}} {
     for {set index 0} {$index < $count} {incr index} {
         set suffix [expr {$seed eq "" ? "" : $index}]
         foreach {role kind} {nand4 nand nor4 nor} {
+            set connections [list A vin B vin C vin D vin Y y$kind$suffix]
+
+            # the nominal run also takes each cell's supply current on a
+            # source of its own, for the converter's current count
+            if {$seed eq ""} {
+                dict for {pin net} [dict get $table supplies] {
+                    if {$net eq "vdd"} {
+                        dict set connections $pin vdd$kind
+                    }
+                }
+                lappend body "vsupply$kind vdd vdd$kind 0"
+                lappend sweep "let ${kind}_supply = i(vsupply$kind)"
+                lappend names ${kind}_supply
+            }
             lappend body "v$kind$suffix y$kind$suffix 0 $half" \
-                [thimux::netlist::instance $table x$kind$suffix $role [list A vin B vin C vin D vin Y y$kind$suffix]]
+                [thimux::netlist::instance $table x$kind$suffix $role $connections]
             lappend commands "alter v$kind$suffix dc = \$held"
             lappend sweep "let $kind$suffix = i(v$kind$suffix)"
             lappend names $kind$suffix
@@ -77,10 +91,11 @@ proc thimux::curves::measure_all {spec table conditions dir jobs} {
     set result [dict create kit [dict get $spec kit] vdd [dict get $spec vdd] conditions {}]
     foreach condition $conditions {
         set name [thimux::fit::condition_name $condition]
-        set data [read_run $spec $condition [file join $dir run_$name] {nand nor threshold}]
+        set data [read_run $spec $condition [file join $dir run_$name] {nand nor threshold nand_supply nor_supply}]
         dict set result conditions $name [dict merge $condition [dict create kit [dict get $spec kit] \
             threshold [lindex [dict get $data threshold] 0] \
-            vin [dict get $data v-sweep] nand [dict get $data nand] nor [dict get $data nor]]]
+            vin [dict get $data v-sweep] nand [dict get $data nand] nor [dict get $data nor] \
+            nand_supply [dict get $data nand_supply] nor_supply [dict get $data nor_supply]]]
     }
     return $result
 }

@@ -1,0 +1,633 @@
+namespace eval thimux::converter {
+    namespace export mid_scale supply_count idd_deck cvin_deck
+
+    # kit init that sign-off's own decks run under; a run without it draws
+    # other mismatch and takes about six times less time, so budgets taken
+    # from it would mislead
+    variable init {
+        sky130A libs.tech/ngspice/spinit
+        ihp-sg13g2 libs.tech/ngspice/.spiceinit
+    }
+
+    # the DC points that time a point of the whole converter
+    variable timing_points 5
+}
+
+# run of a sign-off command bench, from the variables that sign-off sets
+proc thimux::converter::environment {} {
+    set result {}
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR
+            process SIGNOFF_PROCESS temp SIGNOFF_TEMP vdd SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "bench: $name is not set, so this is not a sign-off run"
+        }
+        dict set result $key $::env($name)
+    }
+    foreach key {temp vdd} {
+        if {![string is double -strict [dict get $result $key]]} {
+            error "bench: SIGNOFF_[string toupper $key] is '[dict get $result $key]', not a number"
+        }
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $result $key]]} {
+            error "bench: cannot read the $key [dict get $result $key]"
+        }
+    }
+    return $result
+}
+
+# name of the bank condition that a corner run stands for
+proc thimux::converter::condition_name {spec run} {
+    set low [expr {abs([dict get $run vdd] - [dict get $spec vdd]) > 1e-6}]
+    return [thimux::fit::condition_name [dict create corner [dict get $run process] \
+        temp [format %g [dict get $run temp]] vdd [format %g [dict get $run vdd]] low $low]]
+}
+
+# Centre of code 4, between the transitions of outputs 4 and 5 with the
+# codes that the search picks on the curves at that condition.
+proc thimux::converter::mid_scale {bank name} {
+    if {![dict exists $bank conditions $name]} {
+        error "converter: the bank has no condition $name"
+    }
+    set condition [dict get $bank conditions $name]
+    foreach key {codes transitions} {
+        if {![dict exists $condition $key] || [llength [dict get $condition $key]] != 7} {
+            error "converter: condition $name of the bank has no seven $key"
+        }
+    }
+    lassign [lrange [dict get $condition transitions] 3 4] low high
+    if {$high <= $low} {
+        error "converter: at $name output 5 switches at $high V, not above output 4 at $low V"
+    }
+    return [dict create vin [expr {($low + $high) / 2.0}] codes [dict get $condition codes] \
+        low $low high $high]
+}
+
+# Supply current of every candidate block at vin from the per-cell currents
+# of the curves. A block off balance pulls its output towards a rail until
+# the weaker of its two networks sets the current, so each block counts the
+# smaller of its pull-up and pull-down sums, both taken with the output held
+# at the inverter threshold. Inverters and muxes are left out.
+proc thimux::converter::supply_count {curves bank vin} {
+    foreach key {vin nand nor nand_supply nor_supply} {
+        if {![dict exists $curves $key]} {
+            error "converter: the curves hold no '$key' column (curves written before supply currents were kept)"
+        }
+    }
+    set sweep [dict get $curves vin]
+    foreach kind {nand nor} {
+        set up($kind) [thimux::curves::at $sweep [dict get $curves ${kind}_supply] $vin]
+        set down($kind) [expr {$up($kind) - [thimux::curves::at $sweep [dict get $curves $kind] $vin]}]
+    }
+    set total 0.0
+    set blocks 0
+    foreach output [thimux::netlist::bank_outputs $bank] {
+        foreach block [thimux::netlist::slice_blocks $bank $output] {
+            lassign $block nand nor
+            set pull_up [expr {$nand * $up(nand) + $nor * $up(nor)}]
+            set pull_down [expr {$nand * $down(nand) + $nor * $down(nor)}]
+            set total [expr {$total + min($pull_up, $pull_down)}]
+            incr blocks
+        }
+    }
+    return [dict create current $total blocks $blocks \
+        per_gate [dict create nand_up $up(nand) nand_down $down(nand) nor_up $up(nor) nor_down $down(nor)]]
+}
+
+# converter instance with bench nets: vin, t<N>_<bit>, therm<index>
+proc thimux::converter::dut {count} {
+    set nets {}
+    foreach port [thimux::netlist::tflash3_ports $count] {
+        if {[regexp {^trim(\d+)\[(\d)\]$} $port -> output bit]} {
+            lappend nets t${output}_$bit
+        } elseif {[regexp {^therm\[(\d+)\]$} $port -> index]} {
+            lappend nets therm$index
+        } else {
+            lappend nets $port
+        }
+    }
+    return "xdut [join $nets] tflash3"
+}
+
+# trim sources at the given codes, bit 2 first
+proc thimux::converter::trim_sources {codes vdd} {
+    set lines {}
+    set output 0
+    foreach code $codes {
+        if {![string is entier -strict $code] || $code < 0 || $code > 7} {
+            error "converter: trim code '$code' of output [expr {$output + 1}] is not 0 to 7"
+        }
+        foreach bit {2 1 0} {
+            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            lappend lines "vt${output}_$bit t${output}_$bit 0 $level"
+        }
+        incr output
+    }
+    return $lines
+}
+
+proc thimux::converter::circuit {title run codes source} {
+    set vdd [dict get $run vdd]
+    set lines [list "* $title" ".include [dict get $run header]" ".include [dict get $run netlist]" "" \
+        [dut [llength $codes]] "vdd vdd 0 $vdd" "vss vss 0 0" $source {*}[trim_sources $codes $vdd]]
+    return $lines
+}
+
+# Operating point at mid-scale, then a few DC points about it that time a
+# point of the whole converter.
+proc thimux::converter::idd_deck {run codes vin} {
+    variable timing_points
+    set step 0.0005
+    set low [expr {$vin - $step * ($timing_points - 1) / 2.0}]
+    set high [expr {$low + $step * ($timing_points - 1)}]
+    set therm [lmap index {0 1 2 3 4 5 6} {string cat therm $index}]
+    set lines [circuit "idd: supply current of tflash3 at the centre of code 4" $run $codes "vin vin 0 $vin"]
+    lappend lines "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        op "let idd = -i(vdd)" {*}[lmap net $therm {string cat "let $net = v($net)"}] \
+        "wrdata idd.data idd [join $therm]" "echo timing from here" "rusage time" \
+        [format "dc vin %.6f %.6f %.6f" $low $high $step] "echo timing points $timing_points" "rusage time" \
+        "rusage space" .endc .end
+    return [join $lines \n]\n
+}
+
+# Analysis seconds before and after the timed points and the peak size of
+# ngspice, from its log.
+proc thimux::converter::usage {log} {
+    set times {}
+    set points ""
+    set peak ""
+    foreach line [split $log \n] {
+        if {[regexp {^Total analysis time \(seconds\) = (\S+)\s*$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "converter: unreadable time line: $line"
+            }
+            lappend times $value
+        } elseif {[regexp {^timing points (\S+)\s*$} $line -> value]} {
+            set points $value
+        } elseif {[regexp {^Maximum ngspice program size =\s*(\S+) MB\.?\s*$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "converter: unreadable size line: $line"
+            }
+            set peak $value
+        }
+    }
+    if {[llength $times] != 2} {
+        error "converter: the log holds [llength $times] analysis times, not 2"
+    }
+    if {![string is entier -strict $points] || $points < 1} {
+        error "converter: the log gives no count of timed points"
+    }
+    if {$peak eq ""} {
+        error "converter: the log gives no program size"
+    }
+    lassign $times before after
+    if {$after < $before} {
+        error "converter: analysis time falls from $before to $after s"
+    }
+    return [dict create op_s $before point_ms [expr {1000.0 * ($after - $before) / $points}] memory_mb $peak]
+}
+
+# transistors at the top of a flat netlist
+proc thimux::converter::device_count {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set mos 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*[mx]\S*\s.*\m(nfet|pfet|nmos|pmos)\S*} $line]} {
+            incr mos
+        }
+    }
+    return $mos
+}
+
+# code 4 on the thermometer: the four lowest outputs high, the rest low
+proc thimux::converter::check_code {data vdd} {
+    set code {}
+    foreach index {0 1 2 3 4 5 6} {
+        if {![dict exists $data therm$index]} {
+            error "converter: no therm$index in the operating point"
+        }
+        lappend code [expr {[lindex [dict get $data therm$index] 0] > $vdd / 2.0}]
+    }
+    if {$code ne {1 1 1 1 0 0 0}} {
+        error "converter: therm\[0:6\] reads [join $code {}] at mid-scale, not 1111000"
+    }
+}
+
+# the run in the sign-off folder under the kit's own init
+proc thimux::converter::run_deck {table dir deck} {
+    variable init
+    set pdk [dict get $table pdk]
+    if {![dict exists $init $pdk]} {
+        error "converter: no ngspice init known for $pdk"
+    }
+    set path [file join [thimux::kit::root] $pdk [dict get $init $pdk]]
+    if {![file readable $path]} {
+        error "converter: cannot read $path"
+    }
+    return [thimux::spice::run $table $dir $deck $path]
+}
+
+namespace eval thimux::cli {}
+
+proc thimux::cli::cmd_idd {spec arguments} {
+    set options [options $arguments {bank curves}]
+    require $options {bank curves}
+    set bank [read_dict [dict get $options bank]]
+    set curves [read_dict [dict get $options curves]]
+    set table [thimux::kit::table [dict get $spec kit]]
+    if {[catch {
+        set run [thimux::converter::environment]
+        set name [thimux::converter::condition_name $spec $run]
+        set point [thimux::converter::mid_scale $bank $name]
+        set count [thimux::converter::supply_count [thimux::curves::condition $curves $name] $bank [dict get $point vin]]
+        set deck [thimux::converter::idd_deck $run [dict get $point codes] [dict get $point vin]]
+        set log [thimux::converter::run_deck $table [dict get $run dir] $deck]
+        set data [thimux::spice::read_data [file join [dict get $run dir] idd.data]]
+        thimux::converter::check_code $data [dict get $run vdd]
+        set usage [thimux::converter::usage $log]
+        set transistors [thimux::converter::device_count [dict get $run netlist]]
+    } message]} {
+        fail $message
+    }
+    puts [format "mid-scale input %.2f mV, between outputs 4 and 5 at %.2f and %.2f mV, codes %s" \
+        [expr {1000 * [dict get $point vin]}] [expr {1000 * [dict get $point low]}] \
+        [expr {1000 * [dict get $point high]}] [join [dict get $point codes] {, }]]
+    puts [format "idd_mid_ua = %.2f" [expr {1e6 * [lindex [dict get $data idd] 0]}]]
+    puts [format "idd_count_ua = %.2f" [expr {1e6 * [dict get $count current]}]]
+    puts [format "op_s = %.3f" [dict get $usage op_s]]
+    puts [format "point_ms = %.1f" [dict get $usage point_ms]]
+    puts [format "memory_mb = %.1f" [dict get $usage memory_mb]]
+    if {$transistors > 0} {
+        puts "transistors = $transistors"
+    } else {
+        puts "no transistors at the top of the netlist, which is not flat"
+    }
+}
+
+# Input voltages of the load sweep: every 10 mV over the span and one LSB
+# beyond it, the centres of codes 0, 4 and 7, and two points far from every
+# window.
+proc thimux::converter::load_points {bank name} {
+    set condition [dict get $bank conditions $name]
+    set transitions [dict get $condition transitions]
+    set lsb [dict get $condition lsb]
+    set first [lindex $transitions 0]
+    set last [lindex $transitions end]
+    set points [dict create code0 [expr {$first - $lsb / 2.0}] code7 [expr {$last + $lsb / 2.0}] \
+        code4 [dict get [mid_scale $bank $name] vin] far_low 0.3 far_high 1.5]
+    set start [expr {ceil(($first - $lsb) * 100.0) / 100.0}]
+    for {set v $start} {$v <= $last + $lsb + 1e-9} {set v [expr {$v + 0.01}]} {
+        dict set points [format span%.0f [expr {$v * 1000.0}]] [expr {round($v * 1000.0) / 1000.0}]
+    }
+    return $points
+}
+
+# AC input current at each point, 1 MHz and 20 MHz (the middle point of the
+# three is not used), for the capacitance on
+# every source named
+proc thimux::converter::ac_control {sources points} {
+    set lines [list .control "set num_threads=1"]
+    dict for {label v} $points {
+        foreach source $sources {
+            lappend lines [format "alter %s dc = %.6f" $source $v]
+        }
+        lappend lines "ac lin 3 1e6 20e6"
+        foreach source $sources {
+            lappend lines "let c_$source = -imag(i($source)) / (2 * pi * frequency)" \
+                "let slow_$source = c_$source\[0\]" "let fast_$source = c_$source\[2\]" \
+                "echo load $label $source \$&slow_$source \$&fast_$source"
+        }
+    }
+    lappend lines .endc .end
+    return $lines
+}
+
+proc thimux::converter::cvin_deck {run codes points} {
+    set lines [circuit "load: input capacitance of tflash3" $run $codes "vin vin 0 dc 0 ac 1"]
+    return [join [concat $lines [ac_control vin $points]] \n]\n
+}
+
+# one tied NAND4 and NOR4 each with its output held at either rail, every
+# input on its own source
+proc thimux::converter::gate_deck {table run points} {
+    set vdd [dict get $run vdd]
+    set lines [list "* load: input capacitance of one tied cell, output held" ".include [dict get $run header]" \
+        ".include [dict get $table spice]" "vdd vdd 0 $vdd" "vss vss 0 0" "vhigh high 0 $vdd" "vlow low 0 0"]
+    set sources {}
+    foreach {role kind} {nand4 nand nor4 nor} {
+        foreach rail {low high} {
+            set source vin_${kind}_$rail
+            lappend lines "$source in_${kind}_$rail 0 dc 0 ac 1" \
+                [thimux::netlist::instance $table x${kind}_$rail $role \
+                    [list A in_${kind}_$rail B in_${kind}_$rail C in_${kind}_$rail D in_${kind}_$rail Y $rail]]
+            lappend sources $source
+        }
+    }
+    return [join [concat $lines [ac_control $sources $points]] \n]\n
+}
+
+# load lines of a log: label source c(1 MHz) c(20 MHz)
+proc thimux::converter::read_loads {log points sources} {
+    set loads {}
+    foreach line [split $log \n] {
+        if {![string match "load *" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            error "converter: unreadable load line: $line"
+        }
+        lassign $fields - label source low high
+        foreach value [list $low $high] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "converter: capacitance '$value' in: $line"
+            }
+        }
+        dict set loads $label $source [list $low $high]
+    }
+    dict for {label v} $points {
+        foreach source $sources {
+            if {![dict exists $loads $label $source]} {
+                error "converter: no capacitance of $source at $label"
+            }
+        }
+    }
+    return $loads
+}
+
+# capacitance between vin and every other net of a flat extracted netlist
+proc thimux::converter::wiring {netlist net} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $fields 0]] || [llength $fields] < 4} continue
+        if {$net ni [lrange $fields 1 2]} continue
+        set value [lindex $fields 3]
+        if {![string is double -strict $value]} {
+            error "converter: unreadable capacitor in $netlist: $line"
+        }
+        set total [expr {$total + $value}]
+        incr count
+    }
+    return [dict create capacitance $total count $count]
+}
+
+# Hand count of the input load at v from the per-gate figures: each block's
+# gates with their output at the rail where the block sits, high below its
+# transition and low above it.
+proc thimux::converter::load_count {prepared bank gates label wire v} {
+    set total $wire
+    foreach output [thimux::netlist::bank_outputs $bank] {
+        foreach block [thimux::netlist::slice_blocks $bank $output] {
+            lassign $block nand nor
+            set vsw [lindex [thimux::curves::balance $prepared $nand $nor] 0]
+            set rail [expr {$v < $vsw ? "high" : "low"}]
+            foreach kind {nand nor} count [list $nand $nor] {
+                set per_gate [lindex [dict get $gates $label vin_${kind}_$rail] 0]
+                set total [expr {$total + $count * $per_gate}]
+            }
+        }
+    }
+    return $total
+}
+
+# the largest load over the points and where it sits, by the first frequency
+proc thimux::converter::largest {loads source} {
+    set best ""
+    dict for {label values} $loads {
+        set c [lindex [dict get $values $source] 0]
+        if {$best eq "" || $c > [lindex $best 1]} {
+            set best [list $label $c]
+        }
+    }
+    if {$best eq ""} {
+        error "converter: no loads"
+    }
+    return $best
+}
+
+namespace eval thimux::converter {
+    # time constant that leaves half an LSB after a full-scale step once the
+    # gates and mux have had their nanosecond
+    variable settle_tau 7.2e-9
+}
+
+proc thimux::cli::cmd_load {spec arguments} {
+    set options [options $arguments {bank curves}]
+    require $options {bank curves}
+    set bank [read_dict [dict get $options bank]]
+    set curves [read_dict [dict get $options curves]]
+    set table [thimux::kit::table [dict get $spec kit]]
+    if {[catch {
+        set run [thimux::converter::environment]
+        set name [thimux::converter::condition_name $spec $run]
+        set prepared [thimux::curves::prepare [thimux::curves::condition $curves $name]]
+        set points [thimux::converter::load_points $bank $name]
+        set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
+        set dir [dict get $run dir]
+        set gate_sources {vin_nand_low vin_nand_high vin_nor_low vin_nor_high}
+
+        set log [thimux::converter::run_deck $table [file join $dir gates] [thimux::converter::gate_deck $table $run $points]]
+        set gates [thimux::converter::read_loads $log $points $gate_sources]
+        set log [thimux::converter::run_deck $table [file join $dir converter] [thimux::converter::cvin_deck $run $codes $points]]
+        set loads [thimux::converter::read_loads $log $points vin]
+        set wire [thimux::converter::wiring [dict get $run netlist] vin]
+    } message]} {
+        fail $message
+    }
+
+    set lines [list "input load of tflash3 at $name, codes [join $codes {, }]" \
+        "vin wiring [format %.1f [expr {1e15 * [dict get $wire capacitance]}]] fF in [dict get $wire count] capacitors" \
+        "" [format "%-10s %9s %11s %11s %11s" point vin_mV "C_1MHz_pF" "C_20MHz_pF" "count_pF"]]
+    set counts {}
+    foreach {label v} [lsort -stride 2 -index 1 -real $points] {
+        set count [thimux::converter::load_count $prepared $bank $gates $label [dict get $wire capacitance] $v]
+        dict set counts $label $count
+        lassign [dict get $loads $label vin] low high
+        lappend lines [format "%-10s %9.2f %11.4f %11.4f %11.4f" $label [expr {1000 * $v}] \
+            [expr {1e12 * $low}] [expr {1e12 * $high}] [expr {1e12 * $count}]]
+    }
+    lassign [thimux::converter::largest $loads vin] label c
+    set resistance [expr {$thimux::converter::settle_tau / $c}]
+    lappend lines "" [format "largest %.4f pF at %s (%.2f mV), so the path to vin may hold %.0f Ohm in all" \
+        [expr {1e12 * $c}] $label [expr {1000 * [dict get $points $label]}] $resistance]
+    set channel [open [file join [dict get $run dir] load.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+
+    puts [format "cvin_max_pf = %.4f" [expr {1e12 * $c}]]
+    foreach label {code0 code4 code7 far_low far_high} {
+        puts [format "cvin_%s_pf = %.4f" $label [expr {1e12 * [lindex [dict get $loads $label vin] 0]}]]
+        puts [format "count_%s_pf = %.4f" $label [expr {1e12 * [dict get $counts $label]}]]
+    }
+    puts [format "path_max_ohm = %.0f" $resistance]
+}
+
+namespace eval thimux::converter {
+    # whole-converter DC check: window about each slice transition, step, and
+    # the agreement asked of the two
+    variable check_window 0.001
+    variable check_step 0.00025
+    variable check_limit 0.0005
+}
+
+# Per-slice transitions, output and candidate to volts, from the rows
+# slice<N>_t<k> of a sign-off values table at one corner.
+proc thimux::converter::slice_transitions {text corner outputs} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "converter: the values table has the header '[lindex $lines 0]'"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {![regexp {^slice(\d+)_t(\d)$} [lindex $fields 0] -> output k]} continue
+        if {[lindex $fields 1] ne $corner} continue
+        set value [lindex $fields 2]
+        if {![string is double -strict $value]} {
+            error "converter: row [lindex $fields 0] at $corner holds '$value'"
+        }
+        if {[lindex $fields 3] ne "mV"} {
+            error "converter: row [lindex $fields 0] is in '[lindex $fields 3]', not mV"
+        }
+        dict set result $output $k [expr {$value / 1000.0}]
+    }
+    foreach output $outputs {
+        for {set k 0} {$k < 8} {incr k} {
+            if {![dict exists $result $output $k]} {
+                error "converter: the values table has no slice${output}_t$k at $corner"
+            }
+        }
+    }
+    return $result
+}
+
+# sweep windows on one grid, overlapping ones merged
+proc thimux::converter::check_windows {transitions} {
+    variable check_window
+    variable check_step
+    set spans {}
+    dict for {output candidates} $transitions {
+        dict for {k t} $candidates {
+            set low [expr {floor(($t - $check_window) / $check_step) * $check_step}]
+            set high [expr {ceil(($t + $check_window) / $check_step) * $check_step}]
+            lappend spans [list $low $high]
+        }
+    }
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span low high
+        if {[llength $merged] && $low <= [lindex $merged end 1] + $check_step / 2.0} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $high)}]
+        } else {
+            lappend merged [list $low $high]
+        }
+    }
+    return $merged
+}
+
+proc thimux::converter::cand_net {output k} {
+    return xdut.xslice${output}_cand$k
+}
+
+proc thimux::converter::check_deck {run codes transitions windows} {
+    variable check_step
+    set lines [circuit "dc check: candidate transitions of the whole tflash3" $run $codes "vin vin 0 0"]
+    set vectors {}
+    dict for {output candidates} $transitions {
+        dict for {k t} $candidates {
+            lappend vectors "v([cand_net $output $k])"
+        }
+    }
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    set index 0
+    foreach window $windows {
+        lassign $window low high
+        lappend lines [format "dc vin %.6f %.6f %.6f" $low $high $check_step] \
+            "wrdata window$index.data [join $vectors]"
+        incr index
+    }
+    lappend lines "rusage time" "rusage space" .endc .end
+    return [join $lines \n]\n
+}
+
+# each candidate's crossing in the window that holds its slice transition
+proc thimux::converter::check_compare {dir transitions windows vdd} {
+    variable check_limit
+    set data {}
+    set index 0
+    foreach window $windows {
+        dict set data $index [thimux::spice::read_data [file join $dir window$index.data]]
+        incr index
+    }
+    set rows {}
+    dict for {output candidates} $transitions {
+        dict for {k t} $candidates {
+            set index 0
+            foreach window $windows {
+                if {$t >= [lindex $window 0] && $t <= [lindex $window 1]} break
+                incr index
+            }
+            set columns [dict get $data $index]
+            set vector "v([cand_net $output $k])"
+            if {![dict exists $columns $vector]} {
+                error "converter: window $index has no column $vector"
+            }
+            set whole [thimux::curves::crossing [dict get $columns v-sweep] [dict get $columns $vector] \
+                [expr {$vdd / 2.0}] "candidate $k of output $output"]
+            lappend rows [list $output $k $t $whole [expr {$whole - $t}]]
+        }
+    }
+    return $rows
+}
+
+proc thimux::cli::cmd_dccheck {spec arguments} {
+    set options [options $arguments {bank values}]
+    require $options {bank values}
+    set bank [read_dict [dict get $options bank]]
+    set text [read_file [dict get $options values]]
+    set table [thimux::kit::table [dict get $spec kit]]
+    if {[catch {
+        set run [thimux::converter::environment]
+        set name [thimux::converter::condition_name $spec $run]
+        set outputs [thimux::netlist::bank_outputs $bank]
+        set transitions [thimux::converter::slice_transitions $text [dict get $run process] $outputs]
+        set windows [thimux::converter::check_windows $transitions]
+        set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
+        set deck [thimux::converter::check_deck $run $codes $transitions $windows]
+        set log [thimux::converter::run_deck $table [dict get $run dir] $deck]
+        set rows [thimux::converter::check_compare [dict get $run dir] $transitions $windows [dict get $run vdd]]
+    } message]} {
+        fail $message
+    }
+    set points 0
+    foreach window $windows {
+        incr points [expr {round(([lindex $window 1] - [lindex $window 0]) / $thimux::converter::check_step) + 1}]
+    }
+    set lines [list "candidate transitions of the whole extracted tflash3 against the slices alone at $name" \
+        "[llength $windows] windows, $points DC points" "" \
+        [format "%-7s %-9s %10s %10s %9s" output candidate slice_mV whole_mV diff_mV]]
+    set worst 0.0
+    foreach row $rows {
+        lassign $row output k t whole diff
+        lappend lines [format "%-7d %-9d %10.3f %10.3f %9.3f" $output $k [expr {1000 * $t}] \
+            [expr {1000 * $whole}] [expr {1000 * $diff}]]
+        set worst [expr {max($worst, abs($diff))}]
+    }
+    lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $worst}] \
+        [expr {1000 * $thimux::converter::check_limit}]]
+    set channel [open [file join [dict get $run dir] dccheck.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+    puts [format "dc_diff_mv = %.3f" [expr {1000 * $worst}]]
+    if {$worst > $thimux::converter::check_limit} {
+        fail [format "the whole converter moves a transition by %.3f mV, over %.1f mV" \
+            [expr {1000 * $worst}] [expr {1000 * $thimux::converter::check_limit}]]
+    }
+}
