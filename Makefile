@@ -14,7 +14,7 @@ BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 SIGNOFF_NEEDS_sky130 := netlist layout cells
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report load dccheck netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -66,6 +66,19 @@ bank-mc: $(BUILD)/bank/bank.dict
 	$(THIMUX) montecarlo $(SPEC) -bank $< -out $(BUILD)/montecarlo_-40 -samples 40 -temp -40 -jobs $(JOBS)
 	tclsh doc/reports/write_mc.tcl $(KIT) doc/reports/bank_mc_$(KIT).txt \
 		$(BUILD)/montecarlo_27/montecarlo.txt $(BUILD)/montecarlo_-40/montecarlo.txt
+
+# Input load and the whole-converter DC check on the extracted tflash3 at tt
+# 27 C, outside CI; the DC check reads the slice transitions of the last
+# sign-off run, and both reports are committed
+load:
+	signoff sim signoff/tflash_$(KIT).toml load --corner tt
+	{ echo "# written by make load from build/signoff/tflash_$(KIT).sim.load"; \
+		cat build/signoff/tflash_$(KIT).sim.load/spec/load/tt/load.txt; } > doc/reports/load_$(KIT).txt
+
+dccheck:
+	signoff sim signoff/tflash_$(KIT).toml dccheck --corner tt
+	{ echo "# written by make dccheck from build/signoff/tflash_$(KIT).sim.dccheck"; \
+		cat build/signoff/tflash_$(KIT).sim.dccheck/spec/dccheck/tt/dccheck.txt; } > doc/reports/dccheck_$(KIT).txt
 
 # the extracted slice against the curves, from the last sign-off run
 slice-report: $(BUILD)/bank/bank.dict

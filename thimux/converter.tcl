@@ -194,7 +194,7 @@ proc thimux::converter::device_count {netlist} {
     close $channel
     set mos 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*[mx]\S*\s.*\m(nfet|pfet|nmos|pmos)\S*} $line]} {
+        if {[regexp -nocase {^\s*[mx]\S*\s.*(?:\m|_)(nfet|pfet|nmos|pmos)} $line]} {
             incr mos
         }
     }

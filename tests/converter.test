@@ -1,0 +1,488 @@
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. thimux]
+package require thimux
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set cases [file join $helpers::cases converter]
+set build [file join $helpers::root build tests converter]
+set spec [thimux::spec::read [file join $helpers::root specs tflash3_sky130.spec]]
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# sign-off variables are put back after every test that sets them
+proc save_env {} {
+    set ::saved_env [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+}
+
+proc restore_env {} {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $::saved_env
+}
+
+proc full_env {dir} {
+    return [dict create \
+        SIGNOFF_HEADER [write_text [file join $dir header.spice] "* corner and models\n"] \
+        SIGNOFF_NETLIST [file join $::cases flat.spice] \
+        SIGNOFF_DIR [file join $dir out] \
+        SIGNOFF_PROCESS tt \
+        SIGNOFF_TEMP 27 \
+        SIGNOFF_VDD 1.8]
+}
+
+proc set_env {values} {
+    dict for {name value} $values {
+        set ::env($name) $value
+    }
+}
+
+# environment
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
+    test converter-env-missing-$name "a run without $name fails" -setup save_env -body {
+        set_env [dict remove [full_env [helpers::run_dir converter env]] $name]
+        thimux::converter::environment
+    } -cleanup restore_env -returnCodes error -result "bench: $name is not set, so this is not a sign-off run"
+
+    test converter-env-empty-$name "an empty $name fails" -setup save_env -body {
+        set_env [dict replace [full_env [helpers::run_dir converter env]] $name ""]
+        thimux::converter::environment
+    } -cleanup restore_env -returnCodes error -result "bench: $name is not set, so this is not a sign-off run"
+}
+
+foreach {name value} {SIGNOFF_TEMP 27C SIGNOFF_VDD 1.8V} {
+    test converter-env-number-$name "$name of '$value' fails" -setup save_env -body {
+        set_env [dict replace [full_env [helpers::run_dir converter env]] $name $value]
+        thimux::converter::environment
+    } -cleanup restore_env -returnCodes error -result "bench: $name is '$value', not a number"
+}
+
+foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST} {
+    test converter-env-unreadable-$key "a $key that does not exist fails" -setup save_env -body {
+        set dir [helpers::run_dir converter env]
+        set_env [dict replace [full_env $dir] $name [file join $dir absent.spice]]
+        thimux::converter::environment
+    } -cleanup restore_env -returnCodes error -result "bench: cannot read the $key [file join $build env absent.spice]"
+}
+
+test converter-env-full {a full set of variables gives the run} -setup save_env -body {
+    set dir [helpers::run_dir converter env]
+    set values [full_env $dir]
+    set_env $values
+    set run [thimux::converter::environment]
+    list [expr {[dict get $run header] eq [dict get $values SIGNOFF_HEADER]}] \
+        [expr {[dict get $run netlist] eq [dict get $values SIGNOFF_NETLIST]}] \
+        [expr {[dict get $run dir] eq [file join $dir out]}] \
+        [dict get $run process] [dict get $run temp] [dict get $run vdd]
+} -cleanup restore_env -result {1 1 1 tt 27 1.8}
+
+# condition names
+
+test converter-condition-nominal {tt 27 C at the spec's supply} -body {
+    list [thimux::converter::condition_name $spec {process tt temp 27 vdd 1.8}] \
+        [thimux::converter::condition_name $spec {process tt temp 27.0 vdd 1.80}]
+} -result {tt_27 tt_27}
+
+test converter-condition-low {ss -40 C at the low supply} -body {
+    thimux::converter::condition_name $spec {process ss temp -40 vdd 1.62}
+} -result {ss_-40_1.62V}
+
+# mid-scale
+
+set transitions {0.59375 0.625 0.65625 0.6875 0.71875 0.75 0.78125}
+set mid_bank [dict create conditions [dict create tt_27 [dict create codes {1 2 3 4 5 6 7} transitions $transitions]]]
+
+test converter-mid-scale {the centre of code 4 lies between outputs 4 and 5} -body {
+    thimux::converter::mid_scale $mid_bank tt_27
+} -result {vin 0.703125 codes {1 2 3 4 5 6 7} low 0.6875 high 0.71875}
+
+test converter-mid-scale-condition {a condition that the bank does not hold fails} -body {
+    thimux::converter::mid_scale $mid_bank ss_-40
+} -returnCodes error -result {converter: the bank has no condition ss_-40}
+
+foreach {case fifth} {below 0.65625 equal 0.6875} {
+    test converter-mid-scale-order-$case "output 5 $case output 4 fails" -body {
+        set bank $mid_bank
+        dict set bank conditions tt_27 transitions [lreplace $transitions 4 4 $fifth]
+        thimux::converter::mid_scale $bank tt_27
+    } -returnCodes error -result "converter: at tt_27 output 5 switches at $fifth V, not above output 4 at 0.6875 V"
+}
+
+test converter-mid-scale-codes {six codes fail} -body {
+    set bank $mid_bank
+    dict set bank conditions tt_27 codes {1 2 3 4 5 6}
+    thimux::converter::mid_scale $bank tt_27
+} -returnCodes error -result {converter: condition tt_27 of the bank has no seven codes}
+
+# supply count
+
+# At 0.25 V a NAND4 sources 2 uA from 5 uA of supply (3 uA to ground) and a
+# NOR4 sinks 3 uA with 1 uA of supply (4 uA to ground).
+set supply_curves {
+    vin         {0.0 0.5 1.0}
+    nand        {3e-6 1e-6 -2e-6}
+    nor         {-1e-6 -5e-6 -8e-6}
+    nand_supply {6e-6 4e-6 2e-6}
+    nor_supply  {1.5e-6 0.5e-6 0.2e-6}
+}
+set supply_bank {
+    outputs {
+        3 {candidates {{code 0 nand 2 nor 1} {code 1 nand 1 nor 3}}}
+        4 {candidates {{code 0 nand 1 nor 1}}}
+    }
+}
+
+test converter-supply-per-gate {pull-up and pull-down currents of one gate of each kind} -body {
+    set per_gate [dict get [thimux::converter::supply_count $supply_curves $supply_bank 0.25] per_gate]
+    lmap key {nand_up nand_down nor_up nor_down} {expr {1e6 * [dict get $per_gate $key]}}
+} -match near -result {5 3 1 4}
+
+# a2b1 is held by its pull-down (11 against 10 uA), a1b3 by its pull-up
+# (8 against 15 uA) and a1b1 by its pull-up (6 against 7 uA)
+test converter-supply-count {each block counts the smaller of its two sums} -body {
+    set count [thimux::converter::supply_count $supply_curves $supply_bank 0.25]
+    list [expr {1e6 * [dict get $count current]}] [dict get $count blocks]
+} -match near -result {24 3}
+
+test converter-supply-no-column {curves without nand_supply fail} -body {
+    thimux::converter::supply_count [dict remove $supply_curves nand_supply] $supply_bank 0.25
+} -returnCodes error -result {converter: the curves hold no 'nand_supply' column (curves written before supply currents were kept)}
+
+# usage
+
+set usage_log {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+timing from here
+Total analysis time (seconds) = 0.125
+No. of Data Rows : 5
+timing points 5
+Total analysis time (seconds) = 0.625
+Total DRAM available = 24101.316 MB.
+Maximum ngspice program size =   85.3 MB.
+Current ngspice program size =   80.1 MB.
+}
+
+# five points in the 0.5 s between the two time lines
+test converter-usage {times and size of a log} -body {
+    thimux::converter::usage $usage_log
+} -result {op_s 0.125 point_ms 100.0 memory_mb 85.3}
+
+test converter-usage-one-time {a log with one time line fails} -body {
+    thimux::converter::usage [regsub {Total analysis time \(seconds\) = 0\.625\n} $usage_log ""]
+} -returnCodes error -result {converter: the log holds 1 analysis times, not 2}
+
+test converter-usage-no-size {a log without the program size fails} -body {
+    thimux::converter::usage [regsub {Maximum ngspice[^\n]*\n} $usage_log ""]
+} -returnCodes error -result {converter: the log gives no program size}
+
+test converter-usage-garbled {a garbled time fails} -body {
+    thimux::converter::usage [string map {0.625 0.6x25} $usage_log]
+} -returnCodes error -result {converter: unreadable time line: Total analysis time (seconds) = 0.6x25}
+
+test converter-usage-falls {a time that falls fails} -body {
+    thimux::converter::usage [string map {0.625 0.0625} $usage_log]
+} -returnCodes error -result {converter: analysis time falls from 0.125 to 0.0625 s}
+
+# thermometer code at mid-scale
+
+proc thermometer {bits} {
+    set data {}
+    set index 0
+    foreach bit [split $bits ""] {
+        dict set data therm$index [expr {$bit ? 1.79 : 0.01}]
+        incr index
+    }
+    return $data
+}
+
+test converter-code-good {1111000 passes} -body {
+    thimux::converter::check_code [thermometer 1111000] 1.8
+} -result {}
+
+foreach bits {1110000 1111100} {
+    test converter-code-$bits "$bits fails" -body {
+        thimux::converter::check_code [thermometer $bits] 1.8
+    } -returnCodes error -result "converter: therm\[0:6\] reads $bits at mid-scale, not 1111000"
+}
+
+test converter-code-missing {a missing therm column fails} -body {
+    thimux::converter::check_code [dict remove [thermometer 1111000] therm6] 1.8
+} -returnCodes error -result {converter: no therm6 in the operating point}
+
+# trim sources
+
+test converter-trim-five {code 5 sets bits 2 and 0} -body {
+    thimux::converter::trim_sources {5 2} 1.8
+} -result {{vt0_2 t0_2 0 1.8} {vt0_1 t0_1 0 0} {vt0_0 t0_0 0 1.8} {vt1_2 t1_2 0 0} {vt1_1 t1_1 0 1.8} {vt1_0 t1_0 0 0}}
+
+foreach {case codes message} {
+    high     {8}    {trim code '8' of output 1 is not 0 to 7}
+    negative {3 -1} {trim code '-1' of output 2 is not 0 to 7}
+} {
+    test converter-trim-$case "code [lindex $codes end] fails" -body {
+        thimux::converter::trim_sources $codes 1.8
+    } -returnCodes error -result "converter: $message"
+}
+
+# converter instance
+
+test converter-dut {trim and therm nets follow the tflash3 port order} -body {
+    set words [lrange [regexp -all -inline {\S+} [thimux::converter::dut 7]] 1 end-1]
+    set ports [thimux::netlist::tflash3_ports 7]
+    set wrong {}
+    foreach port $ports net $words {
+        if {[regexp {^trim(\d)\[(\d)\]$} $port -> output bit]} {
+            set expected t${output}_$bit
+        } elseif {[regexp {^therm\[(\d)\]$} $port -> index]} {
+            set expected therm$index
+        } else {
+            set expected $port
+        }
+        if {$net ne $expected} {
+            lappend wrong "$port on $net"
+        }
+    }
+    list [llength $ports] [llength $words] $wrong
+} -result {31 31 {}}
+
+test converter-dut-line {the instance line for seven outputs} -body {
+    thimux::converter::dut 7
+} -result {xdut vin t0_2 t0_1 t0_0 t1_2 t1_1 t1_0 t2_2 t2_1 t2_0 t3_2 t3_1 t3_0 t4_2 t4_1 t4_0 t5_2 t5_1 t5_0 t6_2 t6_1 t6_0 therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss tflash3}
+
+# load lines
+
+set load_points {code4 0.703125 far_low 0.3}
+set load_log {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+load code4 vin 1.25e-12 1.2e-12
+No. of Data Rows : 3
+load far_low vin 9.5e-13 9.25e-13
+}
+
+test converter-loads {every point and source is read back} -body {
+    thimux::converter::read_loads $load_log $load_points vin
+} -result {code4 {vin {1.25e-12 1.2e-12}} far_low {vin {9.5e-13 9.25e-13}}}
+
+test converter-loads-fields {a line with four fields fails} -body {
+    thimux::converter::read_loads [string map {{ 9.5e-13 9.25e-13} { 9.5e-13}} $load_log] $load_points vin
+} -returnCodes error -result {converter: unreadable load line: load far_low vin 9.5e-13}
+
+foreach {case value} {zero 0 negative -1.2e-12} {
+    test converter-loads-$case "a $case capacitance fails" -body {
+        thimux::converter::read_loads [string map [list 1.2e-12 $value] $load_log] $load_points vin
+    } -returnCodes error -result "converter: capacitance '$value' in: load code4 vin 1.25e-12 $value"
+}
+
+test converter-loads-missing {a point that the log lacks fails} -body {
+    thimux::converter::read_loads $load_log [dict replace $load_points code7 0.8] vin
+} -returnCodes error -result {converter: no capacitance of vin at code7}
+
+# vin wiring
+
+test converter-wiring {capacitors on vin are summed, others left out} -body {
+    set wire [thimux::converter::wiring [file join $cases flat.spice] vin]
+    list [expr {1e15 * [dict get $wire capacitance]}] [dict get $wire count]
+} -match near -result {0.5 3}
+
+test converter-wiring-unreadable {a value with a unit suffix fails} -body {
+    set path [write_text [file join [helpers::run_dir converter wiring] suffix.spice] \
+        ".subckt tflash3 vin vdd vss\nCw0 vin a 1.5f\n.ends tflash3\n"]
+    thimux::converter::wiring $path vin
+} -returnCodes error -result "converter: unreadable capacitor in [file join $build wiring suffix.spice]: Cw0 vin a 1.5f"
+
+# count of the input load
+
+# a1b1 switches at 0.567 V and a0b2 at 0.3 V on the straight-line curves
+set load_bank {outputs {1 {candidates {{code 0 nand 1 nor 1} {code 1 nand 0 nor 2}}}}}
+set gates {
+    code4 {
+        vin_nand_low {1e-15 0.8e-15} vin_nand_high {2e-15 1.8e-15}
+        vin_nor_low {5e-15 4.5e-15} vin_nor_high {7e-15 6.5e-15}
+    }
+    far_high {
+        vin_nand_low {2e-15 1.6e-15} vin_nand_high {4e-15 3.6e-15}
+        vin_nor_low {10e-15 9e-15} vin_nor_high {14e-15 13e-15}
+    }
+}
+
+test converter-load-count {gates sit high below their block's point and low above it} -body {
+    set prepared [thimux::curves::prepare [helpers::linear_curves]]
+    lmap {label v} {code4 0.1 code4 0.5 code4 0.9 far_high 0.9} {
+        expr {1e15 * [thimux::converter::load_count $prepared $load_bank $gates $label 10e-15 $v]}
+    }
+} -match near -result {33 29 26 42}
+
+# largest load
+
+test converter-largest {the larger load wins in either order} -body {
+    list [thimux::converter::largest {code4 {vin {1.1e-12 1.6e-12}} far_low {vin {1.4e-12 1.3e-12}}} vin] \
+        [thimux::converter::largest {far_low {vin {1.4e-12 1.3e-12}} code4 {vin {1.1e-12 1.6e-12}}} vin]
+} -result {{far_low 1.4e-12} {far_low 1.4e-12}}
+
+test converter-largest-empty {no loads fail} -body {
+    thimux::converter::largest {} vin
+} -returnCodes error -result {converter: no loads}
+
+# slice transitions from the values table
+
+set values [helpers::read_text [file join $cases values.csv]]
+
+test converter-slice-transitions {the rows at tt in volts} -body {
+    set result [thimux::converter::slice_transitions $values tt 1]
+    list [dict keys $result] {*}[lmap k {0 1 2 3 4 5 6 7} {dict get $result 1 $k}]
+} -match near -result {1 0.4015 0.40625 0.411 0.41575 0.4205 0.42525 0.43 0.43475}
+
+test converter-slice-header {a wrong header fails} -body {
+    thimux::converter::slice_transitions [string map {row,where row,corner} $values] tt 1
+} -returnCodes error -result {converter: the values table has the header 'row,corner,value,unit,netlist'}
+
+test converter-slice-missing {a missing row fails} -body {
+    thimux::converter::slice_transitions [regsub {slice1_t5,tt[^\n]*\n} $values ""] tt 1
+} -returnCodes error -result {converter: the values table has no slice1_t5 at tt}
+
+test converter-slice-unit {a row in volts fails} -body {
+    thimux::converter::slice_transitions [string map {415.75,mV 0.41575,V} $values] tt 1
+} -returnCodes error -result {converter: row slice1_t3 is in 'V', not mV}
+
+test converter-slice-number {a value that is not a number fails} -body {
+    thimux::converter::slice_transitions [string map {415.75 415.7x} $values] tt 1
+} -returnCodes error -result {converter: row slice1_t3 at tt holds '415.7x'}
+
+test converter-slice-corner {rows at ss are ignored, and ss alone lacks rows} -body {
+    set garbled [string map {409.25,mV 409.x,V} $values]
+    list [dict get [thimux::converter::slice_transitions $garbled tt 1] 1 0] \
+        [catch {thimux::converter::slice_transitions $values ss 1} message] $message
+} -result {0.4015 1 {converter: the values table has no slice1_t2 at ss}}
+
+# sweep windows, 1 mV either side on the 0.25 mV grid
+
+test converter-windows-apart {two transitions far apart keep their own windows} -body {
+    concat {*}[thimux::converter::check_windows {2 {0 0.6001} 1 {0 0.5001}}]
+} -match near -result {0.499 0.50125 0.599 0.60125}
+
+test converter-windows-merge {two transitions 1.5 mV apart share one window} -body {
+    concat {*}[thimux::converter::check_windows {1 {0 0.5001 1 0.5016}}]
+} -match near -result {0.499 0.50275}
+
+# whole-converter crossings against the slices
+
+set window_transitions {1 {0 0.5001 1 0.6001}}
+set window_spans {{0.499 0.50125} {0.599 0.60125}}
+
+# candidate 1 also crosses in window 0, at 0.5 V, where it must not be read
+proc write_windows {dir {drop {}}} {
+    set names {v-sweep v(xdut.xslice1_cand0) v(xdut.xslice1_cand1)}
+    set keep [lsearch -all -not -exact $names $drop]
+    set files {
+        window0.data {
+            {0.4995 1.8 1.8} {0.5 1.2 0.9} {0.50025 0.6 0.0} {0.5005 0.0 0.0}
+        }
+        window1.data {
+            {0.59975 1.8 0.0} {0.6 1.8 0.0} {0.60025 1.8 0.6} {0.6005 1.8 1.8}
+        }
+    }
+    dict for {name rows} $files {
+        set lines [list [join [lmap index $keep {lindex $names $index}]]]
+        foreach row $rows {
+            lappend lines [join [lmap index $keep {lindex $row $index}]]
+        }
+        write_text [file join $dir $name] [join $lines \n]\n
+    }
+    return $dir
+}
+
+# cand0 crosses 0.9 V a half step above 0.5 V, cand1 a quarter step above 0.60025 V
+test converter-compare {each candidate is read in the window of its own transition} -body {
+    set dir [write_windows [helpers::run_dir converter compare]]
+    concat {*}[thimux::converter::check_compare $dir $window_transitions $window_spans 1.8]
+} -match near -result {1 0 0.5001 0.500125 0.000025 1 1 0.6001 0.6003125 0.0002125}
+
+test converter-compare-column {a window without a candidate's column fails} -body {
+    set dir [write_windows [helpers::run_dir converter compare_column] v(xdut.xslice1_cand1)]
+    thimux::converter::check_compare $dir $window_transitions $window_spans 1.8
+} -returnCodes error -result {converter: window 1 has no column v(xdut.xslice1_cand1)}
+
+# transistors at the top
+
+# Extraction writes the kit's model names (sky130_fd_pr__nfet_01v8), where
+# the \m in the pattern of device_count finds no word start after the
+# underscore.
+test converter-devices-flat {a flat extracted netlist counts its transistors} -body {
+    thimux::converter::device_count [file join $cases flat.spice]
+} -result 4
+
+test converter-devices-words {model names that stand as words are counted} -body {
+    set path [write_text [file join [helpers::run_dir converter devices] words.spice] \
+        ".subckt tflash3 vin vdd vss\nM0 a vin vss vss nfet w=1 l=0.15\nx1 a vin vdd vdd pfet w=1 l=0.15\nC0 vin a 1e-16\n.ends tflash3\n"]
+    thimux::converter::device_count $path
+} -result 2
+
+test converter-devices-hierarchical {a hierarchical netlist has none at the top} -body {
+    thimux::converter::device_count [file join $cases hierarchical.spice]
+} -result 0
+
+# command line, with a stand-in ngspice first on the path
+
+proc fake_ngspice {dir script} {
+    file mkdir $dir
+    set path [file join $dir ngspice]
+    write_text $path "#!/bin/sh\n$script\n"
+    file attributes $path -permissions 0755
+    return $dir
+}
+
+proc run_bench {command bin arguments} {
+    set saved $::env(PATH)
+    set ::env(PATH) "$bin:$saved"
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] $command \
+        [file join $helpers::root specs tflash3_sky130.spec] {*}$arguments} message]
+    set ::env(PATH) $saved
+    list $code $message
+}
+
+proc write_curves {dir} {
+    set curves [helpers::linear_curves 0.3 0.7 1e-4 2e-4 181 1.8]
+    dict set curves nand_supply [lmap value [dict get $curves nand] {expr {abs($value) + 1e-6}}]
+    dict set curves nor_supply [lmap value [dict get $curves nor] {expr {abs($value) + 1e-6}}]
+    return [write_text [file join $dir curves.dict] [list kit sky130 conditions [list tt_27 $curves]]\n]
+}
+
+proc bench_arguments {command dir} {
+    set arguments [list -bank [file join $::cases bank.dict]]
+    if {$command eq "dccheck"} {
+        lappend arguments -values [file join $::cases values.csv]
+    } else {
+        lappend arguments -curves [write_curves $dir]
+    }
+    return $arguments
+}
+
+foreach {command run} {idd {} load gates dccheck {}} {
+    test converter-cli-$command-ngspice "thimux $command fails when ngspice exits with an error" -setup save_env -body {
+        set dir [helpers::run_dir converter cli_$command]
+        set_env [full_env $dir]
+        set bin [fake_ngspice [file join $dir bin] "echo 'simulation interrupted'; exit 3"]
+        lassign [run_bench $command $bin [bench_arguments $command $dir]] code message
+        list $code $message [file exists [file join $dir out {*}$run deck.sp]]
+    } -cleanup restore_env -match glob \
+        -result [list 1 "thimux: spice: run */out[expr {$run eq "" ? "" : "/$run"}]: ngspice exited with status 3: simulation interrupted" 1]
+
+    test converter-cli-$command-unset "thimux $command outside sign-off names SIGNOFF_HEADER" -setup save_env -body {
+        set dir [helpers::run_dir converter cli_${command}_unset]
+        set bin [fake_ngspice [file join $dir bin] "exit 3"]
+        run_bench $command $bin [bench_arguments $command $dir]
+    } -cleanup restore_env -result {1 {thimux: bench: SIGNOFF_HEADER is not set, so this is not a sign-off run}}
+}
+
+cleanupTests
