@@ -5,7 +5,7 @@ namespace eval thimux {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {spec kit spice curves codes fit model predict bank netlist layout} {
+foreach part {spec kit spice curves codes fit model predict bank netlist layout transitions} {
     source [file join $thimux::home $part.tcl]
 }
 unset part

@@ -1,0 +1,295 @@
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. thimux]
+package require thimux
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# slice 4 of the bank on straight-line curves at 1.8 V
+set blocks {{0 1} {1 3} {1 2} {1 1} {3 2} {2 1} {3 1} {1 0}}
+set candidates {}
+set code 0
+foreach block $blocks {
+    lappend candidates [dict create code $code nand [lindex $block 0] nor [lindex $block 1]]
+    incr code
+}
+set bank [dict create kit sky130 outputs [dict create 4 [dict create gates_max 12 candidates $candidates]]]
+set linear [helpers::linear_curves 0.6 1.0 1e-4 2e-4 361 1.8]
+set curves [dict create kit sky130 vdd 1.8 conditions [dict create \
+    tt_27 [dict merge $linear {corner tt temp 27 vdd 1.8 low 0}] \
+    ss_-40_1.62V [dict merge $linear {corner ss temp -40 vdd 1.62 low 1}]]]
+set points [lmap block $blocks {helpers::linear_point {*}$block 0.6 1.0}]
+
+# window from the curves
+
+test transitions-window-hand {a1b1 on the curves, 6 mV either side on the 3 mV grid} -body {
+    set point [lindex [thimux::transitions::predicted [dict get $curves conditions tt_27] {{1 1}}] 0]
+    set window [lindex [thimux::transitions::windows [list $point] 0.006 0.003 1.8] 0]
+    list [format %.5f $point] [lmap index $window {format %.3f [thimux::transitions::volts $index 0.003]}]
+} -result {0.86667 {0.858 0.873}}
+
+test transitions-window-grid {a window edge on the grid stays there} -body {
+    thimux::transitions::windows {0.6} 0.006 0.003 1.8
+} -result {{198 202}}
+
+test transitions-window-rails {a window is held inside 0 V to vdd} -body {
+    thimux::transitions::windows {0.002 1.797} 0.006 0.003 1.8
+} -result {{0 3} {597 600}}
+
+test transitions-condition {the condition is found by corner, temperature and supply} -body {
+    list [dict get [thimux::transitions::condition $curves ss -40 1.62] low] \
+        [dict get [thimux::transitions::condition $curves tt 27.0 1.8] low]
+} -result {1 0}
+
+test transitions-condition-missing {a corner that the curves lack fails} -body {
+    thimux::transitions::condition $curves ff 27 1.8
+} -returnCodes error -result {transitions: the curves hold no condition at ff, 27 C and 1.8 V}
+
+test transitions-intervals {close windows share a sweep, distant ones do not} -body {
+    thimux::transitions::intervals {{10 14} {30 34} {12 16} {19 22}} 3
+} -result {{10 22} {30 34}}
+
+# bracket of the coarse sweep
+
+set vin {0.0 0.1 0.2 0.3}
+
+test transitions-bracket-middle {a crossing between two inner points} -body {
+    thimux::transitions::bracket $vin {0.0 0.2 1.4 1.8} 0.9
+} -result {0.1 0.2}
+
+test transitions-bracket-low-edge {a crossing in the first step} -body {
+    thimux::transitions::bracket $vin {0.5 1.2 1.7 1.8} 0.9
+} -result {0.0 0.1}
+
+test transitions-bracket-high-edge {a crossing in the last step} -body {
+    thimux::transitions::bracket $vin {0.0 0.1 0.3 1.1} 0.9
+} -result {0.2 0.3}
+
+test transitions-bracket-on-low-edge {a first point on the level} -body {
+    thimux::transitions::bracket $vin {0.9 1.2 1.7 1.8} 0.9
+} -result {0.0 0.1}
+
+test transitions-bracket-on-high-edge {a last point on the level} -body {
+    thimux::transitions::bracket $vin {0.0 0.1 0.3 0.9} 0.9
+} -result {0.2 0.3}
+
+test transitions-bracket-none {no crossing fails} -body {
+    thimux::transitions::bracket $vin {1.0 1.2 1.7 1.8} 0.9
+} -returnCodes error -result {no crossing}
+
+test transitions-bracket-short {one point fails} -body {
+    thimux::transitions::bracket {0.0} {1.0} 0.9
+} -returnCodes error -match glob -result {*two points or more*}
+
+# ngspice output
+
+set data_dir [helpers::run_dir transitions data]
+
+test transitions-data {a sweep and its columns} -body {
+    set data [thimux::transitions::sweep_data [write_file [file join $data_dir good.data] \
+        " v-sweep cand\n 7.9e-01 1.0e-01\n 7.95e-01 1.7e+00\n"] cand 0.79 0.795 0.0005]
+    dict get $data cand
+} -result {1.0e-01 1.7e+00}
+
+test transitions-data-garbled {a garbled number fails} -body {
+    thimux::transitions::sweep_data [write_file [file join $data_dir garbled.data] \
+        " v-sweep cand\n 7.9e-01 1.0e-01\n 7.95e-01 1.7e+0x\n"] cand 0.79 0.795 0.0005
+} -returnCodes error -match glob -result {*garbled.data line 3: '1.7e+0x' is not a number}
+
+test transitions-data-missing {a missing column fails} -body {
+    thimux::transitions::sweep_data [write_file [file join $data_dir missing.data] \
+        " v-sweep cand\n 7.9e-01 1.0e-01\n 7.95e-01 1.7e+00\n"] out 0.79 0.795 0.0005
+} -returnCodes error -match glob -result {transitions: no column 'out' in *missing.data}
+
+test transitions-data-short {a sweep that stops early fails} -body {
+    thimux::transitions::sweep_data [write_file [file join $data_dir short.data] \
+        " v-sweep cand\n 7.9e-01 1.0e-01\n 7.95e-01 1.7e+00\n"] cand 0.79 0.8 0.0005
+} -returnCodes error -match glob -result {transitions: *short.data covers 7.9e-01 to 7.95e-01 V, not 0.79 to 0.8 V}
+
+test transitions-time {the last analysis time counts} -body {
+    thimux::transitions::analysis_seconds "Total analysis time (seconds) = 1.25\nngspice 9 -> rusage time\nTotal analysis time (seconds) = 3.42\n"
+} -result 3.42
+
+test transitions-time-garbled {a garbled time fails} -body {
+    thimux::transitions::analysis_seconds "Total analysis time (seconds) = abc\n"
+} -returnCodes error -result {transitions: unreadable time line: Total analysis time (seconds) = abc}
+
+test transitions-time-missing {a log without the time fails} -body {
+    thimux::transitions::analysis_seconds "ngspice 9 -> rusage time\n"
+} -returnCodes error -result {transitions: no analysis time in the log}
+
+# deck
+
+set header "* tt\n.param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n.param vdd=1.8\n"
+
+test transitions-deck {one thread, the header's seed and the slice instance} -body {
+    set deck [thimux::transitions::deck tslice4 $header /tmp/cells.spice 1.8]
+    list [regexp -line {^set num_threads=1$} $deck] [regexp -all -line {^\.option seed=1 } $deck] \
+        [regexp -line {^xdut vin trim2 trim1 trim0 out vdd vss tslice4$} $deck] [string index $deck 0]
+} -result {1 1 1 *}
+
+test transitions-deck-seed {a given seed replaces the header's} -body {
+    set deck [thimux::transitions::deck tslice3 $header /tmp/cells.spice 1.8 17]
+    list [regexp -all -line {seed=} $deck] [regexp -line {^\.option seed=17 reltol=1e-4$} $deck]
+} -result {1 1}
+
+test transitions-deck-seed-added {a seed is added to a header without one} -body {
+    regexp -all -line {^\.option seed=5$} [thimux::transitions::seeded "* tt\n.temp 27\n" 5]
+} -result 1
+
+test transitions-deck-seed-bad {a seed that is not a count fails} -body {
+    thimux::transitions::seeded $header x1
+} -returnCodes error -result {transitions: seed 'x1' is not a positive count}
+
+test transitions-trim-bits {code 6 puts trim[2] and trim[1] at vdd} -body {
+    lrange [thimux::transitions::trim_commands {6 0.8} 1.8 0.003 0.0005] 0 3
+} -result {{alter vtrim2 dc = 1.8} {alter vtrim1 dc = 1.8} {alter vtrim0 dc = 0} {dc vin 0.7970000 0.8030000 0.0005000}}
+
+# the command, with a stand-in ngspice first on the path
+
+set fake [file join $helpers::cases ngspice_fake.tcl]
+
+proc fake_bin {dir script} {
+    file mkdir $dir
+    write_file [file join $dir ngspice] "#!/bin/sh\n$script\n"
+    file attributes [file join $dir ngspice] -permissions 0755
+    return $dir
+}
+
+# exit status and output of thimux transitions for slice 4, with the given
+# SIGNOFF_* names left out and the FAKE_* settings
+proc run_command {dir bin unset settings} {
+    global bank curves header
+    write_file [file join $dir bank.dict] $bank
+    write_file [file join $dir curves.dict] $curves
+    set variables [dict create SIGNOFF_DIR [file join $dir run] \
+        SIGNOFF_HEADER [write_file [file join $dir header.spice] $header] \
+        SIGNOFF_NETLIST [write_file [file join $dir cells.spice] ".subckt tslice4 vin t2 t1 t0 out vdd vss\n.ends tslice4\n"] \
+        SIGNOFF_PROCESS tt SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8 SIGNOFF_SEED ""]
+    file mkdir [file join $dir run]
+    set variables [dict merge [dict remove $variables {*}$unset] $settings]
+    dict set variables PATH "$bin:$::env(PATH)"
+    set touched [lsort -unique [concat [dict keys $variables] $unset FAKE_TRANSITIONS FAKE_OFFSET FAKE_MODE]]
+    set saved [array get ::env]
+    foreach name $touched {
+        unset -nocomplain ::env($name)
+    }
+    dict for {name value} $variables {
+        set ::env($name) $value
+    }
+    set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] transitions \
+        [file join $helpers::root specs tflash3_sky130.spec] -bank [file join $dir bank.dict] \
+        -curves [file join $dir curves.dict] -slice 4} message]
+    foreach name $touched {
+        unset -nocomplain ::env($name)
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        }
+    }
+    list $code $message
+}
+
+proc shifted {points shift} {
+    return [lmap point $points {expr {$point + $shift}}]
+}
+
+test transitions-cli {the figures of a slice, 1 mV off the curves and out 0.3 mV late} -body {
+    set dir [helpers::run_dir transitions cli]
+    lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS [shifted $points 0.001] FAKE_OFFSET 0.0003]] code message
+    array set figure [regsub -all { = } $message { }]
+    list $code [format %.2f [expr {$figure(t3_mv) - [lindex $points 3] * 1000}]] \
+        [format %.2f [expr {$figure(out5_mv) - $figure(t5_mv)}]] $figure(mux_err_mv) \
+        [expr {$figure(points) > 150 && $figure(points) < 300}] \
+        [expr {abs($figure(point_ms) * $figure(points) - 420.0) < 0.5}] [llength [array names figure]]
+} -result {0 1.00 0.25 0.2500 1 1 20}
+
+test transitions-cli-window {a candidate outside its window fails and names slice, candidate and window} -body {
+    set dir [helpers::run_dir transitions window]
+    set moved [lreplace $points 5 5 [expr {[lindex $points 5] + 0.02}]]
+    lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS $moved]] code message
+    list $code [regexp {^thimux: transitions: slice 4 candidate 5 \(tblk_a2b1\): v\(cand5\) does not cross 0\.9 V between [0-9.]+ and [0-9.]+ mV$} $message]
+} -result {1 1}
+
+test transitions-cli-mux {a code whose out misses its candidate by more than the span fails} -body {
+    set dir [helpers::run_dir transitions mux]
+    lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS $points FAKE_OFFSET 0.012]] code message
+    list $code [regexp {slice 4 candidate 0 \(tblk_a0b1\): at trim code 0, v\(out\) does not cross} $message]
+} -result {1 1}
+
+test transitions-cli-garbled {a garbled data file fails} -body {
+    set dir [helpers::run_dir transitions garbled]
+    lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS $points FAKE_MODE garble]] code message
+    list $code [regexp {coarse0.data line 2: '\S+x' is not a number} $message]
+} -result {1 1}
+
+test transitions-cli-no-time {a run without its analysis time fails} -body {
+    set dir [helpers::run_dir transitions silent]
+    run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS $points FAKE_MODE silent]
+} -result {1 {thimux: transitions: no analysis time in the log}}
+
+test transitions-cli-exits {ngspice exiting with an error fails the command} -body {
+    set dir [helpers::run_dir transitions exits]
+    run_command $dir [fake_bin [file join $dir bin] "echo 'simulation interrupted'; exit 3"] {} {}
+} -match glob -result {1 {thimux: spice: run */run: ngspice exited with status 3: simulation interrupted}}
+
+test transitions-cli-error-line {an error line from a running ngspice fails the command} -body {
+    set dir [helpers::run_dir transitions error_line]
+    run_command $dir [fake_bin [file join $dir bin] \
+        "echo 'Error: unknown subckt: xdut'; while read line; do case \"\$line\" in echo*) echo \"\${line#echo }\";; esac; done"] {} {}
+} -match glob -result {1 {thimux: spice: run */run: Error: unknown subckt: xdut}}
+
+test transitions-chosen-code {stage 2 with one chosen code, on a seeded deck} -body {
+    set dir [helpers::run_dir transitions chosen]
+    set bin [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""]
+    set saved [array get ::env]
+    set ::env(PATH) "$bin:$::env(PATH)"
+    set ::env(FAKE_TRANSITIONS) $points
+    set ::env(FAKE_OFFSET) 0.0003
+    try {
+        set run [dict create dir [file join $dir run] process tt temp 27 vdd 1.8 seed 12 \
+            header [write_file [file join $dir header.spice] $header] \
+            netlist [write_file [file join $dir cells.spice] ".subckt tslice4 vin\n.ends\n"]]
+        set slice [thimux::transitions::open_slice $bank $curves 4 $run]
+        set transitions [thimux::transitions::stage1 slice]
+        set outs [thimux::transitions::stage2 slice [dict create 3 [lindex $transitions 3]]]
+        set cost [thimux::transitions::close_slice slice]
+    } finally {
+        set ::env(PATH) [dict get $saved PATH]
+        unset ::env(FAKE_TRANSITIONS) ::env(FAKE_OFFSET)
+    }
+    list [dict keys $outs] [format %.2f [expr {([dict get $outs 3] - [lindex $points 3]) * 1000}]] \
+        [llength [glob -directory [file join $dir run] code*.data]] \
+        [regexp -all -line {^\.option seed=12 reltol=1e-4$} [helpers::read_text [file join $dir run deck.sp]]]
+} -result {3 0.25 1 1}
+
+foreach name {DIR HEADER NETLIST PROCESS TEMP VDD} {
+    test transitions-cli-unset-$name "a missing SIGNOFF_$name fails" -body {
+        set dir [helpers::run_dir transitions unset]
+        run_command $dir [fake_bin [file join $dir bin] "exit 0"] SIGNOFF_$name {}
+    } -result [list 1 "thimux: transitions: SIGNOFF_$name is not set"]
+}
+
+test transitions-cli-bad-vdd {a supply that is not a number fails} -body {
+    set dir [helpers::run_dir transitions bad_vdd]
+    run_command $dir [fake_bin [file join $dir bin] "exit 0"] {} {SIGNOFF_VDD 1.8V}
+} -result {1 {thimux: transitions: SIGNOFF_VDD '1.8V' is not a number}}
+
+test transitions-cli-wrong-cell {a netlist without the slice fails} -body {
+    set dir [helpers::run_dir transitions wrong_cell]
+    run_command $dir [fake_bin [file join $dir bin] "exit 0"] {} \
+        [dict create SIGNOFF_NETLIST [write_file [file join $dir other.spice] ".subckt tslice3 vin\n.ends\n"]]
+} -match glob -result {1 {thimux: transitions: */other.spice holds no subcircuit tslice4}}
+
+cleanupTests
