@@ -43,6 +43,14 @@ test transitions-window-rails {a window is held inside 0 V to vdd} -body {
     thimux::transitions::windows {0.002 1.797} 0.006 0.003 1.8
 } -result {{0 3} {597 600}}
 
+test transitions-window-each {a margin for each candidate} -body {
+    thimux::transitions::windows {0.6 0.9} {0.006 0.012} 0.003 1.8
+} -result {{198 202} {296 304}}
+
+test transitions-window-count {margins that do not match the candidates fail} -body {
+    thimux::transitions::windows {0.6 0.9 1.0} {0.006 0.012} 0.003 1.8
+} -returnCodes error -result {transitions: 2 margins for 3 candidates}
+
 test transitions-condition {the condition is found by corner, temperature and supply} -body {
     list [dict get [thimux::transitions::condition $curves ss -40 1.62] low] \
         [dict get [thimux::transitions::condition $curves tt 27.0 1.8] low]

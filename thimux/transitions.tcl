@@ -45,12 +45,18 @@ proc thimux::transitions::predicted {condition blocks} {
 }
 
 # Window of each candidate: its predicted transition plus and minus the
-# margin, widened to the coarse grid and held inside 0 V to vdd. Windows are
-# kept as grid indices so that neighbours meet exactly.
+# margin, widened to the coarse grid and held inside 0 V to vdd. The margin
+# is one value or one a candidate. Windows are kept as grid indices so that
+# neighbours meet exactly.
 proc thimux::transitions::windows {points margin step vdd} {
+    if {[llength $margin] == 1} {
+        set margin [lrepeat [llength $points] $margin]
+    } elseif {[llength $margin] != [llength $points]} {
+        error "transitions: [llength $margin] margins for [llength $points] candidates"
+    }
     set top [expr {int(floor($vdd / $step + 1e-9))}]
     set windows {}
-    foreach point $points {
+    foreach point $points margin $margin {
         set low [expr {max(0, int(floor(($point - $margin) / $step + 1e-9)))}]
         set high [expr {min($top, int(ceil(($point + $margin) / $step - 1e-9)))}]
         if {$high <= $low} {
