@@ -67,9 +67,9 @@ bank-mc: $(BUILD)/bank/bank.dict
 	tclsh doc/reports/write_mc.tcl $(KIT) doc/reports/bank_mc_$(KIT).txt \
 		$(BUILD)/montecarlo_27/montecarlo.txt $(BUILD)/montecarlo_-40/montecarlo.txt
 
-# the extracted slice against the curves, from the last sign-off run
+# every slice of the last sign-off run against the curves
 slice-report: $(BUILD)/bank/bank.dict
-	tclsh doc/reports/write_slice.tcl $(KIT) $$(sed -n 's/^slice *//p' $(SPEC)) $(BUILD)/curves/curves.dict \
+	tclsh doc/reports/write_slice.tcl $(KIT) $(BUILD)/curves/curves.dict \
 		$< build/signoff/tflash_$(KIT)/spec/values.csv doc/reports/slice_$(KIT).txt
 
 # device fits at the fifteen conditions and the two at low supply

@@ -7,7 +7,8 @@ What is built today:
 - the threshold model on both kits: square-law fits of the cells' devices and stacks at every corner and temperature, the paper's equation (4) and its mixed-block form, the paper's NAND-count heuristic, and the model checked against DC sweeps of every block of up to 12 gates (`doc/model.rst`);
 - the SKY130 trim bank: eight candidate blocks for each of the seven outputs, chosen on current-balance curves at fifteen conditions and on the measured per-gate mismatch, with the code search of the calibration (`doc/bank.rst`);
 - the netlists of every candidate block (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`), the seven slices (`tslice1` to `tslice7`) and `tflash3`;
-- the SKY130 slice of output 4 from the spec file through Magic layout to sign-off (`doc/slice.rst`).
+- the SKY130 slice of output 4 from the spec file through Magic layout to sign-off (`doc/slice.rst`);
+- a sign-off bench for every slice that measures its eight candidate transitions and each trim code through its mux (`thimux transitions`), the first stage of the calibration.
 
 The layout of the other slices and of tflash3, the calibration, the input mux and the SG13G2 cells are listed in `signoff/pending`.
 
@@ -46,6 +47,7 @@ Each stage reads a dict and writes one folder of `build/`:
 | netlist | `thimux netlist SPEC -bank FILE -out DIR` | SPICE of every `tblk`, `tmux8`, `tsliceN` and `tflash3` |
 | layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and GDS of the slice that the spec names |
 | cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the cells of that slice |
+| transitions | `thimux transitions SPEC -bank FILE -curves FILE -slice N [-margin_mv MV]` | run by `signoff` as the command bench of slice N: its candidate transitions over windows predicted from the curves, and out at each trim code |
 | fit | `thimux fit SPEC -out DIR [-conditions all\|short\|typical]` | k and vt of the single devices and stacks, the fit window and every composition's current-balance point, per condition |
 | heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
 | predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
@@ -58,7 +60,6 @@ Each stage reads a dict and writes one folder of `build/`:
 |---|---|
 | `thimux/` | the Tcl package and its command |
 | `specs/` | one spec file per converter and kit, a Tcl dict read without evaluation |
-| `benches/` | ngspice decks of the sign-off benches and their post scripts |
 | `signoff/` | the configuration, the copied limits files and the pending list |
 | `doc/` | reference manual, design review table and reports (`doc/reports`, with the script that writes them) |
 | `tests/` | tcltest suites, `tests/cases` (inputs written here), `tests/faults` (patches of the planted faults) |
