@@ -232,11 +232,15 @@ figures of the changed bank below come from runs here.
        181 + 613 + 104 DC points and 19.1 s. Seven slices take 134 s a
        session against the 30 s of the plan.
      - medium
-     - None yet. The calibrate bench must sweep coarse only over the window
-       predicted from the curves and fine only near the candidates that the
-       search can take, and one whole session must be timed before that
-       bench is written.
-     - Pending: ``tflash_sky130:spec:dnl_trim`` and the timing of one
+     - The slice benches (``thimux transitions``) sweep in 3 mV steps only
+       within 6 mV of the transitions predicted from the curves, and in
+       0.5 mV steps only over the step in which each candidate crossed. The
+       calibration is to run the same stage 1 on every slice.
+     - Slice benches at tt, ss and ff: 216 to 228 points a slice with all
+       eight codes, against 898. Stage 1 and one code on the extracted
+       ``tslice4`` at tt: 131 points and 3.8 to 4.9 s, so 27 to 34 s for
+       seven slices (Slice of one output reference, Run budget). Pending:
+       ``tflash_sky130:spec:dnl_trim`` and the timing of one whole
        calibrate session.
    * - B5
      - The docs claimed more than was run: the calibration was said to see

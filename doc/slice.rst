@@ -326,17 +326,61 @@ that listed its cells. The slice is 61.40 um by 24.48 um, against 32.88 um by
 Transitions after extraction
 ----------------------------
 
-The ``slice`` bench sweeps vin on the extracted ``tslice4`` with the trim code
-at 0. A coarse sweep in 10 mV steps over 0 V to vdd finds the window of the
-eight crossings, and a fine sweep in 0.5 mV steps covers that window plus
-10 mV on each side. Each transition is the vin at which a candidate's
-inverter output (``cand0`` to ``cand7``) crosses vdd/2. The bench then applies
-each trim code k on the trim sources (``alter`` in the same run, which keeps
-its mismatch) and sweeps vin in 0.5 mV steps from 3 mV below to 3 mV above
-the transition of candidate k. The transition of ``out`` at code k is the vin
-at which ``out`` crosses vdd/2 in that sweep.
+Every slice has a sign-off bench of its own (``slice1`` to ``slice7``). It is
+a command bench that runs ``thimux transitions`` on the slice that sign-off
+passes in ``SIGNOFF_NETLIST``. For a command bench that file holds the named
+cell alone: the flat extracted subcircuit of ``tsliceN`` (264 transistors and
+638 capacitors for output 4), or, with ``--schematic``, the slice and every
+subcircuit below it down to the kit cells. No other slice is in it.
 
-.. list-table:: Figures of the slice bench
+The command writes its deck in ``SIGNOFF_DIR`` from the header of sign-off,
+the slice and the sources, and starts one ngspice on it in pipe mode
+(``ngspice -p``, one thread) under the start-up file of sign-off, which sets
+the kit's hsa compatibility mode. The sweeps are sent to that ngspice one step
+after another, so both stages of a slice run on the same circuit and, under
+mismatch, on the same sample. Each sweep is written with ``wrdata``, and the
+brackets, crossings and figures are worked out in Tcl. A transition is the vin
+at which an output crosses vdd/2, interpolated linearly between the two points
+either side.
+
+Stage 1 measures the transition of every candidate (``cand0`` to ``cand7``)
+with the trim code at 0:
+
+- the curves of the run's corner, temperature and supply give each
+  candidate's predicted transition, and its window is that point plus and
+  minus 6 mV, widened outward to a 3 mV grid and held inside 0 V to vdd;
+- windows that overlap or lie up to three grid steps apart share one coarse
+  sweep in 3 mV steps, because each sweep starts with an operating point that
+  costs two to three points;
+- a candidate whose output does not cross vdd/2 inside its window fails the
+  run, and the message names the slice, the candidate and the window, which
+  is never widened;
+- each candidate is then swept in 0.5 mV steps over the coarse step in which
+  it crossed, plus one fine step at either end. A crossing that lies on a
+  coarse point to within the solver's tolerance can otherwise fall just
+  outside the step, since the fine sweep reaches that point by another path.
+
+The margin is set by the distance between the extracted transitions and the
+curves. It is largest at ff, where the slice of output 4 lies up to 3.04 mV
+below the curves (pure NAND4 block), and the same compositions on the
+schematics of the other slices give the same transitions to within 0.01 mV.
+The margin of 6 mV is twice that distance, and the grid adds up to one more
+step. Under mismatch the transitions move by their own sigma (6.5 to
+13.3 mV at tt 27 C on output 4), so a calibration under mismatch must widen
+each window by its candidate's spread. ``thimux::transitions::open_slice``
+takes one margin or one a candidate (``-margin_mv`` sets one for all).
+
+Stage 2 applies each trim code k on the trim sources (``alter`` in the same
+run) and sweeps vin in 0.5 mV steps from 3 mV below to 3 mV above the
+transition of candidate k. The transition of ``out`` at code k is its
+crossing of vdd/2 in that sweep. The bench applies all eight codes, and
+``thimux::transitions::stage2`` takes any set of codes with the centre of each
+sweep, so that a calibration can apply only the codes that its search
+chose. The deck keeps the seed of the sign-off header, or a seed given to
+``open_slice`` replaces it, so that every slice deck holds exactly one
+``.option seed``.
+
+.. list-table:: Figures of the slice benches
    :header-rows: 1
 
    * - figure
@@ -347,28 +391,46 @@ at which ``out`` crosses vdd/2 in that sweep.
      - transition of out at trim code k
    * - mux_err_mv
      - largest \|out_k - t_k\| over the eight codes
+   * - points
+     - DC points of both stages
    * - point_ms
-     - analysis time per DC point (``benches/point_time.tcl``)
+     - analysis time of ngspice (``rusage time``) over the points, the
+       operating point at the start of each sweep included
+   * - seconds
+     - wall time of the ngspice run from start to exit, model set-up included
 
-Every measure has its own name and a later line uses it, so a measure that
-finds no crossing voids the run in sign-off. A failed ``dc`` leaves the
-previous plot current, and a measure would then read the previous sweep.
-Every measure after the coarse pass is therefore bounded to its own sweep
-window (``from`` and ``to``), and the largest error is a single expression
-over the eight codes, so no figure is printed from a sweep that did not run.
-A copy of the bench with ``cand3`` tied to vss through 1 Ohm, run by
-``signoff sim`` at tt and by ``signoff run --only spec`` at every corner,
-printed no figure and gave no value for any slice row. A copy with trim[0]
-and trim[2] swapped at the instance printed ``out0``, ``out2``, ``out5`` and
-``out7``, found no crossing of ``out`` for codes 1, 3, 4 and 6 and gave no
-value either. Both copies ran on the slice of the earlier bank. The row
-``slice_mux_err`` holds the largest error to 2 mV at every corner, so a
-voided run or a code that selects another candidate (12 mV away or more on
-this slice) fails sign-off. The other slice rows are stretch rows.
+Each figure of output N is the row ``sliceN_`` followed by the figure
+(``slice3_t5``, ``slice3_point_time``). The rows ``slice_mux_err`` (output 4)
+and ``sliceN_mux_err`` (the other outputs) hold the largest error to 2 mV at
+every corner, and every other slice row is a stretch row. A code that
+selects another candidate moves ``out`` by at least the smallest step between
+two candidates of that slice, which on the curves at 27 C ranges from 3.4 mV
+(output 6 at ss) to 10.2 mV (output 4). Beyond 3 mV the sweep finds no
+crossing and the run fails.
+
+The command exits non-zero and prints no figure when ngspice prints an error
+line or a failed measure, when it exits before the last step, when a data
+file holds a value that is not a number, lacks a column or stops short of its
+sweep, when a candidate or ``out`` does not cross, and when the log lacks the
+analysis time. Two copies of the extracted ``tslice4`` netlist were run by
+``thimux transitions`` at tt. With ``cand3`` tied to vss through 1 Ohm the run
+stopped on candidate 3 and its window (792 to 807 mV). With trim[0] and
+trim[2] swapped at the subcircuit's ports it stopped at code 1, where ``out``
+did not cross within 3 mV of candidate 1.
+
+The command bench replaced a deck bench of output 4 that swept the whole
+input range in 10 mV steps and the whole window of the slice in 0.5 mV steps
+(898 points). Both ran on the extracted ``tslice4`` at tt in
+``signoff sim``, the deck bench on a copy of the configuration that still
+held it. Their sixteen transitions agree to within 0.0005 mV, and
+``mux_err_mv`` is 0.2503 and 0.2500. At ss, ff, sf and fs the transitions agree
+with the tables below to within 0.01 mV, and the largest error of ``out`` is
+the same at every corner.
 
 The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
-``spec/values.csv``), at 27 C, and ``doc/reports/slice_sky130.txt`` sets
-them beside the curves (``make slice-report``).
+``spec/values.csv``) with the deck bench, at 27 C, and
+``doc/reports/slice_sky130.txt`` sets them beside the curves
+(``make slice-report``, which now reads the rows of every slice).
 
 .. list-table:: Candidate transitions of tslice4 (mV)
    :header-rows: 1
@@ -527,39 +589,88 @@ rerun on this slice.
 Run budget
 ----------
 
-One slice run was timed outside sign-off, on the deck and extracted netlist
-that ``signoff run signoff/tflash_sky130.toml`` wrote for the tt corner
-(``build/signoff/tflash_sky130/spec/slice/tt``), with the start-up lines of
-sign-off (its hsa compatibility mode) in a ``.spiceinit`` beside it, ngspice
-45 on one core, and ``/usr/bin/time -v ngspice -b run.sp``.
+Every slice bench was run at tt, ss and ff, three runs at a time on a
+machine of 8 cores. The extracted ``tslice4`` ran in
+``signoff sim signoff/tflash_sky130.toml slice4 --corner tt,ss,ff -j 3``, and
+the other slices ran on their schematics in
+``signoff sim signoff/tflash_sky130.toml slice1 slice2 slice3 slice5 slice6 slice7 --corner tt,ss,ff --schematic -j 3``
+on a copy of the configuration whose cell list held those slices.
 
-.. list-table:: One extracted slice run at tt 27 C
+.. list-table:: Slice benches at 27 C (tt / ss / ff)
    :header-rows: 1
 
-   * - figure
-     - value
-   * - transistors
+   * - output
+     - netlist
+     - transistors
+     - points
+     - ms a point
+     - seconds
+   * - 1
+     - schematic
+     - 296
+     - 222 / 223 / 224
+     - 25.4 / 25.7 / 24.1
+     - 6.79 / 6.86 / 6.42
+   * - 2
+     - schematic
+     - 352
+     - 220 / 223 / 222
+     - 32.0 / 37.1 / 41.7
+     - 8.19 / 9.60 / 10.59
+   * - 3
+     - schematic
+     - 288
+     - 216 / 218 / 217
+     - 25.8 / 29.3 / 25.8
+     - 6.84 / 7.54 / 6.74
+   * - 4
+     - extracted
      - 264
-   * - capacitors of the extraction
-     - 638
-   * - DC points (coarse, fine and eight sweeps of out)
-     - 181 + 613 + 104
-   * - analysis time
-     - 20.0 s (22.3 ms a point)
-   * - wall time, model set-up included
-     - 21.2 s
-   * - peak memory (maximum resident set)
-     - 270 MB
+     - 222 / 220 / 228
+     - 27.5 / 24.6 / 25.3
+     - 7.24 / 6.34 / 6.88
+   * - 5
+     - schematic
+     - 296
+     - 220 / 221 / 223
+     - 29.1 / 28.2 / 29.1
+     - 7.66 / 7.41 / 7.56
+   * - 6
+     - schematic
+     - 344
+     - 219 / 222 / 221
+     - 30.7 / 40.1 / 38.6
+     - 7.88 / 10.19 / 9.96
+   * - 7
+     - schematic
+     - 288
+     - 222 / 223 / 224
+     - 33.9 / 36.1 / 28.9
+     - 8.71 / 8.97 / 7.51
 
-Two runs of the same deck on an otherwise quiet core took 21.2 and 24.3 s.
-The fine sweep covers the whole window of the slice, which now runs from
-the pure NOR4 block to the pure NAND4 block, so it holds 613 points. Inside
-``signoff run`` the bench reports 20.5 to 23.3 ms a point over the five
-corners (``slice.point_ms``). The slice of the earlier bank (87 gates, 776
-transistors) took 36.3 s for 342 points (106 ms a point) and 579 MB in the
-same kind of run.
+A slice takes 216 to 228 points, of which 104 are the eight sweeps of stage
+2. The time a point grows with the transistor count (outputs 2 and 6 are the
+largest) and with the load on the machine: seven runs of the bench on the
+extracted ``tslice4`` at tt gave 23.2 to 36.2 ms a point. Model set-up adds
+about 1 s to each run. The largest resident set of one run (the command and
+its ngspice, ``/usr/bin/time -v``) was 347 MB, because an interactive ngspice
+keeps the plot of every sweep.
 
-Seven slices of this bank hold about 2,130 transistors in blocks and muxes
-(Trim bank reference). A deck that holds several slices at once grows faster
-than linearly in time and memory, so the calibrate session of the converter
-is planned slice by slice (finding S4 of the design review).
+The deck bench that this bench replaced and the command bench were run one
+after the other at tt, one run at a time. The deck bench took 898 points and
+24.2 s of analysis (26.9 ms a point), and ``signoff sim`` 27.3 s in all. The
+command bench took 222 points and 7.0 s (26.5 ms a point), and
+``signoff sim`` 9.4 s.
+
+The calibration runs stage 1 on every slice and stage 2 with one code a
+slice. That shape (``open_slice``, ``stage1``, ``stage2`` with code 3 and
+``close_slice`` of ``thimux::transitions``) was run three times in a row on
+the extracted ``tslice4`` at tt, with the header and netlist of the run
+above. Stage 1 took 118 points and the run 131, in 3.8 to 4.9 s each. Seven
+slices of that kind take 27 to 34 s, at the 30 s that one calibrate session
+may take on one core (Thimux architecture, Run budget), and model set-up is
+about a quarter of it.
+
+A deck that holds several slices at once grows faster than linearly in time
+and memory, so the calibrate session of the converter is planned slice by
+slice (finding S4 of the design review).
