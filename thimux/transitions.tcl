@@ -214,7 +214,9 @@ proc thimux::transitions::trim_commands {codes vdd span step} {
     return $commands
 }
 
-# columns of one sweep, which must run from low to high
+# Columns of one sweep, which must run from low to high. A dc that fails
+# leaves the previous plot current and wrdata would write that one, so the
+# ends are checked.
 proc thimux::transitions::sweep_data {path names low high step} {
     set data [thimux::spice::read_data $path]
     foreach name [concat v-sweep $names] {
