@@ -80,9 +80,9 @@ dccheck:
 	{ echo "# written by make dccheck from build/signoff/tflash_$(KIT).sim.dccheck"; \
 		cat build/signoff/tflash_$(KIT).sim.dccheck/spec/dccheck/tt/dccheck.txt; } > doc/reports/dccheck_$(KIT).txt
 
-# the extracted slice against the curves, from the last sign-off run
+# every slice of the last sign-off run against the curves
 slice-report: $(BUILD)/bank/bank.dict
-	tclsh doc/reports/write_slice.tcl $(KIT) $$(sed -n 's/^slice *//p' $(SPEC)) $(BUILD)/curves/curves.dict \
+	tclsh doc/reports/write_slice.tcl $(KIT) $(BUILD)/curves/curves.dict \
 		$< build/signoff/tflash_$(KIT)/spec/values.csv doc/reports/slice_$(KIT).txt
 
 # device fits at the fifteen conditions and the two at low supply
