@@ -19,23 +19,28 @@ proc write_text {path text} {
 # sign-off variables are put back after every test that sets them
 proc save_env {} {
     set ::saved_env [array get ::env SIGNOFF_*]
+    lappend ::saved_env {*}[array get ::env SPICE_USERINIT_DIR]
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
 }
 
 proc restore_env {} {
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
     array set ::env $::saved_env
 }
 
 proc full_env {dir} {
+    file mkdir [file join $dir out]
     return [dict create \
         SIGNOFF_HEADER [write_text [file join $dir header.spice] "* corner and models\n"] \
         SIGNOFF_NETLIST [file join $::cases flat.spice] \
         SIGNOFF_DIR [file join $dir out] \
+        SPICE_USERINIT_DIR [file dirname [write_text [file join $dir init .spiceinit] "set ngbehavior=hsa\n"]] \
         SIGNOFF_PROCESS tt \
         SIGNOFF_TEMP 27 \
         SIGNOFF_VDD 1.8]
@@ -46,46 +51,6 @@ proc set_env {values} {
         set ::env($name) $value
     }
 }
-
-# environment
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
-    test converter-env-missing-$name "a run without $name fails" -setup save_env -body {
-        set_env [dict remove [full_env [helpers::run_dir converter env]] $name]
-        thimux::converter::environment
-    } -cleanup restore_env -returnCodes error -result "bench: $name is not set, so this is not a sign-off run"
-
-    test converter-env-empty-$name "an empty $name fails" -setup save_env -body {
-        set_env [dict replace [full_env [helpers::run_dir converter env]] $name ""]
-        thimux::converter::environment
-    } -cleanup restore_env -returnCodes error -result "bench: $name is not set, so this is not a sign-off run"
-}
-
-foreach {name value} {SIGNOFF_TEMP 27C SIGNOFF_VDD 1.8V} {
-    test converter-env-number-$name "$name of '$value' fails" -setup save_env -body {
-        set_env [dict replace [full_env [helpers::run_dir converter env]] $name $value]
-        thimux::converter::environment
-    } -cleanup restore_env -returnCodes error -result "bench: $name is '$value', not a number"
-}
-
-foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST} {
-    test converter-env-unreadable-$key "a $key that does not exist fails" -setup save_env -body {
-        set dir [helpers::run_dir converter env]
-        set_env [dict replace [full_env $dir] $name [file join $dir absent.spice]]
-        thimux::converter::environment
-    } -cleanup restore_env -returnCodes error -result "bench: cannot read the $key [file join $build env absent.spice]"
-}
-
-test converter-env-full {a full set of variables gives the run} -setup save_env -body {
-    set dir [helpers::run_dir converter env]
-    set values [full_env $dir]
-    set_env $values
-    set run [thimux::converter::environment]
-    list [expr {[dict get $run header] eq [dict get $values SIGNOFF_HEADER]}] \
-        [expr {[dict get $run netlist] eq [dict get $values SIGNOFF_NETLIST]}] \
-        [expr {[dict get $run dir] eq [file join $dir out]}] \
-        [dict get $run process] [dict get $run temp] [dict get $run vdd]
-} -cleanup restore_env -result {1 1 1 tt 27 1.8}
 
 # condition names
 
@@ -478,11 +443,11 @@ foreach {command run} {idd {} load gates dccheck {}} {
     } -cleanup restore_env -match glob \
         -result [list 1 "thimux: spice: run */out[expr {$run eq "" ? "" : "/$run"}]: ngspice exited with status 3: simulation interrupted" 1]
 
-    test converter-cli-$command-unset "thimux $command outside sign-off names SIGNOFF_HEADER" -setup save_env -body {
+    test converter-cli-$command-unset "thimux $command outside sign-off names SIGNOFF_DIR" -setup save_env -body {
         set dir [helpers::run_dir converter cli_${command}_unset]
         set bin [fake_ngspice [file join $dir bin] "exit 3"]
         run_bench $command $bin [bench_arguments $command $dir]
-    } -cleanup restore_env -result {1 {thimux: bench: SIGNOFF_HEADER is not set, so this is not a sign-off run}}
+    } -cleanup restore_env -result {1 {thimux: transitions: SIGNOFF_DIR is not set}}
 }
 
 cleanupTests

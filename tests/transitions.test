@@ -180,7 +180,8 @@ proc run_command {dir bin unset settings} {
     set variables [dict create SIGNOFF_DIR [file join $dir run] \
         SIGNOFF_HEADER [write_file [file join $dir header.spice] $header] \
         SIGNOFF_NETLIST [write_file [file join $dir cells.spice] ".subckt tslice4 vin t2 t1 t0 out vdd vss\n.ends tslice4\n"] \
-        SIGNOFF_PROCESS tt SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8 SIGNOFF_SEED ""]
+        SIGNOFF_PROCESS tt SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8 SIGNOFF_SEED "" \
+        SPICE_USERINIT_DIR [file dirname [write_file [file join $dir init .spiceinit] "set ngbehavior=hsa\n"]]]
     file mkdir [file join $dir run]
     set variables [dict merge [dict remove $variables {*}$unset] $settings]
     dict set variables PATH "$bin:$::env(PATH)"
@@ -288,6 +289,11 @@ foreach name {DIR HEADER NETLIST PROCESS TEMP VDD} {
         run_command $dir [fake_bin [file join $dir bin] "exit 0"] SIGNOFF_$name {}
     } -result [list 1 "thimux: transitions: SIGNOFF_$name is not set"]
 }
+
+test transitions-cli-no-init {a run without sign-off's init fails} -body {
+    set dir [helpers::run_dir transitions cli no_init]
+    run_command $dir [fake_bin [file join $dir bin] "exit 0"] SPICE_USERINIT_DIR {}
+} -result {1 {thimux: transitions: SPICE_USERINIT_DIR holds no .spiceinit of sign-off}}
 
 test transitions-cli-bad-vdd {a supply that is not a number fails} -body {
     set dir [helpers::run_dir transitions bad_vdd]

@@ -1,39 +1,8 @@
 namespace eval thimux::converter {
     namespace export mid_scale supply_count idd_deck cvin_deck
 
-    # kit init that sign-off's own decks run under; a run without it draws
-    # other mismatch and takes about six times less time, so budgets taken
-    # from it would mislead
-    variable init {
-        sky130A libs.tech/ngspice/spinit
-        ihp-sg13g2 libs.tech/ngspice/.spiceinit
-    }
-
     # the DC points that time a point of the whole converter
     variable timing_points 5
-}
-
-# run of a sign-off command bench, from the variables that sign-off sets
-proc thimux::converter::environment {} {
-    set result {}
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR
-            process SIGNOFF_PROCESS temp SIGNOFF_TEMP vdd SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "bench: $name is not set, so this is not a sign-off run"
-        }
-        dict set result $key $::env($name)
-    }
-    foreach key {temp vdd} {
-        if {![string is double -strict [dict get $result $key]]} {
-            error "bench: SIGNOFF_[string toupper $key] is '[dict get $result $key]', not a number"
-        }
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $result $key]]} {
-            error "bench: cannot read the $key [dict get $result $key]"
-        }
-    }
-    return $result
 }
 
 # name of the bank condition that a corner run stands for
@@ -215,20 +184,6 @@ proc thimux::converter::check_code {data vdd} {
     }
 }
 
-# the run in the sign-off folder under the kit's own init
-proc thimux::converter::run_deck {table dir deck} {
-    variable init
-    set pdk [dict get $table pdk]
-    if {![dict exists $init $pdk]} {
-        error "converter: no ngspice init known for $pdk"
-    }
-    set path [file join [thimux::kit::root] $pdk [dict get $init $pdk]]
-    if {![file readable $path]} {
-        error "converter: cannot read $path"
-    }
-    return [thimux::spice::run $table $dir $deck $path]
-}
-
 namespace eval thimux::cli {}
 
 proc thimux::cli::cmd_idd {spec arguments} {
@@ -238,12 +193,12 @@ proc thimux::cli::cmd_idd {spec arguments} {
     set curves [read_dict [dict get $options curves]]
     set table [thimux::kit::table [dict get $spec kit]]
     if {[catch {
-        set run [thimux::converter::environment]
+        set run [thimux::transitions::signoff_run]
         set name [thimux::converter::condition_name $spec $run]
         set point [thimux::converter::mid_scale $bank $name]
         set count [thimux::converter::supply_count [thimux::curves::condition $curves $name] $bank [dict get $point vin]]
         set deck [thimux::converter::idd_deck $run [dict get $point codes] [dict get $point vin]]
-        set log [thimux::converter::run_deck $table [dict get $run dir] $deck]
+        set log [thimux::spice::run $table [dict get $run dir] $deck]
         set data [thimux::spice::read_data [file join [dict get $run dir] idd.data]]
         thimux::converter::check_code $data [dict get $run vdd]
         set usage [thimux::converter::usage $log]
@@ -423,7 +378,7 @@ proc thimux::cli::cmd_load {spec arguments} {
     set curves [read_dict [dict get $options curves]]
     set table [thimux::kit::table [dict get $spec kit]]
     if {[catch {
-        set run [thimux::converter::environment]
+        set run [thimux::transitions::signoff_run]
         set name [thimux::converter::condition_name $spec $run]
         set prepared [thimux::curves::prepare [thimux::curves::condition $curves $name]]
         set points [thimux::converter::load_points $bank $name]
@@ -431,9 +386,9 @@ proc thimux::cli::cmd_load {spec arguments} {
         set dir [dict get $run dir]
         set gate_sources {vin_nand_low vin_nand_high vin_nor_low vin_nor_high}
 
-        set log [thimux::converter::run_deck $table [file join $dir gates] [thimux::converter::gate_deck $table $run $points]]
+        set log [thimux::spice::run $table [file join $dir gates] [thimux::converter::gate_deck $table $run $points]]
         set gates [thimux::converter::read_loads $log $points $gate_sources]
-        set log [thimux::converter::run_deck $table [file join $dir converter] [thimux::converter::cvin_deck $run $codes $points]]
+        set log [thimux::spice::run $table [file join $dir converter] [thimux::converter::cvin_deck $run $codes $points]]
         set loads [thimux::converter::read_loads $log $points vin]
         set wire [thimux::converter::wiring [dict get $run netlist] vin]
     } message]} {
@@ -593,14 +548,14 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
     set text [read_file [dict get $options values]]
     set table [thimux::kit::table [dict get $spec kit]]
     if {[catch {
-        set run [thimux::converter::environment]
+        set run [thimux::transitions::signoff_run]
         set name [thimux::converter::condition_name $spec $run]
         set outputs [thimux::netlist::bank_outputs $bank]
         set transitions [thimux::converter::slice_transitions $text [dict get $run process] $outputs]
         set windows [thimux::converter::check_windows $transitions]
         set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
         set deck [thimux::converter::check_deck $run $codes $transitions $windows]
-        set log [thimux::converter::run_deck $table [dict get $run dir] $deck]
+        set log [thimux::spice::run $table [dict get $run dir] $deck]
         set rows [thimux::converter::check_compare [dict get $run dir] $transitions $windows [dict get $run vdd]]
     } message]} {
         fail $message

@@ -52,14 +52,14 @@ proc thimux::spice::deck {title table corner temp body commands} {
 # Runs ngspice in batch mode on the deck in its own folder and returns the
 # log. Old data files are removed first so that a reader never picks up the
 # results of an earlier run.
-proc thimux::spice::run {table dir deck {init {}}} {
-    return [lindex [run_all $table [list $dir $deck] 1 $init] 0]
+proc thimux::spice::run {table dir deck} {
+    return [lindex [run_all $table [list $dir $deck] 1] 0]
 }
 
 # Runs several decks, at most jobs at a time, and returns their logs in the
 # order given. Once a run fails no new one starts, and the first failure is
 # raised after the runs already started have ended.
-proc thimux::spice::run_all {table runs jobs {init {}}} {
+proc thimux::spice::run_all {table runs jobs} {
     variable program
     variable pending
     variable running
@@ -78,7 +78,7 @@ proc thimux::spice::run_all {table runs jobs {init {}}} {
     }
     set prepared {}
     foreach {dir deck} $runs {
-        lappend prepared [prepare $table $dir $deck $init]
+        lappend prepared [prepare $table $dir $deck]
     }
 
     set pending $prepared
@@ -116,7 +116,7 @@ proc thimux::spice::run_all {table runs jobs {init {}}} {
 }
 
 # deck file and init file in a clean folder
-proc thimux::spice::prepare {table dir deck {init {}}} {
+proc thimux::spice::prepare {table dir deck} {
     variable spiceinit
 
     set control ""
@@ -136,10 +136,8 @@ proc thimux::spice::prepare {table dir deck {init {}}} {
 
     set environment [dict create OMP_NUM_THREADS 1]
     set pdk [dict get $table pdk]
-    if {$init eq "" && [dict exists $spiceinit $pdk]} {
+    if {[dict exists $spiceinit $pdk]} {
         set init [file join [thimux::kit::root] $pdk [dict get $spiceinit $pdk]]
-    }
-    if {$init ne ""} {
         if {![file readable $init]} {
             error "spice: run $dir: cannot read $init"
         }

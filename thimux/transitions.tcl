@@ -384,6 +384,13 @@ proc thimux::transitions::signoff_run {} {
     if {![file isdirectory [dict get $run dir]]} {
         error "transitions: SIGNOFF_DIR '[dict get $run dir]' is not a folder"
     }
+
+    # Sign-off points ngspice at its own init, whose compatibility mode draws
+    # the kit's mismatch as sign-off does and runs about six times slower
+    # than a plain init, so a run without it would mislead on both.
+    if {![info exists ::env(SPICE_USERINIT_DIR)] || ![file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "transitions: SPICE_USERINIT_DIR holds no .spiceinit of sign-off"
+    }
     return $run
 }
 
