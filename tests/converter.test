@@ -378,24 +378,32 @@ test converter-compare-column {a window without a candidate's column fails} -bod
     thimux::converter::check_compare $dir $window_transitions $window_spans 1.8
 } -returnCodes error -result {converter: window 1 has no column v(xdut.xslice1_cand1)}
 
-# transistors at the top
+# transistors of one cell
 
-# Extraction writes the kit's model names (sky130_fd_pr__nfet_01v8), where
-# the \m in the pattern of device_count finds no word start after the
-# underscore.
+# extraction writes the kit's model names (sky130_fd_pr__nfet_01v8)
 test converter-devices-flat {a flat extracted netlist counts its transistors} -body {
-    thimux::converter::device_count [file join $cases flat.spice]
+    thimux::converter::device_count [file join $cases flat.spice] tflash3
 } -result 4
 
 test converter-devices-words {model names that stand as words are counted} -body {
     set path [write_text [file join [helpers::run_dir converter devices] words.spice] \
         ".subckt tflash3 vin vdd vss\nM0 a vin vss vss nfet w=1 l=0.15\nx1 a vin vdd vdd pfet w=1 l=0.15\nC0 vin a 1e-16\n.ends tflash3\n"]
-    thimux::converter::device_count $path
+    thimux::converter::device_count $path tflash3
 } -result 2
 
-test converter-devices-hierarchical {a hierarchical netlist has none at the top} -body {
-    thimux::converter::device_count [file join $cases hierarchical.spice]
+test converter-devices-other-cell {transistors of other subcircuits are not counted} -body {
+    set path [write_text [file join [helpers::run_dir converter devices] two.spice] \
+        ".subckt inner a b\nM0 a b 0 0 nfet w=1 l=0.15\n.ends inner\n.subckt tflash3 vin vdd vss\nx1 vin vdd inner\nM1 vin vdd vss vss pfet w=1 l=0.15\n.ends tflash3\n"]
+    thimux::converter::device_count $path tflash3
+} -result 1
+
+test converter-devices-hierarchical {a cell that only places others has none} -body {
+    thimux::converter::device_count [file join $cases hierarchical.spice] tblk_a1b1
 } -result 0
+
+test converter-devices-missing {a netlist without the cell fails} -body {
+    thimux::converter::device_count [file join $cases flat.spice] tslice4
+} -returnCodes error -result "converter: [file join $cases flat.spice] holds no subcircuit tslice4"
 
 # command line, with a stand-in ngspice first on the path
 

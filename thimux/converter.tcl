@@ -156,16 +156,27 @@ proc thimux::converter::usage {log} {
     return [dict create op_s $before point_ms [expr {1000.0 * ($after - $before) / $points}] memory_mb $peak]
 }
 
-# transistors at the top of a flat netlist
-proc thimux::converter::device_count {netlist} {
+# Transistors inside the subcircuit of one cell, which holds them all once
+# the cell is extracted flat and none where it only places other cells.
+proc thimux::converter::device_count {netlist cell} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
+    set inside 0
+    set found 0
     set mos 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*[mx]\S*\s.*(?:\m|_)(nfet|pfet|nmos|pmos)} $line]} {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            incr found $inside
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*[mx]\S*\s.*(?:\m|_)(nfet|pfet|nmos|pmos)} $line]} {
             incr mos
         }
+    }
+    if {!$found} {
+        error "converter: $netlist holds no subcircuit $cell"
     }
     return $mos
 }
@@ -202,7 +213,7 @@ proc thimux::cli::cmd_idd {spec arguments} {
         set data [thimux::spice::read_data [file join [dict get $run dir] idd.data]]
         thimux::converter::check_code $data [dict get $run vdd]
         set usage [thimux::converter::usage $log]
-        set transistors [thimux::converter::device_count [dict get $run netlist]]
+        set transistors [thimux::converter::device_count [dict get $run netlist] tflash3]
     } message]} {
         fail $message
     }
@@ -217,7 +228,7 @@ proc thimux::cli::cmd_idd {spec arguments} {
     if {$transistors > 0} {
         puts "transistors = $transistors"
     } else {
-        puts "no transistors at the top of the netlist, which is not flat"
+        puts "no transistors in tflash3 itself, which places its slices"
     }
 }
 
