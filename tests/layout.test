@@ -364,12 +364,12 @@ test layout-tmux8-anchors {the column anchors are distinct and at least one site
 } -result {{d0 d1 d2 d3 d4 d5 d6 d7} {}}
 
 test layout-tmux8-tracks-short {two met3 tracks cannot carry the mux nets and fail} -setup {
-    set saved $thimux::layout::rules
-    dict set thimux::layout::rules sky130 tracks {0.40 1.03}
+    set saved $thimux::kit::cache
+    dict set thimux::kit::cache sky130 layout tracks {0.40 1.03}
 } -body {
     thimux::layout::tmux8 $table $macros
 } -cleanup {
-    set thimux::layout::rules $saved
+    set thimux::kit::cache $saved
 } -returnCodes error -result {layout tmux8: no assignment of met3 tracks clears every net}
 
 # tslice

@@ -2,7 +2,8 @@ namespace eval thimux::kit {
     namespace export names table pins devices macro corner_lib
     variable cache {}
 
-    # pdk-relative paths and the facts that the views do not carry
+    # pdk-relative paths, the facts that the views do not carry and the
+    # layout rules (drawn sizes and spacings in um)
     variable tables {
         sky130 {
             pdk      sky130A
@@ -36,6 +37,30 @@ namespace eval thimux::kit {
             site           0.46
             tap_distance   15.0
             vdd_low        1.62
+            layout {
+                layers  {li1 locali mcon viali met1 metal1 via1 m2contact met2 metal2 via2 m3contact met3 metal3}
+                space   {li1 0.17 met1 0.14 met2 0.14 met3 0.30}
+                cut     {mcon 0.17 via1 0.26 via2 0.28}
+                pad     {mcon {met1 {0.29 0.29}} via1 {met1 {0.32 0.32} met2 {0.32 0.32}}
+                         via2 {met2 {0.37 0.37} met3 {0.33 0.33}}}
+                strap   {met1 0.29 met2 0.20 met3 0.33}
+                rail    {met1 0.48}
+                grid    0.005
+                units   100
+                gate_group  5
+                y_vin   1.20
+                y_blk   1.90
+                y_out   0.60
+                tracks  {0.40 1.03 1.66 2.29}
+                y_track 1.36
+                jog     0.50
+                power   {column 2.90 stitch 0.69}
+                wide    {met3 3.00}
+                label   0.3
+                access_step 0.05
+                mux_entry   0.3
+                trim_entry  0.5
+            }
         }
         sg13g2 {
             pdk      ihp-sg13g2

@@ -5,7 +5,9 @@ namespace eval thimux {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {spec kit spice curves codes fit model predict bank netlist layout} {
+foreach part {spec kit spice curves codes fit model predict bank netlist
+              layout/draw layout/lef layout/tracks layout/magic
+              layout/tblk layout/tmux8 layout/tslice layout/command} {
     source [file join $thimux::home $part.tcl]
 }
 unset part
