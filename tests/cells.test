@@ -134,6 +134,19 @@ test cells-cli-match {a configuration that lists every cell of the bank passes} 
     run_cells cells_bank.dict cells_full.toml
 } -match glob -result {0 {*lists the 10 cells of the bank}}
 
+test cells-cli-bank {a configuration that lists every cell of a whole bank, tflash3 included, passes} -body {
+    run_cells bank_full.dict cells_bank_full.toml
+} -match glob -result {0 {*lists the 26 cells of the bank}}
+
+test cells-cli-converter {a configuration of every slice without tflash3 fails and names it} -body {
+    run_cells bank_full.dict cells_bank_no_tflash3.toml
+} -match glob -result {1 {*not listed: tflash3}}
+
+test cells-cli-slice {a configuration of output 4's slice alone fails against a whole bank} -body {
+    lassign [run_cells bank_full.dict cells_full.toml] status message
+    list $status [string match {*not listed: tblk_a0b5, *tslice7, tflash3*} $message]
+} -result {1 1}
+
 test cells-cli-short {a configuration one cell short exits non-zero and names the cell} -body {
     lassign [run_cells cells_bank.dict cells_short.toml] status message
     list $status [string match {*not listed: tblk_a2b1*} $message]

@@ -49,3 +49,8 @@ proc ::helpers::read_text {path} {
     close $channel
     return $text
 }
+
+proc ::helpers::read_dict {name} {
+    variable cases
+    return [read_text [file join $cases $name]]
+}

@@ -469,6 +469,196 @@ test layout-slice-24 {a bank with a gate limit of 24 gives blocks of 24 slots an
     list [dict size $drawings] $widths [format %.2f [dict get $slice width]] $wide [unlabelled_ports $slice]
 } -result {10 59.340 61.40 {} {}}
 
+# tflash3
+
+proc converter {} {
+    global table drawn
+    if {![info exists drawn(converter)]} {
+        set drawn(converter) [thimux::layout::converter $table [helpers::read_dict bank_full.dict] 3]
+    }
+    return $drawn(converter)
+}
+
+proc flash {} {
+    dict get [converter] tflash3
+}
+
+# painted shapes of one net and layer in a drawing's own cell
+proc painted {drawing layer net} {
+    set rects {}
+    foreach shape [dict get $drawing shapes] {
+        lassign $shape shape_layer shape_net rect
+        if {$shape_layer eq $layer && $shape_net eq $net} {
+            lappend rects $rect
+        }
+    }
+    set own [lmap item [dict get $drawing paint] {lindex $item 1}]
+    return [lmap rect $rects {expr {$rect in $own ? $rect : [continue]}}]
+}
+
+# net of the met1 rail on a slice edge, y at 0 or at the slice height
+proc rail_net {slice y} {
+    foreach shape [dict get $slice shapes] {
+        lassign $shape layer net rect
+        lassign $rect x0 y0 x1 y1
+        if {$layer eq "met1" && $y0 < $y && $y1 > $y && $x1 - $x0 > [dict get $slice width] / 2.0} {
+            return $net
+        }
+    }
+    return {}
+}
+
+test layout-converter-cells {the converter holds every cell of the bank, tflash3 last} -body {
+    set cells [thimux::netlist::bank_cells [helpers::read_dict bank_full.dict] 3]
+    list [expr {[dict keys [converter]] eq $cells}] [llength $cells] [lindex $cells end]
+} -result {1 26 tflash3}
+
+test layout-tflash3-instances {the slices are placed as xslice1 to xslice7} -body {
+    lmap instance [dict get [flash] instances] {lrange $instance 0 1}
+} -result {{xslice1 tslice1} {xslice2 tslice2} {xslice3 tslice3} {xslice4 tslice4} {xslice5 tslice5} {xslice6 tslice6} {xslice7 tslice7}}
+
+test layout-tflash3-positions {every slice position is distinct and inside the outline} -body {
+    set drawing [flash]
+    set width [dict get [converter] tslice1 width]
+    set height [dict get [converter] tslice1 height]
+    set wrong {}
+    set corners {}
+    foreach instance [dict get $drawing instances] {
+        lassign $instance id cell x y
+        lappend corners [format "%.3f %.3f" $x $y]
+        if {$x < 0 || $y < 0 || $x + $width > [dict get $drawing width] + 1e-6 || $y + $height > [dict get $drawing height] + 1e-6} {
+            lappend wrong $id
+        }
+    }
+    foreach a [dict get $drawing instances] {
+        foreach b [dict get $drawing instances] {
+            if {[lindex $a 0] eq [lindex $b 0]} continue
+            lassign $a - - ax ay
+            lassign $b - - bx by
+            if {$ax < $bx + $width - 1e-6 && $bx < $ax + $width - 1e-6 && $ay < $by + $height - 1e-6 && $by < $ay + $height - 1e-6} {
+                lappend wrong "[lindex $a 0] overlaps [lindex $b 0]"
+            }
+        }
+    }
+    list [llength [lsort -unique $corners]] $wrong
+} -result {7 {}}
+
+test layout-tflash3-rails {slices that abut in a column share the net of their rail} -body {
+    set drawing [flash]
+    set height [dict get [converter] tslice1 height]
+    set edges {}
+    foreach instance [dict get $drawing instances] {
+        lassign $instance id cell x y orient
+        set slice [dict get [converter] $cell]
+        set bottom [rail_net $slice 0]
+        set top [rail_net $slice $height]
+        if {$orient eq "v"} {
+            lassign [list $top $bottom] bottom top
+        }
+        dict set edges [format %.3f $x] [format %.3f $y] [list $bottom $top]
+    }
+    set pairs {}
+    dict for {x column} $edges {
+        set ys [lsort -real [dict keys $column]]
+        foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+            lappend pairs [list [lindex [dict get $column $low] 1] [lindex [dict get $column $high] 0] \
+                [expr {abs($high - $low - $height) < 1e-6}]]
+        }
+    }
+    set pairs
+} -result {{vdd vdd 1} {vss vss 1} {vdd vdd 1} {vdd vdd 1} {vss vss 1}}
+
+test layout-tflash3-ports {the ports are those of the netlist, each labelled} -body {
+    set drawing [flash]
+    list [expr {[dict get $drawing ports] eq [thimux::netlist::tflash3_ports 7]}] [unlabelled_ports $drawing]
+} -result {1 {}}
+
+test layout-tflash3-labels {every trim and therm label lies on metal of its net painted in the top cell} -body {
+    set drawing [flash]
+    set wrong {}
+    foreach port [dict get $drawing ports] {
+        if {![string match trim* $port] && ![string match therm* $port]} continue
+        lassign [labelled $drawing $port] layer rect
+        if {![thimux::layout::inside $rect [painted $drawing $layer $port]]} {
+            lappend wrong $port
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-tflash3-trim-edge {every trim label lies on the left edge} -body {
+    set drawing [flash]
+    set edges {}
+    foreach port [dict get $drawing ports] {
+        if {[string match trim* $port]} {
+            lappend edges [expr {[lindex [labelled $drawing $port] 1 0] == 0}]
+        }
+    }
+    list [llength $edges] [lsort -unique $edges]
+} -result {21 1}
+
+test layout-tflash3-vin {vin reaches every block row of every slice through a via1 on a trunk} -body {
+    set drawing [flash]
+    set count 0
+    foreach item [dict get $drawing paint] {
+        lassign $item layer rect
+        if {$layer eq "via1"} {
+            incr count
+        }
+    }
+    list $count [lindex [labelled $drawing vin] 0]
+} -result {56 met2}
+
+test layout-tflash3-supply {every supply column of every slice has a via4 stack of its own net} -body {
+    set drawing [flash]
+    set height [dict get [converter] tslice1 height]
+    set missing {}
+    foreach instance [dict get $drawing instances] {
+        lassign $instance id cell x y orient
+        foreach net {vdd vss} {
+            set column [thimux::layout::transform [dict get [converter] $cell anchors columns $net] $x $y $orient $height]
+            set column [lmap value $column {thimux::layout::snap sky130 $value}]
+            set found 0
+            foreach via [painted $drawing via4 $net] {
+                if {[thimux::layout::gap $via $column] == 0 && [thimux::layout::inside $via [list $column]]} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                lappend missing "$id $net"
+            }
+        }
+    }
+    list $missing [lindex [labelled $drawing vdd] 0] [lindex [labelled $drawing vss] 0]
+} -result {{} met5 met5}
+
+test layout-tflash3-report {the outline report gives the size, the area and the fill share} -body {
+    thimux::layout::outline_report $table [converter] tflash3
+} -match regexp -result {^tflash3: [0-9.]+ um by [0-9.]+ um, [0-9.]+ um2, fill [0-9.]+%$}
+
+test layout-tflash3-missing {slices without output 5 fail and name it} -body {
+    set slices [dict create 1 {} 2 {} 3 {} 4 {} 6 {} 7 {}]
+    thimux::layout::tflash3 $table $slices
+} -returnCodes error -result {layout: tflash3 needs the slices of outputs 1 to 7, output 5 is missing}
+
+test layout-tflash3-extra {a slice of an eighth output fails} -body {
+    set slices [dict create 1 {} 2 {} 3 {} 4 {} 5 {} 6 {} 7 {} 8 {}]
+    thimux::layout::tflash3 $table $slices
+} -returnCodes error -result {layout: tflash3 takes the slices of outputs 1 to 7, got 1, 2, 3, 4, 5, 6, 7, 8}
+
+test layout-converter-garbled {a bank whose candidate has no nor fails before anything is drawn} -body {
+    thimux::layout::converter $table [helpers::read_dict bank_garbled.dict] 3
+} -returnCodes error -result {netlist: a candidate of output 3 has no 'nor'}
+
+test layout-converter-slots {a block that two outputs need at different gate limits fails} -body {
+    set bank [dict create kit sky130 outputs [dict create \
+        1 [dict create gates_max 12 candidates [lmap {code nand nor} {0 0 1 1 1 4 2 1 3 3 1 2 4 1 1 5 2 1 6 3 1 7 1 0} {
+            dict create code $code nand $nand nor $nor}]] \
+        2 [dict create gates_max 24 candidates [lmap {code nand nor} {0 0 1 1 1 10 2 1 8 3 1 2 4 1 1 5 2 1 6 3 1 7 1 0} {
+            dict create code $code nand $nand nor $nor}]]]]
+    thimux::layout::converter $table $bank 3
+} -returnCodes error -result {layout: tblk_a0b1 is needed with 12 gate slots and with 24 (output 2)}
+
 # magic script
 
 test layout-magic-label-quoting {a label with brackets is one quoted word of its line} -body {

@@ -38,12 +38,14 @@ namespace eval thimux::kit {
             tap_distance   15.0
             vdd_low        1.62
             layout {
-                layers  {li1 locali mcon viali met1 metal1 via1 m2contact met2 metal2 via2 m3contact met3 metal3}
-                space   {li1 0.17 met1 0.14 met2 0.14 met3 0.30}
-                cut     {mcon 0.17 via1 0.26 via2 0.28}
+                layers  {li1 locali mcon viali met1 metal1 via1 m2contact met2 metal2 via2 m3contact met3 metal3
+                         via3 via3 met4 metal4 via4 via4 met5 metal5}
+                space   {li1 0.17 met1 0.14 met2 0.14 met3 0.30 met4 0.30 met5 1.60}
+                cut     {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
                 pad     {mcon {met1 {0.29 0.29}} via1 {met1 {0.32 0.32} met2 {0.32 0.32}}
-                         via2 {met2 {0.37 0.37} met3 {0.33 0.33}}}
-                strap   {met1 0.29 met2 0.20 met3 0.33}
+                         via2 {met2 {0.37 0.37} met3 {0.33 0.33}} via3 {met3 {0.38 0.33} met4 {0.33 0.33}}}
+                enclosure {via3 0.06 via4 0.12}
+                strap   {met1 0.29 met2 0.20 met3 0.33 met4 0.33}
                 rail    {met1 0.48}
                 grid    0.005
                 units   100
@@ -60,6 +62,17 @@ namespace eval thimux::kit {
                 access_step 0.05
                 mux_entry   0.3
                 trim_entry  0.5
+                converter {
+                    positions 4
+                    channel   0.60
+                    gap       1.40
+                    margin    1.00
+                    join      0.55
+                    trunk     15.00
+                    bus       8.00
+                    stub      0.30
+                    piece     1.20
+                }
             }
         }
         sg13g2 {

@@ -260,7 +260,7 @@ proc thimux::netlist::compare_cells {listed built} {
 proc thimux::cli::cmd_cells {spec arguments} {
     set options [options $arguments {bank config}]
     require $options {bank config}
-    set built [thimux::netlist::slice_cells [read_dict [dict get $options bank]] [dict get $spec slice]]
+    set built [thimux::netlist::bank_cells [read_dict [dict get $options bank]] [dict get $spec bits]]
     set listed [thimux::netlist::config_cells [read_file [dict get $options config]]]
     set problems [thimux::netlist::compare_cells $listed $built]
     if {[llength $problems]} {

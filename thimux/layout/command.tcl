@@ -8,7 +8,7 @@ proc thimux::cli::cmd_layout {spec arguments} {
     if {[dict get $table magicrc] eq "" || ![file readable [dict get $table magicrc]]} {
         fail "kit [dict get $spec kit] has no Magic set-up"
     }
-    set drawings [thimux::layout::slice $table $bank [dict get $spec slice]]
+    set drawings [thimux::layout::converter $table $bank [dict get $spec bits]]
 
     # fresh folders, since Magic would load a stale cell of the same name
     set magic [file normalize [dict get $options magic]]
@@ -43,4 +43,7 @@ proc thimux::cli::cmd_layout {spec arguments} {
         }
     }
     puts "[dict size $drawings] cells in $gds"
+    if {[dict exists $drawings tflash3]} {
+        puts [thimux::layout::outline_report $table $drawings tflash3]
+    }
 }

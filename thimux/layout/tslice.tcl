@@ -174,25 +174,71 @@ proc thimux::layout::tslice {table macros output blocks mux} {
     return $drawing
 }
 
-# Every cell of one output's slice, as drawings. Every block of the slice
-# takes as many gate slots as the output's gate limit.
-proc thimux::layout::slice {table bank output} {
+proc thimux::layout::kit_macros {table} {
     set cells [concat [dict values [dict get $table cells]] [dict values [dict get $table fills]]]
-    set macros [lef $table [lsearch -all -inline -not $cells {}]]
+    return [lef $table [lsearch -all -inline -not $cells {}]]
+}
+
+# Slice of one output, with the blocks that the drawings do not hold yet
+# added to them. Every block of the slice takes as many gate slots as the
+# output's gate limit, so a block that two outputs share must find the same
+# limit in both.
+proc thimux::layout::add_slice {table macros bank output mux drawingsVar} {
+    upvar 1 $drawingsVar drawings
     set composition [thimux::netlist::slice_blocks $bank $output]
     if {![dict exists $bank outputs $output gates_max]} {
         error "layout: output $output of the bank has no gate limit"
     }
     set slots [dict get $bank outputs $output gates_max]
     set blocks {}
-    set drawings {}
     foreach block $composition {
-        set drawing [tblk $table $macros {*}$block $slots]
+        set name [thimux::netlist::tblk_name {*}$block]
+        if {[dict exists $drawings $name]} {
+            set drawing [dict get $drawings $name]
+            if {[dict get $drawing slots] != $slots} {
+                error "layout: $name is needed with [dict get $drawing slots] gate slots and with $slots (output $output)"
+            }
+        } else {
+            set drawing [tblk $table $macros {*}$block $slots]
+            dict set drawing slots $slots
+            dict set drawings $name $drawing
+        }
         lappend blocks $drawing
-        dict set drawings [dict get $drawing name] $drawing
     }
+    return [tslice $table $macros $output $blocks $mux]
+}
+
+# every cell of one output's slice, as drawings
+proc thimux::layout::slice {table bank output} {
+    set macros [kit_macros $table]
     set mux [tmux8 $table $macros]
+    set drawings {}
+    set slice [add_slice $table $macros $bank $output $mux drawings]
     dict set drawings tmux8 $mux
-    dict set drawings [thimux::netlist::tslice_name $output] [tslice $table $macros $output $blocks $mux]
+    dict set drawings [thimux::netlist::tslice_name $output] $slice
+    return $drawings
+}
+
+# Every cell that the bank asks for, leaves first: the blocks, the mux, the
+# slices and, once the bank holds every output, tflash3.
+proc thimux::layout::converter {table bank bits} {
+    set cells [thimux::netlist::bank_cells $bank $bits]
+    set macros [kit_macros $table]
+    set mux [tmux8 $table $macros]
+    set drawings {}
+    set slices {}
+    foreach output [thimux::netlist::bank_outputs $bank] {
+        dict set slices $output [add_slice $table $macros $bank $output $mux drawings]
+    }
+    dict set drawings tmux8 $mux
+    dict for {output slice} $slices {
+        dict set drawings [dict get $slice name] $slice
+    }
+    if {"tflash3" in $cells} {
+        dict set drawings tflash3 [tflash3 $table $slices]
+    }
+    if {[lsort [dict keys $drawings]] ne [lsort $cells]} {
+        error "layout: drew [join [dict keys $drawings] {, }] for the cells [join $cells {, }]"
+    }
     return $drawings
 }
