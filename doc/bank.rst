@@ -6,9 +6,8 @@ ordered by switching point, and a 3-bit trim code that selects one of them
 (code 0 is the lowest). ``thimux bank`` chooses the compositions of all
 seven banks from the current-balance curves at the fifteen corner and
 temperature conditions and from the per-gate mismatch measured at tt 27 C.
-The netlist writer builds exactly this bank (``tslice1`` to ``tslice7`` and
-``tflash3``), and the layout draws the slice of the output that the spec
-names.
+The netlist writer and the layout build exactly this bank (``tslice1`` to
+``tslice7`` and ``tflash3``).
 
 Inputs
 ------

@@ -2,10 +2,11 @@ Slice of one output
 ===================
 
 A slice holds the eight candidate threshold blocks of one converter output and
-the 8:1 trim mux that selects one of them. Thimux writes the netlists of all
-seven slices and of tflash3 from the bank (Trim bank reference), and the
-Magic layout of the slice that the spec file names. This page describes the
-SKY130 slice of output 4, the only one laid out so far (``tslice4``).
+the 8:1 trim mux that selects one of them. Thimux writes the netlists and the
+Magic layout of every cell of the bank (Trim bank reference): the blocks, the
+mux, the seven slices and tflash3. This page describes the SKY130 cells, with
+the slice of output 4 (``tslice4``) as the example and the one that the slice
+bench measures.
 
 Cells
 -----
@@ -24,7 +25,7 @@ Cells
 
 ``tflash3``
   The seven slices on one vin, slice N driving ``therm[N-1]`` from
-  ``trim(N-1)[2:0]`` (netlist only so far).
+  ``trim(N-1)[2:0]``.
 
 .. list-table:: Ports of tblk_aAbB
    :header-rows: 1
@@ -80,6 +81,25 @@ Cells
    * - out
      - out
      - thermometer bit of the output
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+.. list-table:: Ports of tflash3
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - in
+     - analog input, on every slice
+   * - trim0[2:0] to trim6[2:0]
+     - in
+     - trim code of outputs 1 to 7, bit 0 least significant
+   * - therm[6:0]
+     - out
+     - thermometer code, therm[N-1] from the slice of output N
    * - vdd, vss
      - supply
      - 1.8 V
@@ -322,6 +342,201 @@ A slice of 24-slot blocks was drawn once from a bank case of its own
 DRC, LVS and extraction in ``signoff run`` on a copy of the configuration
 that listed its cells. The slice is 61.40 um by 24.48 um, against 32.88 um by
 24.48 um for 12 slots.
+
+Converter
+~~~~~~~~~
+
+tflash3 places the seven slices whole in two columns of four positions.
+Outputs 1 to 4 fill the left column from the bottom and outputs 5 to 7 the
+right one, whose top position stays empty. The slices of a column abut, and
+those in the second and fourth positions are flipped. A slice has vss on its
+bottom rail and vdd on its top rail, so the flip puts rails of one net
+against each other at every boundary, vdd between the first and second
+positions and vss between the second and third.
+
+.. list-table:: Slice positions in tflash3 (lower left corner of the slice's outline)
+   :header-rows: 1
+
+   * - instance
+     - column
+     - x (um)
+     - y (um)
+     - flipped
+   * - xslice1
+     - left
+     - 0.60
+     - 1.00
+     - no
+   * - xslice2
+     - left
+     - 0.60
+     - 25.48
+     - yes
+   * - xslice3
+     - left
+     - 0.60
+     - 49.96
+     - no
+   * - xslice4
+     - left
+     - 0.60
+     - 74.44
+     - yes
+   * - xslice5
+     - right
+     - 34.88
+     - 1.00
+     - no
+   * - xslice6
+     - right
+     - 34.88
+     - 25.48
+     - yes
+   * - xslice7
+     - right
+     - 34.88
+     - 49.96
+     - no
+
+Seven slices of 32.88 um by 24.48 um fit two columns of four or three
+columns of three. Two columns give an outline of 67.76 um by 99.16 um, a
+ratio of 1.46, with one empty position, and the trim lines of the right
+column cross one column of slices. Three columns would give 102.04 um by
+74.68 um, a ratio of 1.37, but 13 % more area, two empty positions and trim
+lines that cross two columns. Two columns were chosen for the smaller area
+and the shorter trim lines.
+
+The trim lines enter at the left edge. Those of the left column run on met3
+straight into the slice's own trim tracks. Those of the right column run on
+met4 across the left column, which holds no met4 at those heights, drop
+through a via3 in the 1.40 um gap between the columns and continue on met3
+into the slice. Each trim line is labelled at the left edge and each therm
+bit on its slice's output pad, both on metal painted in the top cell.
+
+vin runs on a met2 trunk 0.30 um left of each column, and a via1 and a met1
+stub reach the vin strap of every block row, 56 in all. A met2 line 0.45 um
+above the bottom edge joins the two trunks, and the left trunk carries the
+vin label.
+
+The slice instances are named ``xslice1`` to ``xslice7`` as in the netlist,
+and the nets that a slice labels keep their names below it. ``signoff
+extract`` writes a flat netlist, in which net n of instance xsliceN is named
+``xsliceN_n``. Candidate 5 of output 3 is therefore ``xslice3_cand5``, and a
+bench that instantiates the extracted converter as ``xdut`` probes it as
+``v(xdut.xslice3_cand5)``. The block outputs are ``xsliceN_blk0`` to
+``xsliceN_blk7``.
+
+The extracted tflash3 holds 2,128 transistors, the sum of its slices (264 in
+``tslice4``, 352 in ``tslice2``, the largest), and 5,354 capacitors. DRC,
+LVS and extraction of all 26 cells of the bank take about 16 s in
+``signoff run -j 4``.
+
+``thimux layout`` prints the outline and the share of it that no kit cell
+other than fill covers, summed over the drawn instances.
+
+.. list-table:: Outline of tflash3
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - outline
+     - 67.76 um by 99.16 um
+   * - area
+     - 6719.1 um2
+   * - kit cells other than fill
+     - 2189.6 um2
+   * - share taken by fill
+     - 67.4 %
+
+Most of the fill lies in the blocks, whose 12 slots hold 1 to 12 gates, so
+fill takes 61 % of the slices themselves. The empty position adds 12.0 % of
+the outline and the vin channel, the gap between the columns and the bottom
+margin 4.2 %.
+
+Converter supply
+~~~~~~~~~~~~~~~~
+
+vdd is fed from a met5 bus 16 um high along the top edge and vss from one
+along the bottom edge, and each bus is the port of its net. From each bus a
+met5 trunk 15 um wide runs over every slice column of its net, the vdd trunk
+over the slices' vdd columns at their left edge and the vss trunk over their
+vss columns at their right edge. A trunk stops 1.60 um, the met5 spacing,
+short of the other net's bus, so the two nets never cross. Over each slice's
+met3 supply column a met4 strip of the column's width is joined to the
+column by a via3 array and to the trunk by a via4 array. In the left column
+the strips keep 0.30 um clear of the met4 trim lines of the right column.
+
+The straps are sized from a hand calculation of the static drop from the
+port to the slices' met3 supply columns, with the input at mid-scale, at tt.
+The design current is 4 mA for the converter, spread evenly over the seven
+slices (0.571 mA a slice), until the idd bench measures it. Each bus is
+taken to be fed at the end that gives the larger drop, the current of a
+trunk to leave its bus at the trunk's far edge, and the current of a slice
+to leave its trunk at the far end of the slice's via arrays. A conductor of
+width w and sheet resistance R that feeds loads I at distances d then drops
+R / w × sum(I × d) at its far end. The resistances are the typical values of
+the extraction section of the PDK's Magic technology file
+(``libs.tech/magic/sky130A.tech`` in ``sky130A``), 29 milliohms per square
+for met5 and 3410 and 380 milliohms a cut for via3 and via4. The cuts of
+each array are counted in the GDS.
+
+.. list-table:: Inputs of the strap calculation
+   :header-rows: 1
+
+   * - input
+     - value
+   * - current, left column and right column
+     - 2.286 mA, 1.714 mA
+   * - met5 sheet resistance
+     - 0.029 Ohm/sq
+   * - via3, via4
+     - 3.41 Ohm, 0.38 Ohm a cut
+   * - bus
+     - 16 um high, 49.28 um from the outer edge of one trunk to that of the other
+   * - trunk
+     - 15 um wide
+   * - trunk length to the far end of each slice's vias, vdd of the left column
+     - 8.96, 30.45, 57.92, 65.44 um (outputs 4 to 1)
+   * - trunk length to the far end of each slice's vias, vss of the left column
+     - 9.72, 31.21, 58.68, 65.44 um (outputs 1 to 4)
+   * - arrays of the worst slice
+     - vdd of output 1: 140 via3 and 10 via4 cuts, vss of output 4: 126 via3 and 10 via4 cuts
+
+The worst slice of each net lies at the far end of the left column, which
+carries four slices, with the bus fed at its right end. The bus then carries
+the right column's current over 15 um and the left column's over 49.28 um.
+
+.. list-table:: Largest drop across the converter straps, mid-scale, tt (mV)
+   :header-rows: 1
+
+   * - net
+     - slice
+     - bus
+     - trunk
+     - via4
+     - via3
+     - total
+   * - vdd
+     - xslice1
+     - 0.251
+     - 0.180
+     - 0.022
+     - 0.014
+     - 0.466
+   * - vss
+     - xslice4
+     - 0.251
+     - 0.182
+     - 0.022
+     - 0.015
+     - 0.470
+
+Added together, the worst drops of the two nets give 0.94 mV, under 1 mV,
+although they fall on different slices. The via3 and via4 arrays of a strip
+lie one over the other, so the strip itself is left out. The drop inside
+each slice, from its supply columns to its gates, comes on top (Supply
+network above). Neither drop has been checked by an
+extraction with wire resistance or by a simulation.
 
 Transitions after extraction
 ----------------------------

@@ -47,7 +47,7 @@ key.
    * - slice
      - integer
      - 1 to 2^bits - 1
-     - output whose slice is built
+     - output whose slice the slice report covers
    * - sweep_mv
      - number
      - 0.05 to 10.0

@@ -69,7 +69,7 @@ namespace eval thimux::kit {
                     margin    1.00
                     join      0.55
                     trunk     15.00
-                    bus       8.00
+                    bus       16.00
                     stub      0.30
                     piece     1.20
                 }

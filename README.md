@@ -7,9 +7,9 @@ What is built today:
 - the threshold model on both kits: square-law fits of the cells' devices and stacks at every corner and temperature, the paper's equation (4) and its mixed-block form, the paper's NAND-count heuristic, and the model checked against DC sweeps of every block of up to 12 gates (`doc/model.rst`);
 - the SKY130 trim bank: eight candidate blocks for each of the seven outputs, chosen on current-balance curves at fifteen conditions and on the measured per-gate mismatch, with the code search of the calibration (`doc/bank.rst`);
 - the netlists of every candidate block (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`), the seven slices (`tslice1` to `tslice7`) and `tflash3`;
-- the SKY130 slice of output 4 from the spec file through Magic layout to sign-off (`doc/slice.rst`).
+- the SKY130 layout of every cell of the bank, the seven slices and tflash3 included, through DRC, LVS and extraction in sign-off, and the slice bench on the output 4 slice (`doc/slice.rst`).
 
-The layout of the other slices and of tflash3, the calibration, the input mux and the SG13G2 cells are listed in `signoff/pending`.
+The calibration and the trim bench on tflash3, the input mux and the SG13G2 cells are listed in `signoff/pending`.
 
 ## Commands
 
@@ -44,8 +44,8 @@ Each stage reads a dict and writes one folder of `build/`:
 | mismatch | `thimux mismatch SPEC -out DIR` | per-gate spread of both currents at tt 27 C from 40 seeds, checked against DC sweeps of sampled blocks |
 | bank | `thimux bank SPEC -curves FILE -mismatch FILE -out DIR` | the eight candidates of every output and the bank report |
 | netlist | `thimux netlist SPEC -bank FILE -out DIR` | SPICE of every `tblk`, `tmux8`, `tsliceN` and `tflash3` |
-| layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and GDS of the slice that the spec names |
-| cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the cells of that slice |
+| layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and GDS of every cell of the bank, tflash3 included, and the outline and fill share of tflash3 |
+| cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the cells of the bank |
 | fit | `thimux fit SPEC -out DIR [-conditions all\|short\|typical]` | k and vt of the single devices and stacks, the fit window and every composition's current-balance point, per condition |
 | heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
 | predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
