@@ -2,7 +2,8 @@ namespace eval thimux::kit {
     namespace export names table pins devices macro corner_lib
     variable cache {}
 
-    # pdk-relative paths and the facts that the views do not carry
+    # pdk-relative paths, the facts that the views do not carry and the
+    # layout rules (drawn sizes and spacings in um)
     variable tables {
         sky130 {
             pdk      sky130A
@@ -36,6 +37,43 @@ namespace eval thimux::kit {
             site           0.46
             tap_distance   15.0
             vdd_low        1.62
+            layout {
+                layers  {li1 locali mcon viali met1 metal1 via1 m2contact met2 metal2 via2 m3contact met3 metal3
+                         via3 via3 met4 metal4 via4 via4 met5 metal5}
+                space   {li1 0.17 met1 0.14 met2 0.14 met3 0.30 met4 0.30 met5 1.60}
+                cut     {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+                pad     {mcon {met1 {0.29 0.29}} via1 {met1 {0.32 0.32} met2 {0.32 0.32}}
+                         via2 {met2 {0.37 0.37} met3 {0.33 0.33}} via3 {met3 {0.38 0.33} met4 {0.33 0.33}}}
+                enclosure {via3 0.06 via4 0.12}
+                strap   {met1 0.29 met2 0.20 met3 0.33 met4 0.33}
+                rail    {met1 0.48}
+                grid    0.005
+                units   100
+                gate_group  5
+                y_vin   1.20
+                y_blk   1.90
+                y_out   0.60
+                tracks  {0.40 1.03 1.66 2.29}
+                y_track 1.36
+                jog     0.50
+                power   {column 2.90 stitch 0.69}
+                wide    {met3 3.00}
+                label   0.3
+                access_step 0.05
+                mux_entry   0.3
+                trim_entry  0.5
+                converter {
+                    positions 4
+                    channel   0.60
+                    gap       1.40
+                    margin    1.00
+                    join      0.55
+                    trunk     15.00
+                    bus       16.00
+                    stub      0.30
+                    piece     1.20
+                }
+            }
         }
         sg13g2 {
             pdk      ihp-sg13g2
