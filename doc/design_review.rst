@@ -88,13 +88,16 @@ Findings on the plan
      - high
      - Time one extracted session first, sweep coarse over the span and fine
        near crossings, hold one run to 60 s and 2.5 GB.
-     - Extracted slice runs with sign-off's start-up lines, recorded in the
-       Slice of one output reference, section Run budget: the slice of
-       output 4 of the present bank (264 transistors, 898 DC points) takes
-       21.2 s and 270 MB alone, 20.5 to 23.3 ms a DC point inside sign-off. The
-       87-gate slice of the earlier bank took 38.4 s and 579 MB. The bank
-       stage took about 440 s of ngspice in CI (Trim bank reference). The
-       calibrate session of the whole converter is pending (see also S4).
+     - Every extracted slice and the extracted tflash3 timed alone with
+       sign-off's ngspice init (Converter reference, Run budget): a slice
+       of 264 to 352 transistors takes 24 to 62 ms a DC point, 6.5 to 15 s
+       for its bench of about 220 points, and 347 to 474 MB; tflash3 (2,128
+       transistors) takes 8.6 to 12.1 s for its operating point, 2.9 to
+       3.7 s a DC point and 1.50 GB. The SKY130 sign-off without the
+       calibration took 16.2 core-minutes. A calibrate session in the shape
+       of the slice bench would take about 42 s, and the reference gives
+       the cuts that bring it to an estimated 19 s. Pending: the timing of
+       the calibrate session itself (``tflash_sky130:spec:dnl_trim``).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies
        absorb the zap, so the printed peak is optimistic.
@@ -135,10 +138,16 @@ rerun here.
        whole converter is simulated only for settling and one nominal DC
        check. The top-level straps are sized so that the mid-scale current
        drops less than 1 mV across them.
-     - Pending: the calibrate bench, its per-stage times, the DC check of
-       the whole extracted converter and the hand calculation of the strap
-       drop. The bank of 196 gates (Trim bank reference) holds 2128
-       transistors in blocks and muxes, against the 5,432 of that deck.
+     - Every slice and tflash3 are laid out and signed off in DRC, LVS and
+       extraction. The strap drop is worked by hand in the Slice of one
+       output reference (Converter supply): 0.47 mV a net at 4 mA, and the
+       idd bench measures at most 3.87 mA (ff). ``make dccheck``: the 56
+       transitions of the whole extracted converter at tt 27 C lie within
+       0.001 mV of the slice benches' (limit 0.5 mV; Converter reference,
+       DC check of the whole converter); the extraction is
+       capacitance-only, so this run does not see the strap drop. Per-stage times of stage 1 on every slice are in the
+       Converter reference, Run budget. Pending: the calibrate bench and
+       the timing of a whole session.
    * - R9
      - Mismatch across decks. The kit draws mismatch in the order the
        netlist is expanded, so one seed gives other devices in another deck
@@ -158,11 +167,13 @@ rerun here.
      - medium
      - The vin load is taken from the extracted C(v) of the chosen bank, and
        the poly resistor and switch are sized from it.
-     - Pending: C(vin) of the extracted converter. Scaled from the extracted
-       output 4 slice (6.2 fF a gate away from its window, 1.83 pF for 87
-       gates at it), the 196-gate bank gives about 1.2 pF away from every
-       window and about 1.4 pF at 798 mV, where the 14 gates of the seven
-       a1b1 candidates switch together.
+     - ``make load``: C(vin) of the extracted tflash3 at tt 27 C (Converter
+       reference, Input load) is 1.96 pF below the span and 1.72 pF above
+       it, within 0.7 % of a count of gates and wiring, 2.80 pF at the
+       centre of code 0, 2.25 pF at the centre of code 7 and 4.45 pF at
+       730 mV, the largest sample, where shared mixed compositions switch
+       together. That leaves 1.62 kOhm for the path to vin. Pending: the
+       settle bench (``tflash_sky130:spec:settle``).
 
 Findings on the bank builder
 ----------------------------
@@ -328,20 +339,25 @@ and not rerun here.
        the kit's init, as sign-off runs it, and calibration runs slice by
        slice.
      - The 87-gate slice of the earlier bank took 38.4 s and 579 MB alone
-       (776 transistors), recorded in the Slice of one output reference, and
-       the present slice of output 4 is timed there too. Pending:
-       ``tflash_sky130:spec:dnl_trim`` and the timing of one calibrate
-       session.
+       (776 transistors). Every slice of the present bank and the whole
+       tflash3 are timed alone in the Converter reference, Run budget, and
+       calibration is planned slice by slice from those figures, with a
+       session estimated at 19 s after three cuts of the sweep plan.
+       Pending: ``tflash_sky130:spec:dnl_trim`` and the timing of one
+       calibrate session.
    * - S5
      - Projection from one slice: the extracted slice loads vin with 0.54 pF
        away from its window and 1.83 pF at 795 mV (29 fF a gate, against
        19 fF assumed), so seven slices present 5.0 to 8.2 pF, and with
        1.2 kOhm the last crossing comes after 21.0 to 24.2 ns.
      - medium
-     - None yet. The path resistance must be set from the measured C(v) of
-       the extracted converter, not from the plan's 6 pF.
-     - Pending: ``tflash_sky130:spec:settle`` and the input capacitance of
-       the extracted converter against a hand count.
+     - The path resistance is set from the measured C(v) of the extracted
+       converter, not from the plan's 6 pF: at most 1.62 kOhm in all.
+     - ``make load`` (Converter reference, Input load): C(vin) of the
+       extracted converter against a count of gates and wiring, 1.72 to
+       4.45 pF over the samples, 3.37 pF on average over a step from the
+       centre of code 0 to that of code 7, which leaves 1.62 kOhm for the
+       path. Pending: ``tflash_sky130:spec:settle``.
    * - S6
      - The slice reference said that the sf and fs windows cannot reach the
        ideal point. Measured against each condition's own ideal point the

@@ -469,7 +469,8 @@ the strips keep 0.30 um clear of the met4 trim lines of the right column.
 The straps are sized from a hand calculation of the static drop from the
 port to the slices' met3 supply columns, with the input at mid-scale, at tt.
 The design current is 4 mA for the converter, spread evenly over the seven
-slices (0.571 mA a slice), until the idd bench measures it. Each bus is
+slices (0.571 mA a slice). The idd bench measures at most 3.87 mA, at ff 27 C
+(Converter reference, Supply current). Each bus is
 taken to be fed at the end that gives the larger drop, the current of a
 trunk to leave its bus at the trunk's far edge, and the current of a slice
 to leave its trunk at the far end of the slice's via arrays. A conductor of

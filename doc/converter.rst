@@ -1,0 +1,315 @@
+Converter
+=========
+
+tflash3 is the seven slices of the bank placed whole, with one vin net, the
+trim lines at the left edge and supply buses at the top and bottom edges
+(Slice of one output reference, sections Converter and Converter supply).
+With the capacitance-only extraction of sign-off no DC current flows in vin,
+and the slices share nothing else but the rails, so a slice alone gives the
+DC behaviour of the converter as long as the rails hold. The benches on this
+page measure what only the whole converter shows: its supply current at
+mid-scale, the load that it presents to the input mux, and its 56 candidate
+transitions against those of the slices alone. The last section gives the
+run cost of the extracted converter and of its slices, from which the
+calibrate session is planned.
+
+All figures come from ``signoff/tflash_sky130.toml`` on the bank of
+``doc/reports/bank_sky130.txt`` (196 gates), with the extracted netlists of
+sign-off and sign-off's own ngspice init.
+
+Supply current
+--------------
+
+The ``idd`` bench (``thimux idd``) sets the input to the centre of code 4,
+halfway between the transitions of outputs 4 and 5 with the codes that the
+code search takes on the curves at that corner, and the trim inputs to those
+codes. It runs an operating point of the extracted tflash3, checks that the
+thermometer reads 1111000 there, and prints the current drawn from vdd as
+``idd_mid_ua``.
+
+The bench also prints a count of the same current from the curves
+(``idd_count_ua``). The curves hold every cell's output at the inverter
+threshold and record, besides its output current, the current that each cell
+draws from vdd, which is the current of its pull-up network. The pull-down
+current is the difference of the two. A block off its balance point pulls
+its output towards one rail until the weaker of its two networks sets the
+current, so the count takes for each of the 56 candidate blocks the smaller
+of its summed pull-up and pull-down currents at the input voltage. Inverters
+and muxes are left out.
+
+.. list-table:: Supply current at mid-scale, 27 C, ``signoff run`` (uA)
+   :header-rows: 1
+
+   * - corner
+     - input (mV)
+     - idd_mid
+     - count
+     - count / idd_mid
+   * - tt
+     - 825.71
+     - 1875.9
+     - 1477.2
+     - 0.79
+   * - ss
+     - 808.77
+     - 859.1
+     - 688.5
+     - 0.80
+   * - ff
+     - 857.02
+     - 3872.9
+     - 3057.3
+     - 0.79
+   * - sf
+     - 742.77
+     - 1757.1
+     - 1387.7
+     - 0.79
+   * - fs
+     - 914.34
+     - 2108.7
+     - 1661.1
+     - 0.79
+
+The count falls short by 20 to 21 % at every corner, because it takes the
+weaker network with 0.9 V across it, where in the block that network has
+nearly the whole supply across it. An operating point of one tied NAND4 and
+one tied NOR4 at the centre of code 4 at tt 27 C
+(``doc/reports/idd_networks.sp``) gives the NAND4 pull-up 22.2 uA with its
+output held at 0.9 V and 34.5 uA with it at 0 V, and the NOR4 pull-down
+51.4 uA at 0.9 V and 78.8 uA at 1.8 V. The block output stops short of the
+rail, so the true current lies between the two, and the 20 % is of that
+size. A count that missed a factor of 2, or took the stronger network, would
+fall outside 0.5 to 2 of the simulation.
+
+The specification names 3700 uA as a stretch figure for the current at
+mid-scale. The ff corner draws 3873 uA, over it, and sign-off prints the miss
+as a note, since a stretch row gates nothing. The other four corners lie
+under it.
+
+The supply straps of tflash3 were sized by hand for 4 mA (Slice of one
+output reference, Converter supply), which covers the 3.87 mA of ff, so the
+largest drop across them stays at 0.47 mV a net at that current.
+
+Input load
+----------
+
+The ``load`` bench (``thimux load``, run by ``make load`` outside CI) steps
+the input of the extracted tflash3 over the span and a little beyond it, at
+10 mV steps, at the centres of codes 0, 4 and 7 and at two points far from
+every window. At each point it runs an AC analysis with a unit source on vin
+and takes the capacitance from the imaginary part of the input current at
+1 MHz and at 20 MHz. The trim inputs hold the codes of the centre of code 4.
+
+The count adds to the wiring capacitance of vin in the extracted netlist
+(519.6 fF in 789 coupling capacitors) the input capacitance of every gate,
+taken from one tied NAND4 and one tied NOR4 with their output held at the
+rail where the gate's block sits at that input: high below the block's
+transition on the curves and low above it. The per-gate figures come from
+the same AC analysis on the kit cells at the same input.
+
+.. list-table:: Input load of the extracted tflash3, tt 27 C, ``make load`` (pF)
+   :header-rows: 1
+
+   * - point
+     - vin (mV)
+     - C at 1 MHz
+     - C at 20 MHz
+     - count
+   * - far below the span
+     - 300.00
+     - 1.964
+     - 1.964
+     - 1.951
+   * - centre of code 0
+     - 635.80
+     - 2.803
+     - 2.776
+     - 2.058
+   * - largest sample
+     - 730.00
+     - 4.451
+     - 4.447
+     - 2.042
+   * - centre of code 4
+     - 825.71
+     - 3.842
+     - 3.839
+     - 1.993
+   * - centre of code 7
+     - 971.42
+     - 2.246
+     - 2.243
+     - 1.957
+   * - far above the span
+     - 1500.00
+     - 1.722
+     - 1.722
+     - 1.719
+
+Far from every window the count agrees with the simulation to 0.7 % below the
+span and 0.2 % above it. Inside the span the load exceeds the count by up to
+2.4 pF, because the blocks whose transitions lie near the input have their
+output at a point of high gain, and their gate-to-output and wiring
+capacitance to the block output is multiplied by that gain. The excess is
+largest in the middle of the span (4.45 pF at 730 mV), not at the centres of
+codes 0 and 7 as the plan expected. The bank repeats the cheap mixed
+compositions (``tblk_a1b1``, ``tblk_a1b2``, ``tblk_a1b3``) as unused
+candidates of several slices, so they switch together in the middle. Between
+samples the load changes quickly near a group of shared transitions, and
+coupling from vin to a candidate output, which moves with vin at a gain of
+thousands, lowers it at some samples (660 and 830 mV), so the table is a
+sampled curve and not a bound. The full report is
+``doc/reports/load_sky130.txt``.
+
+A step from the centre of code 0 to the centre of code 7 moves 1.13 pC, an
+average of 3.37 pF over the 335.6 mV of the step (trapezoids over the
+samples). With the largest sample, 4.45 pF, the settling budget of R times C
+under 7.2 ns leaves 1.62 kOhm for the whole path to vin: the 50 Ohm source,
+the poly resistor and the switch of the input mux. The settle bench on the
+extracted converter and mux is still pending and will decide.
+
+DC check of the whole converter
+-------------------------------
+
+The ``dccheck`` bench (``thimux dccheck``, run by ``make dccheck`` outside
+CI) reads the 56 candidate transitions of the slice benches of the last
+sign-off run at tt and sweeps vin of the whole extracted tflash3 at tt 27 C
+in 0.25 mV steps over 1 mV either side of each, windows that overlap being
+merged. It takes each candidate's crossing of vdd/2 at its inverter output
+(``v(xdut.xsliceN_candK)``) and fails when one lies more than 0.5 mV from
+the slice's own. The report is ``doc/reports/dccheck_sky130.txt``.
+
+The last ``make dccheck`` swept 15 windows, 150 DC points, in about
+8 minutes of one core. All 56 transitions of the whole converter lie within
+0.001 mV of the slices' own, against the limit of 0.5 mV. The two agree this
+closely because the extraction holds no resistance: the slices meet only in
+vin and the rails, and neither carries a DC drop in the deck. The drop on
+the real straps is the hand calculation of the Slice of one output
+reference (Converter supply), 0.47 mV a net at 4 mA, which this check
+cannot see.
+
+Run budget
+----------
+
+All runs below are ``signoff sim signoff/tflash_sky130.toml BENCH --corner
+tt`` on the extracted cells, one at a time on an otherwise idle machine of
+8 cores, with sign-off's ngspice init (compatibility mode). Memory is the
+largest resident set of the run (``/usr/bin/time``), and time a point is
+ngspice's analysis time over the points swept. The same run repeated gave
+times up to 30 % apart.
+
+.. list-table:: Extracted slices alone, slice bench at tt 27 C
+   :header-rows: 1
+
+   * - slice
+     - transistors
+     - points
+     - ms a point
+     - ngspice run (s)
+     - memory (MB)
+   * - tslice1
+     - 296
+     - 222
+     - 35.1
+     - 8.90
+     - 394
+   * - tslice2
+     - 352
+     - 220
+     - 48.4 to 61.6
+     - 12.1 to 15.2
+     - 474
+   * - tslice3
+     - 288
+     - 216
+     - 29.6
+     - 7.67
+     - 384
+   * - tslice4
+     - 264
+     - 222
+     - 24.3 to 36.6
+     - 6.48 to 9.47
+     - 347
+   * - tslice5
+     - 296
+     - 220
+     - 41.2
+     - 10.47
+     - 394
+   * - tslice6
+     - 344
+     - 219
+     - 39.1
+     - 10.19
+     - 463
+   * - tslice7
+     - 288
+     - 222
+     - 35.3
+     - 9.12
+     - 384
+
+.. list-table:: Extracted tflash3 alone, ``idd`` bench at tt 27 C, three runs
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - transistors
+     - 2,128
+   * - operating point
+     - 8.6 to 12.1 s
+   * - a DC point about mid-scale
+     - 2.9 to 3.7 s
+   * - ngspice program size
+     - 1,466 MB
+   * - memory of the run
+     - 1.50 GB
+   * - whole run
+     - 42 s
+
+A DC point of the whole converter costs about 80 times one of a slice, for 7
+times the transistors, so the whole converter is swept only in the DC check.
+
+Calibrate session
+~~~~~~~~~~~~~~~~~
+
+One calibrate session trims the converter at one condition or one mismatch
+sample: stage 1 on every slice, the code search, then stage 2 with one code
+on every slice (Thimux architecture, Calibration and linearity). About 70
+sessions a kit must fit in 45 core-minutes, so a session may take 30 s on
+one core, and less where the rest of sign-off shares those minutes. The rest
+of the SKY130 sign-off took 16.2 core-minutes in the last whole run (DRC,
+LVS, extraction, the slice and idd benches at five corners and three faults,
+``signoff run -j 8``, 7 min 3 s), which leaves about 29 core-minutes, or
+25 s a session.
+
+In the shape of the slice bench a session costs, per slice, about 1 s of
+model set-up and 131 points (118 of stage 1 and 13 of stage 2 for one code,
+measured on ``tslice4``, Slice of one output reference, Run budget). With the
+times a point above that is 7 × 1.1 s + 131 × 0.263 s = 42 s, over the 30 s.
+
+The plan for the next issue takes three cuts, each from figures measured
+here:
+
+- Stage 1 resolves only the candidates that the code search can take at that
+  condition. On the curves with the per-gate mismatch of the bank, 500
+  fixed-seed draws at each of tt, ss, ff, sf and fs at 27 C take 2 or 3
+  codes of outputs 1 and 7 and 4 to 6 codes of each inner output, 26 of the
+  56 candidates at tt 27 C. The coarse windows and fine brackets of the
+  others are dropped, so stage 1 covers about 3.7 candidates a slice instead
+  of 8, at about 15 points each.
+- The fine bracket is swept at 1 mV instead of 0.5 mV, which takes it from 9
+  to 5 points. The inverter output of a candidate crosses vdd/2 within a
+  fraction of a millivolt of input, and the crossing is interpolated between
+  the two points either side of it.
+- Stage 2 sweeps out over 1.5 mV either side of the chosen candidate
+  instead of 3 mV, 7 points instead of 13.
+
+With these, a slice takes about 44 points and a session about
+7 × 1.1 s + 44 × 0.263 s = 19 s, which fits the 25 s that is left. This is
+an estimate from the times above, not a measured session. The session
+itself is timed first in the next issue, and if it does not fit, the slice
+benches of this page, which the session's stage 1 repeats, leave sign-off
+(5.6 core-minutes at five corners).
