@@ -265,8 +265,8 @@ at the typical corner and 27 C.
 Run cost
 --------
 
-``make bank`` runs on every CI build. In the ``.ci/run`` of a clean clone
-on 2026-12-25 (8 cores, eight runs at once) the curves took 78 s of ngspice
-over 17 runs and the mismatch decks and the sampled blocks 361 s over 46
-runs. The search runs in Tcl on one core and took about 95 s alone, most of it
-in the mismatch phase. The whole CI run took 10 min 45 s and 23 min 27 s of user time.
+``make bank`` runs on every CI build. On a clean clone on 2026-12-25 (8
+cores, six runs at once) the curves took 3.3 core-minutes over 17 conditions,
+the mismatch decks and the 40 sampled blocks 17.6 core-minutes, and the
+search 159 s in Tcl on one core, most of it in the mismatch phase
+(Converter reference, Cost of CI).

@@ -166,8 +166,12 @@ A step from the centre of code 0 to the centre of code 7 moves 1.13 pC, an
 average of 3.37 pF over the 335.6 mV of the step (trapezoids over the
 samples). With the largest sample, 4.45 pF, the settling budget of R times C
 under 7.2 ns leaves 1.62 kOhm for the whole path to vin: the 50 Ohm source,
-the poly resistor and the switch of the input mux. The settle bench on the
-extracted converter and mux is still pending and will decide.
+the poly resistor and the switch of the input mux. The 7.2 ns leaves about 1 ns for the
+converter's own path, and at ss -40 C block, inverter and mux take 5.3 to
+5.8 ns in schematic decks while the load there is about 1.2 times larger, so
+the path may have to stay near 1.2 kOhm (design review, T1 and T7). The
+settle bench on the extracted converter and mux is still pending and will
+decide.
 
 DC check of the whole converter
 -------------------------------
@@ -272,26 +276,75 @@ times up to 30 % apart.
 A DC point of the whole converter costs about 80 times one of a slice, for 7
 times the transistors, so the whole converter is swept only in the DC check.
 
+Cost of CI
+~~~~~~~~~~
+
+A whole ``.ci/run`` on a clean clone took 25 min 42 s on 8 cores and
+74 core-minutes (72.0 min user, 2.2 min system, 2026-12-25), with a second
+job of up to two cores sharing the machine. Each stage was then run again
+on its own with ``/usr/bin/time`` on the same clone, at six ngspice runs at
+once, and sign-off of SKY130 once more at eight on an idle machine.
+
+.. list-table:: Core time of each CI stage, 2026-12-25 (core-minutes, user and system)
+   :header-rows: 1
+
+   * - stage
+     - core-minutes
+     - wall (s)
+   * - ``make test``
+     - 3.7
+     - 203
+   * - SKY130 ``make predict-short``
+     - 14.8
+     - 166
+   * - SKY130 curves
+     - 3.3
+     - 38
+   * - SKY130 mismatch decks
+     - 17.6
+     - 231
+   * - SKY130 bank search (Tcl, one core)
+     - 2.7
+     - 159
+   * - SKY130 netlists, layout and cell list
+     - 0.5
+     - 33
+   * - SKY130 ``signoff run``, idle machine
+     - 30.1
+     - 612
+   * - SG13G2 ``make predict-short``
+     - 2.1
+     - 26
+   * - SG13G2 ``signoff run``
+     - 1.3
+     - 75
+
+The stages add up to 76 core-minutes. Of the SKY130 sign-off, the spec
+check took 166 s of wall time and the faults 444 s, nearly all of it in
+``make predict-check``, which runs its eight decks one at a time, once clean
+and once with ``pmos_sign_flip`` planted (217 s each). A CI machine of
+2 cores has 120 core-minutes in its 60 minutes, so the calibrate sessions
+of both kits have about 44 core-minutes left, not the 45 a kit that the
+plan allows. Stages that run on one core (the bank search, the tests and
+``make predict-check``) leave the second core idle, so the wall time on
+2 cores is longer than half the core time.
+
 Calibrate session
 ~~~~~~~~~~~~~~~~~
 
 One calibrate session trims the converter at one condition or one mismatch
 sample: stage 1 on every slice, the code search, then stage 2 with one code
 on every slice (Thimux architecture, Calibration and linearity). About 70
-sessions a kit must fit in 45 core-minutes, so a session may take 30 s on
-one core, and less where the rest of sign-off shares those minutes. The rest
-of the SKY130 sign-off took 16.2 core-minutes in the last whole run (DRC,
-LVS, extraction, the slice and idd benches at five corners and three faults,
-``signoff run -j 8``, 7 min 3 s), which leaves about 29 core-minutes, or
-25 s a session.
+sessions a kit are planned, 40 of them the samples of the mismatch run.
 
 In the shape of the slice bench a session costs, per slice, about 1 s of
 model set-up and 131 points (118 of stage 1 and 13 of stage 2 for one code,
 measured on ``tslice4``, Slice of one output reference, Run budget). With the
-times a point above that is 7 × 1.1 s + 131 × 0.263 s = 42 s, over the 30 s.
+times a point above that is 7 × 1.1 s + 131 × 0.263 s = 42 s, and 70
+sessions take 49 core-minutes on SKY130 alone, more than the 44 left for
+both kits.
 
-The plan for the next issue takes three cuts, each from figures measured
-here:
+The plan for the next issue takes three cuts:
 
 - Stage 1 resolves only the candidates that the code search can take at that
   condition. On the curves with the per-gate mismatch of the bank, 500
@@ -299,17 +352,36 @@ here:
   codes of outputs 1 and 7 and 4 to 6 codes of each inner output, 26 of the
   56 candidates at tt 27 C. The coarse windows and fine brackets of the
   others are dropped, so stage 1 covers about 3.7 candidates a slice instead
-  of 8, at about 15 points each.
+  of 8. Codes wanted in fewer than 1 in 100 samples can fall outside such a
+  set (design review, T4), so after the code search every unresolved
+  candidate whose curve prediction could lie nearer the ideal point than
+  the chosen one is resolved in the same session and the search repeated.
 - The fine bracket is swept at 1 mV instead of 0.5 mV, which takes it from 9
-  to 5 points. The inverter output of a candidate crosses vdd/2 within a
-  fraction of a millivolt of input, and the crossing is interpolated between
-  the two points either side of it.
+  to 6 points. The inverter output of a candidate swings from 10 to 90 % over
+  1.3 to 17.6 mV of input at the twelve conditions of the kit cells, so
+  linear interpolation between the two points either side of vdd/2 errs by
+  less than 0.04 mV (design review, T2).
 - Stage 2 sweeps out over 1.5 mV either side of the chosen candidate
-  instead of 3 mV, 7 points instead of 13.
+  instead of 3 mV, 7 points instead of 13. The slice output lies between
+  -1.03 and +0.01 mV of its candidate's transition at the same twelve
+  conditions.
 
-With these, a slice takes about 44 points and a session about
-7 × 1.1 s + 44 × 0.263 s = 19 s, which fits the 25 s that is left. This is
-an estimate from the times above, not a measured session. The session
-itself is timed first in the next issue, and if it does not fit, the slice
-benches of this page, which the session's stage 1 repeats, leave sign-off
-(5.6 core-minutes at five corners).
+With these, a slice takes about 44 points and a session at a corner about
+7 × 1.1 s + 44 × 0.263 s = 19 s. A mismatch sample moves each candidate by 4
+to 13 mV (one sigma at tt 27 C), beyond windows drawn 6 to 9 mV around the
+nominal transitions, so a mismatch session must widen each window by 3 to
+4.4 sigma of its candidate, 69 to 78 points a slice and 26 to 28 s a session.
+SKY130 then takes 30 × 19 s + 40 × 28 s = 28 core-minutes. SG13G2 ran its
+short prediction in a seventh of the core time of SKY130, and if its
+sessions scale alike they take about 4 core-minutes. The 32 core-minutes of
+both kits fit the 44 left, and the margin of 12 core-minutes covers the
+30 % spread of repeated runs (10 core-minutes) with little to spare. These
+are estimates from the times above, not measured sessions, and the seven
+live slice sessions hold 2.84 GB together, above the 2.5 GB of one run
+(design review, T6).
+
+The session itself is timed first in the next issue. If it does not fit,
+the slice benches of sign-off, which the session's stage 1 repeats, leave
+it (5.6 core-minutes at five corners, run alone). Running the eight decks
+of ``make predict-check`` at once instead of one at a time would shorten
+the wall time on 2 cores but not the core time.

@@ -94,9 +94,11 @@ Findings on the plan
        for its bench of about 220 points, and 347 to 474 MB; tflash3 (2,128
        transistors) takes 8.6 to 12.1 s for its operating point, 2.9 to
        3.7 s a DC point and 1.50 GB. The SKY130 sign-off without the
-       calibration took 16.2 core-minutes. A calibrate session in the shape
-       of the slice bench would take about 42 s, and the reference gives
-       the cuts that bring it to an estimated 19 s. Pending: the timing of
+       calibration took 30.1 core-minutes alone on an idle machine, and all
+       of CI 76 core-minutes by stage (Converter reference, Cost of CI). A
+       calibrate session in the shape of the slice bench would take about
+       42 s, and the reference gives the cuts that bring it to an estimated
+       19 s at a corner and 26 to 28 s for a mismatch sample (T2, T3). Pending: the timing of
        the calibrate session itself (``tflash_sky130:spec:dnl_trim``).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies
@@ -172,8 +174,9 @@ rerun here.
        it, within 0.7 % of a count of gates and wiring, 2.80 pF at the
        centre of code 0, 2.25 pF at the centre of code 7 and 4.45 pF at
        730 mV, the largest sample, where shared mixed compositions switch
-       together. That leaves 1.62 kOhm for the path to vin. Pending: the
-       settle bench (``tflash_sky130:spec:settle``).
+       together. That leaves 1.62 kOhm for the path to vin, or about
+       1.2 kOhm with the path delay and load at ss -40 C (T1, T7). Pending:
+       the settle bench (``tflash_sky130:spec:settle``).
 
 Findings on the bank builder
 ----------------------------
@@ -342,7 +345,8 @@ and not rerun here.
        (776 transistors). Every slice of the present bank and the whole
        tflash3 are timed alone in the Converter reference, Run budget, and
        calibration is planned slice by slice from those figures, with a
-       session estimated at 19 s after three cuts of the sweep plan.
+       session estimated at 19 s at a corner and 26 to 28 s for a mismatch
+       sample after three cuts of the sweep plan (T2).
        Pending: ``tflash_sky130:spec:dnl_trim`` and the timing of one
        calibrate session.
    * - S5
@@ -426,3 +430,125 @@ simulation. Each was checked with the shortest run that shows it.
        takes every off pad under every select code.
      - Not built yet: amux4. The rule stands in the pending ron and leak
        rows of both kits.
+
+Findings on the whole converter and the session plan
+----------------------------------------------------
+
+The whole-converter layout (Slice of one output reference, Converter and
+Converter supply) and the plan of the calibrate session (Converter
+reference, Run budget) were read by one reviewer given the requirements,
+the plan and those sections. The reviewer ran decks of kit cells at
+schematic level with ngspice's plain init, not the extracted netlists, and
+modelled the code search in Gaussian draws on the bank's switching points
+and spread. Those decks are not in the repository and were not rerun here.
+SG13G2 was not looked at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The budget of R times C under 7.2 ns leaves about 1 ns for the
+       block, inverter and mux. At ss -40 C the outer candidates (output 7
+       on ``tblk_a4b0`` at code 7, output 1 on ``tblk_a0b5`` at code 0)
+       take 5.3 to 5.8 ns from an ideal step to the thermometer output, and
+       with an input of 7.2 ns time constant the bits settle at 24.7 and
+       24.8 ns, past 20 ns. At ss 125 C they settle at 20.2 and 20.6 ns.
+       The path then allows R times C of at most 5.4 ns, about 1.21 kOhm
+       with the 4.45 pF sample instead of 1.62 kOhm.
+     - high
+     - The path resistance is set from a transient of the extracted outer
+       slices at ss -40 C with an exponential input before the mux switch
+       and the poly resistor are sized.
+     - Not run yet. Pending: the settle rows of both kits, whose bench runs
+       amux4 and tflash3 together.
+   * - T2
+     - The 19 s session was planned from windows around the nominal
+       transitions. A mismatch sample moves each candidate by 4 to 13 mV
+       (one sigma at tt 27 C), so nearly every mismatch session would miss
+       some of its 6 to 9 mV windows. Windows widened by 3 to 4.4 sigma take
+       69 to 78 points a slice, 26 to 28 s a session.
+     - high
+     - Mismatch sessions are budgeted on their own with windows set from
+       each candidate's spread (Converter reference, Calibrate session).
+       The sound parts of the plan stand: the 1 mV fine bracket errs by at
+       most 0.036 mV and the output lies -1.03 to +0.01 mV from its
+       candidate, inside the 1.5 mV of stage 2.
+     - Pending: ``tflash_sky130:spec:mc_trim_yield``, with one mismatch
+       session timed before the plan is kept.
+   * - T3
+     - The core-minute budget did not count the rest of CI. The plan took
+       45 core-minutes a kit less the SKY130 sign-off, but two kits at 45
+       each leave 30 of the 120 core-minutes of 2 cores for building and
+       testing, and those took 76 in the stages of the last clean clone.
+       The fine bracket at 1 mV is 6 points, not 5.
+     - medium
+     - The budget is taken over the whole CI by stage (Converter reference,
+       Cost of CI): 44 core-minutes are left for the sessions of both kits,
+       against an estimated 32.
+     - Each CI stage timed with ``/usr/bin/time`` on a clean clone. Pending:
+       the timing of one session in the next issue.
+   * - T4
+     - A set of takeable candidates from 500 draws misses codes wanted in
+       0.1 to 1.3 % of samples (output 4 at code 1, output 5 at code 2).
+       In a 40-sample run that leaves a 7 to 32 % chance that one sample is
+       trimmed with a code whose transition was never resolved, and the set
+       was drawn at 27 C only.
+     - medium
+     - After the code search, every unresolved candidate whose curve
+       prediction could lie nearer the ideal point than the chosen one is
+       resolved in the same session and the search repeated. The set is
+       drawn at every condition.
+     - Pending: the trim bench, with a case that wants output 4 at code 1
+       and a replay of the 40 seeds with stage 1 on every candidate and on
+       the set, which must give the same codes.
+   * - T5
+     - The straps were sized for 4 mA at 27 C. A schematic bank at ff 125 C
+       draws up to 6.73 mA (at 905 mV), which drops 0.735 mV on vdd and
+       0.765 mV on vss by the method of the Converter supply section, and
+       about 1 mV a net with the high ends of the kit's sheet and via
+       resistances. The slices' own supply network was sized at 9 uA a
+       gate against 34 uA a gate there.
+     - low
+     - Each net stays under 1 mV at the nominal resistances, and the error
+       is about 0.02 LSB of the 85 mV LSB at ff 125 C. The straps are
+       resized if the idd sweep at ff 125 C on the extracted converter
+       exceeds 6.73 mA.
+     - Not run: the corners of sign-off are at 27 C. Pending:
+       ``thimux:crossings``, the shortest benches at ff 125 C.
+   * - T6
+     - A session that keeps all seven slice decks open across the code
+       search holds 394 + 474 + 384 + 347 + 394 + 463 + 384 = 2,840 MB,
+       above the 2.5 GB of one run (R6).
+     - low
+     - Each slice deck is closed after stage 1 and reopened for stage 2,
+       which needs the same mismatch draw on reopening, or sign-off's
+       ``-j`` is set from 2.84 GB a job.
+     - Pending: the peak memory of one calibrate session, with the trim
+       bench.
+   * - T7
+     - The input load was measured at tt 27 C, and the settle row is at
+       ss. The schematic bank shows 3.30 pF at ss -40 C against 2.76 pF at
+       tt 27 C, 1.20 times more, so the 4.45 pF sample becomes about 5.3 pF
+       and the path 1.35 kOhm.
+     - low
+     - ``make load`` at ss -40 C, and the budget set on the charge of the
+       step (3.14 pF rising, 3.47 pF falling from the extracted table)
+       together with T1.
+     - Not run yet. Pending: the settle rows.
+
+Checked and found sound by the reviewer: the strap drop of 0.466 and
+0.470 mV from the stated geometry and the sheet and via values of the kit's
+technology file (0.444 and 0.462 mV with the slice currents at ff 27 C), the
+session arithmetic (42 s, 19.3 s and 0.263 s a point), the charge of the
+step, the outline, area and fill share, the rail nets at the flipped slice
+boundaries, and the 0.25 mV step of the DC check. The reviewer noted that
+the left column's vss trunk faces the right column's vdd trunk across a
+1.40 um gap, under the 1.60 um met5 spacing. The trunks are drawn over the
+slices' met3 supply columns, inside the slice edges, and DRC of ``tflash3``
+passes on every sign-off run.

@@ -219,15 +219,13 @@ decks of at most 48 gates, 96 s at 96 gates and 130 s at 144 gates, and one
 deck of all 6,000 transistors spent 704 s in expansion and 5.4 GB. The
 largest deck of the sweep (94 gates) ran alone in 12.9 s and 0.74 GB.
 
-CI runs the short set (``make predict-short``: three conditions, 312 s of
-ngspice on SKY130 and 75 s on SG13G2 in the CI run below) with
+CI runs the short set (``make predict-short``: three conditions) with
 ``-max_mv 20``, and fails when any block at those conditions misses the
-predict row. A whole ``.ci/run`` on a clean clone, with the SKY130 bank
-stage, both kits' sign-off and the ``pmos_sign_flip`` fault (run clean and
-planted on each kit), took 10 min 45 s on 8 cores and 23 min 27 s of user
-time (2026-12-25), so it fits the 60 minutes of CI on 2 cores. Thimux's own runs take
-the model library without the kit's ngspice init. That changes only the
-mismatch draw, and these runs have none.
+predict row. On a clean clone on 2026-12-25 it took 14.8 core-minutes on
+SKY130 and 2.1 on SG13G2, and all of CI 76 core-minutes, which fits the 120
+core-minutes of 60 minutes on 2 cores (Converter reference, Cost of CI).
+Thimux's own runs take the model library without the kit's ngspice init.
+That changes only the mismatch draw, and these runs have none.
 
 Checks of the fits and the model
 --------------------------------
