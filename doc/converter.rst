@@ -79,8 +79,9 @@ one tied NOR4 at the centre of code 4 at tt 27 C
 output held at 0.9 V and 34.5 uA with it at 0 V, and the NOR4 pull-down
 51.4 uA at 0.9 V and 78.8 uA at 1.8 V. The block output stops short of the
 rail, so the true current lies between the two, and the 20 % is of that
-size. A count that missed a factor of 2, or took the stronger network, would
-fall outside 0.5 to 2 of the simulation.
+size. The bench fails when the count lies outside 0.5 to 2 times the
+simulated current, so a count or a bench off by a factor of 2 stops
+sign-off.
 
 The specification names 3700 uA as a stretch figure for the current at
 mid-scale. The ff corner draws 3873 uA, over it, and sign-off prints the miss
@@ -148,7 +149,8 @@ the same AC analysis on the kit cells at the same input.
      - 1.719
 
 Far from every window the count agrees with the simulation to 0.7 % below the
-span and 0.2 % above it. Inside the span the load exceeds the count by up to
+span and 0.2 % above it, and the bench fails when either point lies more
+than 10 % from its count. Inside the span the load exceeds the count by up to
 2.4 pF, because the blocks whose transitions lie near the input have their
 output at a point of high gain, and their gate-to-output and wiring
 capacitance to the block output is multiplied by that gain. The excess is

@@ -120,6 +120,28 @@ test converter-supply-count {each block counts the smaller of its two sums} -bod
     list [expr {1e6 * [dict get $count current]}] [dict get $count blocks]
 } -match near -result {24 3}
 
+foreach {case count} {half-low 0.499e-3 double-high 2.01e-3} {
+    test converter-ratio-$case "a count of $count A against 1 mA fails" -body {
+        thimux::converter::check_ratio "the supply current" 1e-3 $count 0.5 2
+    } -returnCodes error -match glob -result {converter: the count of the supply current is * of the simulation, outside 0.5 to 2}
+}
+
+test converter-ratio-inside {0.79 of the simulation passes} -body {
+    format %.4f [thimux::converter::check_ratio "the supply current" 1.8759e-3 1.4772e-3 0.5 2]
+} -result 0.7875
+
+test converter-ratio-load-past {a far load 10.1 % over its count fails} -body {
+    thimux::converter::check_ratio "the load at far_low" 1.0e-12 1.101e-12 0.9 1.1
+} -returnCodes error -result {converter: the count of the load at far_low is 1.101 of the simulation, outside 0.9 to 1.1}
+
+test converter-ratio-garbled {a garbled simulation figure fails} -body {
+    thimux::converter::check_ratio "the supply current" nan 1e-3 0.5 2
+} -returnCodes error -result {converter: the simulation of the supply current is 'nan'}
+
+test converter-ratio-zero-count {a zero count fails} -body {
+    thimux::converter::check_ratio "the supply current" 1e-3 0 0.5 2
+} -returnCodes error -result {converter: the count of the supply current is '0'}
+
 test converter-supply-no-column {curves without nand_supply fail} -body {
     thimux::converter::supply_count [dict remove $supply_curves nand_supply] $supply_bank 0.25
 } -returnCodes error -result {converter: the curves hold no 'nand_supply' column (curves written before supply currents were kept)}
@@ -377,6 +399,29 @@ test converter-compare-column {a window without a candidate's column fails} -bod
     set dir [write_windows [helpers::run_dir converter compare_column] v(xdut.xslice1_cand1)]
     thimux::converter::check_compare $dir $window_transitions $window_spans 1.8
 } -returnCodes error -result {converter: window 1 has no column v(xdut.xslice1_cand1)}
+
+# the largest difference against the 0.5 mV of the check
+
+test converter-worst-either-order {the larger difference wins in either order} -body {
+    list [thimux::converter::check_worst {{1 0 0.5 0.5002 0.0002} {1 1 0.6 0.5996 -0.0004}}] \
+        [thimux::converter::check_worst {{1 1 0.6 0.5996 -0.0004} {1 0 0.5 0.5002 0.0002}}]
+} -match near -result {0.0004 0.0004}
+
+test converter-worst-at-limit {0.5 mV passes} -body {
+    thimux::converter::check_worst {{4 3 0.8 0.8005 0.0005}}
+} -match near -result 0.0005
+
+test converter-worst-past-limit {0.501 mV fails} -body {
+    thimux::converter::check_worst {{4 3 0.8 0.800501 0.000501} {4 4 0.81 0.81 0.0}}
+} -returnCodes error -result {converter: the whole converter moves a transition by 0.501 mV, over 0.5 mV}
+
+test converter-worst-past-limit-below {-0.501 mV fails as well} -body {
+    thimux::converter::check_worst {{4 4 0.81 0.81 0.0} {4 3 0.8 0.799499 -0.000501}}
+} -returnCodes error -result {converter: the whole converter moves a transition by 0.501 mV, over 0.5 mV}
+
+test converter-worst-none {no compared rows fail} -body {
+    thimux::converter::check_worst {}
+} -returnCodes error -result {converter: no transitions were compared}
 
 # transistors of one cell
 

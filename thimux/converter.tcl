@@ -195,6 +195,22 @@ proc thimux::converter::check_code {data vdd} {
     }
 }
 
+# A count that misses the simulation by a factor of 2, or counts the wrong
+# network or gate state, falls outside the bounds given.
+proc thimux::converter::check_ratio {what measured count low high} {
+    foreach {name value} [list simulation $measured count $count] {
+        if {[catch {expr {double($value)}} number] || !($number > 0 && $number < Inf)} {
+            error "converter: the $name of $what is '$value'"
+        }
+    }
+    set ratio [expr {$count / $measured}]
+    if {$ratio < $low || $ratio > $high} {
+        error [format "converter: the count of %s is %.3f of the simulation, outside %g to %g" \
+            $what $ratio $low $high]
+    }
+    return $ratio
+}
+
 namespace eval thimux::cli {}
 
 proc thimux::cli::cmd_idd {spec arguments} {
@@ -214,6 +230,8 @@ proc thimux::cli::cmd_idd {spec arguments} {
         thimux::converter::check_code $data [dict get $run vdd]
         set usage [thimux::converter::usage $log]
         set transistors [thimux::converter::device_count [dict get $run netlist] tflash3]
+        set ratio [thimux::converter::check_ratio "the supply current" [lindex [dict get $data idd] 0] \
+            [dict get $count current] 0.5 2]
     } message]} {
         fail $message
     }
@@ -432,6 +450,14 @@ proc thimux::cli::cmd_load {spec arguments} {
         puts [format "count_%s_pf = %.4f" $label [expr {1e12 * [dict get $counts $label]}]]
     }
     puts [format "path_max_ohm = %.0f" $resistance]
+
+    # away from every window no block is near its balance point
+    foreach label {far_low far_high} {
+        if {[catch {thimux::converter::check_ratio "the load at $label" \
+                [lindex [dict get $loads $label vin] 0] [dict get $counts $label] 0.9 1.1} message]} {
+            fail $message
+        }
+    }
 }
 
 namespace eval thimux::converter {
@@ -552,6 +578,23 @@ proc thimux::converter::check_compare {dir transitions windows vdd} {
     return $rows
 }
 
+# largest |whole - slice| of the compared rows, and an error past the limit
+proc thimux::converter::check_worst {rows} {
+    variable check_limit
+    if {[llength $rows] == 0} {
+        error "converter: no transitions were compared"
+    }
+    set worst 0.0
+    foreach row $rows {
+        set worst [expr {max($worst, abs([lindex $row 4]))}]
+    }
+    if {$worst > $check_limit} {
+        error [format "converter: the whole converter moves a transition by %.3f mV, over %.1f mV" \
+            [expr {1000 * $worst}] [expr {1000 * $check_limit}]]
+    }
+    return $worst
+}
+
 proc thimux::cli::cmd_dccheck {spec arguments} {
     set options [options $arguments {bank values}]
     require $options {bank values}
@@ -585,6 +628,7 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
             [expr {1000 * $whole}] [expr {1000 * $diff}]]
         set worst [expr {max($worst, abs($diff))}]
     }
+    set verdict [catch {thimux::converter::check_worst $rows} message]
     lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $worst}] \
         [expr {1000 * $thimux::converter::check_limit}]]
     set channel [open [file join [dict get $run dir] dccheck.txt] w]
@@ -592,8 +636,7 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
     close $channel
     puts [join $lines \n]
     puts [format "dc_diff_mv = %.3f" [expr {1000 * $worst}]]
-    if {$worst > $thimux::converter::check_limit} {
-        fail [format "the whole converter moves a transition by %.3f mV, over %.1f mV" \
-            [expr {1000 * $worst}] [expr {1000 * $thimux::converter::check_limit}]]
+    if {$verdict} {
+        fail [string map {"converter: " ""} $message]
     }
 }
