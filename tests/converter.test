@@ -403,25 +403,25 @@ test converter-compare-column {a window without a candidate's column fails} -bod
 # the largest difference against the 0.5 mV of the check
 
 test converter-worst-either-order {the larger difference wins in either order} -body {
-    list [thimux::converter::check_worst {{1 0 0.5 0.5002 0.0002} {1 1 0.6 0.5996 -0.0004}}] \
-        [thimux::converter::check_worst {{1 1 0.6 0.5996 -0.0004} {1 0 0.5 0.5002 0.0002}}]
+    list [thimux::converter::largest_difference {{1 0 0.5 0.5002 0.0002} {1 1 0.6 0.5996 -0.0004}}] \
+        [thimux::converter::largest_difference {{1 1 0.6 0.5996 -0.0004} {1 0 0.5 0.5002 0.0002}}]
 } -match near -result {0.0004 0.0004}
 
-test converter-worst-at-limit {0.5 mV passes} -body {
-    thimux::converter::check_worst {{4 3 0.8 0.8005 0.0005}}
-} -match near -result 0.0005
-
-test converter-worst-past-limit {0.501 mV fails} -body {
-    thimux::converter::check_worst {{4 3 0.8 0.800501 0.000501} {4 4 0.81 0.81 0.0}}
-} -returnCodes error -result {converter: the whole converter moves a transition by 0.501 mV, over 0.5 mV}
-
-test converter-worst-past-limit-below {-0.501 mV fails as well} -body {
-    thimux::converter::check_worst {{4 4 0.81 0.81 0.0} {4 3 0.8 0.799499 -0.000501}}
-} -returnCodes error -result {converter: the whole converter moves a transition by 0.501 mV, over 0.5 mV}
+test converter-worst-below {a difference below the slice counts by its size} -body {
+    thimux::converter::largest_difference {{4 4 0.81 0.81 0.0} {4 3 0.8 0.799499 -0.000501}}
+} -match near -result 0.000501
 
 test converter-worst-none {no compared rows fail} -body {
-    thimux::converter::check_worst {}
+    thimux::converter::largest_difference {}
 } -returnCodes error -result {converter: no transitions were compared}
+
+test converter-worst-at-limit {0.5 mV passes} -body {
+    thimux::converter::check_worst 0.0005
+} -result {}
+
+test converter-worst-past-limit {0.501 mV fails} -body {
+    thimux::converter::check_worst 0.000501
+} -returnCodes error -result {converter: the whole converter moves a transition by 0.501 mV, over 0.5 mV}
 
 # transistors of one cell
 
@@ -485,6 +485,14 @@ proc bench_arguments {command dir} {
     }
     return $arguments
 }
+
+test converter-cli-idd-kit {thimux idd refuses curves of another kit} -setup save_env -body {
+    set dir [helpers::run_dir converter cli_idd_kit]
+    set_env [full_env $dir]
+    set curves [write_text [file join $dir nokit.dict] [list kit nokit conditions {}]\n]
+    set bin [fake_ngspice [file join $dir bin] "exit 3"]
+    run_bench idd $bin [list -bank [file join $::cases bank.dict] -curves $curves]
+} -cleanup restore_env -match glob -result {1 {thimux: */nokit.dict holds curves of nokit, the spec is for sky130}}
 
 foreach {command run} {idd {} load gates dccheck {}} {
     test converter-cli-$command-ngspice "thimux $command fails when ngspice exits with an error" -setup save_env -body {

@@ -159,9 +159,7 @@ proc thimux::converter::usage {log} {
 # Transistors inside the subcircuit of one cell, which holds them all once
 # the cell is extracted flat and none where it only places other cells.
 proc thimux::converter::device_count {netlist cell} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [thimux::transitions::read_text $netlist]
     set inside 0
     set found 0
     set mos 0
@@ -213,28 +211,37 @@ proc thimux::converter::check_ratio {what measured count low high} {
 
 namespace eval thimux::cli {}
 
-proc thimux::cli::cmd_idd {spec arguments} {
-    set options [options $arguments {bank curves}]
-    require $options {bank curves}
-    set bank [read_dict [dict get $options bank]]
-    set curves [read_dict [dict get $options curves]]
-    set table [thimux::kit::table [dict get $spec kit]]
-    if {[catch {
-        set run [thimux::transitions::signoff_run]
-        set name [thimux::converter::condition_name $spec $run]
-        set point [thimux::converter::mid_scale $bank $name]
-        set count [thimux::converter::supply_count [thimux::curves::condition $curves $name] $bank [dict get $point vin]]
-        set deck [thimux::converter::idd_deck $run [dict get $point codes] [dict get $point vin]]
-        set log [thimux::spice::run $table [dict get $run dir] $deck]
-        set data [thimux::spice::read_data [file join [dict get $run dir] idd.data]]
-        thimux::converter::check_code $data [dict get $run vdd]
-        set usage [thimux::converter::usage $log]
-        set transistors [thimux::converter::device_count [dict get $run netlist] tflash3]
-        set ratio [thimux::converter::check_ratio "the supply current" [lindex [dict get $data idd] 0] \
-            [dict get $count current] 0.5 2]
-    } message]} {
-        fail $message
+# Options of a converter bench, each read, with the kit's table, the run that
+# sign-off describes and the bank condition it stands for.
+proc thimux::cli::converter_bench {spec arguments keys} {
+    set options [options $arguments $keys]
+    require $options $keys
+    set inputs [dict create bank [read_dict [dict get $options bank]] table [thimux::kit::table [dict get $spec kit]]]
+    if {"curves" in $keys} {
+        dict set inputs curves [read_curves $spec [dict get $options curves]]
     }
+    if {"values" in $keys} {
+        dict set inputs values [read_file [dict get $options values]]
+    }
+    set run [thimux::transitions::signoff_run]
+    dict set inputs run $run
+    dict set inputs name [thimux::converter::condition_name $spec $run]
+    return $inputs
+}
+
+proc thimux::cli::cmd_idd {spec arguments} {
+    set inputs [converter_bench $spec $arguments {bank curves}]
+    dict with inputs {}
+    set point [thimux::converter::mid_scale $bank $name]
+    set count [thimux::converter::supply_count [thimux::curves::condition $curves $name] $bank [dict get $point vin]]
+    set deck [thimux::converter::idd_deck $run [dict get $point codes] [dict get $point vin]]
+    set log [thimux::spice::run $table [dict get $run dir] $deck]
+    set data [thimux::spice::read_data [file join [dict get $run dir] idd.data]]
+    thimux::converter::check_code $data [dict get $run vdd]
+    set usage [thimux::converter::usage $log]
+    set transistors [thimux::converter::device_count [dict get $run netlist] tflash3]
+    thimux::converter::check_ratio "the supply current" [lindex [dict get $data idd] 0] [dict get $count current] 0.5 2
+
     puts [format "mid-scale input %.2f mV, between outputs 4 and 5 at %.2f and %.2f mV, codes %s" \
         [expr {1000 * [dict get $point vin]}] [expr {1000 * [dict get $point low]}] \
         [expr {1000 * [dict get $point high]}] [join [dict get $point codes] {, }]]
@@ -268,9 +275,8 @@ proc thimux::converter::load_points {bank name} {
     return $points
 }
 
-# AC input current at each point, 1 MHz and 20 MHz (the middle point of the
-# three is not used), for the capacitance on
-# every source named
+# Capacitance on every source named at each point, from the AC input
+# current at 1 MHz and 20 MHz (the middle of the three points is not used).
 proc thimux::converter::ac_control {sources points} {
     set lines [list .control "set num_threads=1"]
     dict for {label v} $points {
@@ -341,9 +347,7 @@ proc thimux::converter::read_loads {log points sources} {
 
 # capacitance between vin and every other net of a flat extracted netlist
 proc thimux::converter::wiring {netlist net} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [thimux::transitions::read_text $netlist]
     set total 0.0
     set count 0
     foreach line [split $text \n] {
@@ -401,28 +405,19 @@ namespace eval thimux::converter {
 }
 
 proc thimux::cli::cmd_load {spec arguments} {
-    set options [options $arguments {bank curves}]
-    require $options {bank curves}
-    set bank [read_dict [dict get $options bank]]
-    set curves [read_dict [dict get $options curves]]
-    set table [thimux::kit::table [dict get $spec kit]]
-    if {[catch {
-        set run [thimux::transitions::signoff_run]
-        set name [thimux::converter::condition_name $spec $run]
-        set prepared [thimux::curves::prepare [thimux::curves::condition $curves $name]]
-        set points [thimux::converter::load_points $bank $name]
-        set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
-        set dir [dict get $run dir]
-        set gate_sources {vin_nand_low vin_nand_high vin_nor_low vin_nor_high}
+    set inputs [converter_bench $spec $arguments {bank curves}]
+    dict with inputs {}
+    set prepared [thimux::curves::prepare [thimux::curves::condition $curves $name]]
+    set points [thimux::converter::load_points $bank $name]
+    set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
+    set dir [dict get $run dir]
+    set gate_sources {vin_nand_low vin_nand_high vin_nor_low vin_nor_high}
 
-        set log [thimux::spice::run $table [file join $dir gates] [thimux::converter::gate_deck $table $run $points]]
-        set gates [thimux::converter::read_loads $log $points $gate_sources]
-        set log [thimux::spice::run $table [file join $dir converter] [thimux::converter::cvin_deck $run $codes $points]]
-        set loads [thimux::converter::read_loads $log $points vin]
-        set wire [thimux::converter::wiring [dict get $run netlist] vin]
-    } message]} {
-        fail $message
-    }
+    set log [thimux::spice::run $table [file join $dir gates] [thimux::converter::gate_deck $table $run $points]]
+    set gates [thimux::converter::read_loads $log $points $gate_sources]
+    set log [thimux::spice::run $table [file join $dir converter] [thimux::converter::cvin_deck $run $codes $points]]
+    set loads [thimux::converter::read_loads $log $points vin]
+    set wire [thimux::converter::wiring [dict get $run netlist] vin]
 
     set lines [list "input load of tflash3 at $name, codes [join $codes {, }]" \
         "vin wiring [format %.1f [expr {1e15 * [dict get $wire capacitance]}]] fF in [dict get $wire count] capacitors" \
@@ -453,10 +448,8 @@ proc thimux::cli::cmd_load {spec arguments} {
 
     # away from every window no block is near its balance point
     foreach label {far_low far_high} {
-        if {[catch {thimux::converter::check_ratio "the load at $label" \
-                [lindex [dict get $loads $label vin] 0] [dict get $counts $label] 0.9 1.1} message]} {
-            fail $message
-        }
+        thimux::converter::check_ratio "the load at $label" [lindex [dict get $loads $label vin] 0] \
+            [dict get $counts $label] 0.9 1.1
     }
 }
 
@@ -550,7 +543,6 @@ proc thimux::converter::check_deck {run codes transitions windows} {
 
 # each candidate's crossing in the window that holds its slice transition
 proc thimux::converter::check_compare {dir transitions windows vdd} {
-    variable check_limit
     set data {}
     set index 0
     foreach window $windows {
@@ -578,9 +570,8 @@ proc thimux::converter::check_compare {dir transitions windows vdd} {
     return $rows
 }
 
-# largest |whole - slice| of the compared rows, and an error past the limit
-proc thimux::converter::check_worst {rows} {
-    variable check_limit
+# largest |whole - slice| of the compared rows
+proc thimux::converter::largest_difference {rows} {
     if {[llength $rows] == 0} {
         error "converter: no transitions were compared"
     }
@@ -588,32 +579,29 @@ proc thimux::converter::check_worst {rows} {
     foreach row $rows {
         set worst [expr {max($worst, abs([lindex $row 4]))}]
     }
+    return $worst
+}
+
+proc thimux::converter::check_worst {worst} {
+    variable check_limit
     if {$worst > $check_limit} {
         error [format "converter: the whole converter moves a transition by %.3f mV, over %.1f mV" \
             [expr {1000 * $worst}] [expr {1000 * $check_limit}]]
     }
-    return $worst
 }
 
 proc thimux::cli::cmd_dccheck {spec arguments} {
-    set options [options $arguments {bank values}]
-    require $options {bank values}
-    set bank [read_dict [dict get $options bank]]
-    set text [read_file [dict get $options values]]
-    set table [thimux::kit::table [dict get $spec kit]]
-    if {[catch {
-        set run [thimux::transitions::signoff_run]
-        set name [thimux::converter::condition_name $spec $run]
-        set outputs [thimux::netlist::bank_outputs $bank]
-        set transitions [thimux::converter::slice_transitions $text [dict get $run process] $outputs]
-        set windows [thimux::converter::check_windows $transitions]
-        set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
-        set deck [thimux::converter::check_deck $run $codes $transitions $windows]
-        set log [thimux::spice::run $table [dict get $run dir] $deck]
-        set rows [thimux::converter::check_compare [dict get $run dir] $transitions $windows [dict get $run vdd]]
-    } message]} {
-        fail $message
-    }
+    set inputs [converter_bench $spec $arguments {bank values}]
+    dict with inputs {}
+    set outputs [thimux::netlist::bank_outputs $bank]
+    set transitions [thimux::converter::slice_transitions $values [dict get $run process] $outputs]
+    set windows [thimux::converter::check_windows $transitions]
+    set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
+    set deck [thimux::converter::check_deck $run $codes $transitions $windows]
+    thimux::spice::run $table [dict get $run dir] $deck
+    set rows [thimux::converter::check_compare [dict get $run dir] $transitions $windows [dict get $run vdd]]
+    set worst [thimux::converter::largest_difference $rows]
+
     set points 0
     foreach window $windows {
         incr points [expr {round(([lindex $window 1] - [lindex $window 0]) / $thimux::converter::check_step) + 1}]
@@ -621,14 +609,11 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
     set lines [list "candidate transitions of the whole extracted tflash3 against the slices alone at $name" \
         "[llength $windows] windows, $points DC points" "" \
         [format "%-7s %-9s %10s %10s %9s" output candidate slice_mV whole_mV diff_mV]]
-    set worst 0.0
     foreach row $rows {
         lassign $row output k t whole diff
         lappend lines [format "%-7d %-9d %10.3f %10.3f %9.3f" $output $k [expr {1000 * $t}] \
             [expr {1000 * $whole}] [expr {1000 * $diff}]]
-        set worst [expr {max($worst, abs($diff))}]
     }
-    set verdict [catch {thimux::converter::check_worst $rows} message]
     lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $worst}] \
         [expr {1000 * $thimux::converter::check_limit}]]
     set channel [open [file join [dict get $run dir] dccheck.txt] w]
@@ -636,7 +621,5 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
     close $channel
     puts [join $lines \n]
     puts [format "dc_diff_mv = %.3f" [expr {1000 * $worst}]]
-    if {$verdict} {
-        fail [string map {"converter: " ""} $message]
-    }
+    thimux::converter::check_worst $worst
 }

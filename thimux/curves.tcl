@@ -483,10 +483,7 @@ proc thimux::cli::cmd_compare {spec arguments} {
     dict with options {}
 
     set table [thimux::kit::table [dict get $spec kit]]
-    set all [read_dict $curves]
-    if {[dict exists $all kit] && [dict get $all kit] ne [dict get $spec kit]} {
-        fail "$curves holds curves of [dict get $all kit], the spec is for [dict get $spec kit]"
-    }
+    set all [read_curves $spec $curves]
     set curve_data [thimux::curves::condition $all $condition]
     set run [file join $out run_block_[thimux::netlist::tblk_name $nand $nor]_$condition]
     set result [thimux::curves::compare $spec $table $curve_data $nand $nor $run]

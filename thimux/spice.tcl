@@ -215,8 +215,14 @@ proc thimux::spice::finish {dir status message options text} {
     puts -nonewline $channel $text
     close $channel
     set log [encoding convertfrom utf-8 $text]
-    set offending [first_fault $log]
+    judge $dir $program $status $message $options $log
+    return $log
+}
 
+# Fails a run whose program exited badly, with the first fault of its log or
+# else its last line, or whose log holds a fault.
+proc thimux::spice::judge {dir program status message options log} {
+    set offending [first_fault $log]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -234,7 +240,6 @@ proc thimux::spice::finish {dir status message options text} {
     if {$offending ne ""} {
         error "spice: run $dir: $offending"
     }
-    return $log
 }
 
 proc thimux::spice::first_fault {log} {

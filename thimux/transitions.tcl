@@ -316,17 +316,14 @@ proc thimux::transitions::stop {sessionVar {text {}}} {
     append text [read $channel]
     close [dict get $session log]
     set status [catch {close $channel} message options]
-    set reason "ngspice ended before its commands did"
-    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set reason "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
-    } elseif {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDKILLED"} {
-        set reason "ngspice was killed by [lindex [dict get $options -errorcode] 2]"
+    if {$status && [lindex [dict get $options -errorcode] 0] in {CHILDSTATUS CHILDKILLED}} {
+        thimux::spice::judge [dict get $session dir] ngspice $status $message $options $text
     }
     set offending [thimux::spice::first_fault $text]
     if {$offending eq ""} {
         set offending [lindex [split [string trim $text] \n] end]
     }
-    error "spice: run [dict get $session dir]: $reason: $offending"
+    error "spice: run [dict get $session dir]: ngspice ended before its commands did: $offending"
 }
 
 # quits, and returns the wall time of the whole run in seconds
@@ -341,16 +338,7 @@ proc thimux::transitions::finish {sessionVar} {
     close $log
     set status [catch {close $channel} message options]
     set seconds [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]
-    set offending [thimux::spice::first_fault $rest]
-    if {$status} {
-        if {$offending eq ""} {
-            set offending [lindex [split [string trim $rest] \n] end]
-        }
-        error "spice: run [dict get $session dir]: ngspice exited with an error at the end: $offending"
-    }
-    if {$offending ne ""} {
-        error "spice: run [dict get $session dir]: $offending"
-    }
+    thimux::spice::judge [dict get $session dir] ngspice $status $message $options $rest
     return $seconds
 }
 
@@ -598,10 +586,7 @@ proc thimux::cli::cmd_transitions {spec arguments} {
         }
         set margin [expr {$margin / 1000.0}]
     }
-    set curves [read_dict [dict get $options curves]]
-    if {[dict exists $curves kit] && [dict get $curves kit] ne [dict get $spec kit]} {
-        fail "[dict get $options curves] holds curves of [dict get $curves kit], the spec is for [dict get $spec kit]"
-    }
+    set curves [read_curves $spec [dict get $options curves]]
     set result [thimux::transitions::measure [read_dict [dict get $options bank]] $curves \
         [dict get $options slice] [thimux::transitions::signoff_run] $margin]
     puts [thimux::transitions::figures $result]
