@@ -176,7 +176,7 @@ test converter-usage-no-size {a log without the program size fails} -body {
 
 test converter-usage-garbled {a garbled time fails} -body {
     thimux::converter::usage [string map {0.625 0.6x25} $usage_log]
-} -returnCodes error -result {converter: unreadable time line: Total analysis time (seconds) = 0.6x25}
+} -returnCodes error -result {spice: unreadable time line: Total analysis time (seconds) = 0.6x25}
 
 test converter-usage-falls {a time that falls fails} -body {
     thimux::converter::usage [string map {0.625 0.0625} $usage_log]

@@ -127,7 +127,7 @@ test transitions-time {the last analysis time counts} -body {
 
 test transitions-time-garbled {a garbled time fails} -body {
     thimux::transitions::analysis_seconds "Total analysis time (seconds) = abc\n"
-} -returnCodes error -result {transitions: unreadable time line: Total analysis time (seconds) = abc}
+} -returnCodes error -result {spice: unreadable time line: Total analysis time (seconds) = abc}
 
 test transitions-time-missing {a log without the time fails} -body {
     thimux::transitions::analysis_seconds "ngspice 9 -> rusage time\n"
@@ -159,6 +159,15 @@ test transitions-deck-seed-bad {a seed that is not a count fails} -body {
 test transitions-trim-bits {code 6 puts trim[2] and trim[1] at vdd} -body {
     lrange [thimux::transitions::trim_commands {6 0.8} 1.8 0.003 0.0005] 0 3
 } -result {{alter vtrim2 dc = 1.8} {alter vtrim1 dc = 1.8} {alter vtrim0 dc = 0} {dc vin 0.7970000 0.8030000 0.0005000}}
+
+test transitions-mux-error-either-order {the larger miss through the mux wins in either order} -body {
+    list [thimux::transitions::mux_error {0.70 0.75} {0.7002 0.7496}] \
+        [thimux::transitions::mux_error {0.75 0.70} {0.7496 0.7002}]
+} -match near -result {0.0004 0.0004}
+
+test transitions-mux-error-count {outputs missing for a candidate fail} -body {
+    thimux::transitions::mux_error {0.70 0.75} {0.7002}
+} -returnCodes error -result {transitions: 1 outputs through the mux for 2 candidates}
 
 # the command, with a stand-in ngspice first on the path
 

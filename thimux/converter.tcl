@@ -122,16 +122,11 @@ proc thimux::converter::idd_deck {run codes vin} {
 # Analysis seconds before and after the timed points and the peak size of
 # ngspice, from its log.
 proc thimux::converter::usage {log} {
-    set times {}
+    set times [thimux::spice::analysis_times $log]
     set points ""
     set peak ""
     foreach line [split $log \n] {
-        if {[regexp {^Total analysis time \(seconds\) = (\S+)\s*$} $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "converter: unreadable time line: $line"
-            }
-            lappend times $value
-        } elseif {[regexp {^timing points (\S+)\s*$} $line -> value]} {
+        if {[regexp {^timing points (\S+)\s*$} $line -> value]} {
             set points $value
         } elseif {[regexp {^Maximum ngspice program size =\s*(\S+) MB\.?\s*$} $line -> value]} {
             if {![string is double -strict $value]} {

@@ -242,6 +242,21 @@ proc thimux::spice::judge {dir program status message options log} {
     }
 }
 
+# every 'Total analysis time' of a log, in seconds
+proc thimux::spice::analysis_times {log} {
+    set times {}
+    foreach line [split $log \n] {
+        if {[regexp {Total analysis time \(seconds\) = (.*)$} $line -> value]} {
+            set value [string trim $value]
+            if {![string is double -strict $value] || $value < 0} {
+                error "spice: unreadable time line: [string trim $line]"
+            }
+            lappend times $value
+        }
+    }
+    return $times
+}
+
 proc thimux::spice::first_fault {log} {
     variable faults
     foreach line [split $log \n] {

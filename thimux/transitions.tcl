@@ -232,20 +232,11 @@ proc thimux::transitions::sweep_data {path names low high step} {
 }
 
 proc thimux::transitions::analysis_seconds {log} {
-    set seconds ""
-    foreach line [split $log \n] {
-        if {[regexp {Total analysis time \(seconds\) = (.*)$} $line -> value]} {
-            set value [string trim $value]
-            if {![string is double -strict $value] || $value < 0} {
-                error "transitions: unreadable time line: [string trim $line]"
-            }
-            set seconds $value
-        }
-    }
-    if {$seconds eq ""} {
+    set times [thimux::spice::analysis_times $log]
+    if {[llength $times] == 0} {
         error "transitions: no analysis time in the log"
     }
-    return $seconds
+    return [lindex $times end]
 }
 
 # live ngspice
@@ -546,11 +537,20 @@ proc thimux::transitions::measure {bank curves output run {margin {}}} {
     set outs [dict values [stage2 slice $codes]]
     set cost [close_slice slice]
 
+    return [dict merge [dict create slice $output transitions $transitions outs $outs \
+        mux_err [mux_error $transitions $outs]] $cost]
+}
+
+# largest |out - candidate| over the codes
+proc thimux::transitions::mux_error {transitions outs} {
+    if {[llength $transitions] == 0 || [llength $outs] != [llength $transitions]} {
+        error "transitions: [llength $outs] outputs through the mux for [llength $transitions] candidates"
+    }
     set error 0.0
     foreach t $transitions value $outs {
         set error [expr {max($error, abs($value - $t))}]
     }
-    return [dict merge [dict create slice $output transitions $transitions outs $outs mux_err $error] $cost]
+    return $error
 }
 
 proc thimux::transitions::figures {result} {
