@@ -66,23 +66,33 @@ test bank-pair-floor {a pair under the LSB floor gives no choice, one over it a 
         [format %.3f [dict get [thimux::codes::linearity [lindex [thimux::codes::choose $table 0 0 0.019] 1]] dnl_max]]
 } -result {{} 2.500}
 
-test bank-meets-limit {a table meets a limit just above its DNL and misses one just below} -body {
+test bank-holds-bound {a design holds a DNL bound just above its DNL and misses one just below} -body {
     # steps of 30, 36, 24, 30, 30 and 30 mV: largest |DNL| 0.2 LSB
     set table {{0.600} {0.630} {0.666} {0.690} {0.720} {0.750} {0.780}}
-    list [thimux::bank::meets $table 0.021 0.201 {}] [thimux::bank::meets $table 0.021 0.199 {}]
-} -result {{0 0} {}}
+    list [thimux::bank::holds [list $table] 0.021 {0.5 0.5} {0.201 0.5}] \
+        [thimux::bank::holds [list $table] 0.021 {0.5 0.5} {0.199 0.5}]
+} -result {1 0}
 
-test bank-holds-inl {a design within the DNL limit but over the INL limit does not hold} -body {
+test bank-holds-inl {a design within the DNL bound but over the INL bound does not hold} -body {
     # DNL 0.3, 0.3, -0.3, -0.3 piles the INL up to 0.6
     set table {{0} {.030} {.069} {.108} {.129} {.150} {.180}}
-    list [thimux::bank::holds [list $table] 0.021 {0.35 0.65} {{}}] [thimux::bank::holds [list $table] 0.021 {0.35 0.55} {{}}]
-} -result {{{0 0}} {}}
+    list [thimux::bank::holds [list $table] 0.021 {0.5 0.5} {0.35 0.65}] \
+        [thimux::bank::holds [list $table] 0.021 {0.5 0.5} {0.35 0.55}]
+} -result {1 0}
+
+test bank-holds-every {a design holds only where every condition meets the bounds, in both orders} -body {
+    set straight {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
+    set bent {{0.600} {0.630} {0.666} {0.690} {0.720} {0.750} {0.780}}
+    list [thimux::bank::holds [list $straight $bent] 0.021 {0.5 0.5} {0.15 0.15}] \
+        [thimux::bank::holds [list $bent $straight] 0.021 {0.5 0.5} {0.15 0.15}] \
+        [thimux::bank::holds [list $straight $straight] 0.021 {0.5 0.5} {0.15 0.15}]
+} -result {0 0 1}
 
 # yield
 
 test bank-yield-none {no spread keeps a straight table at a yield of 1} -body {
     set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
-    thimux::bank::yield $table [lrepeat 7 {0.0}] [thimux::bank::normals 1 50 7] 0.021 0.5
+    thimux::bank::yield $table [lrepeat 7 {0.0}] [thimux::bank::normals 1 50 7] 0.021 0.35
 } -result 1.0
 
 test bank-yield-order {a wider spread never yields more, in either order of the outputs} -body {
@@ -102,6 +112,32 @@ test bank-yield-hand {one output moved half an LSB by a fixed draw fails, a smal
         [thimux::bank::yield $table $sigmas {{0 0 0 14.9 0 0 0}} 0.021 0.5]
 } -result {0.0 1.0}
 
+test bank-yield-target {the target, not the specification's limit, decides a draw, in both orders of the draws} -body {
+    # 10.6 mV on a 30 mV LSB is a DNL of 0.353, 10.4 mV one of 0.347
+    set table {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
+    set sigmas {{0} {0} {0} {0.001} {0} {0} {0}}
+    list [thimux::bank::yield $table $sigmas {{0 0 0 10.6 0 0 0} {0 0 0 10.4 0 0 0}} 0.021 0.35] \
+        [thimux::bank::yield $table $sigmas {{0 0 0 10.4 0 0 0} {0 0 0 10.6 0 0 0}} 0.021 0.35] \
+        [thimux::bank::yield $table $sigmas {{0 0 0 10.6 0 0 0}} 0.021 0.5]
+} -result {0.5 0.5 1.0}
+
+test bank-yield-any-pair {a draw passes where any pair meets the target, not only the pair that the search takes} -body {
+    # Output 7 at 780 mV keeps every step at 30 mV. At 798 mV, the pair that
+    # the search takes, output 4 sits 6.6 mV off its ideal point of 699 mV
+    # on the 33 mV LSB, DNL 0.2.
+    set table {{0.600} {0.630 0.633} {0.660 0.666} {0.690 0.7056} {0.720 0.732} {0.750 0.765} {0.780 0.798}}
+    set sigmas [lmap row $table {lrepeat [llength $row] 0.0}]
+    set normals [list [lrepeat 13 0.0]]
+    list [format %.3f [dict get [thimux::codes::search $table 0.021 {0.5 0.5}] dnl_max]] \
+        [thimux::bank::yield $table $sigmas $normals 0.021 0.15]
+} -result {0.200 1.0}
+
+test bank-meets-limit {a table meets a limit just above its DNL and misses one just below} -body {
+    # steps of 30, 36, 24, 30, 30 and 30 mV: largest |DNL| 0.2 LSB
+    set table {{0.600} {0.630} {0.666} {0.690} {0.720} {0.750} {0.780}}
+    list [thimux::bank::meets $table 0.021 0.201 {}] [thimux::bank::meets $table 0.021 0.199 {}]
+} -result {{0 0} {}}
+
 test bank-normals {fixed-seed draws repeat and have about zero mean and unit spread} -body {
     set rows [thimux::bank::normals 7 500 8]
     set values [concat {*}$rows]
@@ -120,8 +156,15 @@ test bank-key {a multiple keeps its point under the composition in lowest terms}
 
 test bank-used {without spread the search takes the nominal codes only} -body {
     set table {{0.600 0.640} {0.630 0.700} {0.660} {0.690 0.650} {0.720} {0.750} {0.700 0.780}}
-    thimux::bank::used $table [lmap row $table {lrepeat [llength $row] 0.0}] [thimux::bank::normals 1 20 11] 0.021
+    thimux::bank::used $table [lmap row $table {lrepeat [llength $row] 0.0}] [thimux::bank::normals 1 20 11] 0.021 {0.5 0.5}
 } -result {{0 0} {1 0} {2 0} {3 0} {4 0} {5 0} {6 1}}
+
+test bank-taken-outer {of two equal outer candidates under spread the search takes each in some draws} -body {
+    set table {{0.600 0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780 0.780}}
+    set sigmas {{0.005 0.005} {0} {0} {0} {0} {0} {0.005 0.005}}
+    set counts [thimux::bank::taken $table $sigmas [thimux::bank::normals 1 200 9] 0.021 {0.5 0.5}]
+    lmap place {{0 0} {0 1} {6 0} {6 1}} {expr {[dict get $counts $place] > 40}}
+} -result {1 1 1 1}
 
 # build
 
@@ -131,10 +174,10 @@ test bank-build {every output holds eight candidates in switching order within i
     dict for {output slice} [dict get $bank outputs] {
         set previous -1
         foreach candidate [dict get $slice candidates] {
-            if {[dict get $candidate vsw] <= $previous} {
+            if {$output in {2 3 4 5 6} && [dict get $candidate vsw] <= $previous} {
                 lappend wrong "output $output code [dict get $candidate code] out of order"
             }
-            if {[dict get $candidate gates] > 12} {
+            if {[dict get $candidate gates] > 16} {
                 lappend wrong "output $output code [dict get $candidate code] over the gate limit"
             }
             set previous [dict get $candidate vsw]
@@ -144,13 +187,22 @@ test bank-build {every output holds eight candidates in switching order within i
         }
     }
     dict for {name result} [dict get $bank conditions] {
-        if {![dict get $result low] && ([dict get $result dnl_max] > 0.35 || [dict get $result inl_max] > 0.35)} {
+        if {![dict get $result low] && ([dict get $result dnl_max] > 0.15 || [dict get $result inl_max] > 0.15)} {
             lappend wrong "$name over the limits"
         }
     }
-    list [dict keys [dict get $bank outputs]] [lindex [compositions $bank 1] 0] [lindex [compositions $bank 7] end] \
+    list [dict keys [dict get $bank outputs]] [lsort -unique [compositions $bank 1]] [lsort -unique [compositions $bank 7]] \
         [dict get $bank yield] $wrong
-} -match glob -result {{1 2 3 4 5 6 7} {0 *} {* 0} 1.0 {}}
+} -result [list {1 2 3 4 5 6 7} [list [list 0 [dict get $spec outer_gates]]] [list [list [dict get $spec outer_gates] 0]] 1.0 {}]
+
+test bank-initial-outer {the outer outputs start as eight pure gates and are never exchanged} -body {
+    set limits [thimux::bank::limits $spec]
+    set first [thimux::bank::initial [dict replace $spec outer_gates 1] $limits {{0.2 0.2} {0.5 0.5} {1 1} {2 2} {5 5}}]
+    list [lindex $first 0] [lindex $first end] \
+        [thimux::bank::alternatives [thimux::bank::pool 16] [lindex $first 0] 1 7] \
+        [thimux::bank::alternatives [thimux::bank::pool 16] [lindex $first end] 7 7] \
+        [expr {[llength [thimux::bank::alternatives [thimux::bank::pool 16] [lindex $first 1] 2 7]] > 0}]
+} -result {{{0 1} {0 1} {0 1} {0 1} {0 1} {0 1} {0 1} {0 1}} {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0}} {} {} 1}
 
 test bank-build-smaller {the search ends with fewer gates than the first design} -body {
     set bank [thimux::bank::build $spec $curves [mismatch 0.0]]
@@ -160,12 +212,13 @@ test bank-build-smaller {the search ends with fewer gates than the first design}
 } -result 1
 
 test bank-build-limit {with blocks of up to 5 gates output 2 cannot hold a DNL of 0.01 LSB} -body {
-    thimux::bank::build [dict replace $spec block_gates {12 5 12 12 12 12 12} bank_dnl_lsb 0.01] $curves [mismatch 0.0]
-} -returnCodes error -match glob -result {bank: no design within the gate limits 12/5/12/12/12/12/12 keeps*}
+    thimux::bank::build [dict replace $spec block_gates {16 5 16 16 16 16 16} bank_dnl_lsb 0.01] $curves [mismatch 0.0]
+} -returnCodes error -match glob -result {bank: no design within the gate limits 16/5/16/16/16/16/16 keeps*}
 
-test bank-build-scaled {a gate spread that the smallest blocks cannot average scales candidates up} -body {
-    set bank [thimux::bank::build $spec $curves [mismatch 1.5e-6]]
-    list [expr {[dict get $bank scale_steps] > 0}] [expr {[thimux::bank::total_gates $bank] > [dict get $bank nominal_gates]}]
+test bank-build-scaled {a gate spread that the nominal design cannot absorb takes moves of the mismatch phase up to the target} -body {
+    set bank [thimux::bank::build $spec $curves [mismatch 2e-6]]
+    set low [lindex [thimux::bank::interval [dict get $bank yield] [dict get $bank draws]] 0]
+    list [expr {[dict get $bank scale_steps] > 0}] [expr {$low >= [dict get $spec bank_yield]}]
 } -result {1 1}
 
 test bank-build-low-reported {a low-supply condition over the limits is kept and marked} -body {
@@ -186,17 +239,22 @@ test bank-limits-count {a gate limit list of the wrong length fails} -body {
     thimux::bank::limits [dict replace $spec block_gates {12 12 12}]
 } -returnCodes error -result {bank: block_gates gives 3 gate limits for 7 outputs}
 
-test bank-too-few {a gate limit with fewer than eight compositions fails} -body {
-    thimux::bank::initial $spec {3 12 12 12 12 12 12} {{0.2 0.2} {0.5 0.5} {1 1} {2 2} {5 5}}
-} -returnCodes error -result {bank: output 1 has 5 distinct compositions of at most 3 gates, fewer than 8 candidates}
+test bank-too-few {a gate limit with fewer than eight compositions on an inner output fails} -body {
+    thimux::bank::initial $spec {16 3 16 16 16 16 16} {{0.2 0.2} {0.5 0.5} {1 1} {2 2} {5 5}}
+} -returnCodes error -result {bank: output 2 has 5 distinct compositions of at most 3 gates, fewer than 8 candidates}
+
+test bank-outer-gates {the outer outputs take pure blocks of outer_gates gates, and need no more} -body {
+    set first [thimux::bank::initial [dict replace $spec outer_gates 3] {3 16 16 16 16 16 3} {{0.2 0.2} {0.5 0.5} {1 1} {2 2} {5 5}}]
+    list [lsort -unique [lindex $first 0]] [lsort -unique [lindex $first end]]
+} -result {{{0 3}} {{3 0}}}
 
 # report rows
 
 test bank-rows-over {a condition over either limit is marked, in both orders} -body {
     set bank [dict create conditions [dict create \
-        a_1 {low 0 lsb 0.03 dnl_max 0.36 inl_max 0.10 codes {0 0 0 0 0 0 0}} \
-        b_1 {low 0 lsb 0.03 dnl_max 0.10 inl_max 0.36 codes {0 0 0 0 0 0 0}} \
-        c_1 {low 0 lsb 0.03 dnl_max 0.35 inl_max 0.35 codes {0 0 0 0 0 0 0}}]]
+        a_1 {low 0 lsb 0.03 dnl_max 0.16 inl_max 0.10 codes {0 0 0 0 0 0 0}} \
+        b_1 {low 0 lsb 0.03 dnl_max 0.10 inl_max 0.16 codes {0 0 0 0 0 0 0}} \
+        c_1 {low 0 lsb 0.03 dnl_max 0.15 inl_max 0.15 codes {0 0 0 0 0 0 0}}]]
     lindex [thimux::bank::condition_rows $spec $bank 0] 1
 } -result {a_1 b_1}
 
@@ -227,7 +285,7 @@ test bank-cli {thimux bank writes bank.dict and the report} -body {
     set bank [read $channel]
     close $channel
     list $code [lindex [split $output \n] 0] [dict keys [dict get $bank outputs]] [file exists [file join $dir report.txt]]
-} -match glob -result {0 {Bank of sky130: * gates, * transistors in blocks and muxes, gate limits 12/12/12/12/12/12/12 (output 1 first)} {1 2 3 4 5 6 7} 1}
+} -match glob -result {0 {Bank of sky130: * gates, * transistors in blocks and muxes, gate limits 16/16/16/16/16/16/16 (output 1 first)} {1 2 3 4 5 6 7} 1}
 
 test bank-cli-no-checks {a spread without its check on sampled blocks fails} -body {
     lassign [run_bank [helpers::run_dir bank checks] $curves [dict remove [mismatch 0.0] checks]] code output
@@ -272,13 +330,28 @@ test bank-sample-table-no-crossing {a candidate that never switches fails} -body
     thimux::bank::sample_table [two_output_bank] $data 1.8 run_seed3
 } -returnCodes error -match glob -result {curves: c2_1 in run_seed3 never crosses*}
 
-test bank-montecarlo-count {samples just over and just under the limit, in both orders, and one with no pair} -body {
-    set over {lsb 0.03 dnl_max 0.501 inl_max 0.2 codes {0 0 0 0 0 0 0}}
-    set under {lsb 0.03 dnl_max 0.499 inl_max 0.2 codes {0 0 0 0 0 0 0}}
+proc sample {lsb dnl {target 0}} {
+    set transitions [lmap k {0 1 2 3 4 5 6} {expr {0.6 + $k * $lsb}}]
+    dict create lsb $lsb dnl_max $dnl inl_max 0.2 codes {0 0 0 0 0 0 0} transitions $transitions target $target
+}
+
+test bank-montecarlo-count {samples just over and just under the limit, in both orders, one with no pair, and the count against the target} -body {
+    set over [sample 0.03 0.501]
+    set under [sample 0.03 0.499 1]
+    set target [sample 0.03 0.349 1]
     set none {failed {codes: no pair}}
-    lmap results [list [list $over $under $none] [list $none $under $over]] {
-        lindex [split [thimux::bank::format_montecarlo $spec $results 27 1] \n] end
+    lmap results [list [list $over $under $target $none] [list $none $target $under $over]] {
+        lrange [split [thimux::bank::format_montecarlo $spec $results 27 1] \n] end-2 end-1
     }
-} -result {{1 of 3 samples at tt 27 C with |DNL| at most 0.50 LSB after the code search (1 s of ngspice)} {1 of 3 samples at tt 27 C with |DNL| at most 0.50 LSB after the code search (1 s of ngspice)}}
+} -result [lrepeat 2 {{2 of 4 samples at tt 27 C with |DNL| at most 0.50 LSB after the code search (1 s of ngspice)} {2 of 4 in which some pair of codes gives |DNL| at most 0.35 LSB, as the predicted yield counts}}]
+
+test bank-montecarlo-span {the span of each sample is T7 - T1 of its codes, and the range over samples is given in both orders} -body {
+    set narrow [sample 0.032 0.4]
+    set wide [sample 0.048 0.4]
+    set texts [lmap results [list [list $narrow $wide] [list $wide $narrow]] {
+        thimux::bank::format_montecarlo $spec $results 27 1
+    }]
+    list [lindex [split [lindex $texts 0] \n] 1] [lindex [split [lindex $texts 0] \n] end] [lindex [split [lindex $texts 1] \n] end]
+} -result {{1       192.00    32.00     0.400     0.200  0 0 0 0 0 0 0   pass} {span 192.00 to 288.00 mV} {span 192.00 to 288.00 mV}}
 
 cleanupTests

@@ -650,14 +650,35 @@ test layout-converter-garbled {a bank whose candidate has no nor fails before an
     thimux::layout::converter $table [helpers::read_dict bank_garbled.dict] 3
 } -returnCodes error -result {netlist: a candidate of output 3 has no 'nor'}
 
-test layout-converter-slots {a block that two outputs need at different gate limits fails} -body {
-    set bank [dict create kit sky130 outputs [dict create \
-        1 [dict create gates_max 12 candidates [lmap {code nand nor} {0 0 1 1 1 4 2 1 3 3 1 2 4 1 1 5 2 1 6 3 1 7 1 0} {
-            dict create code $code nand $nand nor $nor}]] \
-        2 [dict create gates_max 24 candidates [lmap {code nand nor} {0 0 1 1 1 10 2 1 8 3 1 2 4 1 1 5 2 1 6 3 1 7 1 0} {
-            dict create code $code nand $nand nor $nor}]]]]
-    thimux::layout::converter $table $bank 3
-} -returnCodes error -result {layout: tblk_a0b1 is needed with 12 gate slots and with 24 (output 2)}
+proc slot_bank {first second} {
+    set outputs {}
+    set output 1
+    foreach largest [list $first $second] {
+        set candidates [lmap {code nand nor} [list 0 0 1 1 1 3 2 1 2 3 1 1 4 2 1 5 3 1 6 1 [expr {$largest - 1}] 7 1 0] {
+            dict create code $code nand $nand nor $nor
+        }]
+        dict set outputs $output [dict create candidates $candidates]
+        incr output
+    }
+    dict create kit sky130 outputs $outputs
+}
+
+test layout-converter-slots {every block takes the slots of the largest block of the bank, in either output, and no fewer than 12} -body {
+    lmap pair {{14 5} {5 14} {13 5} {12 5} {5 11}} {
+        thimux::layout::slots $table [slot_bank {*}$pair]
+    }
+} -result {14 14 13 12 12}
+
+test layout-converter-shared-slots {a block that the bank shares between outputs is drawn once at the bank's slot count} -body {
+    set drawings [dict create]
+    set macros [thimux::layout::kit_macros $table]
+    set mux [thimux::layout::tmux8 $table $macros]
+    set bank [slot_bank 14 5]
+    foreach output {1 2} {
+        thimux::layout::add_slice $table $macros $bank $output $mux drawings
+    }
+    list [dict get $drawings tblk_a1b3 slots] [dict get $drawings tblk_a1b13 slots] [dict get $drawings tblk_a1b4 slots]
+} -result {14 14 14}
 
 # magic script
 

@@ -24,7 +24,7 @@ test spec-committed {the committed spec reads} -body {
     set spec [thimux::spec::read $committed]
     list [dict get $spec kit] [dict get $spec bits] [dict get $spec gates_max] \
         [dict get $spec candidates] [dict get $spec slice] [dict get $spec block_gates] [dict size $spec]
-} -result {sky130 3 12 8 4 {12 12 12 12 12 12 12} 18}
+} -result {sky130 3 12 8 4 {16 16 16 16 16 16 16} 21}
 
 test spec-sg13g2 {the sg13g2 case reads} -body {
     dict get [thimux::spec::read [file join $helpers::root specs tflash3_sg13g2.spec]] kit
@@ -79,6 +79,11 @@ foreach {key value} {
     block_gates {12 12 x 12 12 12 12}
     block_gates {12 12 12.5 12 12 12 12}
     bank_yield 0.9x
+    bank_yield_dnl_lsb 0.35x
+    bank_yield_dnl_lsb {0.35 0.5}
+    inl_limit_lsb half
+    outer_gates 1.5
+    outer_gates one
     draw_seed  seven
     slice      4.0
     sweep_mv   0x
@@ -98,12 +103,16 @@ foreach {key low high} {
     candidates 7      9
     lsb_floor_mv 0.999 1000.001
     dnl_limit_lsb 0.0099 2.001
+    inl_limit_lsb 0.0099 2.001
     bank_dnl_lsb 0.0099 2.001
+    bank_inl_lsb 0.0099 2.001
+    bank_yield_dnl_lsb 0.0099 2.001
     bank_yield -0.001 1.001
     bank_draws 9 100001
     draw_seed  0 2147483648
     mismatch_samples 1 1001
     mismatch_gates 0 65
+    outer_gates 0 65
     slice      0      64
     sweep_mv   0.0499 10.001
 } {
@@ -127,9 +136,9 @@ foreach {case overrides} {
     yield-high     {bank_yield 1.0}
     draws-low      {bank_draws 10}
     samples-low    {mismatch_samples 2}
-    gates-limits   {block_gates {{1 64 1 64 1 64 1}}}
+    gates-limits   {block_gates {{1 64 1 64 1 64 1}} outer_gates 1}
     slice-low      {slice 1}
-    slice-high     {bits 6 slice 63 block_gates {{1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}}
+    slice-high     {bits 6 slice 63 block_gates {{1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}} outer_gates 1}
     sweep-low      {sweep_mv 0.05}
     sweep-high     {sweep_mv 10.0}
 } {
@@ -164,6 +173,42 @@ test spec-bank-dnl-equal {a bank DNL equal to the DNL limit is accepted} -body {
     dict get [thimux::spec::parse [variant bank_dnl_lsb 0.5]] bank_dnl_lsb
 } -result 0.5
 
+test spec-bank-inl-above {a bank INL just above the INL limit fails} -body {
+    thimux::spec::parse [variant bank_inl_lsb 0.51]
+} -returnCodes error -match glob -result {*key 'bank_inl_lsb'*above the INL limit*}
+
+test spec-bank-inl-limit {an INL limit just under the bank INL fails, one equal to it is accepted} -body {
+    list [catch {thimux::spec::parse [variant inl_limit_lsb 0.149]} message] $message \
+        [dict get [thimux::spec::parse [variant inl_limit_lsb 0.15]] inl_limit_lsb]
+} -match glob -result {1 *key 'bank_inl_lsb'*above the INL limit of 0.149 LSB* 0.15}
+
+test spec-yield-dnl-above {a mismatch target just above the DNL limit fails} -body {
+    thimux::spec::parse [variant bank_yield_dnl_lsb 0.51]
+} -returnCodes error -match glob -result {*key 'bank_yield_dnl_lsb'*above the DNL limit of 0.5 LSB*}
+
+test spec-yield-dnl-equal {a mismatch target equal to the DNL limit is accepted} -body {
+    dict get [thimux::spec::parse [variant bank_yield_dnl_lsb 0.5]] bank_yield_dnl_lsb
+} -result 0.5
+
+foreach key {bank_yield_dnl_lsb inl_limit_lsb outer_gates} {
+    test spec-missing-$key "a spec without $key fails naming it" -body {
+        thimux::spec::parse [regsub -line "^$key\\s.*\$" $base ""]
+    } -returnCodes error -match glob -result "*missing key '$key'*"
+}
+
+foreach {case limits} {
+    first {{2 16 16 16 16 16 16}}
+    last  {{16 16 16 16 16 16 2}}
+} {
+    test spec-outer-gates-$case "outer blocks above the gate limit of the $case output fail" -body {
+        thimux::spec::parse [variant outer_gates 3 block_gates $limits]
+    } -returnCodes error -match glob -result "*key 'outer_gates': 3 gates lie above the gate limit of output*"
+
+    test spec-outer-gates-$case-equal "outer blocks at the gate limit of the $case output are accepted" -body {
+        dict get [thimux::spec::parse [variant outer_gates 2 block_gates $limits]] outer_gates
+    } -result 2
+}
+
 test spec-candidates-mux {a bank other than the 8 inputs of tmux8 fails} -body {
     thimux::spec::parse [variant candidates 4]
 } -returnCodes error -match glob -result {*key 'candidates'*outside 8 to 8*}
@@ -172,7 +217,7 @@ test spec-slice-missing-output {a slice past the last output fails} -body {
     thimux::spec::parse [variant slice 8]
 } -returnCodes error -match glob -result {*key 'slice'*does not exist*}
 
-foreach key {vdd sweep_mv bank_dnl_lsb bank_yield} {
+foreach key {vdd sweep_mv bank_dnl_lsb bank_yield bank_yield_dnl_lsb inl_limit_lsb} {
     test spec-nan-$key "$key NaN fails naming the key" -body {
         thimux::spec::parse [variant $key NaN]
     } -returnCodes error -match glob -result "*key '$key'*"

@@ -97,64 +97,45 @@ proc thimux::bank::tables {design points count} {
     return $tables
 }
 
-# A pair of codes that meets the limit, tried from the hint on, or an empty
-# list. The code search itself would take the best pair, so a table that
-# has any such pair meets the limit after the search.
-proc thimux::bank::meets {table floor limit hint} {
-    if {$hint ne "" && [pair_meets $table $hint $floor $limit]} {
-        return $hint
-    }
-    set count7 [llength [lindex $table end]]
-    for {set k1 0} {$k1 < [llength [lindex $table 0]]} {incr k1} {
-        for {set k7 [expr {$count7 - 1}]} {$k7 >= 0} {incr k7 -1} {
-            if {[pair_meets $table [list $k1 $k7] $floor $limit]} {
-                return [list $k1 $k7]
-            }
-        }
-    }
-    return {}
+# DNL and INL limits of the specification, which rank the code search's
+# pairs, and the bank's own tighter limits on the nominal curves
+proc thimux::bank::search_limits {spec} {
+    return [list [dict get $spec dnl_limit_lsb] [dict get $spec inl_limit_lsb]]
 }
 
-proc thimux::bank::pair_meets {table pair floor limit} {
-    set chosen [thimux::codes::choose $table {*}$pair $floor]
-    return [expr {$chosen ne "" && [dict get [thimux::codes::linearity [lindex $chosen 1]] dnl_max] <= $limit}]
+proc thimux::bank::bounds {spec} {
+    return [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
 }
 
 # Shortfall of a design over the conditions: the sum of every condition's
-# largest |DNL| and |INL| after the code search above their limits, zero for
-# a design that meets them.
-proc thimux::bank::shortfall {tables floor limits} {
-    lassign $limits dnl_limit inl_limit
+# largest |DNL| and |INL| after the code search above the bank's bounds,
+# zero for a design that meets them.
+proc thimux::bank::shortfall {tables floor limits bounds} {
+    lassign $bounds dnl_bound inl_bound
     set total 0.0
     foreach table $tables {
-        if {[catch {thimux::codes::search $table $floor} result]} {
+        if {[catch {thimux::codes::search $table $floor $limits} result]} {
             set total [expr {$total + 10.0}]
             continue
         }
-        set total [expr {$total + max(0.0, [dict get $result dnl_max] - $dnl_limit)
-            + max(0.0, [dict get $result inl_max] - $inl_limit)}]
+        set total [expr {$total + max(0.0, [dict get $result dnl_max] - $dnl_bound)
+            + max(0.0, [dict get $result inl_max] - $inl_bound)}]
     }
     return $total
 }
 
-# Pairs that the code search takes at every condition when the design meets
-# both limits there, else an empty list. A table with no pair under the DNL
-# limit is refused before the whole search runs.
-proc thimux::bank::holds {tables floor limits hints} {
-    lassign $limits dnl_limit inl_limit
-    set pairs {}
-    foreach table $tables hint $hints {
-        if {[meets $table $floor $dnl_limit $hint] eq ""} {
-            return {}
+# 1 when the code search meets both bounds at every condition
+proc thimux::bank::holds {tables floor limits bounds} {
+    lassign $bounds dnl_bound inl_bound
+    foreach table $tables {
+        if {[catch {thimux::codes::search $table $floor $limits} result]} {
+            return 0
         }
-        set result [thimux::codes::search $table $floor]
-        if {[dict get $result dnl_max] > $dnl_limit || [dict get $result inl_max] > $inl_limit} {
-            return {}
+        if {[dict get $result dnl_max] > $dnl_bound || [dict get $result inl_max] > $inl_bound} {
+            return 0
         }
-        set codes [dict get $result codes]
-        lappend pairs [list [lindex $codes 0] [lindex $codes end]]
     }
-    return $pairs
+    return 1
 }
 
 proc thimux::bank::design_gates {design} {
@@ -167,24 +148,27 @@ proc thimux::bank::design_gates {design} {
     return $total
 }
 
-# first design: outputs 1 and 7 hold the pure blocks and the compositions
-# next to them, inner outputs spread over the range of their ideal ratio
+# First design: outputs 1 and 7 hold eight equal pure blocks of outer_gates
+# gates, inner outputs eight compositions spread over the range of their
+# ideal ratio. Any other candidate of an outer output could only narrow the
+# span. Under mismatch the widest pair of the eight is taken, so every
+# candidate of an outer output can serve.
 proc thimux::bank::initial {spec limits ranges} {
     set count [dict get $spec candidates]
     set outputs [llength $limits]
     set design {}
     for {set output 1} {$output <= $outputs} {incr output} {
-        set pool [pool [lindex $limits $output-1]]
-        if {[llength $pool] < $count} {
-            error "bank: output $output has [llength $pool] distinct compositions of at most [lindex $limits $output-1] gates, fewer than $count candidates"
-        }
         if {$output == 1} {
-            lappend design [lrange $pool 0 $count-1]
+            lappend design [lrepeat $count [list 0 [dict get $spec outer_gates]]]
             continue
         }
         if {$output == $outputs} {
-            lappend design [lrange $pool end-[expr {$count - 1}] end]
+            lappend design [lrepeat $count [list [dict get $spec outer_gates] 0]]
             continue
+        }
+        set pool [pool [lindex $limits $output-1]]
+        if {[llength $pool] < $count} {
+            error "bank: output $output has [llength $pool] distinct compositions of at most [lindex $limits $output-1] gates, fewer than $count candidates"
         }
         lassign [lindex $ranges $output-2] low high
         set low [expr {log($low) - 0.15}]
@@ -222,20 +206,16 @@ proc thimux::bank::compare_share {a b} {
     return [expr {$difference < 0 ? -1 : $difference > 0 ? 1 : 0}]
 }
 
-# Compositions of the pool that may replace the candidate at code k, the
-# others keeping their places in switching order. The pure blocks of outputs
-# 1 and 7 stay where they are.
-proc thimux::bank::alternatives {pool candidates k output outputs} {
-    set count [llength $candidates]
-    if {($output == 1 && $k == 0) || ($output == $outputs && $k == $count - 1)} {
+# Compositions of the pool that may replace a candidate of an inner output,
+# the others keeping their places in switching order. The outer outputs keep
+# their pure blocks.
+proc thimux::bank::alternatives {pool candidates output outputs} {
+    if {$output == 1 || $output == $outputs} {
         return {}
     }
-    set low [expr {$output == 1 ? 0.0 : -1.0}]
-    set high [expr {$output == $outputs ? 1.0 : 2.0}]
     set result {}
     foreach composition $pool {
-        set value [share $composition]
-        if {$value > $low && $value < $high && $composition ni $candidates} {
+        if {$composition ni $candidates} {
             lappend result $composition
         }
     }
@@ -251,14 +231,11 @@ proc thimux::bank::compare_gates {a b} {
 # a move is taken when it saves gates and still meets them.
 proc thimux::bank::optimise {spec pools points count design} {
     set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
-    set bounds [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
+    set limits [search_limits $spec]
+    set bounds [bounds $spec]
     set outputs [llength $pools]
 
-    set missing [shortfall [tables $design $points $count] $floor $bounds]
-    set hints [lrepeat $count {}]
-    if {$missing == 0} {
-        set hints [holds [tables $design $points $count] $floor $bounds $hints]
-    }
+    set missing [shortfall [tables $design $points $count] $floor $limits $bounds]
     set moves 0
     set changed 1
     while {$changed} {
@@ -267,27 +244,20 @@ proc thimux::bank::optimise {spec pools points count design} {
             set candidates [lindex $design $output-1]
             for {set k 0} {$k < [llength $candidates]} {incr k} {
                 set here [lindex $candidates $k]
-                foreach other [alternatives [lindex $pools $output-1] $candidates $k $output $outputs] {
+                foreach other [alternatives [lindex $pools $output-1] $candidates $output $outputs] {
                     if {$missing == 0 && [gates $other] >= [gates $here]} break
                     set trial [lsort -command compare_share [lreplace $candidates $k $k $other]]
                     set trial_design [lreplace $design $output-1 $output-1 $trial]
                     set trial_tables [tables $trial_design $points $count]
                     set accept 0
                     if {$missing > 0} {
-                        set value [shortfall $trial_tables $floor $bounds]
+                        set value [shortfall $trial_tables $floor $limits $bounds]
                         if {$value < $missing - 1e-12 || ($value <= $missing && [gates $other] < [gates $here])} {
                             set accept 1
                             set missing $value
-                            if {$missing == 0} {
-                                set hints [holds $trial_tables $floor $bounds $hints]
-                            }
                         }
-                    } else {
-                        set pairs [holds $trial_tables $floor $bounds $hints]
-                        if {[llength $pairs]} {
-                            set accept 1
-                            set hints $pairs
-                        }
+                    } elseif {[holds $trial_tables $floor $limits $bounds]} {
+                        set accept 1
                     }
                     if {$accept} {
                         set candidates $trial
@@ -336,19 +306,44 @@ proc thimux::bank::drawn {table sigmas row} {
     return $result
 }
 
-# Share of mismatch draws whose trimmed largest |DNL| meets the limit, with
-# every candidate moved by its own sigma times a normal draw.
-proc thimux::bank::yield {table sigmas normals floor limit} {
+# Share of mismatch draws, every candidate moved by its own sigma times a
+# normal draw, in which some pair of codes gives a largest |DNL| of at most
+# target. The search takes the widest pair within the specification's
+# limits, so such a draw keeps a pair within them while the measured
+# transitions stray from the model by less than the difference.
+proc thimux::bank::yield {table sigmas normals floor target} {
     set passed 0
     set hint {}
     foreach row $normals {
-        set pair [meets [drawn $table $sigmas $row] $floor $limit $hint]
+        set pair [meets [drawn $table $sigmas $row] $floor $target $hint]
         if {$pair ne ""} {
             incr passed
             set hint $pair
         }
     }
     return [expr {double($passed) / [llength $normals]}]
+}
+
+# A pair of codes whose largest |DNL| is at most limit, tried from the hint
+# on, or an empty list
+proc thimux::bank::meets {table floor limit hint} {
+    if {$hint ne "" && [pair_meets $table $hint $floor $limit]} {
+        return $hint
+    }
+    set count7 [llength [lindex $table end]]
+    for {set k1 0} {$k1 < [llength [lindex $table 0]]} {incr k1} {
+        for {set k7 [expr {$count7 - 1}]} {$k7 >= 0} {incr k7 -1} {
+            if {[pair_meets $table [list $k1 $k7] $floor $limit]} {
+                return [list $k1 $k7]
+            }
+        }
+    }
+    return {}
+}
+
+proc thimux::bank::pair_meets {table pair floor limit} {
+    set chosen [thimux::codes::choose $table {*}$pair $floor]
+    return [expr {$chosen ne "" && [dict get [thimux::codes::linearity [lindex $chosen 1]] dnl_max] <= $limit}]
 }
 
 # transition sigma of every composition of up to limit gates, multiples
@@ -371,55 +366,62 @@ proc thimux::bank::sigmas {design spreads} {
     }]
 }
 
-# Candidates that the code search takes in any of the draws, by output
-# index and code. Only these are worth scaling up.
-proc thimux::bank::used {table sigmas normals floor} {
-    set used {}
+# Number of draws in which the code search takes each candidate, keyed by
+# output index and code
+proc thimux::bank::taken {table sigmas normals floor limits} {
+    set counts {}
     foreach row $normals {
-        if {[catch {thimux::codes::search [drawn $table $sigmas $row] $floor} result]} continue
+        if {[catch {thimux::codes::search [drawn $table $sigmas $row] $floor $limits} result]} continue
         set output 0
         foreach code [dict get $result codes] {
-            if {[list $output $code] ni $used} {
-                lappend used [list $output $code]
-            }
+            dict incr counts [list $output $code]
             incr output
         }
     }
+    return $counts
+}
+
+# Candidates that the code search takes in any of the draws, by output
+# index and code. Only these are worth scaling up.
+proc thimux::bank::used {table sigmas normals floor limits} {
+    set used [dict keys [taken $table $sigmas $normals $floor $limits]]
     return [lsort -index 0 -integer [lsort -index 1 -integer $used]]
 }
 
 # Mismatch step. While the lower end of the yield's 95 % interval is short
 # of the target, one of two moves is taken, whichever gains most yield for
-# each gate that it adds: a candidate that the search takes in the first
-# 200 draws goes to its next multiple, which keeps its switching point and
-# averages over more cells, or the unused candidate of most gates of an
-# output gives way to a composition near that output's ideal point at
-# tt 27 C, which gives the trim a second choice there. A move must keep the
-# nominal limits at every condition.
-proc thimux::bank::strengthen {spec limits pools points names spreads design normals} {
+# each gate that it adds: a candidate of an inner output that the search
+# takes in the first 200 draws goes to its next multiple, which keeps its
+# switching point and averages over more cells, or the unused candidate of
+# most gates of an inner output gives way to a composition near that
+# output's ideal point at tt 27 C, which gives the trim a second choice
+# there. A move must keep the nominal limits at every condition.
+proc thimux::bank::strengthen {spec gate_limits pools points names spreads design normals} {
     set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
-    set limit [dict get $spec dnl_limit_lsb]
-    set bounds [list [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]]
+    set limits [search_limits $spec]
+    set bounds [bounds $spec]
+    set dnl_target [dict get $spec bank_yield_dnl_lsb]
     set target [dict get $spec bank_yield]
     set count [llength $names]
     set typical [lsearch $names tt_27]
-    set outputs [llength $limits]
+    set outputs [llength $gate_limits]
 
-    set value [yield [lindex [tables $design $points $count] $typical] [sigmas $design $spreads] $normals $floor $limit]
+    set value [yield [lindex [tables $design $points $count] $typical] [sigmas $design $spreads] $normals $floor $dnl_target]
     set steps 0
     while {[lindex [interval $value [llength $normals]] 0] < $target} {
         set table [lindex [tables $design $points $count] $typical]
         set sigmas [sigmas $design $spreads]
-        set places [used $table $sigmas [lrange $normals 0 199] $floor]
+        set places [used $table $sigmas [lrange $normals 0 199] $floor $limits]
         set trials {}
 
         # next multiples
         foreach place $places {
             lassign $place output k
+            if {$output == 0 || $output == $outputs - 1} continue
             lassign [lindex $design $output $k] nand nor
             set base [gcd $nand $nor]
             set next [list [expr {$nand / $base * ($base + 1)}] [expr {$nor / $base * ($base + 1)}]]
-            if {[gates $next] <= [lindex $limits $output]} {
+            if {[gates $next] <= [lindex $gate_limits $output]} {
                 lappend trials [lreplace $design $output $output [lreplace [lindex $design $output] $k $k $next]]
             }
         }
@@ -452,8 +454,8 @@ proc thimux::bank::strengthen {spec limits pools points names spreads design nor
         set best {}
         foreach trial $trials {
             set tables [tables $trial $points $count]
-            if {[holds $tables $floor $bounds [lrepeat $count {}]] eq ""} continue
-            set gain [expr {[yield [lindex $tables $typical] [sigmas $trial $spreads] $normals $floor $limit] - $value}]
+            if {![holds $tables $floor $limits $bounds]} continue
+            set gain [expr {[yield [lindex $tables $typical] [sigmas $trial $spreads] $normals $floor $dnl_target] - $value}]
             set added [expr {max(1, [design_gates $trial] - [design_gates $design])}]
             if {$gain > 0 && ($best eq "" || $gain / $added > [lindex $best 0])} {
                 set best [list [expr {$gain / $added}] $trial [expr {$value + $gain}]]
@@ -530,18 +532,22 @@ proc thimux::bank::build {spec curves mismatch} {
     set design [dict get $scaled design]
     set typical [lindex [tables $design $points [llength $gating]] [lsearch $gating tt_27]]
 
-    # the same bank on ten times as many draws of another seed
+    # the same bank on ten times as many draws of another seed, against the
+    # target and against the specification's DNL limit
+    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
+    set search_limits [search_limits $spec]
+    set sigmas [sigmas $design $spreads]
     set fresh [normals [expr {[dict get $spec draw_seed] + 1}] [expr {10 * [dict get $spec bank_draws]}] $width]
-    set confirmed [yield $typical [sigmas $design $spreads] $fresh [expr {[dict get $spec lsb_floor_mv] / 1000.0}] \
-        [dict get $spec dnl_limit_lsb]]
+    set confirmed [yield $typical $sigmas $fresh $floor [dict get $spec bank_yield_dnl_lsb]]
+    set confirmed_limit [yield $typical $sigmas $fresh $floor [dict get $spec dnl_limit_lsb]]
+    set counts [taken $typical $sigmas $normals $floor $search_limits]
 
     # results at every condition, the low-supply ones included
-    set floor [expr {[dict get $spec lsb_floor_mv] / 1000.0}]
     set results {}
     set index 0
     foreach table [tables $design $all_points [llength $all]] {
         set name [lindex $all $index]
-        if {[catch {thimux::codes::search $table $floor} result]} {
+        if {[catch {thimux::codes::search $table $floor $search_limits} result]} {
             set result [dict create failed $result]
         }
         dict set result low [dict get $curves conditions $name low]
@@ -549,7 +555,6 @@ proc thimux::bank::build {spec curves mismatch} {
         incr index
     }
 
-    set sigmas [sigmas $design $spreads]
     set outputs {}
     set output 1
     foreach candidates $design spreads $sigmas limit $limits {
@@ -557,8 +562,10 @@ proc thimux::bank::build {spec curves mismatch} {
         set code 0
         foreach composition $candidates sigma $spreads {
             lassign $composition nand nor
+            set place [list [expr {$output - 1}] $code]
+            set share [expr {[dict exists $counts $place] ? [dict get $counts $place] / double([llength $normals]) : 0.0}]
             lappend listed [dict create code $code nand $nand nor $nor gates [expr {$nand + $nor}] \
-                vsw [lindex [dict get $all_points [key $composition]] [lsearch $all tt_27]] sigma $sigma]
+                vsw [lindex [dict get $all_points [key $composition]] [lsearch $all tt_27]] sigma $sigma taken $share]
             incr code
         }
         dict set outputs $output [dict create gates_max $limit candidates $listed]
@@ -566,6 +573,7 @@ proc thimux::bank::build {spec curves mismatch} {
     }
     return [dict create kit [dict get $spec kit] vdd [dict get $spec vdd] outputs $outputs \
         conditions $results ratios $ratios yield [dict get $scaled yield] confirmed $confirmed \
+        confirmed_limit $confirmed_limit \
         nominal_gates $nominal_gates scale_steps [dict get $scaled steps] \
         draws [dict get $spec bank_draws] draw_seed [dict get $spec draw_seed] \
         mismatch_draws [dict get $mismatch draws] mismatch_seeds [dict get $mismatch seeds]]
@@ -647,22 +655,24 @@ proc thimux::bank::format_report {spec table bank mismatch} {
         lappend lines [format "%-14s[string repeat {  %9.3f} [llength $ratios]]" $name {*}$ratios]
     }
 
-    lappend lines "" "Candidates (switching point and sigma at tt 27 C; conditions whose code search takes the candidate)"
+    lappend lines "" [format "Candidates (switching point and sigma at tt 27 C; share of the %d draws at tt 27 C in which the code search takes the candidate; nominal conditions whose code search takes it)" \
+        [dict get $bank draws]]
     dict for {output slice} [dict get $bank outputs] {
         lappend lines "" "output $output, gate limit [dict get $slice gates_max]" \
-            [format "%4s  %5s  %4s  %5s  %8s  %8s  %s" code NAND4 NOR4 gates "vsw mV" "sigma mV" "chosen at"]
+            [format "%4s  %5s  %4s  %5s  %8s  %8s  %6s  %s" code NAND4 NOR4 gates "vsw mV" "sigma mV" draws "chosen at"]
         foreach candidate [dict get $slice candidates] {
             dict with candidate {}
             set at [chosen_at $bank $output $code]
-            lappend lines [format "%4d  %5d  %4d  %5d  %8.2f  %8.2f  %s" $code $nand $nor $gates \
-                [expr {$vsw * 1000}] [expr {$sigma * 1000}] [expr {[llength $at] ? [join $at] : "none"}]]
+            lappend lines [format "%4d  %5d  %4d  %5d  %8.2f  %8.2f  %6.3f  %s" $code $nand $nor $gates \
+                [expr {$vsw * 1000}] [expr {$sigma * 1000}] $taken [expr {[llength $at] ? [join $at] : "none"}]]
         }
     }
 
     set columns [format "%-14s  %7s  %8s  %8s  %s" condition "LSB mV" "|DNL|" "|INL|" "codes, output 1 first"]
     lassign [condition_rows $spec $bank 0] rows missed
-    lappend lines "" [format "Code search on the nominal curves (limits %.2f LSB DNL and %.2f LSB INL, LSB floor %s mV)" \
-        [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb] [dict get $spec lsb_floor_mv]] "" $columns {*}$rows
+    lappend lines "" [format "Code search on the nominal curves (widest pair within %.2f LSB DNL and %.2f LSB INL, LSB floor %s mV; bank limits %.2f LSB DNL and %.2f LSB INL)" \
+        {*}[search_limits $spec] [dict get $spec lsb_floor_mv] [dict get $spec bank_dnl_lsb] [dict get $spec bank_inl_lsb]] \
+        "" $columns {*}$rows
     lassign [condition_rows $spec $bank 1] rows low_missed
     lappend lines "" "Low supply, gating nothing" "" $columns {*}$rows
     if {[llength $low_missed]} {
@@ -680,9 +690,11 @@ proc thimux::bank::format_report {spec table bank mismatch} {
     lassign [interval [dict get $bank yield] [dict get $bank draws]] low high
     lappend lines [format "predicted yield %.4f of %d draws (seed %d, %.4f to %.4f at 95 %%) with |DNL| at most %.2f LSB, %.3f needed" \
         [dict get $bank yield] [dict get $bank draws] [dict get $bank draw_seed] $low $high \
-        [dict get $spec dnl_limit_lsb] [dict get $spec bank_yield]]
-    lappend lines [format "the same bank on %d draws of seed %d: %.4f" [expr {10 * [dict get $bank draws]}] \
-        [expr {[dict get $bank draw_seed] + 1}] [dict get $bank confirmed]]
+        [dict get $spec bank_yield_dnl_lsb] [dict get $spec bank_yield]]
+    lappend lines [format "the same bank on %d draws of seed %d: %.4f with |DNL| at most %.2f LSB, %.4f at most %.2f LSB" \
+        [expr {10 * [dict get $bank draws]}] [expr {[dict get $bank draw_seed] + 1}] \
+        [dict get $bank confirmed] [dict get $spec bank_yield_dnl_lsb] \
+        [dict get $bank confirmed_limit] [dict get $spec dnl_limit_lsb]]
 
     lappend lines "" "Binding constraint" ""
     set worst {}
@@ -817,18 +829,27 @@ proc thimux::bank::montecarlo {spec table bank samples temp dir jobs} {
         set run [file join $dir run_seed$seed]
         set data [thimux::spice::read_data [file join $run sample.data]]
         set found [sample_table $bank $data [dict get $spec vdd] $run]
-        if {[catch {thimux::codes::search $found $floor} result]} {
+        if {[catch {thimux::codes::search $found $floor [search_limits $spec]} result]} {
             set result [dict create failed $result]
+        } else {
+            dict set result target [expr {[meets $found $floor [dict get $spec bank_yield_dnl_lsb] {}] ne ""}]
         }
         lappend results $result
     }
     return $results
 }
 
+# One line a seed with the span T7 - T1 of the chosen codes, the count
+# against the specification's limit, and the count of samples in which some
+# pair meets the target of the bank's mismatch phase, which is what its
+# predicted yield counts.
 proc thimux::bank::format_montecarlo {spec results temp seconds} {
     set limit [dict get $spec dnl_limit_lsb]
-    set lines [list [format "%-5s  %7s  %8s  %8s  %-14s  %s" seed "LSB mV" "|DNL|" "|INL|" codes verdict]]
+    set target [dict get $spec bank_yield_dnl_lsb]
+    set lines [list [format "%-5s  %7s  %7s  %8s  %8s  %-14s  %s" seed "span mV" "LSB mV" "|DNL|" "|INL|" codes verdict]]
     set passed 0
+    set within 0
+    set spans {}
     set seed 1
     foreach result $results {
         if {[dict exists $result failed]} {
@@ -836,7 +857,10 @@ proc thimux::bank::format_montecarlo {spec results temp seconds} {
         } else {
             set pass [expr {[dict get $result dnl_max] <= $limit}]
             incr passed $pass
-            lappend lines [format "%-5d  %7.2f  %8.3f  %8.3f  %-14s  %s" $seed [expr {[dict get $result lsb] * 1000}] \
+            incr within [dict get $result target]
+            set span [expr {([lindex [dict get $result transitions] end] - [lindex [dict get $result transitions] 0]) * 1000}]
+            lappend spans $span
+            lappend lines [format "%-5d  %7.2f  %7.2f  %8.3f  %8.3f  %-14s  %s" $seed $span [expr {[dict get $result lsb] * 1000}] \
                 [dict get $result dnl_max] [dict get $result inl_max] [join [dict get $result codes]] \
                 [expr {$pass ? "pass" : "fail"}]]
         }
@@ -844,6 +868,11 @@ proc thimux::bank::format_montecarlo {spec results temp seconds} {
     }
     lappend lines "" [format "%d of %d samples at tt %s C with |DNL| at most %.2f LSB after the code search (%.0f s of ngspice)" \
         $passed [llength $results] $temp $limit $seconds]
+    lappend lines [format "%d of %d in which some pair of codes gives |DNL| at most %.2f LSB, as the predicted yield counts" \
+        $within [llength $results] $target]
+    if {[llength $spans]} {
+        lappend lines [format "span %.2f to %.2f mV" [tcl::mathfunc::min {*}$spans] [tcl::mathfunc::max {*}$spans]]
+    }
     return [join $lines \n]
 }
 

@@ -1,8 +1,9 @@
 namespace eval thimux::codes {
-    namespace export search choose linearity check_table
+    namespace export search choose linearity check_table check_limits rank
 
-    # figures closer than this (in LSB) count as equal in the ranking
+    # figures closer than this count as equal in the ranking (LSB, V)
     variable tie_lsb 1e-9
+    variable tie_volts 1e-9
 }
 
 # A table is one list of candidate transitions (V) per output, output 1
@@ -88,16 +89,72 @@ proc thimux::codes::choose {table k1 k7 floor} {
     return [list [lappend codes $k7] [lappend chosen $t7]]
 }
 
-# Every pair of codes of the outer outputs whose LSB reaches the floor, and
-# of those the pair with the smallest largest |DNL|, then |INL|. Ties keep
-# the lower codes.
-proc thimux::codes::search {table floor} {
-    variable tie_lsb
-    check_table $table
-    set steps [expr {[llength $table] - 1}]
-    set best {}
-    set widest {}
+proc thimux::codes::check_limits {limits} {
+    if {![string is list $limits] || [llength $limits] != 2} {
+        error "codes: the limits are a DNL and an INL limit, got '$limits'"
+    }
+    foreach value $limits {
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "codes: limit '$value' is not a positive number of LSB"
+        }
+    }
+}
 
+# Figures of one pair, the codes and transitions included, or an empty list
+# under the floor.
+proc thimux::codes::figures {table k1 k7 floor} {
+    set pair [choose $table $k1 $k7 $floor]
+    if {$pair eq ""} {
+        return {}
+    }
+    lassign $pair codes chosen
+    return [dict merge [linearity $chosen] [dict create codes $codes transitions $chosen]]
+}
+
+# Order of two pairs' figures: -1 where the first ranks higher. With wide
+# set the wider LSB ranks first, and then in every case the smaller largest
+# |DNL|, the smaller largest |INL| and the lower codes of outputs 1 and 7.
+proc thimux::codes::rank {wide a b} {
+    variable tie_lsb
+    variable tie_volts
+    if {$wide} {
+        set difference [expr {[dict get $a lsb] - [dict get $b lsb]}]
+        if {abs($difference) > $tie_volts} {
+            return [expr {$difference > 0 ? -1 : 1}]
+        }
+    }
+    foreach key {dnl_max inl_max} {
+        set difference [expr {[dict get $a $key] - [dict get $b $key]}]
+        if {abs($difference) > $tie_lsb} {
+            return [expr {$difference < 0 ? -1 : 1}]
+        }
+    }
+    foreach code {0 end} {
+        set difference [expr {[lindex [dict get $a codes] $code] - [lindex [dict get $b codes] $code]}]
+        if {$difference} {
+            return [expr {$difference < 0 ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+# Every pair of codes of the outer outputs whose LSB reaches the floor.
+# Pairs within both limits come first, the widest LSB of them taken, so
+# that a sample keeps its full span where it can. Where no pair is within
+# the limits, the smallest largest |DNL| and then |INL| is taken. The
+# result holds within 1 when its pair meets both limits.
+proc thimux::codes::search {table floor limits} {
+    variable tie_volts
+    check_table $table
+    check_limits $limits
+    lassign $limits dnl_limit inl_limit
+    set steps [expr {[llength $table] - 1}]
+
+    # Pairs over the floor, widest first. Equal candidates give equal
+    # figures, so of equal pairs only the one of the lowest codes is kept.
+    set pairs {}
+    set seen {}
+    set widest {}
     set k1 0
     foreach t1 [lindex $table 0] {
         set k7 0
@@ -106,23 +163,41 @@ proc thimux::codes::search {table floor} {
             if {$widest eq "" || $lsb > $widest} {
                 set widest $lsb
             }
-            set pair [choose $table $k1 $k7 $floor]
-            incr k7
-            if {$pair eq ""} continue
-            lassign $pair codes chosen
-            set figures [linearity $chosen]
-            set dnl [dict get $figures dnl_max]
-            set inl [dict get $figures inl_max]
-            if {$best eq "" || $dnl < [dict get $best dnl_max] - $tie_lsb
-                    || (abs($dnl - [dict get $best dnl_max]) <= $tie_lsb && $inl < [dict get $best inl_max] - $tie_lsb)} {
-                set best [dict merge $figures [dict create codes $codes transitions $chosen]]
+            if {$lsb >= $floor && ![dict exists $seen [list $t1 $t7]]} {
+                dict set seen [list $t1 $t7] {}
+                lappend pairs [list $k1 $k7 $lsb]
             }
+            incr k7
         }
         incr k1
     }
-    if {$best eq ""} {
+    if {![llength $pairs]} {
         error [format "codes: no pair of codes for outputs 1 and %d gives an LSB of %.2f mV or more (widest %.2f mV)" \
             [llength $table] [expr {$floor * 1000.0}] [expr {$widest * 1000.0}]]
     }
-    return $best
+    set pairs [lsort -real -decreasing -index 2 $pairs]
+
+    # The first pair within the limits ends the walk, once the pairs of
+    # equal LSB after it have been compared with it.
+    set best {}
+    set tried {}
+    foreach pair $pairs {
+        lassign $pair k1 k7 lsb
+        if {$best ne "" && $lsb < [dict get $best lsb] - $tie_volts} break
+        set figures [figures $table $k1 $k7 $floor]
+        lappend tried $figures
+        if {[dict get $figures dnl_max] > $dnl_limit || [dict get $figures inl_max] > $inl_limit} continue
+        if {$best eq "" || [rank 1 $figures $best] < 0} {
+            set best $figures
+        }
+    }
+    if {$best ne ""} {
+        return [dict merge $best {within 1}]
+    }
+    foreach figures $tried {
+        if {$best eq "" || [rank 0 $figures $best] < 0} {
+            set best $figures
+        }
+    }
+    return [dict merge $best {within 0}]
 }

@@ -69,6 +69,7 @@ namespace eval thimux::kit {
                     margin    1.00
                     join      0.55
                     trunk     15.00
+                    slots     12
                     bus       16.00
                     stub      0.30
                     piece     1.20

@@ -8,13 +8,16 @@ namespace eval thimux::spec {
         gates_max  {integer 1 64}
         candidates {integer 8 8}
         block_gates {counts 1 64}
+        outer_gates {integer 1 64}
         slice      {integer 1 63}
         sweep_mv   {number 0.05 10.0}
         lsb_floor_mv {number 1.0 1000.0}
         dnl_limit_lsb {number 0.01 2.0}
+        inl_limit_lsb {number 0.01 2.0}
         bank_dnl_lsb {number 0.01 2.0}
         bank_inl_lsb {number 0.01 2.0}
         bank_yield {number 0.0 1.0}
+        bank_yield_dnl_lsb {number 0.01 2.0}
         bank_draws {integer 10 100000}
         draw_seed  {integer 1 2147483647}
         mismatch_samples {integer 2 1000}
@@ -68,8 +71,15 @@ proc thimux::spec::parse {text {source spec}} {
     if {[llength [dict get $spec block_gates]] != $outputs} {
         error "spec $source: key 'block_gates': [llength [dict get $spec block_gates]] gate limits for the $outputs outputs of a [dict get $spec bits]-bit converter"
     }
-    if {[dict get $spec bank_dnl_lsb] > [dict get $spec dnl_limit_lsb]} {
-        error "spec $source: key 'bank_dnl_lsb': [dict get $spec bank_dnl_lsb] LSB lies above the DNL limit of [dict get $spec dnl_limit_lsb] LSB"
+    foreach {key limit name} {bank_dnl_lsb dnl_limit_lsb DNL bank_yield_dnl_lsb dnl_limit_lsb DNL bank_inl_lsb inl_limit_lsb INL} {
+        if {[dict get $spec $key] > [dict get $spec $limit]} {
+            error "spec $source: key '$key': [dict get $spec $key] LSB lies above the $name limit of [dict get $spec $limit] LSB"
+        }
+    }
+    foreach output [list 1 $outputs] {
+        if {[dict get $spec outer_gates] > [lindex [dict get $spec block_gates] $output-1]} {
+            error "spec $source: key 'outer_gates': [dict get $spec outer_gates] gates lie above the gate limit of output $output"
+        }
     }
     if {[dict get $spec slice] > $outputs} {
         error "spec $source: key 'slice': output [dict get $spec slice] does not exist in a [dict get $spec bits]-bit converter"

@@ -180,23 +180,21 @@ proc thimux::layout::kit_macros {table} {
 }
 
 # Slice of one output, with the blocks that the drawings do not hold yet
-# added to them. Every block of the slice takes as many gate slots as the
-# output's gate limit, so a block that two outputs share must find the same
-# limit in both.
+# added to them. Every block takes as many gate slots as the largest block
+# of the bank, so that blocks shared by outputs and the slices of tflash3
+# all share a width, and no fewer than the converter's met5 trunks need
+# (the kit table's converter slots).
 proc thimux::layout::add_slice {table macros bank output mux drawingsVar} {
     upvar 1 $drawingsVar drawings
     set composition [thimux::netlist::slice_blocks $bank $output]
-    if {![dict exists $bank outputs $output gates_max]} {
-        error "layout: output $output of the bank has no gate limit"
-    }
-    set slots [dict get $bank outputs $output gates_max]
+    set slots [slots $table $bank]
     set blocks {}
     foreach block $composition {
         set name [thimux::netlist::tblk_name {*}$block]
         if {[dict exists $drawings $name]} {
             set drawing [dict get $drawings $name]
             if {[dict get $drawing slots] != $slots} {
-                error "layout: $name is needed with [dict get $drawing slots] gate slots and with $slots (output $output)"
+                error "layout: $name is drawn with [dict get $drawing slots] gate slots, the bank needs $slots"
             }
         } else {
             set drawing [tblk $table $macros {*}$block $slots]
@@ -206,6 +204,17 @@ proc thimux::layout::add_slice {table macros bank output mux drawingsVar} {
         lappend blocks $drawing
     }
     return [tslice $table $macros $output $blocks $mux]
+}
+
+# gate slots of every block of the bank
+proc thimux::layout::slots {table bank} {
+    set largest [rule [kit_of $table] converter slots]
+    foreach output [thimux::netlist::bank_outputs $bank] {
+        foreach block [thimux::netlist::slice_blocks $bank $output] {
+            set largest [expr {max($largest, [lindex $block 0] + [lindex $block 1])}]
+        }
+    }
+    return $largest
 }
 
 # every cell of one output's slice, as drawings
