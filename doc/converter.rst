@@ -14,8 +14,9 @@ run cost of the extracted converter and of its slices, from which the
 calibrate session is planned.
 
 All figures come from ``signoff/tflash_sky130.toml`` on the bank of
-``doc/reports/bank_sky130.txt`` (196 gates), with the extracted netlists of
-sign-off and sign-off's own ngspice init.
+``doc/reports/bank_sky130.txt`` (218 gates), with the extracted netlists of
+sign-off and sign-off's own ngspice init, except those of the Run budget
+section, which were measured on the earlier bank of 196 gates.
 
 Supply current
 --------------
@@ -37,7 +38,7 @@ current, so the count takes for each of the 56 candidate blocks the smaller
 of its summed pull-up and pull-down currents at the input voltage. Inverters
 and muxes are left out.
 
-.. list-table:: Supply current at mid-scale, 27 C, ``signoff run`` (uA)
+.. list-table:: Supply current at mid-scale, 27 C, ``signoff run`` on 2026-12-25 (uA)
    :header-rows: 1
 
    * - corner
@@ -46,32 +47,32 @@ and muxes are left out.
      - count
      - count / idd_mid
    * - tt
-     - 825.71
-     - 1875.9
-     - 1477.2
-     - 0.79
-   * - ss
-     - 808.77
-     - 859.1
-     - 688.5
+     - 828.70
+     - 1617.9
+     - 1294.8
      - 0.80
+   * - ss
+     - 811.20
+     - 739.2
+     - 604.2
+     - 0.82
    * - ff
-     - 857.02
-     - 3872.9
-     - 3057.3
-     - 0.79
+     - 849.11
+     - 3371.8
+     - 2690.9
+     - 0.80
    * - sf
-     - 742.77
-     - 1757.1
-     - 1387.7
-     - 0.79
+     - 741.79
+     - 1511.6
+     - 1216.6
+     - 0.80
    * - fs
-     - 914.34
-     - 2108.7
-     - 1661.1
-     - 0.79
+     - 917.50
+     - 1818.9
+     - 1456.3
+     - 0.80
 
-The count falls short by 20 to 21 % at every corner, because it takes the
+The count falls short by 18 to 20 % at every corner, because it takes the
 weaker network with 0.9 V across it, where in the block that network has
 nearly the whole supply across it. An operating point of one tied NAND4 and
 one tied NOR4 at the centre of code 4 at tt 27 C
@@ -84,13 +85,14 @@ simulated current, so a count or a bench off by a factor of 2 stops
 sign-off.
 
 The specification names 3700 uA as a stretch figure for the current at
-mid-scale. The ff corner draws 3873 uA, over it, and sign-off prints the miss
-as a note, since a stretch row gates nothing. The other four corners lie
-under it.
+mid-scale. All five corners lie under it, ff highest at 3372 uA. The bank
+of 196 gates drew 3873 uA there, over the figure, and most of the
+difference is the outer banks, which now hold pure blocks in place of
+mixed compositions (Trim bank reference, Choice of the candidates).
 
 The supply straps of tflash3 were sized by hand for 4 mA (Slice of one
-output reference, Converter supply), which covers the 3.87 mA of ff, so the
-largest drop across them stays at 0.47 mV a net at that current.
+output reference, Converter supply), which covers the 3.37 mA of ff, so the
+largest drop across them stays under 0.49 mV a net.
 
 Input load
 ----------
@@ -102,14 +104,14 @@ every window. At each point it runs an AC analysis with a unit source on vin
 and takes the capacitance from the imaginary part of the input current at
 1 MHz and at 20 MHz. The trim inputs hold the codes of the centre of code 4.
 
-The count adds to the wiring capacitance of vin in the extracted netlist
-(519.6 fF in 789 coupling capacitors) the input capacitance of every gate,
-taken from one tied NAND4 and one tied NOR4 with their output held at the
-rail where the gate's block sits at that input: high below the block's
-transition on the curves and low above it. The per-gate figures come from
-the same AC analysis on the kit cells at the same input.
+The count adds to the wiring capacitance of vin in the extracted netlist the
+input capacitance of every gate, taken from one tied NAND4 and one tied NOR4
+with their output held at the rail where the gate's block sits at that
+input: high below the block's transition on the curves and low above it. The
+per-gate figures come from the same AC analysis on the kit cells at the same
+input.
 
-.. list-table:: Input load of the extracted tflash3, tt 27 C, ``make load`` (pF)
+.. list-table:: Input load of the extracted tflash3, tt 27 C, ``make load`` on 2026-12-25 (pF)
    :header-rows: 1
 
    * - point
@@ -119,61 +121,67 @@ the same AC analysis on the kit cells at the same input.
      - count
    * - far below the span
      - 300.00
-     - 1.964
-     - 1.964
-     - 1.951
+     - 2.195
+     - 2.195
+     - 2.180
    * - centre of code 0
      - 635.80
-     - 2.803
-     - 2.776
-     - 2.058
+     - 4.246
+     - 4.173
+     - 2.301
    * - largest sample
-     - 730.00
-     - 4.451
-     - 4.447
-     - 2.042
+     - 640.00
+     - 4.456
+     - 4.354
+     - 2.302
    * - centre of code 4
-     - 825.71
-     - 3.842
-     - 3.839
-     - 1.993
+     - 828.70
+     - 3.110
+     - 3.155
+     - 2.224
    * - centre of code 7
      - 971.42
-     - 2.246
-     - 2.243
-     - 1.957
+     - 3.068
+     - 3.061
+     - 2.189
    * - far above the span
      - 1500.00
-     - 1.722
-     - 1.722
-     - 1.719
+     - 1.927
+     - 1.927
+     - 1.924
 
-Far from every window the count agrees with the simulation to 0.7 % below the
-span and 0.2 % above it, and the bench fails when either point lies more
-than 10 % from its count. Inside the span the load exceeds the count by up to
-2.4 pF, because the blocks whose transitions lie near the input have their
-output at a point of high gain, and their gate-to-output and wiring
-capacitance to the block output is multiplied by that gain. The excess is
-largest in the middle of the span (4.45 pF at 730 mV), not at the centres of
-codes 0 and 7 as the plan expected. The bank repeats the cheap mixed
-compositions (``tblk_a1b1``, ``tblk_a1b2``, ``tblk_a1b3``) as unused
-candidates of several slices, so they switch together in the middle. Between
-samples the load changes quickly near a group of shared transitions, and
-coupling from vin to a candidate output, which moves with vin at a gain of
-thousands, lowers it at some samples (660 and 830 mV), so the table is a
-sampled curve and not a bound. The full report is
-``doc/reports/load_sky130.txt``.
+The wiring of vin in the extracted netlist is 589.6 fF in 852 coupling
+capacitors. Far from every window the count agrees with the simulation to
+0.7 % below the span and 0.2 % above it, and the bench fails when either
+point lies more than 10 % from its count. Inside the span the load exceeds
+the count by up to 2.15 pF, because the blocks whose transitions lie near
+the input have their output at a point of high gain, and their
+gate-to-output and wiring capacitance to the block output is multiplied by
+that gain. The excess is largest just below the transition of output 1
+(4.46 pF at 640 mV), where the eight pure NOR4 blocks of output 1 (32
+gates) and the single NOR4 fillers of the inner outputs switch together,
+and it stays near 4.4 pF through the middle of the span (4.36 pF at
+790 mV), where the cheap mixed compositions (``tblk_a1b1``, ``tblk_a1b2``,
+``tblk_a1b3``) that several slices repeat as rarely used candidates switch
+together. Between samples the load changes quickly near a group of shared
+transitions, and coupling from vin to a candidate output, which moves with
+vin at a gain of thousands, lowers it at some samples (1.62 pF at 660 mV,
+on the transition of output 1), so the table is a sampled curve and not a
+bound. The full report is ``doc/reports/load_sky130.txt``. With single
+gates in the outer banks the largest sample was 3.89 pF, at 790 mV, and
+the load at the centre of code 0 2.58 pF (Trim bank reference, Choice of
+the candidates).
 
-A step from the centre of code 0 to the centre of code 7 moves 1.13 pC, an
-average of 3.37 pF over the 335.6 mV of the step (trapezoids over the
-samples). With the largest sample, 4.45 pF, the settling budget of R times C
-under 7.2 ns leaves 1.62 kOhm for the whole path to vin: the 50 Ohm source,
-the poly resistor and the switch of the input mux. The 7.2 ns leaves about 1 ns for the
-converter's own path, and at ss -40 C block, inverter and mux take 5.3 to
-5.8 ns in schematic decks while the load there is about 1.2 times larger, so
-the path may have to stay near 1.2 kOhm (design review, T1 and T7). The
-settle bench on the extracted converter and mux is still pending and will
-decide.
+A step from the centre of code 0 to the centre of code 7 moves 1.24 pC, an
+average of 3.69 pF over the 335.6 mV of the step (trapezoids over the
+samples at 1 MHz). With the largest sample, 4.46 pF, the settling budget of
+R times C under 7.2 ns leaves 1.62 kOhm for the whole path to vin: the
+50 Ohm source, the poly resistor and the switch of the input mux. The
+extracted end candidates take 16.8 and 17.7 ns from an ideal step at
+ss -40 C, so the budget of the plan, which left about 1 ns for the
+converter's own path, does not hold, and the settle bench on the extracted
+converter and mux, still pending, must set it anew (design review, T1, T7
+and U1).
 
 DC check of the whole converter
 -------------------------------
@@ -186,13 +194,14 @@ merged. It takes each candidate's crossing of vdd/2 at its inverter output
 (``v(xdut.xsliceN_candK)``) and fails when one lies more than 0.5 mV from
 the slice's own. The report is ``doc/reports/dccheck_sky130.txt``.
 
-The last ``make dccheck`` swept 15 windows, 150 DC points, in about
-8 minutes of one core. All 56 transitions of the whole converter lie within
-0.001 mV of the slices' own, against the limit of 0.5 mV. The two agree this
-closely because the extraction holds no resistance: the slices meet only in
-vin and the rails, and neither carries a DC drop in the deck. The drop on
-the real straps is the hand calculation of the Slice of one output
-reference (Converter supply), 0.47 mV a net at 4 mA, which this check
+The last ``make dccheck`` (2026-12-25, 218-gate bank) swept 15 windows, 150
+DC points, in 3 min 22 s of one core, on a machine that ran four other
+ngspice jobs at the same time. All 56 transitions of the whole converter lie
+within 0.001 mV of the slices' own, against the limit of 0.5 mV. The two
+agree this closely because the extraction holds no resistance: the slices
+meet only in vin and the rails, and neither carries a DC drop in the deck.
+The drop on the real straps is the hand calculation of the Slice of one
+output reference (Converter supply), 0.49 mV a net at 4 mA, which this check
 cannot see.
 
 Run budget

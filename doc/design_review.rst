@@ -46,11 +46,12 @@ Findings on the plan
      - Bank built from exact current-balance curves at all 15 conditions,
        with pure blocks as the outer candidates of outputs 1 and 7.
      - ``thimux bank`` on the curves at all fifteen conditions (Trim bank
-       reference, ``doc/reports/bank_sky130.txt``): with blocks of up to 12
-       gates the code search keeps the pure endpoints everywhere and the
-       largest nominal |DNL| at 0.321 LSB (ss -40 C) or less, LSB 28.56 mV
-       at ss -40 C. ``tests/bank.test`` and ``tests/codes.test`` cover the
-       builder and the search. ``thimux compare`` agrees with a DC sweep of
+       reference, ``doc/reports/bank_sky130.txt``): with blocks of up to 16
+       gates and pure blocks of four gates at outputs 1 and 7 the code
+       search keeps the pure endpoints everywhere and the largest nominal
+       |DNL| at 0.128 LSB (ff 27 C) or less, LSB 28.56 mV at ss -40 C.
+       ``tests/bank.test`` and ``tests/codes.test`` cover the builder and
+       the search. ``thimux compare`` agrees with a DC sweep of
        the block within a few uV, but that is no independent check: with the
        block output free it reaches the inverter threshold where the summed
        currents of the curves are zero, by Kirchhoff's law, so the agreement
@@ -80,7 +81,8 @@ Findings on the plan
        the calibrate bench. ``tests/codes.test``: a hand-computed DNL and INL
        case, unequal candidates in both orders, ties, a pair of 20.99 mV
        dropped for a bent one of 30 mV, a pair exactly at the floor, no pair
-       left, and empty or garbled tables. The calibration on measured
+       left, and empty or garbled tables. Pairs within the specification's
+       limits now rank widest first (P1). The calibration on measured
        transitions is pending.
    * - R6
      - Run budget. About 90 converter runs a kit, and a DC sweep of 2,800
@@ -142,8 +144,8 @@ rerun here.
        drops less than 1 mV across them.
      - Every slice and tflash3 are laid out and signed off in DRC, LVS and
        extraction. The strap drop is worked by hand in the Slice of one
-       output reference (Converter supply): 0.47 mV a net at 4 mA, and the
-       idd bench measures at most 3.87 mA (ff). ``make dccheck``: the 56
+       output reference (Converter supply): 0.49 mV a net at 4 mA, and the
+       idd bench measures at most 3.37 mA (ff). ``make dccheck``: the 56
        transitions of the whole extracted converter at tt 27 C lie within
        0.001 mV of the slice benches' (limit 0.5 mV; Converter reference,
        DC check of the whole converter); the extraction is
@@ -552,3 +554,162 @@ the left column's vss trunk faces the right column's vdd trunk across a
 1.40 um gap, under the 1.60 um met5 spacing. The trunks are drawn over the
 slices' met3 supply columns, inside the slice edges, and DRC of ``tflash3``
 passes on every sign-off run.
+
+Findings on the span and the bank limits
+----------------------------------------
+
+The converter in main at 78feda9 was tried on a clean clone, and the bank
+builder's own limits were studied with its spec keys changed by hand. Three
+faults came out (P rows), each reproduced here from the committed Monte
+Carlo report or the bank report. The search, the bank limits and the outer
+banks were changed for them, which changed the plan's trim bank.
+
+That change was reviewed by one fresh reviewer, given the requirements, the
+plan and the change as a note with the bank report and the transistor-level
+Monte Carlo at 27 C of the bank as it then stood (170 gates, a single pure
+gate in every outer candidate). The reviewer worked cases with pre-layout
+ngspice decks on the kit's models and a numeric model of the code search,
+about 9 core-minutes in all. Four findings came out (U rows). Their figures
+were read from the reviewer's runs, apart from the extracted timings of U1,
+which were run here and led to pure blocks of four gates at the outer
+outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - The code search ranked pairs by DNL alone. Mismatch seed 30 of the
+       196-gate bank at tt 27 C took codes 0 1 1 2 3 3 5 with an LSB of
+       32.23 mV and |DNL| 0.416, although the full-span pair passed too
+       (0 2 4 3 6 6 7, 48.44 mV, 0.453). About 100 mV of the input went
+       unconverted, so the full scale depended on the sample. The same seed
+       gave 24.26 mV at -40 C.
+     - high
+     - Pairs within the specification's DNL and INL limits rank first,
+       widest LSB first, then by DNL, INL and the lower codes. Where no
+       pair is within the limits the old order stands.
+     - ``tests/codes.test``: a wide pair within the limits against a
+       narrower, straighter one, a wide pair outside them, no pair within
+       them, equal LSB, a pair exactly at the limits, in both orders where
+       the search picks, and garbled limits. ``thimux montecarlo`` on the
+       196-gate bank with the new search (2026-12-25, not committed as a
+       report): seed 30 takes 0 2 4 3 6 6 7 at 48.44 mV, and 35.01 mV at
+       -40 C. The span of every sample is printed in
+       ``doc/reports/bank_mc_sky130.txt``.
+   * - P2
+     - With blocks of up to 12 gates the builder met nominal bounds of
+       0.35 LSB only (0.321 LSB at ss -40 C) and found no bank at 0.15 LSB
+       (short by 0.069 LSB), so an offset of the extracted slice or the mux
+       of 0.18 LSB used up the margin to the specification's 0.5 LSB. With
+       16 gates 0.15 LSB costs no more gates.
+     - medium
+     - ``block_gates`` 16 on every output, ``bank_dnl_lsb`` and
+       ``bank_inl_lsb`` 0.15, and the mismatch phase on its own target,
+       some pair of codes within 0.35 LSB in 0.975 of the draws
+       (``bank_yield_dnl_lsb``), while ``dnl_limit_lsb`` stays 0.5 and
+       judges the Monte Carlo.
+     - ``tests/spec.test``: the new keys missing, garbled and above the
+       specification's limits. ``tests/bank.test``: bounds either side of a
+       design's DNL and INL, the target either side of a draw in both
+       orders. ``make bank``: 218 gates, largest nominal |DNL| 0.128 LSB
+       (ff 27 C), predicted yield 1.0000 against 0.35 LSB (Trim bank
+       reference).
+   * - P3
+     - Codes 1 to 7 of output 1 and 0 to 6 of output 7 were taken at none
+       of the fifteen conditions, and in the 80 samples of the Monte Carlo
+       report only by seed 30's narrowed span. They held 44 of the 196
+       gates and about a quarter of the mid-scale current (1477 against
+       1110 uA counted from the curves at tt 27 C), and ff 27 C drew
+       3873 uA, over the 3700 uA of the stretch row.
+     - medium
+     - Eight equal pure blocks at each outer output (``outer_gates``, 4 on
+       SKY130, U1). Under mismatch the search takes the extreme one that
+       keeps the pair within the limits, which widens the span. A pure
+       block draws little at mid-scale (2.4 uA a gate counted at ff 27 C).
+     - ``tests/bank.test``: the outer outputs start and stay as pure blocks
+       of ``outer_gates``, and each of two equal outer candidates is taken
+       in some draws. ``tests/spec.test``: ``outer_gates`` missing, garbled
+       and above the gate limit of either outer output. Bank report: each
+       of the sixteen is taken in 0.106 to 0.138 of the 2000 draws.
+       ``signoff run``: idd_mid 3372 uA at ff 27 C (Converter reference,
+       Supply current).
+   * - U1
+     - The end candidates settle too slowly. A single pure gate alone
+       charges its inverter and the strap of its padded row, and at the end
+       of a step to the centre of code 0 or 7 the input overdrives it by
+       half an LSB. On the extracted slices at ss -40 C a single gate takes
+       24.4 and 26.6 ns from an ideal step to the slice output, and 38.2
+       and 39.7 ns with an input of 5.4 ns time constant, against 16.8 and
+       17.7 ns, and 31.0 and 31.5 ns, for pure blocks of four gates.
+     - high
+     - The size of the outer blocks is the spec key ``outer_gates``, set to
+       4 on SKY130, the size of the end candidates of the 196-gate bank. It
+       costs 152 uA of count at ff 27 C and no area. No size meets the
+       20 ns of the settle row at ss -40 C with the plan's input path
+       (12 gates still take 27.6 ns), so the settling budget needs rework
+       with the settle bench, which then sets ``outer_gates``.
+     - Transient decks of the extracted ``tslice1`` and ``tslice7`` for
+       banks with outer blocks of 1, 2, 4, 8 and 12 gates, run once here
+       and not in the repository (Trim bank reference, Choice of the
+       candidates). Pending: ``tflash_sky130:spec:settle``.
+   * - U2
+     - The eight candidates of outputs 1 and 7 are equal, so on the
+       nominal benches a swapped, permuted or stuck select line of slices 1
+       and 7 passes the mux_err rows, and every condition takes code 0.
+       In the reviewer's numeric model of the 40-sample run of the
+       single-gate bank, a reversed bit order or a select stuck at code 0
+       in these two slices alone fails 7 and 12 % of samples, so the Monte
+       Carlo row could still pass.
+     - medium
+     - The mux_err rows of slices 1 and 7 say that they hold the mux offset
+       alone. The generators of the mux wiring are shared by every slice
+       and checked through slices 2 to 6, and LVS holds each slice and the
+       trim wiring of tflash3 to the schematic. Under mismatch the eight
+       differ by 6.7 and 4.1 mV (one sigma at tt 27 C), so the calibrate
+       bench's second stage, which measures the chosen code through the
+       mux, can check that out lies nearest the addressed candidate.
+     - Pending: ``tflash_sky130:spec:mc_trim_yield``, with that check in
+       the trim bench.
+   * - U3
+     - The reason given for the mismatch target took 0.15 LSB of DNL as
+       0.15 LSB of error on each transition. A DNL step moves with two
+       transitions and with the LSB, so it covers about 0.06 LSB each, some
+       3 mV at tt 27 C. The widest-first search also takes pairs whose own
+       DNL lies near 0.5 LSB (0.441 at 27 C and 0.495 at -40 C in the
+       transistor-level runs), so an offset between the transitions that
+       choose the codes and those that judge them fails some samples that
+       a straighter pair would pass: 4 % at 1 mV and 9 % at 2 mV in the
+       reviewer's model.
+     - low
+     - The reason is corrected in the Trim bank reference. The ranking
+       stays, because keeping the span is its purpose. The calibrate bench
+       measures the chosen codes through the muxes and can repeat the
+       search on those values where they leave the limits.
+     - ``make bank-mc`` counts the samples in which some pair meets
+       0.35 LSB apart from the pair taken. Pending:
+       ``tflash_sky130:spec:mc_trim_yield`` and ``dnl_trim``.
+   * - U4
+     - The supply current is printed at 27 C only. A schematic bank of
+       170 gates drew 5355 uA at ff 125 C in the reviewer's deck, above the
+       3700 uA of the stretch row.
+     - low
+     - None here. The specification states the row at 27 C, and the
+       converter at 125 C is listed with the crossings, with the strap drop
+       there (T5).
+     - Not run here. Pending: ``thimux:crossings``.
+
+Checked and found sound by the reviewer, in pre-layout decks and a numeric
+model of the code search that are not in the repository and were not rerun
+here: the bank report's transitions at tt 27 C within 0.01 mV and the LSB at
+ss -40 C within 0.04 mV, the bit-swap fault (output 6 takes code 6 at every
+condition and in every sample, and reversed it becomes code 3, which moves
+T6 down by 103 mV at tt 27 C), the 0.15 LSB bound against the offsets of
+the extracted slices and the mux, the mismatch criterion as a conservative
+predictor of the 40-sample row, the LSB floor at ss -40 C and the Wilson
+interval.

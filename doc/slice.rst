@@ -192,11 +192,14 @@ Layout
 ------
 
 A block is one row of kit cells: a tap, the gate slots in groups of five with
-a tap after each group, the inverter and a closing tap. Every block of a slice
-has as many slots as the gate limit of its output (``gates_max`` in the bank),
-and slots that a composition leaves empty take fill cells, so the blocks of a
-slice share one width and stack into a rectangle. A block of 12 slots is
-30.82 um wide and one of 24 slots 59.34 um. The generator refuses a row in
+a tap after each group, the inverter and a closing tap. Every block of the
+bank has as many slots as its largest block, and no fewer than 12, which the
+met5 trunks of tflash3 need (the converter slots of the kit table). Slots
+that a composition leaves empty take fill cells, so the blocks share one
+width, the slices stack into a rectangle and a block that several outputs
+use is drawn once. A block of 12 slots is 30.82 um wide, one of 14 slots
+(the SKY130 bank, whose largest block is ``tblk_a13b1``) 35.42 um and one of
+24 slots 59.34 um. The generator refuses a row in
 which more than the kit's tap distance (15 um on SKY130) of cells lies between
 two taps.
 
@@ -338,10 +341,10 @@ count, so the drop stays under 1 mV up to 28 slots (0.99 mV) and passes it at
 resistance or by a simulation.
 
 A slice of 24-slot blocks was drawn once from a bank case of its own
-(``tests/cases/bank_gates24.dict``, output 4 with ``gates_max`` 24) and passed
+(``tests/cases/bank_gates24.dict``, output 4 with a block of 24 gates) and passed
 DRC, LVS and extraction in ``signoff run`` on a copy of the configuration
 that listed its cells. The slice is 61.40 um by 24.48 um, against 32.88 um by
-24.48 um for 12 slots.
+24.48 um for 12 slots and 37.48 um by 24.48 um for 14.
 
 Converter
 ~~~~~~~~~
@@ -384,27 +387,27 @@ positions and vss between the second and third.
      - yes
    * - xslice5
      - right
-     - 34.88
+     - 39.48
      - 1.00
      - no
    * - xslice6
      - right
-     - 34.88
+     - 39.48
      - 25.48
      - yes
    * - xslice7
      - right
-     - 34.88
+     - 39.48
      - 49.96
      - no
 
-Seven slices of 32.88 um by 24.48 um fit two columns of four or three
-columns of three. Two columns give an outline of 67.76 um by 99.16 um, a
-ratio of 1.46, with one empty position, and the trim lines of the right
-column cross one column of slices. Three columns would give 102.04 um by
-74.68 um, a ratio of 1.37, but 13 % more area, two empty positions and trim
-lines that cross two columns. Two columns were chosen for the smaller area
-and the shorter trim lines.
+Seven slices of 37.48 um by 24.48 um fit two columns of four or three
+columns of three. Two columns give an outline of 76.96 um by 99.16 um, a
+ratio of 1.29, with one empty position, and the trim lines of the right
+column cross one column of slices. Three columns of the 12-slot slices of
+the first bank would have given 102.04 um by 74.68 um, a ratio of 1.37, but
+13 % more area, two empty positions and trim lines that cross two columns.
+Two columns were chosen for the smaller area and the shorter trim lines.
 
 The trim lines enter at the left edge. Those of the left column run on met3
 straight into the slice's own trim tracks. Those of the right column run on
@@ -426,10 +429,9 @@ bench that instantiates the extracted converter as ``xdut`` probes it as
 ``v(xdut.xslice3_cand5)``. The block outputs are ``xsliceN_blk0`` to
 ``xsliceN_blk7``.
 
-The extracted tflash3 holds 2,128 transistors, the sum of its slices (264 in
-``tslice4``, 352 in ``tslice2``, the largest), and 5,354 capacitors. DRC,
-LVS and extraction of all 26 cells of the bank take about 16 s in
-``signoff run -j 4``.
+The extracted tflash3 holds 2,304 transistors, the sum of its slices, and
+5,564 capacitors (``signoff run`` on 2026-12-25). DRC, LVS and extraction of
+all 26 cells of the bank take about 36 s in ``signoff run``.
 
 ``thimux layout`` prints the outline and the share of it that no kit cell
 other than fill covers, summed over the drawn instances.
@@ -440,18 +442,18 @@ other than fill covers, summed over the drawn instances.
    * - figure
      - value
    * - outline
-     - 67.76 um by 99.16 um
+     - 76.96 um by 99.16 um
    * - area
-     - 6719.1 um2
+     - 7631.4 um2
    * - kit cells other than fill
-     - 2189.6 um2
+     - 2327.2 um2
    * - share taken by fill
-     - 67.4 %
+     - 69.5 %
 
-Most of the fill lies in the blocks, whose 12 slots hold 1 to 12 gates, so
-fill takes 61 % of the slices themselves. The empty position adds 12.0 % of
+Most of the fill lies in the blocks, whose 14 slots hold 1 to 14 gates, so
+fill takes 64 % of the slices themselves. The empty position adds 12.0 % of
 the outline and the vin channel, the gap between the columns and the bottom
-margin 4.2 %.
+margin 3.8 %.
 
 Converter supply
 ~~~~~~~~~~~~~~~~
@@ -469,7 +471,7 @@ the strips keep 0.30 um clear of the met4 trim lines of the right column.
 The straps are sized from a hand calculation of the static drop from the
 port to the slices' met3 supply columns, with the input at mid-scale, at tt.
 The design current is 4 mA for the converter, spread evenly over the seven
-slices (0.571 mA a slice). The idd bench measures at most 3.87 mA, at ff 27 C
+slices (0.571 mA a slice). The idd bench measures at most 3.37 mA, at ff 27 C
 (Converter reference, Supply current). Each bus is
 taken to be fed at the end that gives the larger drop, the current of a
 trunk to leave its bus at the trunk's far edge, and the current of a slice
@@ -493,7 +495,7 @@ each array are counted in the GDS.
    * - via3, via4
      - 3.41 Ohm, 0.38 Ohm a cut
    * - bus
-     - 16 um high, 49.28 um from the outer edge of one trunk to that of the other
+     - 16 um high, 53.88 um from the outer edge of one trunk to that of the other
    * - trunk
      - 15 um wide
    * - trunk length to the far end of each slice's vias, vdd of the left column
@@ -505,7 +507,7 @@ each array are counted in the GDS.
 
 The worst slice of each net lies at the far end of the left column, which
 carries four slices, with the bus fed at its right end. The bus then carries
-the right column's current over 15 um and the left column's over 49.28 um.
+the right column's current over 15 um and the left column's over 53.88 um.
 
 .. list-table:: Largest drop across the converter straps, mid-scale, tt (mV)
    :header-rows: 1
@@ -519,20 +521,23 @@ the right column's current over 15 um and the left column's over 49.28 um.
      - total
    * - vdd
      - xslice1
-     - 0.251
+     - 0.270
      - 0.180
      - 0.022
      - 0.014
-     - 0.466
+     - 0.486
    * - vss
      - xslice4
-     - 0.251
+     - 0.270
      - 0.182
      - 0.022
      - 0.015
-     - 0.470
+     - 0.489
 
-Added together, the worst drops of the two nets give 0.94 mV, under 1 mV,
+The bus term follows the outline of the 218-gate bank. The trunk and via
+terms are those of the first bank, whose slices had the same height and
+supply columns, and were not recounted in the new GDS. Added together, the
+worst drops of the two nets give 0.98 mV, under 1 mV,
 although they fall on different slices. The via3 and via4 arrays of a strip
 lie one over the other, so the strip itself is left out. The drop inside
 each slice, from its supply columns to its gates, comes on top (Supply

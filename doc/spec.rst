@@ -35,15 +35,20 @@ key.
    * - gates_max
      - integer
      - 1 to 64
-     - largest number of gates in one threshold block
+     - largest block of the prediction sweep and of the paper's heuristic
    * - candidates
      - integer
      - 8
      - candidate blocks per output, the inputs of ``tmux8``
-   * - step_lsb
-     - number
-     - 0.01 to 1.0
-     - spacing of the candidate targets in LSB
+   * - block_gates
+     - list of integers
+     - one value 1 to 64 for each output, output 1 first
+     - largest number of gates in a block of the trim bank
+   * - outer_gates
+     - integer
+     - 1 to the gate limit of outputs 1 and 2^bits - 1
+     - gates of each of the eight equal pure blocks of outputs 1 and
+       2^bits - 1
    * - slice
      - integer
      - 1 to 2^bits - 1
@@ -52,11 +57,59 @@ key.
      - number
      - 0.05 to 10.0
      - step of the current-balance sweeps in mV
+   * - lsb_floor_mv
+     - number
+     - 1.0 to 1000.0
+     - smallest LSB that the code search accepts, in mV
+   * - dnl_limit_lsb
+     - number
+     - 0.01 to 2.0
+     - the specification's limit on the largest abs(DNL) after trim
+   * - inl_limit_lsb
+     - number
+     - 0.01 to 2.0
+     - the specification's limit on the largest abs(INL) after trim
+   * - bank_dnl_lsb
+     - number
+     - 0.01 to dnl_limit_lsb
+     - the bank's bound on the largest abs(DNL) on the nominal curves
+   * - bank_inl_lsb
+     - number
+     - 0.01 to inl_limit_lsb
+     - the bank's bound on the largest abs(INL) on the nominal curves
+   * - bank_yield
+     - number
+     - 0.0 to 1.0
+     - share of mismatch draws that must meet the bank's mismatch target
+   * - bank_yield_dnl_lsb
+     - number
+     - 0.01 to dnl_limit_lsb
+     - the bank's mismatch target: largest abs(DNL) that some pair of codes
+       must reach in a draw
+   * - bank_draws
+     - integer
+     - 10 to 100000
+     - mismatch draws of the yield
+   * - draw_seed
+     - integer
+     - 1 to 2^31 - 1
+     - seed of the draws
+   * - mismatch_samples
+     - integer
+     - 2 to 1000
+     - seeds of the per-gate mismatch decks
+   * - mismatch_gates
+     - integer
+     - 1 to 64
+     - gates of each kind in one mismatch deck
 
 ``specs/tflash3_sky130.spec`` holds the SKY130 converter (``bits 3``,
-``vdd 1.8``, ``gates_max 12``, ``candidates 8``, ``step_lsb 0.25``,
-``slice 4``, ``sweep_mv 0.5``). ``specs/tflash3_sg13g2.spec`` holds the
-SG13G2 converter with the same values at ``vdd 1.2``.
+``vdd 1.8``, ``gates_max 12``, ``candidates 8``, ``block_gates 16`` on
+every output, ``outer_gates 4``, the specification's limits of 0.5 LSB,
+bank bounds of 0.15 LSB and a mismatch target of 0.35 LSB in 0.975 of 2000
+draws). ``specs/tflash3_sg13g2.spec`` holds the SG13G2 converter at
+``vdd 1.2``, with the gate limit and bounds of the first SKY130 bank (12
+gates, 0.35 LSB) and ``outer_gates 1`` until its bank is built.
 
 Kit tables
 ----------

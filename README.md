@@ -5,7 +5,7 @@ Thimux sizes, lays out and trims threshold-gate flash converters built from a ki
 What is built today:
 
 - the threshold model on both kits: square-law fits of the cells' devices and stacks at every corner and temperature, the paper's equation (4) and its mixed-block form, the paper's NAND-count heuristic, and the model checked against DC sweeps of every block of up to 12 gates (`doc/model.rst`);
-- the SKY130 trim bank: eight candidate blocks for each of the seven outputs, chosen on current-balance curves at fifteen conditions and on the measured per-gate mismatch, with the code search of the calibration (`doc/bank.rst`);
+- the SKY130 trim bank: eight candidate blocks for each of the seven outputs, chosen on current-balance curves at fifteen conditions and on the measured per-gate mismatch, with the code search of the calibration, which takes the widest span within the specification's limits (`doc/bank.rst`);
 - the netlists of every candidate block (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`), the seven slices (`tslice1` to `tslice7`) and `tflash3`;
 - the SKY130 layout of every cell of the bank, the seven slices and tflash3 included, through DRC, LVS and extraction in sign-off (`doc/slice.rst`);
 - a sign-off bench for every slice that measures its eight candidate transitions and each trim code through its mux (`thimux transitions`), the first stage of the calibration, and benches of the whole extracted converter for its supply current, input load and DC transitions (`doc/converter.rst`).
@@ -55,7 +55,7 @@ Each stage reads a dict and writes one folder of `build/`:
 | heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
 | predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
 
-`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 45 core-minutes a temperature, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` and `make dccheck` run the input-load bench and the DC check of the whole extracted tflash3 at tt 27 C (about 7 and 8 minutes of one core, outside CI) and write `doc/reports/load_KIT.txt` and `doc/reports/dccheck_KIT.txt`; the DC check reads the slice transitions of the last `signoff run`. `make bank-report` and `make slice-report` write `doc/reports/bank_KIT.txt` and `doc/reports/slice_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
+`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` and `make dccheck` run the input-load bench and the DC check of the whole extracted tflash3 at tt 27 C (about 4 and 3 minutes of one core on the SKY130 bank, outside CI) and write `doc/reports/load_KIT.txt` and `doc/reports/dccheck_KIT.txt`; the DC check reads the slice transitions of the last `signoff run`. `make bank-report` and `make slice-report` write `doc/reports/bank_KIT.txt` and `doc/reports/slice_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
 
 ## Repository
 
