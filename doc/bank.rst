@@ -442,19 +442,19 @@ commit, beside those of this bank, from ``make bank``, ``signoff run``,
      - 40 of 40
      - 
 
-Gates and transistors grow by less than 15 %, and the supply current
-falls. The largest sample of the input load stays where it was, but moves
-from the middle of the span to the transition of output 1, and the charge
-of a step from the centre of code 0 to the centre of code 7 grows from
-1.13 to 1.24 pC (+10 %, Converter reference, Input load). The area grows by
-14 %, because every block of the
-bank takes the 14 slots of its largest block (``tblk_a13b1`` of output 6)
-where the 196-gate bank took 12. The same 40 seeds of the 196-gate bank
-with the search of this page pass 40 of 40 at 27 C and 37 of 40 at -40 C,
-as before, because a sample passes exactly when some pair meets 0.5 LSB,
-and seed 30 keeps the full span (48.44 mV at 27 C and 35.01 mV at -40 C
-where it took 32.23 and 24.26 mV). Those runs (``thimux montecarlo`` on
-the bank built at 78feda9, 2026-12-25) are not committed as reports.
+Gates and transistors grow by less than 15 %, and the supply current falls.
+The largest sample of the input load stays where it was, but moves from the
+middle of the span to the transition of output 1, and the charge of a step
+from the centre of code 0 to the centre of code 7 grows from 1.13 to 1.24 pC
+(+10 %, Converter reference, Input load). The area grows by 14 %, because
+every block of the bank takes the 14 slots of its largest block
+(``tblk_a13b1`` of output 6) where the 196-gate bank took 12. The same 40
+seeds of the 196-gate bank with the search of this page pass 40 of 40 at 27
+C and 37 of 40 at -40 C, as before, because a sample passes exactly when
+some pair meets 0.5 LSB, and seed 30 keeps the full span (48.44 mV at 27 C
+and 35.01 mV at -40 C where it took 32.23 and 24.26 mV). Those runs
+(``thimux montecarlo`` on the bank built at 78feda9, 2026-12-25) are not
+committed as reports.
 
 Check under mismatch
 --------------------
