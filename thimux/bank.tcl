@@ -97,6 +97,28 @@ proc thimux::bank::tables {design points count} {
     return $tables
 }
 
+# A pair of codes whose largest |DNL| is at most limit, tried from the hint
+# on, or an empty list
+proc thimux::bank::meets {table floor limit hint} {
+    if {$hint ne "" && [pair_meets $table $hint $floor $limit]} {
+        return $hint
+    }
+    set count7 [llength [lindex $table end]]
+    for {set k1 0} {$k1 < [llength [lindex $table 0]]} {incr k1} {
+        for {set k7 [expr {$count7 - 1}]} {$k7 >= 0} {incr k7 -1} {
+            if {[pair_meets $table [list $k1 $k7] $floor $limit]} {
+                return [list $k1 $k7]
+            }
+        }
+    }
+    return {}
+}
+
+proc thimux::bank::pair_meets {table pair floor limit} {
+    set chosen [thimux::codes::choose $table {*}$pair $floor]
+    return [expr {$chosen ne "" && [dict get [thimux::codes::linearity [lindex $chosen 1]] dnl_max] <= $limit}]
+}
+
 # DNL and INL limits of the specification, which rank the code search's
 # pairs, and the bank's own tighter limits on the nominal curves
 proc thimux::bank::search_limits {spec} {
@@ -322,28 +344,6 @@ proc thimux::bank::yield {table sigmas normals floor target} {
         }
     }
     return [expr {double($passed) / [llength $normals]}]
-}
-
-# A pair of codes whose largest |DNL| is at most limit, tried from the hint
-# on, or an empty list
-proc thimux::bank::meets {table floor limit hint} {
-    if {$hint ne "" && [pair_meets $table $hint $floor $limit]} {
-        return $hint
-    }
-    set count7 [llength [lindex $table end]]
-    for {set k1 0} {$k1 < [llength [lindex $table 0]]} {incr k1} {
-        for {set k7 [expr {$count7 - 1}]} {$k7 >= 0} {incr k7 -1} {
-            if {[pair_meets $table [list $k1 $k7] $floor $limit]} {
-                return [list $k1 $k7]
-            }
-        }
-    }
-    return {}
-}
-
-proc thimux::bank::pair_meets {table pair floor limit} {
-    set chosen [thimux::codes::choose $table {*}$pair $floor]
-    return [expr {$chosen ne "" && [dict get [thimux::codes::linearity [lindex $chosen 1]] dnl_max] <= $limit}]
 }
 
 # transition sigma of every composition of up to limit gates, multiples

@@ -193,9 +193,6 @@ proc thimux::layout::add_slice {table macros bank output mux drawingsVar} {
         set name [thimux::netlist::tblk_name {*}$block]
         if {[dict exists $drawings $name]} {
             set drawing [dict get $drawings $name]
-            if {[dict get $drawing slots] != $slots} {
-                error "layout: $name is drawn with [dict get $drawing slots] gate slots, the bank needs $slots"
-            }
         } else {
             set drawing [tblk $table $macros {*}$block $slots]
             dict set drawing slots $slots
