@@ -11,10 +11,10 @@ FIT     := $(CURVES)
 BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 
 # only sky130 has cells drawn so far
-SIGNOFF_NEEDS_sky130 := netlist layout cells
+SIGNOFF_NEEDS_sky130 := netlist layout cells fit
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report load dccheck netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report trim-report load dccheck netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -79,6 +79,11 @@ dccheck:
 	signoff sim signoff/tflash_$(KIT).toml dccheck --corner tt
 	{ echo "# written by make dccheck from build/signoff/tflash_$(KIT).sim.dccheck"; \
 		cat build/signoff/tflash_$(KIT).sim.dccheck/spec/dccheck/tt/dccheck.txt; } > doc/reports/dccheck_$(KIT).txt
+
+# the trim bench at every condition and sample of the last sign-off run
+trim-report:
+	tclsh doc/reports/write_trim.tcl $(KIT) build/signoff/tflash_$(KIT)/spec/values.csv \
+		build/signoff/tflash_$(KIT)/spec/trim doc/reports/trim_$(KIT).txt
 
 # every slice of the last sign-off run against the curves
 slice-report: $(BUILD)/bank/bank.dict

@@ -328,8 +328,8 @@ output 6, so no block reaches the gate limit of 16.
 
 These figures come from the curves, so they leave out the trim mux and the
 wiring. The extracted slices are measured by the sign-off benches, and the
-trim rows of the specification stand pending until the calibrate bench
-measures the extracted converter.
+trim rows of the specification by the trim bench on the extracted converter
+(Calibration reference).
 
 Bank limits
 ~~~~~~~~~~~

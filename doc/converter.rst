@@ -9,9 +9,9 @@ and the slices share nothing else but the rails, so a slice alone gives the
 DC behaviour of the converter as long as the rails hold. The benches on this
 page measure what only the whole converter shows: its supply current at
 mid-scale, the load that it presents to the input mux, and its 56 candidate
-transitions against those of the slices alone. The last section gives the
-run cost of the extracted converter and of its slices, from which the
-calibrate session is planned.
+transitions and trimmed outputs against those of the slices alone. The
+last section gives the run cost of the extracted converter and of its
+slices.
 
 All figures come from ``signoff/tflash_sky130.toml`` on the bank of
 ``doc/reports/bank_sky130.txt`` (218 gates), with the extracted netlists of
@@ -192,12 +192,22 @@ sign-off run at tt and sweeps vin of the whole extracted tflash3 at tt 27 C
 in 0.25 mV steps over 1 mV either side of each, windows that overlap being
 merged. It takes each candidate's crossing of vdd/2 at its inverter output
 (``v(xdut.xsliceN_candK)``) and fails when one lies more than 0.5 mV from
-the slice's own. The report is ``doc/reports/dccheck_sky130.txt``.
+the slice's own. It then sets the trim inputs to the codes that the trim
+bench chose at tt 27 C in the same sign-off run and sweeps 1 mV either side
+of each output's transition there in 0.1 mV steps, and fails when a
+thermometer output crosses vdd/2 more than 0.5 mV from the trim bench's
+figure. This is the second simulation of the trim bench's figures: a DC
+sweep of the whole converter against a transient ramp of the slices cut
+from it (Calibration reference). The report is
+``doc/reports/dccheck_sky130.txt``.
 
 The last ``make dccheck`` (2026-12-25, 218-gate bank) swept 15 windows, 150
-DC points, in 3 min 22 s of one core, on a machine that ran four other
-ngspice jobs at the same time. All 56 transitions of the whole converter lie
-within 0.001 mV of the slices' own, against the limit of 0.5 mV. The two
+DC points, and seven windows of 21 points about the trimmed outputs, in
+5 min 27 s of one core, with about three other ngspice jobs on the machine.
+All 56 transitions of the whole converter lie within 0.001 mV of the slices'
+own, and the seven trimmed outputs within 0.067 mV of the trim bench's,
+against the limit of 0.5 mV in both. The second figure is of the size of
+the two grids (0.1 mV here, 0.05 mV in the trim bench). The two
 agree this closely because the extraction holds no resistance: the slices
 meet only in vin and the rails, and neither carries a DC drop in the deck.
 The drop on the real straps is the hand calculation of the Slice of one
@@ -343,56 +353,11 @@ plan allows. Stages that run on one core (the bank search, the tests and
 Calibrate session
 ~~~~~~~~~~~~~~~~~
 
-One calibrate session trims the converter at one condition or one mismatch
-sample: stage 1 on every slice, the code search, then stage 2 with one code
-on every slice (Thimux architecture, Calibration and linearity). About 70
-sessions a kit are planned, 40 of them the samples of the mismatch run.
-
-In the shape of the slice bench a session costs, per slice, about 1 s of
-model set-up and 131 points (118 of stage 1 and 13 of stage 2 for one code,
-measured on ``tslice4``, Slice of one output reference, Run budget). With the
-times a point above that is 7 × 1.1 s + 131 × 0.263 s = 42 s, and 70
-sessions take 49 core-minutes on SKY130 alone, more than the 44 left for
-both kits.
-
-The plan for the next issue takes three cuts:
-
-- Stage 1 resolves only the candidates that the code search can take at that
-  condition. On the curves with the per-gate mismatch of the bank, 500
-  fixed-seed draws at each of tt, ss, ff, sf and fs at 27 C take 2 or 3
-  codes of outputs 1 and 7 and 4 to 6 codes of each inner output, 26 of the
-  56 candidates at tt 27 C. The coarse windows and fine brackets of the
-  others are dropped, so stage 1 covers about 3.7 candidates a slice instead
-  of 8. Codes wanted in fewer than 1 in 100 samples can fall outside such a
-  set (design review, T4), so after the code search every unresolved
-  candidate whose curve prediction could lie nearer the ideal point than
-  the chosen one is resolved in the same session and the search repeated.
-- The fine bracket is swept at 1 mV instead of 0.5 mV, which takes it from 9
-  to 6 points. The inverter output of a candidate swings from 10 to 90 % over
-  1.3 to 17.6 mV of input at the twelve conditions of the kit cells, so
-  linear interpolation between the two points either side of vdd/2 errs by
-  less than 0.04 mV (design review, T2).
-- Stage 2 sweeps out over 1.5 mV either side of the chosen candidate
-  instead of 3 mV, 7 points instead of 13. The slice output lies between
-  -1.03 and +0.01 mV of its candidate's transition at the same twelve
-  conditions.
-
-With these, a slice takes about 44 points and a session at a corner about
-7 × 1.1 s + 44 × 0.263 s = 19 s. A mismatch sample moves each candidate by 4
-to 13 mV (one sigma at tt 27 C), beyond windows drawn 6 to 9 mV around the
-nominal transitions, so a mismatch session must widen each window by 3 to
-4.4 sigma of its candidate, 69 to 78 points a slice and 26 to 28 s a session.
-SKY130 then takes 30 × 19 s + 40 × 28 s = 28 core-minutes. SG13G2 ran its
-short prediction in a seventh of the core time of SKY130, and if its
-sessions scale alike they take about 4 core-minutes. The 32 core-minutes of
-both kits fit the 44 left, and the margin of 12 core-minutes covers the
-30 % spread of repeated runs (10 core-minutes) with little to spare. These
-are estimates from the times above, not measured sessions, and the seven
-live slice sessions hold 2.84 GB together, above the 2.5 GB of one run
-(design review, T6).
-
-The session itself is timed first in the next issue. If it does not fit,
-the slice benches of sign-off, which the session's stage 1 repeats, leave
-it (5.6 core-minutes at five corners, run alone). Running the eight decks
-of ``make predict-check`` at once instead of one at a time would shorten
-the wall time on 2 cores but not the core time.
+The session was first planned in the shape of the slice bench, with DC
+sweeps, at an estimated 42 s, or 19 to 28 s after cutting the points a slice.
+A DC point under sign-off's ngspice init is a full operating point, so the
+trim bench ramps the input in a transient instead, at about a fifth of the
+Newton iterations a point, and resolves every candidate in every session.
+Its measured cost, 14 to 18 s a session and 1.68 GB for the seven live
+slices, is in the Calibration reference, Run budget, which replaces the
+estimates that stood here.

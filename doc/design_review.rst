@@ -56,8 +56,11 @@ Findings on the plan
        block output free it reaches the inverter threshold where the summed
        currents of the curves are zero, by Kirchhoff's law, so the agreement
        shows only the instance counts. The independent checks are the threshold model against DC
-       sweeps (R4) and the transitions of the extracted slice. The rows
-       dnl_trim, inl_trim and lsb are pending the calibrate bench.
+       sweeps (R4) and the transitions of the extracted slice. The trim
+       bench on the extracted converter meets dnl_trim, inl_trim and lsb at
+       all fifteen conditions: largest |DNL| 0.129 LSB (ff 27 C), largest
+       |INL| 0.119 LSB (sf -40 C), LSB 28.53 mV at ss -40 C (Calibration
+       reference, ``doc/reports/trim_sky130.txt``).
    * - R4
      - Prediction at the ends. The paper's series form misses pure blocks by
        19 to 28 mV, above the 20 mV of the predict row.
@@ -69,8 +72,9 @@ Findings on the plan
        the stack form stays within 16.0 mV on SKY130 and 11.3 mV on SG13G2,
        the paper's form misses the SKY130 pure blocks by up to 27.6 mV.
        ``tests/predict.test`` sweeps the pure blocks at tt 27 C and
-       ss -40 C, and CI runs ``make predict-short``. The predict row on the
-       trim bench is pending.
+       ss -40 C, and CI runs ``make predict-short``. On the trim bench the
+       predict row, over the 56 extracted candidates with blocks of up to
+       16 gates, is at most 16.27 mV (ss 125 C).
    * - R5
      - Code search ranked by DNL alone picks an LSB of 13.6 to 15.1 mV at
        ss -40 C.
@@ -82,8 +86,10 @@ Findings on the plan
        case, unequal candidates in both orders, ties, a pair of 20.99 mV
        dropped for a bent one of 30 mV, a pair exactly at the floor, no pair
        left, and empty or garbled tables. Pairs within the specification's
-       limits now rank widest first (P1). The calibration on measured
-       transitions is pending.
+       limits now rank widest first (P1). The trim bench runs the same
+       search on the 56 transitions measured in each session, and fails
+       when no pair reaches the floor (``tests/calibrate_cli.test``,
+       calibrate-cli-floor).
    * - R6
      - Run budget. About 90 converter runs a kit, and a DC sweep of 2,800
        transistors took 15 to 158 s, so CI could exceed 100 minutes.
@@ -100,8 +106,12 @@ Findings on the plan
        of CI 76 core-minutes by stage (Converter reference, Cost of CI). A
        calibrate session in the shape of the slice bench would take about
        42 s, and the reference gives the cuts that bring it to an estimated
-       19 s at a corner and 26 to 28 s for a mismatch sample (T2, T3). Pending: the timing of
-       the calibrate session itself (``tflash_sky130:spec:dnl_trim``).
+       19 s at a corner and 26 to 28 s for a mismatch sample (T2, T3). The
+       trim bench replaced the DC sweeps with transient ramps, since a DC
+       point under sign-off's init is a full operating point. Its session
+       took 14.2 to 17.7 s at the fifteen conditions of a full sign-off run
+       and 15.1 s at tt 27 C alone on one core, and the whole SKY130
+       sign-off 30.0 core-minutes (Calibration reference, Run budget).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies
        absorb the zap, so the printed peak is optimistic.
@@ -149,9 +159,11 @@ rerun here.
        transitions of the whole extracted converter at tt 27 C lie within
        0.001 mV of the slice benches' (limit 0.5 mV; Converter reference,
        DC check of the whole converter); the extraction is
-       capacitance-only, so this run does not see the strap drop. Per-stage times of stage 1 on every slice are in the
-       Converter reference, Run budget. Pending: the calibrate bench and
-       the timing of a whole session.
+       capacitance-only, so this run does not see the strap drop. The trim
+       bench runs both stages slice by slice on the slices cut from the
+       extracted tflash3, and ``make dccheck`` also sweeps the whole
+       converter at the trim bench's codes at tt 27 C: the seven trimmed
+       outputs lie within 0.067 mV of the bench's (limit 0.5 mV).
    * - R9
      - Mismatch across decks. The kit draws mismatch in the order the
        netlist is expanded, so one seed gives other devices in another deck
@@ -159,10 +171,17 @@ rerun here.
      - high
      - Each slice of a sample gets its own seed derived from the sample's
        seed, and both stages of a slice run in one deck.
-     - Pending: the calibrate bench and its two seed tests. The bank's own
+     - The trim bench gives slice N of sample s the seed 100 s + N and
+       keeps each slice's live session from stage 1 to stage 2.
+       ``tests/calibrate.test``: calibrate-live-same-seed (a slice of kit
+       devices under the kit's mismatch models, rerun with one seed, gives
+       its eight transitions again within 0.01 mV) and
+       calibrate-live-two-slices (the seeds of slices 1 and 2 of one sample
+       draw apart). ``tests/calibrate_cli.test``, calibrate-cli-seed: the
+       seven decks of sample 3 carry seeds 301 to 307. The bank's own
        mismatch decks take only a spread from each gate kind, so no sample
        has to be repeated across decks there (``tests/curves.test``,
-       curves-mismatch-live, shows that seeds and instances draw apart).
+       curves-mismatch-live).
    * - R10
      - Input load. The plan's 3 fF a gate away from the window is half the
        extracted 6.2 fF, and near the ends of the span two banks that share
@@ -319,8 +338,9 @@ and not rerun here.
        a6b6 4.05 against 3.91 mV); a bank of 196 gates within 12 gates a
        block meets 0.321 LSB nominally, a predicted yield of 0.9875 of 2000
        draws, and 40 of 40 samples of a transistor-level Monte Carlo of the
-       whole bank before layout. Pending: ``tflash_sky130:spec:mc_trim_yield`` on the extracted
-       converter.
+       whole bank before layout. On the extracted converter the trim bench
+       passes mc_trim_yield in 40 of 40 samples, largest |DNL| 0.436 LSB
+       (218-gate bank, Calibration reference).
    * - S3
      - The choice kept only the smallest block of each ratio. Over 40 seeds
        a1b1 spreads 9.30 mV against 3.20 mV for a6b6 at the same nominal
@@ -348,9 +368,10 @@ and not rerun here.
        tflash3 are timed alone in the Converter reference, Run budget, and
        calibration is planned slice by slice from those figures, with a
        session estimated at 19 s at a corner and 26 to 28 s for a mismatch
-       sample after three cuts of the sweep plan (T2).
-       Pending: ``tflash_sky130:spec:dnl_trim`` and the timing of one
-       calibrate session.
+       sample after three cuts of the sweep plan (T2). The session as
+       built takes 15.1 s at tt 27 C and 18.2 s for mismatch sample 7 on
+       one core, and its seven live slices peak at 1.68 GB together
+       (Calibration reference, Run budget).
    * - S5
      - Projection from one slice: the extracted slice loads vin with 0.54 pF
        away from its window and 1.83 pF at 795 mV (29 fF a gate, against
@@ -481,8 +502,11 @@ SG13G2 was not looked at.
        The sound parts of the plan stand: the 1 mV fine bracket errs by at
        most 0.036 mV and the output lies -1.03 to +0.01 mV from its
        candidate, inside the 1.5 mV of stage 2.
-     - Pending: ``tflash_sky130:spec:mc_trim_yield``, with one mismatch
-       session timed before the plan is kept.
+     - The trim bench keeps the nominal windows under mismatch and finds a
+       crossing outside them by extending the coarse ramp on the side where
+       it must lie (``tests/calibrate_cli.test``, calibrate-cli-extended).
+       The 40 mismatch sessions of a full sign-off run took 15 to 18 s
+       each.
    * - T3
      - The core-minute budget did not count the rest of CI. The plan took
        45 core-minutes a kit less the SKY130 sign-off, but two kits at 45
@@ -493,8 +517,8 @@ SG13G2 was not looked at.
      - The budget is taken over the whole CI by stage (Converter reference,
        Cost of CI): 44 core-minutes are left for the sessions of both kits,
        against an estimated 32.
-     - Each CI stage timed with ``/usr/bin/time`` on a clean clone. Pending:
-       the timing of one session in the next issue.
+     - Each CI stage timed with ``/usr/bin/time`` on a clean clone. The
+       session itself: Calibration reference, Run budget.
    * - T4
      - A set of takeable candidates from 500 draws misses codes wanted in
        0.1 to 1.3 % of samples (output 4 at code 1, output 5 at code 2).
@@ -506,9 +530,9 @@ SG13G2 was not looked at.
        prediction could lie nearer the ideal point than the chosen one is
        resolved in the same session and the search repeated. The set is
        drawn at every condition.
-     - Pending: the trim bench, with a case that wants output 4 at code 1
-       and a replay of the 40 seeds with stage 1 on every candidate and on
-       the set, which must give the same codes.
+     - The trim bench resolves all eight candidates of every slice in
+       every session, so no code can be taken unresolved, and no set is
+       drawn.
    * - T5
      - The straps were sized for 4 mA at 27 C. A schematic bank at ff 125 C
        draws up to 6.73 mA (at 905 mV), which drops 0.735 mV on vdd and
@@ -531,8 +555,9 @@ SG13G2 was not looked at.
      - Each slice deck is closed after stage 1 and reopened for stage 2,
        which needs the same mismatch draw on reopening, or sign-off's
        ``-j`` is set from 2.84 GB a job.
-     - Pending: the peak memory of one calibrate session, with the trim
-       bench.
+     - The seven live slice sessions peak at 1.68 GB summed (resident size
+       of every ngspice sampled every 0.2 s, tt 27 C and mismatch sample 7),
+       since each ramp's plot is dropped once written, so they stay open.
    * - T7
      - The input load was measured at tt 27 C, and the settle row is at
        ss. The schematic bank shows 3.30 pF at ss -40 C against 2.76 pF at
@@ -674,8 +699,12 @@ outputs.
        differ by 6.7 and 4.1 mV (one sigma at tt 27 C), so the calibrate
        bench's second stage, which measures the chosen code through the
        mux, can check that out lies nearest the addressed candidate.
-     - Pending: ``tflash_sky130:spec:mc_trim_yield``, with that check in
-       the trim bench.
+     - The trim bench measures each chosen code through its mux and gates
+       the largest miss at 2 mV at every condition (``trim_mux_err``,
+       0.02 to 0.98 mV) and in every mismatch sample (``trim_mux_err_mc``,
+       0.36 to 0.68 mV), and ``calibrate.txt`` names the candidate nearest
+       each output. The bit-swap fault fails dnl_trim at all fifteen
+       conditions.
    * - U3
      - The reason given for the mismatch target took 0.15 LSB of DNL as
        0.15 LSB of error on each transition. A DNL step moves with two
@@ -689,11 +718,12 @@ outputs.
      - low
      - The reason is corrected in the Trim bank reference. The ranking
        stays, because keeping the span is its purpose. The calibrate bench
-       measures the chosen codes through the muxes and can repeat the
-       search on those values where they leave the limits.
+       measures the chosen codes through the muxes. It does not repeat the
+       search on those values, since no sample needs it.
      - ``make bank-mc`` counts the samples in which some pair meets
-       0.35 LSB apart from the pair taken. Pending:
-       ``tflash_sky130:spec:mc_trim_yield`` and ``dnl_trim``.
+       0.35 LSB apart from the pair taken. The trim bench passes 40 of 40
+       samples (largest 0.436 LSB) and dnl_trim at all fifteen
+       conditions.
    * - U4
      - The supply current is printed at 27 C only. A schematic bank of
        170 gates drew 5355 uA at ff 125 C in the reviewer's deck, above the

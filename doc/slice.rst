@@ -884,13 +884,13 @@ command bench took 222 points and 7.0 s (26.5 ms a point), and
 ``signoff sim`` 9.4 s.
 
 The calibration runs stage 1 on every slice and stage 2 with one code a
-slice. That shape (``open_slice``, ``stage1``, ``stage2`` with code 3 and
-``close_slice`` of ``thimux::transitions``) was run three times in a row on
-the extracted ``tslice4`` at tt, with the header and netlist of the run
-above. Stage 1 took 118 points and the run 131, in 3.8 to 4.9 s each. Seven
-slices of that kind take 27 to 34 s, at the 30 s that one calibrate session
-may take on one core (Thimux architecture, Run budget), and model set-up is
-about a quarter of it.
+slice. In the shape of this bench (``open_slice``, ``stage1``, ``stage2``
+with code 3 and ``close_slice`` of ``thimux::transitions``), run three times
+in a row on the extracted ``tslice4`` at tt, stage 1 took 118 points and
+the run 131, in 3.8 to 4.9 s each, so seven slices would take 27 to 34 s
+against the 30 s that one calibrate session may take on one core. The trim
+bench therefore ramps the input in a transient instead of sweeping it in DC
+(Calibration reference).
 
 A deck that holds several slices at once grows faster than linearly in time
 and memory, so the calibrate session of the converter is planned slice by

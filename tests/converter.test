@@ -215,8 +215,8 @@ test converter-trim-five {code 5 sets bits 2 and 0} -body {
 } -result {{vt0_2 t0_2 0 1.8} {vt0_1 t0_1 0 0} {vt0_0 t0_0 0 1.8} {vt1_2 t1_2 0 0} {vt1_1 t1_1 0 1.8} {vt1_0 t1_0 0 0}}
 
 foreach {case codes message} {
-    high     {8}    {trim code '8' of output 1 is not 0 to 7}
-    negative {3 -1} {trim code '-1' of output 2 is not 0 to 7}
+    high     {8}    {output 1: trim code '8' is not 0 to 7}
+    negative {3 -1} {output 2: trim code '-1' is not 0 to 7}
 } {
     test converter-trim-$case "code [lindex $codes end] fails" -body {
         thimux::converter::trim_sources $codes 1.8
@@ -351,6 +351,50 @@ test converter-slice-corner {rows at ss are ignored, and ss alone lacks rows} -b
     list [dict get [thimux::converter::slice_transitions $garbled tt 1] 1 0] \
         [catch {thimux::converter::slice_transitions $values ss 1} message] $message
 } -result {0.4015 1 {converter: the values table has no slice1_t2 at ss}}
+
+# trim codes and trimmed outputs from the values table
+
+test converter-trim-results {the code and output of the condition asked for, in volts} -body {
+    set result [thimux::converter::trim_results $values "tt temp=27" 1]
+    list [dict get $result 1 code] [format %.6f [dict get $result 1 volts]] \
+        [dict get [thimux::converter::trim_results $values "tt temp=-40" 1] 1 code]
+} -result {3 0.415600 5}
+
+test converter-trim-results-missing {a condition without rows fails} -body {
+    thimux::converter::trim_results $values "ss temp=27" 1
+} -returnCodes error -result {converter: the values table has no trim_out1_code at ss temp=27}
+
+test converter-trim-results-code {a code that is no count of 0 to 7 fails} -body {
+    thimux::converter::trim_results [string map {",tt temp=27,3.0," ",tt temp=27,3.5,"} $values] "tt temp=27" 1
+} -returnCodes error -result {converter: row trim_out1_code at tt temp=27 holds '3.5'}
+
+test converter-trim-results-unit {an output in volts fails} -body {
+    thimux::converter::trim_results [string map {415.6,mV 0.4156,V} $values] "tt temp=27" 1
+} -returnCodes error -result {converter: row trim_out1 is in 'V', not mV}
+
+test converter-trim-results-garbled {a garbled output fails} -body {
+    thimux::converter::trim_results [string map {415.6 415.x} $values] "tt temp=27" 1
+} -returnCodes error -result {converter: row trim_out1 at tt temp=27 holds '415.x'}
+
+test converter-therm-windows {1 mV either side of the output on the 0.1 mV grid} -body {
+    concat {*}[dict values [thimux::converter::therm_windows {1 {code 3 volts 0.41563} 2 {code 0 volts 0.5}}]]
+} -match near -result {0.4146 0.4166 0.499 0.501}
+
+test converter-therm-compare {the whole converter's output against the bench, either sign} -body {
+    set dir [helpers::run_dir converter therm]
+    write_text [file join $dir therm1.data] " v-sweep v(therm0)\n0.4155 0\n0.4156 0\n0.4157 1.8\n"
+    write_text [file join $dir therm2.data] " v-sweep v(therm1)\n0.4995 0\n0.5 1.8\n"
+    set rows [thimux::converter::therm_compare $dir {1 {code 3 volts 0.4156} 2 {code 1 volts 0.5}} \
+        {1 {0.4155 0.4157} 2 {0.4995 0.5}} 1.8]
+    list [lmap row $rows {format %.2f [expr {1e6 * [lindex $row 4]}]}] \
+        [format %.1f [expr {1e6 * [thimux::converter::largest_difference $rows]}]]
+} -result {{50.00 -250.00} 250.0}
+
+test converter-therm-compare-column {a sweep without the output's column fails} -body {
+    set dir [helpers::run_dir converter therm_column]
+    write_text [file join $dir therm1.data] " v-sweep v(therm1)\n0.4155 0\n0.4157 1.8\n"
+    thimux::converter::therm_compare $dir {1 {code 3 volts 0.4156}} {1 {0.4155 0.4157}} 1.8
+} -returnCodes error -result {converter: the sweep of output 1 has no column v(therm0)}
 
 # sweep windows, 1 mV either side on the 0.25 mV grid
 

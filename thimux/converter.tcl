@@ -83,11 +83,10 @@ proc thimux::converter::trim_sources {codes vdd} {
     set lines {}
     set output 0
     foreach code $codes {
-        if {![string is entier -strict $code] || $code < 0 || $code > 7} {
-            error "converter: trim code '$code' of output [expr {$output + 1}] is not 0 to 7"
+        if {[catch {thimux::transitions::trim_levels $code $vdd} levels]} {
+            error "converter: output [expr {$output + 1}]: $levels"
         }
-        foreach bit {2 1 0} {
-            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        foreach {bit level} $levels {
             lappend lines "vt${output}_$bit t${output}_$bit 0 $level"
         }
         incr output
@@ -454,6 +453,8 @@ namespace eval thimux::converter {
     variable check_window 0.001
     variable check_step 0.00025
     variable check_limit 0.0005
+    variable therm_window 0.001
+    variable therm_step 0.0001
 }
 
 # Per-slice transitions, output and candidate to volts, from the rows
@@ -511,12 +512,69 @@ proc thimux::converter::check_windows {transitions} {
     return $merged
 }
 
+# The trim codes that the trim bench chose at one condition and the
+# transition of each output through its mux, from the rows trim_out<N>_code
+# and trim_out<N> of a sign-off values table, where names the condition as
+# the table does ("tt temp=27").
+proc thimux::converter::trim_results {text where outputs} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "converter: the values table has the header '[lindex $lines 0]'"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^trim_out(\d+)(_code)?,([^,"]*),([^,]*),([^,]*),} $line -> output code at value unit]} continue
+        if {$at ne $where} continue
+        set key [expr {$code eq "" ? "volts" : "code"}]
+        if {$key eq "code"} {
+            if {![string is double -strict $value] || $value != round($value) || $value < 0 || $value > 7} {
+                error "converter: row trim_out${output}_code at $where holds '$value'"
+            }
+            set value [expr {int(round($value))}]
+        } else {
+            if {![string is double -strict $value]} {
+                error "converter: row trim_out$output at $where holds '$value'"
+            }
+            if {$unit ne "mV"} {
+                error "converter: row trim_out$output is in '$unit', not mV"
+            }
+            set value [expr {$value / 1000.0}]
+        }
+        dict set result $output $key $value
+    }
+    foreach output $outputs {
+        foreach {key row} [list code trim_out${output}_code volts trim_out$output] {
+            if {![dict exists $result $output $key]} {
+                error "converter: the values table has no $row at $where"
+            }
+        }
+    }
+    return $result
+}
+
 proc thimux::converter::cand_net {output k} {
     return xdut.xslice${output}_cand$k
 }
 
-proc thimux::converter::check_deck {run codes transitions windows} {
+# One sweep about each trimmed output's transition, on a finer step than
+# the candidates': the output through the mux switches within a fraction
+# of a step, and a straight line between two points either side would
+# place it anywhere between them.
+proc thimux::converter::therm_windows {trimmed} {
+    variable therm_window
+    variable therm_step
+    set windows {}
+    dict for {output result} $trimmed {
+        set centre [dict get $result volts]
+        set low [expr {round(($centre - $therm_window) / $therm_step) * $therm_step}]
+        lappend windows $output [list $low [expr {$low + 2 * $therm_window}]]
+    }
+    return $windows
+}
+
+proc thimux::converter::check_deck {run codes transitions windows {therms {}}} {
     variable check_step
+    variable therm_step
     set lines [circuit "dc check: candidate transitions of the whole tflash3" $run $codes "vin vin 0 0"]
     set vectors {}
     dict for {output candidates} $transitions {
@@ -532,8 +590,30 @@ proc thimux::converter::check_deck {run codes transitions windows} {
             "wrdata window$index.data [join $vectors]"
         incr index
     }
+    dict for {output window} $therms {
+        lassign $window low high
+        lappend lines [format "dc vin %.6f %.6f %.6f" $low $high $therm_step] \
+            "wrdata therm$output.data v(therm[expr {$output - 1}])"
+    }
     lappend lines "rusage time" "rusage space" .endc .end
     return [join $lines \n]\n
+}
+
+# each trimmed output's crossing in its own sweep, against the trim bench
+proc thimux::converter::therm_compare {dir trimmed therms vdd} {
+    set rows {}
+    dict for {output window} $therms {
+        set columns [thimux::spice::read_data [file join $dir therm$output.data]]
+        set vector "v(therm[expr {$output - 1}])"
+        if {![dict exists $columns $vector]} {
+            error "converter: the sweep of output $output has no column $vector"
+        }
+        set whole [thimux::curves::crossing [dict get $columns v-sweep] [dict get $columns $vector] \
+            [expr {$vdd / 2.0}] "therm\[[expr {$output - 1}]\]"]
+        set bench [dict get $trimmed $output volts]
+        lappend rows [list $output [dict get $trimmed $output code] $bench $whole [expr {$whole - $bench}]]
+    }
+    return $rows
 }
 
 # each candidate's crossing in the window that holds its slice transition
@@ -591,16 +671,22 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
     set outputs [thimux::netlist::bank_outputs $bank]
     set transitions [thimux::converter::slice_transitions $values [dict get $run process] $outputs]
     set windows [thimux::converter::check_windows $transitions]
-    set codes [dict get [thimux::converter::mid_scale $bank $name] codes]
-    set deck [thimux::converter::check_deck $run $codes $transitions $windows]
+    set where "[dict get $run process] temp=[format %g [dict get $run temp]]"
+    set trimmed [thimux::converter::trim_results $values $where $outputs]
+    set codes [lmap output $outputs {dict get $trimmed $output code}]
+    set therms [thimux::converter::therm_windows $trimmed]
+    set deck [thimux::converter::check_deck $run $codes $transitions $windows $therms]
     thimux::spice::run $table [dict get $run dir] $deck
     set rows [thimux::converter::check_compare [dict get $run dir] $transitions $windows [dict get $run vdd]]
     set worst [thimux::converter::largest_difference $rows]
+    set trim_rows [thimux::converter::therm_compare [dict get $run dir] $trimmed $therms [dict get $run vdd]]
+    set trim_worst [thimux::converter::largest_difference $trim_rows]
 
     set points 0
     foreach window $windows {
         incr points [expr {round(([lindex $window 1] - [lindex $window 0]) / $thimux::converter::check_step) + 1}]
     }
+    set therm_points [expr {[dict size $therms] * (round(2 * $thimux::converter::therm_window / $thimux::converter::therm_step) + 1)}]
     set lines [list "candidate transitions of the whole extracted tflash3 against the slices alone at $name" \
         "[llength $windows] windows, $points DC points" "" \
         [format "%-7s %-9s %10s %10s %9s" output candidate slice_mV whole_mV diff_mV]]
@@ -610,11 +696,24 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
             [expr {1000 * $whole}] [expr {1000 * $diff}]]
     }
     lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $worst}] \
+        [expr {1000 * $thimux::converter::check_limit}]] "" \
+        "trimmed outputs of the whole extracted tflash3 at the trim bench's codes ($where) against the bench" \
+        [format "%d windows of %d DC points at %.2f mV" [dict size $therms] [expr {$therm_points / max(1, [dict size $therms])}] \
+            [expr {1000 * $thimux::converter::therm_step}]] "" \
+        [format "%-7s %-5s %10s %10s %9s" output code bench_mV whole_mV diff_mV]
+    foreach row $trim_rows {
+        lassign $row output code bench whole diff
+        lappend lines [format "%-7d %-5d %10.3f %10.3f %9.3f" $output $code [expr {1000 * $bench}] \
+            [expr {1000 * $whole}] [expr {1000 * $diff}]]
+    }
+    lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $trim_worst}] \
         [expr {1000 * $thimux::converter::check_limit}]]
     set channel [open [file join [dict get $run dir] dccheck.txt] w]
     puts $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
     puts [format "dc_diff_mv = %.3f" [expr {1000 * $worst}]]
+    puts [format "trim_diff_mv = %.3f" [expr {1000 * $trim_worst}]]
     thimux::converter::check_worst $worst
+    thimux::converter::check_worst $trim_worst
 }

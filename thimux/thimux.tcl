@@ -8,7 +8,7 @@ namespace eval thimux {
 foreach part {spec kit spice curves codes fit model predict bank netlist
               layout/draw layout/lef layout/tracks layout/magic
               layout/tblk layout/tmux8 layout/tslice layout/tflash3 layout/command
-              transitions converter} {
+              transitions converter calibrate} {
     source [file join $thimux::home $part.tcl]
 }
 unset part

@@ -200,13 +200,25 @@ proc thimux::transitions::fine_commands {brackets step} {
     return $commands
 }
 
-# Trim code k on the trim sources, out swept about centre. Bit 2 is the
-# most significant.
+# The code writer: the level of each trim input for a code, bit 2 first.
+# Bit 2 is the most significant, and trim[2] selects the upper mux4.
+proc thimux::transitions::trim_levels {code vdd} {
+    if {![string is entier -strict $code] || $code < 0 || $code > 7} {
+        error "trim code '$code' is not 0 to 7"
+    }
+    set levels {}
+    foreach bit {2 1 0} {
+        lappend levels $bit [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+    }
+    return $levels
+}
+
+# Trim code k on the trim sources, out swept about centre.
 proc thimux::transitions::trim_commands {codes vdd span step} {
     set commands {}
     dict for {code centre} $codes {
-        foreach bit {2 1 0} {
-            lappend commands [format "alter vtrim$bit dc = %g" [expr {(($code >> $bit) & 1) * $vdd}]]
+        foreach {bit level} [trim_levels $code $vdd] {
+            lappend commands [format "alter vtrim$bit dc = %g" $level]
         }
         lappend commands [sweep [expr {$centre - $span}] [expr {$centre + $span}] $step] \
             "let out = v(out)" "wrdata code$code.data out"

@@ -2,6 +2,7 @@
 # slice in sign-off against the curves at 27 C
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] thimux]
 package require thimux
+package require csv
 
 if {[llength $argv] != 5} {
     puts stderr "usage: tclsh write_slice.tcl KIT CURVES BANK VALUES_CSV OUT"
@@ -33,7 +34,7 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     quit "$valuesfile does not start with the header of spec/values.csv"
 }
 foreach line [lrange $lines 1 end] {
-    set fields [split $line ,]
+    set fields [csv::split $line]
     if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
         quit "$valuesfile: unreadable line '$line'"
     }

@@ -8,9 +8,10 @@ What is built today:
 - the SKY130 trim bank: eight candidate blocks for each of the seven outputs, chosen on current-balance curves at fifteen conditions and on the measured per-gate mismatch, with the code search of the calibration, which takes the widest span within the specification's limits (`doc/bank.rst`);
 - the netlists of every candidate block (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`), the seven slices (`tslice1` to `tslice7`) and `tflash3`;
 - the SKY130 layout of every cell of the bank, the seven slices and tflash3 included, through DRC, LVS and extraction in sign-off (`doc/slice.rst`);
-- a sign-off bench for every slice that measures its eight candidate transitions and each trim code through its mux (`thimux transitions`), the first stage of the calibration, and benches of the whole extracted converter for its supply current, input load and DC transitions (`doc/converter.rst`).
+- a sign-off bench for every slice that measures its eight candidate transitions and each trim code through its mux (`thimux transitions`), and benches of the whole extracted converter for its supply current, input load and DC transitions (`doc/converter.rst`);
+- the trim bench (`thimux calibrate`): the extracted tflash3 cut into its slices, every candidate's transition, the code search, and each chosen code measured through its mux, at the fifteen conditions and on 40 mismatch samples, with the bit-swap fault of the code writer (`doc/calibrate.rst`).
 
-The calibration and the trim bench on tflash3, the input mux and the SG13G2 cells are listed in `signoff/pending`.
+The input mux and the SG13G2 cells are listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,7 +19,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up a
 
 | command | does |
 |---|---|
-| `make` | for each kit, runs the short prediction sweep and `signoff run signoff/tflash_KIT.toml`; SKY130 first builds its curves, mismatch spread, bank, netlists and layout from `specs/tflash3_sky130.spec` |
+| `make` | for each kit, runs the short prediction sweep and `signoff run signoff/tflash_KIT.toml`; SKY130 first builds its curves, mismatch spread, bank, netlists, layout and the device fits at every condition (which the trim bench reads) from `specs/tflash3_sky130.spec` |
 | `make test` | runs the tcltest suites in `tests/` |
 
 `make kit KIT=sg13g2` does the same for one kit. `JOBS` sets the number of ngspice runs at once (default: the number of cores).
@@ -48,14 +49,15 @@ Each stage reads a dict and writes one folder of `build/`:
 | layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and GDS of every cell of the bank, tflash3 included, and the outline and fill share of tflash3 |
 | cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the cells of the bank |
 | transitions | `thimux transitions SPEC -bank FILE -curves FILE -slice N [-margin_mv MV]` | run by `signoff` as the command bench of slice N: its candidate transitions over windows predicted from the curves, and out at each trim code |
+| calibrate | `thimux calibrate SPEC -bank FILE -curves FILE -fits FILE` | run by `signoff` as the trim bench on the extracted tflash3: both stages of the calibration slice by slice, the code search between them, and the linearity, prediction error and mux error of the trimmed converter |
 | idd | `thimux idd SPEC -bank FILE -curves FILE` | run by `signoff` on the extracted tflash3: supply current at the centre of code 4, its count from the curves, and the run's time and memory |
 | load | `thimux load SPEC -bank FILE -curves FILE` | run by `make load`: input capacitance of the extracted tflash3 over the span against a count of gates |
-| dccheck | `thimux dccheck SPEC -bank FILE -values FILE` | run by `make dccheck`: the 56 candidate transitions of the whole extracted tflash3 against the slice benches of the last sign-off run |
+| dccheck | `thimux dccheck SPEC -bank FILE -values FILE` | run by `make dccheck`: the 56 candidate transitions of the whole extracted tflash3 against the slice benches of the last sign-off run, and its seven outputs at the trim bench's codes against that bench |
 | fit | `thimux fit SPEC -out DIR [-conditions all\|short\|typical]` | k and vt of the single devices and stacks, the fit window and every composition's current-balance point, per condition |
 | heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
 | predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
 
-`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` and `make dccheck` run the input-load bench and the DC check of the whole extracted tflash3 at tt 27 C (about 4 and 3 minutes of one core on the SKY130 bank, outside CI) and write `doc/reports/load_KIT.txt` and `doc/reports/dccheck_KIT.txt`; the DC check reads the slice transitions of the last `signoff run`. `make bank-report` and `make slice-report` write `doc/reports/bank_KIT.txt` and `doc/reports/slice_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
+`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` and `make dccheck` run the input-load bench and the DC check of the whole extracted tflash3 at tt 27 C (about 4 and 3 minutes of one core on the SKY130 bank, outside CI) and write `doc/reports/load_KIT.txt` and `doc/reports/dccheck_KIT.txt`; the DC check reads the slice transitions of the last `signoff run`. `make bank-report`, `make slice-report` and `make trim-report` write `doc/reports/bank_KIT.txt`, `doc/reports/slice_KIT.txt` and `doc/reports/trim_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
 
 ## Repository
 
