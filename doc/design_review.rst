@@ -702,8 +702,10 @@ outputs.
      - The trim bench measures each chosen code through its mux and gates
        the largest miss at 2 mV at every condition (``trim_mux_err``,
        0.02 to 0.98 mV) and in every mismatch sample (``trim_mux_err_mc``,
-       0.36 to 0.68 mV), and ``calibrate.txt`` names the candidate nearest
-       each output. The bit-swap fault fails dnl_trim at all fifteen
+       0.36 to 0.68 mV), and counts the outputs that do not follow their
+       chosen candidate (``trim_mux_wrong`` and ``trim_mux_wrong_mc``, held
+       at 0; V2). A wrong code between candidates nearer than their swings
+       stays unseen there. The bit-swap fault fails dnl_trim at all fifteen
        conditions.
    * - U3
      - The reason given for the mismatch target took 0.15 LSB of DNL as
@@ -743,3 +745,85 @@ T6 down by 103 mV at tt 27 C), the 0.15 LSB bound against the offsets of
 the extracted slices and the mux, the mismatch criterion as a conservative
 predictor of the 40-sample row, the LSB floor at ss -40 C and the Wilson
 interval.
+
+Findings on the calibration
+---------------------------
+
+The trim bench changed the plan's calibration in two ways: it cuts the
+slices out of the flat extracted tflash3, and it ramps the input in a slow
+transient in place of a DC sweep (Calibration reference, Method). The change
+was reviewed by one fresh reviewer given the requirements, the plan and that
+method, with the runs of the bench under ``build/`` to work from. The
+reviewer ran decks of the carved slices under sign-off's ngspice init and
+scripts of the bench's own procedures, which are not in the repository and
+were not rerun here, apart from the cases named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Nothing checked the direction of a crossing. A kit inverter put
+       between slice 4's mux and ``therm[3]`` of the extracted tflash3 left
+       every figure of the trim bench at tt 27 C unchanged (out falling
+       from 1.8 V to 0 V as vin rose, read as a transition at 806.110 mV).
+       A candidate without its inverter would have read at its block's
+       crossing, and the slice benches and the DC check had no such check
+       either.
+     - medium
+     - Every net must cross vdd/2 once and in its own sense: the inverter
+       outputs and out rising, the block outputs falling. The trim bench,
+       the slice benches and both parts of the DC check fail otherwise.
+     - ``tests/calibrate.test``: calibrate-locate-against and
+       calibrate-locate-twice. ``tests/calibrate_cli.test``,
+       calibrate-cli-inverted (out of slice 4 falling). ``tests/transitions.test``:
+       transitions-rising and transitions-cli-inverted.
+       ``tests/converter.test``: converter-compare-falling and
+       converter-therm-compare-falling.
+   * - V2
+     - The mux_err rows cannot see a wrong code whose candidate lies within
+       2 mV of the chosen one. In mismatch sample 1 at tt 27 C, code 2 of
+       output 7 put out 0.795 mV from the chosen candidate 0. Over the 40
+       samples 22 of 280 wrong codes of slice 1 and 24 of 280 of slice 7
+       land within 2 mV. The row's note claimed that a wrong code shows
+       there. DNL is measured on out, so it holds the effect, but the codes
+       handed over can be wrong with no row failing.
+     - low
+     - Stage 2 records the eight candidates with out, and out must follow
+       the chosen one: no sample may show the candidate at one rail while
+       out lies at the other. The count of outputs that fail this is
+       ``mux_wrong``, held at 0 at every condition and in every sample
+       (rows ``trim_mux_wrong`` and ``trim_mux_wrong_mc``), and
+       ``calibrate.txt`` lists the candidates that each out follows. The
+       note of ``trim_mux_err_mc`` is corrected. Candidates nearer than
+       their swings stay indistinguishable.
+     - ``tests/calibrate.test``, calibrate-followed (a candidate 1 mV
+       early is not followed, an equal one is, in both orders).
+       ``tests/calibrate_cli.test``, calibrate-cli-wrong-code (muxes that
+       take every code reversed: four outputs counted). Sample 1 rerun
+       here: out of output 7 follows codes 0 and 2, 0.5 mV apart.
+
+Checked and found sound by the reviewer, in runs not in the repository: the
+ramp against DC sweeps in 0.02 mV steps of the carved slices with the
+bench's own decks and seeds at ss -40 C, tt 27 C, ff 125 C and tt sample 1
+(224 candidates within 13.0 uV at the inverter output and 16.4 uV at the
+block output), out at the chosen codes against DC in 0.005 mV steps (within
+22.5 uV), a move of 115 mV between two ranges of one ramp (samples of the
+move and of the first lead-in step dropped), the repetition of each slice's
+mismatch draw in a separate DC deck (56 transitions within 8 uV), the
+carving (every one of the 2,304 devices placed once, 5,561 of 5,564
+capacitors kept, the three between vin and the rails dropped), the DNL
+arithmetic of sample 1 by hand, the bit-swap fault at all fifteen
+conditions, the session time and the peak memory of 1.68 GB, and a run at
+ss -40 C and 1.62 V (LSB 24.5 mV, DNL 0.165 LSB). The reviewer noted that
+the code search takes pairs up to the specification's 0.5 LSB, and stage 2
+moved the DNL of the chosen pair by at most 0.0068 LSB over the 55 runs, so
+a pair chosen in the last 0.007 LSB below the limit could fail in stage 2.
+No run came near it (largest chosen DNL 0.433 LSB). Not looked at: SG13G2,
+an RC netlist, the settle bench and how sign-off counts a sample whose run
+fails.

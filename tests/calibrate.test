@@ -115,6 +115,7 @@ foreach {case text message} [list \
     trim [regsub -line {^(X10 \S+) trim2\[1\]} [flat $three] {\1 vss}] {calibrate: trim2[1] does not reach the slice of output 3} \
     inductor [flat "$three\nL1 xslice1_blk0 vss 1n"] {calibrate: cannot place element 'L1' of the extracted tflash3 in a slice} \
     stray [flat "$three\nC9 xslice1_nowhere vss 1f"] {calibrate: capacitor C9 joins xslice1_nowhere, which no device reaches} \
+    rc [flat "[string map {"X3 therm\[0\] trim0\[1\] trim0\[0\] vdd" "X3 therm\[0\] trim0\[1\] trim0\[0\] vdd__1" "X7 therm\[1\] trim1\[1\] trim1\[0\] vdd" "X7 therm\[1\] trim1\[1\] trim1\[0\] vdd__1"} $three]\nR0 vdd vdd__1 0.1"] {calibrate: outputs 1 and 2 share nets} \
     undriven [regsub -all -line {^(X\d+) therm\[2\]} [flat $three] {\1 xslice3_out}] {calibrate: no device drives therm[2]} \
 ] {
     test calibrate-carve-$case "a netlist that cannot be carved fails ($case)" -body {
@@ -297,10 +298,36 @@ test calibrate-fits-missing {a condition that the fits lack fails} -body {
     thimux::calibrate::fits_condition [dict create conditions [dict create tt_27 $fitted]] ss_-40
 } -returnCodes error -result {calibrate: the fits hold no condition ss_-40}
 
-test calibrate-nearest {the candidate nearest out, ties to the lower code, in either order} -body {
-    list [thimux::calibrate::nearest {0.1 0.2 0.3} 0.19] [thimux::calibrate::nearest {0.3 0.2 0.1} 0.19] \
-        [thimux::calibrate::nearest {0.1 0.2 0.2} 0.2]
-} -result {1 1 1}
+# candidates that out follows: cand0 switches 1 mV early, cand1 with out,
+# cand2 equal to cand1
+proc stage2_samples {order} {
+    set samples {}
+    foreach v {0.100 0.1005 0.101 0.1015 0.102} {
+        dict lappend samples out [list $v [expr {$v >= 0.1015 ? 1.8 : 0.0}]]
+        dict lappend samples cand0 [list $v [expr {$v >= 0.1005 ? 1.8 : 0.0}]]
+        dict lappend samples cand1 [list $v [expr {$v >= 0.1015 ? 1.8 : 0.0}]]
+        dict lappend samples cand2 [list $v [expr {$v >= 0.1015 ? 1.75 : 0.05}]]
+    }
+    if {$order eq "reversed"} {
+        set swapped [dict create out [dict get $samples out] cand0 [dict get $samples cand1] \
+            cand1 [dict get $samples cand0] cand2 [dict get $samples cand2]]
+        set samples $swapped
+    }
+    return $samples
+}
+
+test calibrate-followed {out follows the candidate it switches with, not one a step away} -body {
+    list [thimux::calibrate::followed [stage2_samples plain] 3 1.8] \
+        [thimux::calibrate::followed [stage2_samples reversed] 3 1.8]
+} -result {{1 2} {0 2}}
+
+test calibrate-locate-against {a net that falls where it must rise fails} -body {
+    thimux::calibrate::locate {{0.1 1.8} {0.2 0}} 0.9 1 0.15
+} -returnCodes error -result {falls through 0.9 V between 100.000 and 200.000 mV, where it must rise}
+
+test calibrate-locate-twice {a net that crosses twice fails} -body {
+    thimux::calibrate::locate {{0.1 0} {0.2 1.8} {0.3 0} {0.4 1.8}} 0.9 1 0.15
+} -returnCodes error -result {crosses 0.9 V 3 times, between 100.000 and 200.000, 200.000 and 300.000, 300.000 and 400.000 mV}
 
 # one slice of kit devices under mismatch in a live session
 

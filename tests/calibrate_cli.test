@@ -28,7 +28,7 @@ set table {
     {600 733 760 800 867 920 943 1000}
 }
 
-set figures {dnl_max_lsb inl_max_lsb lsb_mv dnl_pass predict_err_mv mux_err_mv points stage1_s search_s stage2_s session_s}
+set figures {dnl_max_lsb inl_max_lsb lsb_mv dnl_pass predict_err_mv mux_err_mv mux_wrong points stage1_s search_s stage2_s session_s}
 foreach output {1 2 3 4 5 6 7} {
     lappend figures out${output}_code out${output}_mv
 }
@@ -170,6 +170,19 @@ test calibrate-cli-floor {outputs 1 and 7 squeezed into 750 to 850 mV leave no p
     lassign [run_command $dir [ramp_bin $dir] {} [fake_settings $squeezed]] code out err
     list $code $out $err
 } -result {1 {} {thimux: codes: no pair of codes for outputs 1 and 7 gives an LSB of 21.00 mV or more (widest 16.67 mV)}}
+
+test calibrate-cli-inverted {an output of slice 4 that falls as vin rises fails} -body {
+    set dir [helpers::run_dir calibrate_cli inverted]
+    lassign [run_command $dir [ramp_bin $dir] {} [dict merge [fake_settings $table] {FAKE_MODE invert4}]] code out err
+    list $code $out [regexp {^thimux: calibrate: slice 4: at trim code \d: v\(out\) falls through 0\.9 V between [0-9.]+ and [0-9.]+ mV, where it must rise$} $err]
+} -result {1 {} 1}
+
+test calibrate-cli-wrong-code {muxes that take every code reversed follow other candidates in four slices} -body {
+    set dir [helpers::run_dir calibrate_cli swapped]
+    lassign [run_command $dir [ramp_bin $dir] {} [dict merge [fake_settings $table] {FAKE_MODE swap}]] code out err
+    array set figure [regsub -all { = } $out { }]
+    list $code $figure(mux_wrong) [expr {$figure(mux_err_mv) > 10}] $figure(dnl_pass)
+} -result {0 4 1 0}
 
 test calibrate-cli-garbled {a garbled data file fails} -body {
     set dir [helpers::run_dir calibrate_cli garbled]

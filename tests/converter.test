@@ -412,16 +412,19 @@ set window_transitions {1 {0 0.5001 1 0.6001}}
 set window_spans {{0.499 0.50125} {0.599 0.60125}}
 
 # candidate 1 also crosses in window 0, at 0.5 V, where it must not be read
-proc write_windows {dir {drop {}}} {
+proc write_windows {dir {drop {}} {falling 0}} {
     set names {v-sweep v(xdut.xslice1_cand0) v(xdut.xslice1_cand1)}
     set keep [lsearch -all -not -exact $names $drop]
     set files {
         window0.data {
-            {0.4995 1.8 1.8} {0.5 1.2 0.9} {0.50025 0.6 0.0} {0.5005 0.0 0.0}
+            {0.4995 0.0 1.8} {0.5 0.6 0.9} {0.50025 1.2 0.0} {0.5005 1.8 0.0}
         }
         window1.data {
             {0.59975 1.8 0.0} {0.6 1.8 0.0} {0.60025 1.8 0.6} {0.6005 1.8 1.8}
         }
+    }
+    if {$falling} {
+        dict set files window0.data {{0.4995 1.8 1.8} {0.5 1.2 0.9} {0.50025 0.6 0.0} {0.5005 0.0 0.0}}
     }
     dict for {name rows} $files {
         set lines [list [join [lmap index $keep {lindex $names $index}]]]
@@ -432,6 +435,17 @@ proc write_windows {dir {drop {}}} {
     }
     return $dir
 }
+
+test converter-compare-falling {a candidate that falls through vdd/2 fails} -body {
+    set dir [write_windows [helpers::run_dir converter compare_falling] {} 1]
+    thimux::converter::check_compare $dir $window_transitions $window_spans 1.8
+} -returnCodes error -result {candidate 0 of output 1 falls through 0.9 V between 499.500 and 500.500 mV, where it must rise}
+
+test converter-therm-compare-falling {a trimmed output that falls through vdd/2 fails} -body {
+    set dir [helpers::run_dir converter therm_falling]
+    write_text [file join $dir therm1.data] " v-sweep v(therm0)\n0.4155 1.8\n0.4157 0\n"
+    thimux::converter::therm_compare $dir {1 {code 3 volts 0.4156}} {1 {0.4155 0.4157}} 1.8
+} -returnCodes error -result {v(therm0) falls through 0.9 V between 415.500 and 415.700 mV, where it must rise}
 
 # cand0 crosses 0.9 V a half step above 0.5 V, cand1 a quarter step above 0.60025 V
 test converter-compare {each candidate is read in the window of its own transition} -body {

@@ -244,6 +244,19 @@ test transitions-cli-mux {a code whose out misses its candidate by more than the
     list $code [regexp {slice 4 candidate 0 \(tblk_a0b1\): at trim code 0, v\(out\) does not cross} $message]
 } -result {1 1}
 
+test transitions-cli-inverted {an out that falls as vin rises fails} -body {
+    set dir [helpers::run_dir transitions inverted]
+    lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS $points FAKE_MODE invert]] code message
+    list $code [regexp {slice 4 candidate 0 \(tblk_a0b1\): at trim code 0, v\(out\) falls through 0\.9 V} $message]
+} -result {1 1}
+
+test transitions-rising {a net that rises once passes, one that falls or crosses twice fails} -body {
+    list [catch {thimux::transitions::rising {0.1 0.2 0.3} {0 1 1.8} 0.9 v(a)}] \
+        [catch {thimux::transitions::rising {0.1 0.2 0.3} {1.8 1 0} 0.9 v(a)} message] $message \
+        [catch {thimux::transitions::rising {0.1 0.2 0.3 0.4} {0 1.8 0 1.8} 0.9 v(a)} message] $message
+} -result {0 1 {v(a) falls through 0.9 V between 100.000 and 300.000 mV, where it must rise} 1 {v(a) crosses 0.9 V 3 times between 100.000 and 400.000 mV}}
+
 test transitions-cli-garbled {a garbled data file fails} -body {
     set dir [helpers::run_dir transitions garbled]
     lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \

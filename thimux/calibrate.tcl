@@ -407,27 +407,38 @@ proc thimux::calibrate::ramp {sessionVar samplesVar ranges step nets} {
 # Where a rising (sense 1) or falling (sense -1) net crosses level in its
 # samples: {bracket low high}, {below} when it crosses under every sample,
 # {above} over every sample, or {gap low high} between samples farther
-# apart than wide.
+# apart than wide. A net that crosses against its sense, or more than once,
+# fails: an inverted output would otherwise read as a transition.
 proc thimux::calibrate::locate {pairs level sense wide} {
     if {![llength $pairs]} {
         error "calibrate: no samples to locate a crossing in"
     }
     set pairs [lsort -real -index 0 $pairs]
+    set changes {}
     set previous ""
     foreach pair $pairs {
         lassign $pair v y
         set side [expr {$y >= $level}]
-        if {$previous ne ""} {
-            lassign $previous pv py pside
-            if {$side != $pside} {
-                if {$v - $pv > $wide} {
-                    return [list gap $pv $v]
-                }
-                return [list bracket $pv $v]
-            }
+        if {$previous ne "" && $side != [lindex $previous 1]} {
+            lappend changes [list [lindex $previous 0] $v $side]
         }
-        set previous [list $v $y $side]
+        set previous [list $v $side]
     }
+    if {[llength $changes] > 1} {
+        error [format "crosses %g V %d times, between %s mV" $level [llength $changes] \
+            [join [lmap change $changes {format "%.3f and %.3f" [expr {1000 * [lindex $change 0]}] \
+                [expr {1000 * [lindex $change 1]}]}] {, }]]
+    }
+    if {[llength $changes] == 1} {
+        lassign [lindex $changes 0] low high rises
+        if {$rises != ($sense > 0)} {
+            error [format "%s through %g V between %.3f and %.3f mV, where it must %s" \
+                [expr {$rises ? "rises" : "falls"}] $level [expr {1000 * $low}] [expr {1000 * $high}] \
+                [expr {$sense > 0 ? "rise" : "fall"}]]
+        }
+        return [list [expr {$high - $low > $wide ? "gap" : "bracket"}] $low $high]
+    }
+
     # every sample on one side: a rising net that is high everywhere
     # crosses below the samples
     set high [expr {[lindex $pairs 0 1] >= $level}]
@@ -447,7 +458,10 @@ proc thimux::calibrate::bracket {sessionVar samplesVar net sense vdd nets} {
     variable extensions
     set level [expr {$vdd / 2.0}]
     for {set tries 0} {$tries <= $extensions} {incr tries} {
-        lassign [locate [dict get $samples $net] $level $sense [expr {1.5 * $coarse}]] kind low high
+        if {[catch {locate [dict get $samples $net] $level $sense [expr {1.5 * $coarse}]} found]} {
+            error "v($net) $found"
+        }
+        lassign $found kind low high
         switch -- $kind {
             bracket {
                 return [list $low $high]
@@ -563,7 +577,10 @@ proc thimux::calibrate::refine {sessionVar samplesVar nets level} {
     variable resolution
     set ranges {}
     foreach net $nets {
-        lassign [locate [dict get $samples $net] $level 1 Inf] kind low high
+        if {[catch {locate [dict get $samples $net] $level 1 Inf} found]} {
+            error "v($net) $found"
+        }
+        lassign $found kind low high
         if {$kind ne "bracket"} {
             error "v($net) does not cross $level V in its samples"
         }
@@ -612,7 +629,8 @@ proc thimux::calibrate::between {pairs low high level} {
 # Stage 2 of one slice: the code on the trim inputs and out ramped about
 # the transition of its candidate. Where out does not cross there, the code
 # reached another candidate, and out is looked for over every candidate's
-# span. Returns the transition of out.
+# span. Every candidate is recorded with out. Returns the transition of out
+# and the candidates that out follows.
 proc thimux::calibrate::stage2 {sessionVar code transitions vdd} {
     upvar 1 $sessionVar session
     variable fine
@@ -624,27 +642,53 @@ proc thimux::calibrate::stage2 {sessionVar code transitions vdd} {
         lappend commands [format "alter vtrim%d dc = %g" $bit $volts]
     }
     thimux::transitions::send session $commands
+    set nets [concat out [lmap k [indices [llength $transitions]] {string cat cand $k}]]
     set centre [lindex $transitions $code]
     set samples {}
-    ramp session samples [list [list [expr {$centre - $trim_span}] [expr {$centre + $trim_span}]]] $fine out
-    if {[lindex [locate [dict get $samples out] $level 1 Inf] 0] ne "bracket"} {
-        # the whole span of the candidates, coarse, then fine over the bracket
-        set first [expr {max(0.0, [tcl::mathfunc::min {*}$transitions] - 2 * $trim_span)}]
-        set last [expr {min($vdd, [tcl::mathfunc::max {*}$transitions] + 2 * $trim_span)}]
-        ramp session samples [list [list $first $last]] $coarse out
-        if {[catch {bracket session samples out 1 $vdd out} found]} {
-            error "at trim code $code: $found"
-        }
-        lassign $found low high
-        ramp session samples [list [list [expr {$low - $fine}] [expr {$high + $fine}]]] $fine out
-    }
+    ramp session samples [list [list [expr {$centre - $trim_span}] [expr {$centre + $trim_span}]]] $fine $nets
     if {[catch {
+        if {[lindex [locate [dict get $samples out] $level 1 Inf] 0] ne "bracket"} {
+            # the whole span of the candidates, coarse, then fine over the bracket
+            set first [expr {max(0.0, [tcl::mathfunc::min {*}$transitions] - 2 * $trim_span)}]
+            set last [expr {min($vdd, [tcl::mathfunc::max {*}$transitions] + 2 * $trim_span)}]
+            ramp session samples [list [list $first $last]] $coarse $nets
+            lassign [bracket session samples out 1 $vdd $nets] low high
+            ramp session samples [list [list [expr {$low - $fine}] [expr {$high + $fine}]]] $fine $nets
+        }
         refine session samples out $level
-        crossing [dict get $samples out] $level out
-    } value]} {
-        error "at trim code $code: $value"
+        set value [crossing [dict get $samples out] $level out]
+    } message]} {
+        error "at trim code $code: [expr {[string match v(* $message] ? "" : "v(out) "}]$message"
     }
-    return $value
+    return [list $value [followed $samples [llength $transitions] $vdd]]
+}
+
+# Candidates that out follows: none of them lies at one rail while out lies
+# at the other in any sample. A candidate nearer its neighbour than the
+# width of their swings cannot be told from it this way.
+proc thimux::calibrate::followed {samples count vdd} {
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    set outs {}
+    foreach pair [dict get $samples out] {
+        dict set outs [lindex $pair 0] [lindex $pair 1]
+    }
+    set kept {}
+    for {set k 0} {$k < $count} {incr k} {
+        set agrees 1
+        foreach pair [dict get $samples cand$k] {
+            lassign $pair v y
+            set out [dict get $outs $v]
+            if {($out > $high && $y < $low) || ($out < $low && $y > $high)} {
+                set agrees 0
+                break
+            }
+        }
+        if {$agrees} {
+            lappend kept $k
+        }
+    }
+    return $kept
 }
 
 # Linearity of the seven transitions of out, with the pass flag: 1 when
@@ -688,21 +732,6 @@ proc thimux::calibrate::predict_errors {condition compositions measured} {
         error "calibrate: no candidates to predict"
     }
     return [list $worst $rows]
-}
-
-# the candidate nearest a transition of out, ties to the lower code
-proc thimux::calibrate::nearest {transitions value} {
-    set best 0
-    set distance Inf
-    set k 0
-    foreach t $transitions {
-        if {abs($t - $value) < $distance} {
-            set distance [expr {abs($t - $value)}]
-            set best $k
-        }
-        incr k
-    }
-    return $best
 }
 
 proc thimux::calibrate::fits_condition {fits name} {
@@ -762,13 +791,15 @@ proc thimux::calibrate::run {spec bank curves fits run} {
         set searched [clock milliseconds]
 
         set outs {}
+        set follows {}
         foreach output $outputs code [dict get $chosen codes] transitions $table {
             set session [dict get $sessions $output]
             if {[catch {stage2 session $code $transitions $vdd} value]} {
                 error "calibrate: slice $output: $value"
             }
             dict set sessions $output $session
-            lappend outs $value
+            lappend outs [lindex $value 0]
+            lappend follows [lindex $value 1]
         }
         set points 0
         foreach output $outputs {
@@ -787,14 +818,17 @@ proc thimux::calibrate::run {spec bank curves fits run} {
     set linearity [figures $outs [dict get $spec dnl_limit_lsb]]
     lassign [predict_errors $fitted $compositions $switching] predict_err predicted
     set mux_err 0.0
-    set nearest {}
-    foreach out $outs code [dict get $chosen codes] transitions $table {
+    set mux_wrong 0
+    foreach out $outs code [dict get $chosen codes] transitions $table followed $follows {
         set mux_err [expr {max($mux_err, abs($out - [lindex $transitions $code]))}]
-        lappend nearest [nearest $transitions $out]
+        if {$code ni $followed} {
+            incr mux_wrong
+        }
     }
     return [dict create condition $name codes [dict get $chosen codes] within [dict get $chosen within] \
         table $table switching $switching predicted $predicted compositions $compositions outs $outs \
-        linearity $linearity predict_err $predict_err mux_err $mux_err nearest $nearest points $points \
+        linearity $linearity predict_err $predict_err mux_err $mux_err follows $follows mux_wrong $mux_wrong \
+        points $points \
         times [dict create carve [expr {($carved - $started) / 1000.0}] \
             stage1 [expr {($staged - $carved) / 1000.0}] search [expr {($searched - $staged) / 1000.0}] \
             stage2 [expr {($done - $searched) / 1000.0}] total [expr {($done - $started) / 1000.0}]]]
@@ -808,7 +842,8 @@ proc thimux::calibrate::format_figures {result} {
         [format "lsb_mv = %.4f" [expr {1000 * [dict get $linearity lsb]}]] \
         "dnl_pass = [dict get $linearity dnl_pass]" \
         [format "predict_err_mv = %.3f" [expr {1000 * [dict get $result predict_err]}]] \
-        [format "mux_err_mv = %.4f" [expr {1000 * [dict get $result mux_err]}]]]
+        [format "mux_err_mv = %.4f" [expr {1000 * [dict get $result mux_err]}]] \
+        "mux_wrong = [dict get $result mux_wrong]"]
     set output 1
     foreach code [dict get $result codes] out [dict get $result outs] {
         lappend lines "out${output}_code = $code" [format "out%d_mv = %.4f" $output [expr {1000 * $out}]]
@@ -842,12 +877,13 @@ proc thimux::calibrate::format_report {result} {
         incr output
     }
     lappend lines "" "* the chosen code; the search found a pair within the limits: [dict get $result within]" "" \
-        [format "%-7s %-5s %-7s %12s %10s" output code nearest out_mV diff_mV]
+        "follows: candidates that no sample of stage 2 shows at one rail while out is at the other" "" \
+        [format "%-7s %-5s %12s %10s  %s" output code out_mV diff_mV follows]
     set output 1
     foreach code [dict get $result codes] out [dict get $result outs] transitions [dict get $result table] \
-            near [dict get $result nearest] {
-        lappend lines [format "%-7d %-5d %-7d %12.3f %10.3f" $output $code $near [expr {1000 * $out}] \
-            [expr {1000 * ($out - [lindex $transitions $code])}]]
+            followed [dict get $result follows] {
+        lappend lines [format "%-7d %-5d %12.3f %10.3f  %s" $output $code [expr {1000 * $out}] \
+            [expr {1000 * ($out - [lindex $transitions $code])}] [expr {[llength $followed] ? [join $followed ,] : "none"}]]
         incr output
     }
     set linearity [dict get $result linearity]

@@ -608,8 +608,10 @@ proc thimux::converter::therm_compare {dir trimmed therms vdd} {
         if {![dict exists $columns $vector]} {
             error "converter: the sweep of output $output has no column $vector"
         }
+        thimux::transitions::rising [dict get $columns v-sweep] [dict get $columns $vector] \
+            [expr {$vdd / 2.0}] $vector
         set whole [thimux::curves::crossing [dict get $columns v-sweep] [dict get $columns $vector] \
-            [expr {$vdd / 2.0}] "therm\[[expr {$output - 1}]\]"]
+            [expr {$vdd / 2.0}] $vector]
         set bench [dict get $trimmed $output volts]
         lappend rows [list $output [dict get $trimmed $output code] $bench $whole [expr {$whole - $bench}]]
     }
@@ -637,6 +639,8 @@ proc thimux::converter::check_compare {dir transitions windows vdd} {
             if {![dict exists $columns $vector]} {
                 error "converter: window $index has no column $vector"
             }
+            thimux::transitions::rising [dict get $columns v-sweep] [dict get $columns $vector] \
+                [expr {$vdd / 2.0}] "candidate $k of output $output"
             set whole [thimux::curves::crossing [dict get $columns v-sweep] [dict get $columns $vector] \
                 [expr {$vdd / 2.0}] "candidate $k of output $output"]
             lappend rows [list $output $k $t $whole [expr {$whole - $t}]]

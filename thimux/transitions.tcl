@@ -104,6 +104,29 @@ proc thimux::transitions::bracket {vin values level} {
     error "no crossing"
 }
 
+# A net that must rise through level in a sweep: below it at the first
+# point, above it at the last, crossing once. An inverted output would
+# otherwise read as a transition.
+proc thimux::transitions::rising {vin values level what} {
+    set changes 0
+    set previous ""
+    foreach y $values {
+        set side [expr {$y >= $level}]
+        if {$previous ne "" && $side != $previous} {
+            incr changes
+        }
+        set previous $side
+    }
+    if {[lindex $values 0] >= $level && [lindex $values end] < $level} {
+        error [format "%s falls through %g V between %.3f and %.3f mV, where it must rise" $what $level \
+            [expr {1000 * [lindex $vin 0]}] [expr {1000 * [lindex $vin end]}]]
+    }
+    if {$changes > 1} {
+        error [format "%s crosses %g V %d times between %.3f and %.3f mV" $what $level $changes \
+            [expr {1000 * [lindex $vin 0]}] [expr {1000 * [lindex $vin end]}]]
+    }
+}
+
 # points of a sweep from low to high, ends included
 proc thimux::transitions::inside {vin values low high} {
     set tolerance 1e-9
@@ -474,6 +497,9 @@ proc thimux::transitions::stage1 {sliceVar} {
             if {$first >= $low && $last <= $high} {
                 set range [list [volts $first $coarse] [volts $last $coarse]]
                 lassign [inside [dict get $data v-sweep] [dict get $data cand$k] {*}$range] vin values
+                if {[catch {rising $vin $values $level v(cand$k)} message]} {
+                    fail_candidate slice $k $range $message
+                }
                 if {[catch {bracket $vin $values $level} found]} {
                     fail_candidate slice $k $range "v(cand$k) does not cross $level V"
                 }
@@ -493,6 +519,9 @@ proc thimux::transitions::stage1 {sliceVar} {
     set transitions {}
     dict for {k range} $brackets {
         set data [collect slice fine$k.data cand $range $fine]
+        if {[catch {rising [dict get $data v-sweep] [dict get $data cand] $level v(cand$k)} message]} {
+            fail_candidate slice $k $range $message
+        }
         if {[catch {thimux::curves::crossing [dict get $data v-sweep] [dict get $data cand] $level cand$k} t]} {
             fail_candidate slice $k $range "v(cand$k) does not cross $level V in the fine sweep"
         }
@@ -514,6 +543,9 @@ proc thimux::transitions::stage2 {sliceVar codes} {
     dict for {code centre} $codes {
         set range [list [expr {$centre - $trim_span}] [expr {$centre + $trim_span}]]
         set data [collect slice code$code.data out $range $fine]
+        if {[catch {rising [dict get $data v-sweep] [dict get $data out] $level v(out)} message]} {
+            fail_candidate slice $code $range "at trim code $code, $message"
+        }
         if {[catch {thimux::curves::crossing [dict get $data v-sweep] [dict get $data out] $level out} value]} {
             fail_candidate slice $code $range "at trim code $code, v(out) does not cross $level V"
         }

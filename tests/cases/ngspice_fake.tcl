@@ -1,7 +1,8 @@
 # Stand-in for ngspice in pipe mode, for the transitions tests. Candidate k
 # switches at FAKE_TRANSITIONS k, and out follows the candidate of the trim
 # code FAKE_OFFSET later. FAKE_MODE garble writes a bad number into the
-# first data file, and FAKE_MODE silent leaves out the analysis time.
+# first data file, FAKE_MODE silent leaves out the analysis time, and
+# FAKE_MODE invert turns out over.
 fconfigure stdout -buffering line
 set vdd 1.8
 set transitions $env(FAKE_TRANSITIONS)
@@ -55,6 +56,9 @@ while {[gets stdin line] >= 0} {
                     if {$source eq "out"} {
                         set code [expr {[lindex $trim 2] * 4 + [lindex $trim 1] * 2 + [lindex $trim 0]}]
                         set value [level $v [expr {[lindex $transitions $code] + $offset}] 1e-6]
+                        if {$mode eq "invert"} {
+                            set value [expr {$vdd - $value}]
+                        }
                     } else {
                         set value [level $v [lindex $transitions $source] 0.0005]
                     }

@@ -50,8 +50,16 @@ proc value {source v} {
             return [expr {$vdd - [level $v [expr {[lindex $transitions [lindex $match 1]] - 0.004}] 0.005]}]
         }
         {^out$} {
+            global mode slice
             set code [expr {[lindex $trim 2] * 4 + [lindex $trim 1] * 2 + [lindex $trim 0]}]
-            return [level $v [expr {[lindex $transitions $code] + $offset}] 1e-6]
+            if {$mode eq "swap"} {
+                set code [expr {[lindex $trim 0] * 4 + [lindex $trim 1] * 2 + [lindex $trim 2]}]
+            }
+            set out [level $v [expr {[lindex $transitions $code] + $offset}] 1e-6]
+            if {$mode eq "invert4" && $slice == 4} {
+                set out [expr {$vdd - $out}]
+            }
+            return $out
         }
     }
 }
