@@ -203,7 +203,7 @@ from it (Calibration reference). The report is
 
 The last ``make dccheck`` (2026-12-25, 218-gate bank) swept 15 windows, 150
 DC points, and seven windows of 21 points about the trimmed outputs, in
-5 min 27 s of one core, with about three other ngspice jobs on the machine.
+5 min 6 s of one core, with up to two other jobs on the 8-core machine.
 All 56 transitions of the whole converter lie within 0.001 mV of the slices'
 own, and the seven trimmed outputs within 0.067 mV of the trim bench's,
 against the limit of 0.5 mV in both. The second figure is of the size of
