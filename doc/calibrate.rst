@@ -271,7 +271,8 @@ taken as the resident size of every ngspice of the session, sampled every
 Stage 1 includes loading the seven slice decks, about 0.8 s each. Both
 sessions keep within the 30 s and 2.5 GB that one session may take. In the
 sign-off run below, with eight sessions at once, the fifteen sessions of the
-conditions took 13.4 to 17.0 s each, 1.8 to 2.4 times the slice bench of
+conditions took 13.4 to 17.0 s each and the 40 of the mismatch samples
+15.0 to 18.4 s, the first 1.8 to 2.4 times the slice bench of
 output 4 at the same corner in the same run (``doc/reports/trim_sky130.txt``),
 which is the ratio to carry to a slower machine.
 

@@ -358,6 +358,6 @@ sweeps, at an estimated 42 s, or 19 to 28 s after cutting the points a slice.
 A DC point under sign-off's ngspice init is a full operating point, so the
 trim bench ramps the input in a transient instead, at about a fifth of the
 Newton iterations a point, and resolves every candidate in every session.
-Its measured cost, 14 to 18 s a session and 1.68 GB for the seven live
+Its measured cost, 13 to 18 s a session and 1.68 GB for the seven live
 slices, is in the Calibration reference, Run budget, which replaces the
 estimates that stood here.

@@ -109,9 +109,9 @@ Findings on the plan
        19 s at a corner and 26 to 28 s for a mismatch sample (T2, T3). The
        trim bench replaced the DC sweeps with transient ramps, since a DC
        point under sign-off's init is a full operating point. Its session
-       took 14.2 to 17.7 s at the fifteen conditions of a full sign-off run
-       and 15.1 s at tt 27 C alone on one core, and the whole SKY130
-       sign-off 30.0 core-minutes (Calibration reference, Run budget).
+       took 13.4 to 17.0 s at the fifteen conditions of a full sign-off run
+       and 14.8 s at tt 27 C alone on one core, and the whole SKY130
+       sign-off 28.4 core-minutes (Calibration reference, Run budget).
    * - R7
      - Signs and polarities of the HBM zap and of leakage. Ideal supplies
        absorb the zap, so the printed peak is optimistic.
@@ -369,7 +369,7 @@ and not rerun here.
        calibration is planned slice by slice from those figures, with a
        session estimated at 19 s at a corner and 26 to 28 s for a mismatch
        sample after three cuts of the sweep plan (T2). The session as
-       built takes 15.1 s at tt 27 C and 18.2 s for mismatch sample 7 on
+       built takes 14.8 s at tt 27 C and 16.6 s for mismatch sample 5 on
        one core, and its seven live slices peak at 1.68 GB together
        (Calibration reference, Run budget).
    * - S5
@@ -505,7 +505,7 @@ SG13G2 was not looked at.
      - The trim bench keeps the nominal windows under mismatch and finds a
        crossing outside them by extending the coarse ramp on the side where
        it must lie (``tests/calibrate_cli.test``, calibrate-cli-extended).
-       The 40 mismatch sessions of a full sign-off run took 15 to 18 s
+       The 40 mismatch sessions of a full sign-off run took 15.0 to 18.4 s
        each.
    * - T3
      - The core-minute budget did not count the rest of CI. The plan took
@@ -556,7 +556,7 @@ SG13G2 was not looked at.
        which needs the same mismatch draw on reopening, or sign-off's
        ``-j`` is set from 2.84 GB a job.
      - The seven live slice sessions peak at 1.68 GB summed (resident size
-       of every ngspice sampled every 0.2 s, tt 27 C and mismatch sample 7),
+       of every ngspice sampled every 0.2 s, tt 27 C and mismatch sample 5),
        since each ramp's plot is dropped once written, so they stay open.
    * - T7
      - The input load was measured at tt 27 C, and the settle row is at
