@@ -283,3 +283,9 @@ spec check 164 s of wall time (the 55 trim sessions, 35 slice benches and
 5 idd runs) and the faults 163 s, the bit-swap fault's fifteen sessions
 among them. That is within the 45 core-minutes that the SKY130 sign-off
 may take.
+
+A whole ``.ci/run`` on a clean clone at d314084 (2026-12-25), both kits,
+the tests and every build from source included, took 10 min 24 s of wall
+time and 44.6 core-minutes (2496 s user, 179 s system) on the 8 cores with
+nothing else running. On a machine of 2 cores the same core time needs at
+least 22 minutes, within the 60 of CI.
