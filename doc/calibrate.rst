@@ -150,7 +150,7 @@ short, when ngspice prints an error or exits with one, or when sign-off's
 environment or its ngspice init is missing. The cut into slices follows
 the capacitance-only extraction of sign-off. An RC extraction names the
 pieces of vin and the rails apart (``vdd__1``), and a piece shared by two
-slices stops the bench with "outputs share nets" (a hand-written case of
+slices stops the bench with "outputs share nets" (a case written in
 ``tests/calibrate.test``). No RC netlist of tflash3 was run.
 
 Results

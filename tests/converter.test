@@ -352,6 +352,14 @@ test converter-slice-corner {rows at ss are ignored, and ss alone lacks rows} -b
         [catch {thimux::converter::slice_transitions $values ss 1} message] $message
 } -result {0.4015 1 {converter: the values table has no slice1_t2 at ss}}
 
+test converter-values-quoted {a quoted place with a comma is one field} -body {
+    lindex [thimux::converter::values_table $values] end
+} -result {mc_trim_yield {tt, mean of 40 samples} 1.0 {} layout}
+
+test converter-values-fields {a line of the wrong number of fields fails} -body {
+    thimux::converter::values_table "row,where,value,unit,netlist\nslice1_t0,tt,401.5,mV\n"
+} -returnCodes error -result {converter: the values table has the line 'slice1_t0,tt,401.5,mV'}
+
 # trim codes and trimmed outputs from the values table
 
 test converter-trim-results {the code and output of the condition asked for, in volts} -body {
@@ -439,7 +447,7 @@ proc write_windows {dir {drop {}} {falling 0}} {
 test converter-compare-falling {a candidate that falls through vdd/2 fails} -body {
     set dir [write_windows [helpers::run_dir converter compare_falling] {} 1]
     thimux::converter::check_compare $dir $window_transitions $window_spans 1.8
-} -returnCodes error -result {candidate 0 of output 1 falls through 0.9 V between 499.500 and 500.500 mV, where it must rise}
+} -returnCodes error -result {candidate 0 of output 1 falls through 0.9 V between 500.000 and 500.250 mV, where it must rise}
 
 test converter-therm-compare-falling {a trimmed output that falls through vdd/2 fails} -body {
     set dir [helpers::run_dir converter therm_falling]

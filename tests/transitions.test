@@ -255,7 +255,7 @@ test transitions-rising {a net that rises once passes, one that falls or crosses
     list [catch {thimux::transitions::rising {0.1 0.2 0.3} {0 1 1.8} 0.9 v(a)}] \
         [catch {thimux::transitions::rising {0.1 0.2 0.3} {1.8 1 0} 0.9 v(a)} message] $message \
         [catch {thimux::transitions::rising {0.1 0.2 0.3 0.4} {0 1.8 0 1.8} 0.9 v(a)} message] $message
-} -result {0 1 {v(a) falls through 0.9 V between 100.000 and 300.000 mV, where it must rise} 1 {v(a) crosses 0.9 V 3 times between 100.000 and 400.000 mV}}
+} -result {0 1 {v(a) falls through 0.9 V between 200.000 and 300.000 mV, where it must rise} 1 {v(a) crosses 0.9 V 3 times, between 100.000 and 200.000, 200.000 and 300.000, 300.000 and 400.000 mV}}
 
 test transitions-cli-garbled {a garbled data file fails} -body {
     set dir [helpers::run_dir transitions garbled]

@@ -1,5 +1,5 @@
 namespace eval thimux::calibrate {
-    namespace export carve slice_seed ramp_commands crossings figures predict_errors
+    namespace export carve slice_seed ramp_commands figures predict_errors
 
     # The input rises at 0.1 mV a microsecond, slow enough that the lag of
     # a block output behind it stays under 0.01 mV (at 1 mV a microsecond
@@ -237,26 +237,8 @@ proc thimux::calibrate::local_net {net output} {
 # each ramp rewrites.
 proc thimux::calibrate::deck {output header netlist vdd seed} {
     set cell [thimux::netlist::tslice_name $output]
-    set lines [list "* calibration of output $output on $cell, carved from the extracted tflash3" \
-        [string trimright [thimux::transitions::seeded $header $seed]] \
-        ".include \"$netlist\"" \
-        "" \
-        "xdut vin trim2 trim1 trim0 out vdd vss $cell" \
-        "vdd vdd 0 $vdd" \
-        "vss vss 0 0" \
-        "vin vin 0 pwl(0 0 1 0)" \
-        "vtrim2 trim2 0 0" \
-        "vtrim1 trim1 0 0" \
-        "vtrim0 trim0 0 0" \
-        "" \
-        .control \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "set nomoremode" \
-        .endc \
-        .end]
-    return [join $lines \n]\n
+    return [thimux::transitions::deck $cell $header $netlist $vdd $seed \
+        "calibration of output $output on $cell, carved from the extracted tflash3" "vin vin 0 pwl(0 0 1 0)"]
 }
 
 # Node of a net of the session: out is the slice output at the top, every
@@ -382,9 +364,8 @@ proc thimux::calibrate::open_session {output header netlist vdd seed dir} {
     return $session
 }
 
-# Runs one ramp through the ranges and returns the samples of each range.
-# Each net's samples are also added to the dict under samplesVar, net to a
-# list of input and value pairs.
+# Runs one ramp through the ranges and adds each net's samples to the dict
+# under samplesVar, net to a list of input and value pairs.
 proc thimux::calibrate::ramp {sessionVar samplesVar ranges step nets} {
     upvar 1 $sessionVar session $samplesVar samples
     set file ramp[dict get $session ramps].data
@@ -401,7 +382,6 @@ proc thimux::calibrate::ramp {sessionVar samplesVar ranges step nets} {
             }
         }
     }
-    return $parts
 }
 
 # Where a rising (sense 1) or falling (sense -1) net crosses level in its
@@ -414,28 +394,10 @@ proc thimux::calibrate::locate {pairs level sense wide} {
         error "calibrate: no samples to locate a crossing in"
     }
     set pairs [lsort -real -index 0 $pairs]
-    set changes {}
-    set previous ""
-    foreach pair $pairs {
-        lassign $pair v y
-        set side [expr {$y >= $level}]
-        if {$previous ne "" && $side != [lindex $previous 1]} {
-            lappend changes [list [lindex $previous 0] $v $side]
-        }
-        set previous [list $v $side]
-    }
-    if {[llength $changes] > 1} {
-        error [format "crosses %g V %d times, between %s mV" $level [llength $changes] \
-            [join [lmap change $changes {format "%.3f and %.3f" [expr {1000 * [lindex $change 0]}] \
-                [expr {1000 * [lindex $change 1]}]}] {, }]]
-    }
-    if {[llength $changes] == 1} {
-        lassign [lindex $changes 0] low high rises
-        if {$rises != ($sense > 0)} {
-            error [format "%s through %g V between %.3f and %.3f mV, where it must %s" \
-                [expr {$rises ? "rises" : "falls"}] $level [expr {1000 * $low}] [expr {1000 * $high}] \
-                [expr {$sense > 0 ? "rise" : "fall"}]]
-        }
+    set found [thimux::transitions::once [lmap pair $pairs {lindex $pair 0}] \
+        [lmap pair $pairs {lindex $pair 1}] $level $sense]
+    if {[llength $found]} {
+        lassign $found low high
         return [list [expr {$high - $low > $wide ? "gap" : "bracket"}] $low $high]
     }
 

@@ -1,3 +1,5 @@
+package require csv
+
 namespace eval thimux::converter {
     namespace export mid_scale supply_count idd_deck cvin_deck
 
@@ -457,24 +459,36 @@ namespace eval thimux::converter {
     variable therm_step 0.0001
 }
 
-# Per-slice transitions, output and candidate to volts, from the rows
-# slice<N>_t<k> of a sign-off values table at one corner.
-proc thimux::converter::slice_transitions {text corner outputs} {
+# Rows of a sign-off values table (spec/values.csv), each a list of row,
+# where, value, unit and netlist. A where that holds a comma comes quoted.
+proc thimux::converter::values_table {text} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "converter: the values table has the header '[lindex $lines 0]'"
     }
-    set result {}
+    set rows {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {![regexp {^slice(\d+)_t(\d)$} [lindex $fields 0] -> output k]} continue
-        if {[lindex $fields 1] ne $corner} continue
-        set value [lindex $fields 2]
-        if {![string is double -strict $value]} {
-            error "converter: row [lindex $fields 0] at $corner holds '$value'"
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "converter: the values table has the line '$line'"
         }
-        if {[lindex $fields 3] ne "mV"} {
-            error "converter: row [lindex $fields 0] is in '[lindex $fields 3]', not mV"
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Per-slice transitions, output and candidate to volts, from the rows
+# slice<N>_t<k> of a sign-off values table at one corner.
+proc thimux::converter::slice_transitions {text corner outputs} {
+    set result {}
+    foreach fields [values_table $text] {
+        lassign $fields row where value unit
+        if {![regexp {^slice(\d+)_t(\d)$} $row -> output k] || $where ne $corner} continue
+        if {![string is double -strict $value]} {
+            error "converter: row $row at $corner holds '$value'"
+        }
+        if {$unit ne "mV"} {
+            error "converter: row $row is in '$unit', not mV"
         }
         dict set result $output $k [expr {$value / 1000.0}]
     }
@@ -517,14 +531,10 @@ proc thimux::converter::check_windows {transitions} {
 # and trim_out<N> of a sign-off values table, where names the condition as
 # the table does ("tt temp=27").
 proc thimux::converter::trim_results {text where outputs} {
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "converter: the values table has the header '[lindex $lines 0]'"
-    }
     set result {}
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^trim_out(\d+)(_code)?,([^,"]*),([^,]*),([^,]*),} $line -> output code at value unit]} continue
-        if {$at ne $where} continue
+    foreach fields [values_table $text] {
+        lassign $fields row at value unit
+        if {![regexp {^trim_out(\d+)(_code)?$} $row -> output code] || $at ne $where} continue
         set key [expr {$code eq "" ? "volts" : "code"}]
         if {$key eq "code"} {
             if {![string is double -strict $value] || $value != round($value) || $value < 0 || $value > 7} {

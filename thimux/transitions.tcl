@@ -104,26 +104,47 @@ proc thimux::transitions::bracket {vin values level} {
     error "no crossing"
 }
 
-# A net that must rise through level in a sweep: below it at the first
-# point, above it at the last, crossing once. An inverted output would
-# otherwise read as a transition.
-proc thimux::transitions::rising {vin values level what} {
-    set changes 0
+# Every pair of neighbouring points between which values pass level, as
+# {low high rises}, a point on the level counting as above it.
+proc thimux::transitions::changes {vin values level} {
+    set found {}
     set previous ""
-    foreach y $values {
+    foreach v $vin y $values {
         set side [expr {$y >= $level}]
-        if {$previous ne "" && $side != $previous} {
-            incr changes
+        if {$previous ne "" && $side != [lindex $previous 1]} {
+            lappend found [list [lindex $previous 0] $v $side]
         }
-        set previous $side
+        set previous [list $v $side]
     }
-    if {[lindex $values 0] >= $level && [lindex $values end] < $level} {
-        error [format "%s falls through %g V between %.3f and %.3f mV, where it must rise" $what $level \
-            [expr {1000 * [lindex $vin 0]}] [expr {1000 * [lindex $vin end]}]]
+    return $found
+}
+
+# The one crossing of a net that must pass level once in its own sense,
+# rising when sense is positive, or none. A net that crosses against its
+# sense or more than once fails: an inverted output would otherwise read as
+# a transition.
+proc thimux::transitions::once {vin values level sense} {
+    set found [changes $vin $values $level]
+    if {[llength $found] > 1} {
+        error [format "crosses %g V %d times, between %s mV" $level [llength $found] \
+            [join [lmap change $found {format "%.3f and %.3f" [expr {1000 * [lindex $change 0]}] \
+                [expr {1000 * [lindex $change 1]}]}] {, }]]
     }
-    if {$changes > 1} {
-        error [format "%s crosses %g V %d times between %.3f and %.3f mV" $what $level $changes \
-            [expr {1000 * [lindex $vin 0]}] [expr {1000 * [lindex $vin end]}]]
+    if {[llength $found] == 1} {
+        lassign [lindex $found 0] low high rises
+        if {$rises != ($sense > 0)} {
+            error [format "%s through %g V between %.3f and %.3f mV, where it must %s" \
+                [expr {$rises ? "rises" : "falls"}] $level [expr {1000 * $low}] [expr {1000 * $high}] \
+                [expr {$sense > 0 ? "rise" : "fall"}]]
+        }
+    }
+    return [lindex $found 0]
+}
+
+# a net that must rise through level once in a sweep
+proc thimux::transitions::rising {vin values level what} {
+    if {[catch {once $vin $values $level 1} message]} {
+        error "$what $message"
     }
 }
 
@@ -169,16 +190,20 @@ proc thimux::transitions::seeded {header seed} {
 }
 
 # Circuit of one slice run. The sweeps are sent to the running ngspice
-# afterwards, so that every step of a slice draws on the same sample.
-proc thimux::transitions::deck {cell header netlist vdd {seed {}}} {
-    set lines [list "* candidate transitions of $cell and its output through the trim mux" \
+# afterwards, so that every step of a slice draws on the same sample. The
+# trim bench drives vin from a piecewise-linear source instead.
+proc thimux::transitions::deck {cell header netlist vdd {seed {}} {title {}} {source "vin vin 0 0"}} {
+    if {$title eq ""} {
+        set title "candidate transitions of $cell and its output through the trim mux"
+    }
+    set lines [list "* $title" \
         [string trimright [seeded $header $seed]] \
         ".include \"$netlist\"" \
         "" \
         "xdut vin trim2 trim1 trim0 out vdd vss $cell" \
         "vdd vdd 0 $vdd" \
         "vss vss 0 0" \
-        "vin vin 0 0" \
+        $source \
         "vtrim2 trim2 0 0" \
         "vtrim1 trim1 0 0" \
         "vtrim0 trim0 0 0" \
@@ -428,7 +453,7 @@ proc thimux::transitions::fail_candidate {sliceVar k range what} {
 
 # Writes the deck of one slice in the run folder and starts ngspice on it.
 # The slice dict carries the session and the sweep plan through both
-# stages, which the calibration can run apart, with a code search between.
+# stages.
 proc thimux::transitions::open_slice {bank curves output run {margin {}}} {
     variable coarse
     if {$margin eq ""} {

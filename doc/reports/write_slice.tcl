@@ -2,7 +2,6 @@
 # slice in sign-off against the curves at 27 C
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] thimux]
 package require thimux
-package require csv
 
 if {[llength $argv] != 5} {
     puts stderr "usage: tclsh write_slice.tcl KIT CURVES BANK VALUES_CSV OUT"
@@ -29,16 +28,14 @@ if {[dict get $curves kit] ne $kit || [dict get $bank kit] ne $kit} {
 # figures of sign-off by row and corner, and the netlist they ran on
 set values {}
 set netlists {}
-set lines [split [slurp $valuesfile] \n]
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    quit "$valuesfile does not start with the header of spec/values.csv"
+if {[catch {thimux::converter::values_table [slurp $valuesfile]} rows]} {
+    quit "$valuesfile: $rows"
 }
-foreach line [lrange $lines 1 end] {
-    set fields [csv::split $line]
-    if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-        quit "$valuesfile: unreadable line '$line'"
-    }
+foreach fields $rows {
     lassign $fields row corner value unit netlist
+    if {![string is double -strict $value]} {
+        quit "$valuesfile: row $row at $corner holds '$value'"
+    }
     dict set values $row $corner $value
     dict set netlists $row $corner $netlist
 }

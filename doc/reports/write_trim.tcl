@@ -1,7 +1,8 @@
 # writes the committed trim report of one kit: the trim bench at every
 # condition and mismatch sample of the last sign-off run, with the margin of
 # each row to the specification's limit
-package require csv
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] thimux]
+package require thimux
 
 if {[llength $argv] != 4} {
     puts stderr "usage: tclsh write_trim.tcl KIT VALUES_CSV TRIM_RUNS OUT"
@@ -16,20 +17,19 @@ if {![file readable $valuesfile]} {
     quit "cannot read $valuesfile"
 }
 set channel [open $valuesfile r]
-set lines [split [string trimright [read $channel]] \n]
+set text [read $channel]
 close $channel
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    quit "$valuesfile does not start with the header of spec/values.csv"
-}
 
 # figures by row and condition
+if {[catch {thimux::converter::values_table $text} rows]} {
+    quit "$valuesfile: $rows"
+}
 set values {}
-foreach line [lrange $lines 1 end] {
-    set fields [csv::split $line]
-    if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-        quit "$valuesfile: unreadable line '$line'"
-    }
+foreach fields $rows {
     lassign $fields row where value
+    if {![string is double -strict $value]} {
+        quit "$valuesfile: row $row at $where holds '$value'"
+    }
     dict set values $row $where $value
 }
 proc value {row where} {

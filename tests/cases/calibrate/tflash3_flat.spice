@@ -1,4 +1,4 @@
-* hand-written stand-in for the extracted tflash3, eight devices a slice on its thermometer output
+* stand-in for the extracted tflash3, written for the tests, eight devices a slice on its thermometer output
 .subckt tflash3 vin trim0[2] trim0[1] trim0[0] trim1[2] trim1[1] trim1[0] trim2[2] trim2[1] trim2[0] trim3[2] trim3[1] trim3[0] trim4[2] trim4[1] trim4[0] trim5[2] trim5[1] trim5[0] trim6[2] trim6[1] trim6[0] therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] therm[0] vdd vss
 X0 xslice1_cand0 xslice1_blk0 therm[0] trim0[2] sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 X1 xslice1_cand1 xslice1_blk1 therm[0] trim0[1] sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
