@@ -14,7 +14,7 @@ BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 SIGNOFF_NEEDS_sky130 := netlist layout cells fit
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report trim-report load dccheck netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report trim-report load dccheck straps netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -67,18 +67,39 @@ bank-mc: $(BUILD)/bank/bank.dict
 	tclsh doc/reports/write_mc.tcl $(KIT) doc/reports/bank_mc_$(KIT).txt \
 		$(BUILD)/montecarlo_27/montecarlo.txt $(BUILD)/montecarlo_-40/montecarlo.txt
 
-# Input load and the whole-converter DC check on the extracted tflash3 at tt
-# 27 C, outside CI; the DC check reads the slice transitions of the last
-# sign-off run, and both reports are committed
+# Input load of the extracted tflash3 at tt 27 C, and the whole-converter DC
+# check at tt 27 C and ff 125 C, the two at once, outside CI; the DC check
+# reads the slice and trim benches of the last sign-off run, and both
+# reports are committed
 load:
 	signoff sim signoff/tflash_$(KIT).toml load --corner tt
 	{ echo "# written by make load from build/signoff/tflash_$(KIT).sim.load"; \
 		cat build/signoff/tflash_$(KIT).sim.load/spec/load/tt/load.txt; } > doc/reports/load_$(KIT).txt
 
 dccheck:
-	signoff sim signoff/tflash_$(KIT).toml dccheck --corner tt
-	{ echo "# written by make dccheck from build/signoff/tflash_$(KIT).sim.dccheck"; \
-		cat build/signoff/tflash_$(KIT).sim.dccheck/spec/dccheck/tt/dccheck.txt; } > doc/reports/dccheck_$(KIT).txt
+	mkdir -p $(BUILD)/dccheck
+	for corner in tt ff; do { echo "name = \"tflash_$(KIT)_dccheck_$$corner\""; cat signoff/tflash_$(KIT).toml; } \
+		> $(BUILD)/dccheck/$$corner.toml; done
+	signoff sim $(BUILD)/dccheck/tt.toml dccheck --corner tt & typical=$$!; \
+		signoff sim $(BUILD)/dccheck/ff.toml dccheck --corner ff --at temp=125; hot=$$?; \
+		wait $$typical; typical=$$?; \
+		{ echo "# written by make dccheck from build/signoff/tflash_$(KIT)_dccheck_tt.sim.dccheck and _ff.sim.dccheck"; \
+		cat build/signoff/tflash_$(KIT)_dccheck_tt.sim.dccheck/spec/dccheck/tt/dccheck.txt; echo; \
+		cat build/signoff/tflash_$(KIT)_dccheck_ff.sim.dccheck/spec/dccheck/ff_temp_125.0/dccheck.txt; } \
+		> doc/reports/dccheck_$(KIT).txt; \
+		test $$typical -eq 0 -a $$hot -eq 0
+
+# The drop across the converter's supply straps at every condition of the
+# idd bench of the last sign-off run, each slice alone from a resistance
+# extraction of its own (outside CI, about a minute of ngspice on 8 cores).
+straps:
+	mkdir -p $(BUILD)/straps
+	{ echo 'name = "tflash_$(KIT)_straps"'; cat signoff/tflash_$(KIT).toml; \
+		for n in 1 2 3 4 5 6 7; do printf '\n[[cell]]\nname = "tslice%s"\nparasitics = "rc"\n' $$n; done; } \
+		> $(BUILD)/straps/straps.toml
+	signoff extract $(BUILD)/straps/straps.toml tslice1 tslice2 tslice3 tslice4 tslice5 tslice6 tslice7
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/tflash_$(KIT)/spice tclsh doc/reports/write_straps.tcl $(KIT) \
+		build/signoff/tflash_$(KIT)/spec/idd build/extracted $(BUILD)/straps doc/reports/straps_$(KIT).txt
 
 # the trim bench at every condition and sample of the last sign-off run
 trim-report:

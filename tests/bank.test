@@ -80,6 +80,52 @@ test bank-holds-inl {a design within the DNL bound but over the INL bound does n
         [thimux::bank::holds [list $table] 0.021 {0.5 0.5} {0.35 0.55}]
 } -result {1 0}
 
+# Steps of +0.3, +0.3, -0.3 and -0.3 LSB off the ideal between outputs 2
+# and 6, every output of eight equal candidates: DNL 0.3 and INL 0.6 LSB.
+proc bent_design {offset} {
+    set outer [list [lrepeat 8 {0 4}]]
+    set inner [lmap composition {{1 4} {1 2} {1 1} {2 1} {4 1}} {lrepeat 8 $composition}]
+    set design [concat $outer $inner [list [lrepeat 8 {4 0}]]]
+    set points {}
+    foreach composition {{0 1} {1 4} {1 2} {1 1} {2 1} {4 1} {1 0}} k {0 1 2 3 4 5 6} step {0 0 1 2 1 0 0} {
+        dict set points $composition [list [expr {0.600 + 0.030 * ($k + $offset * $step)}]]
+    }
+    list $design $points
+}
+
+set bent_spec [dict replace $spec bank_dnl_lsb 0.35 bank_inl_lsb 0.5 dnl_limit_lsb 0.5 inl_limit_lsb 0.5]
+
+test bank-inl-refused {a bank within the DNL bound whose INL reaches 0.6 LSB is refused on the spec's own limits} -body {
+    lassign [bent_design 0.3] design points
+    set tables [thimux::bank::tables $design $points 1]
+    set limits [thimux::bank::search_limits $bent_spec]
+    set bounds [thimux::bank::bounds $bent_spec]
+    set search [thimux::codes::search [lindex $tables 0] 0.021 $limits]
+    set pools [lmap candidates $design {lsort -unique $candidates}]
+    set nominal [thimux::bank::optimise $bent_spec $pools $points 1 $design]
+    list [format %.3f [dict get $search dnl_max]] [format %.3f [dict get $search inl_max]] [dict get $search within] \
+        [thimux::bank::holds $tables 0.021 $limits $bounds] \
+        [format %.3f [thimux::bank::shortfall $tables 0.021 $limits $bounds]] \
+        [format %.3f [dict get $nominal shortfall]] [dict get $nominal moves]
+} -result {0.300 0.600 0 0 0.100 0.100 0}
+
+test bank-inl-kept {the same bank bent by 0.2 LSB, INL 0.4 LSB, holds on the same limits} -body {
+    lassign [bent_design 0.2] design points
+    set tables [thimux::bank::tables $design $points 1]
+    set limits [thimux::bank::search_limits $bent_spec]
+    set bounds [thimux::bank::bounds $bent_spec]
+    list [thimux::bank::holds $tables 0.021 $limits $bounds] \
+        [format %.3f [thimux::bank::shortfall $tables 0.021 $limits $bounds]]
+} -result {1 0.000}
+
+test bank-inl-rows {the code search's row of the bent bank is marked over the INL bound} -body {
+    lassign [bent_design 0.3] design points
+    set result [thimux::codes::search [lindex [thimux::bank::tables $design $points 1] 0] 0.021 \
+        [thimux::bank::search_limits $bent_spec]]
+    dict set result low 0
+    lindex [thimux::bank::condition_rows $bent_spec [dict create conditions [dict create tt_27 $result]] 0] 1
+} -result tt_27
+
 test bank-holds-every {a design holds only where every condition meets the bounds, in both orders} -body {
     set straight {{0.600} {0.630} {0.660} {0.690} {0.720} {0.750} {0.780}}
     set bent {{0.600} {0.630} {0.666} {0.690} {0.720} {0.750} {0.780}}
@@ -267,7 +313,7 @@ test bank-rows-failed {a condition without a pair is listed with its message} -b
 
 proc run_bank {dir curves mismatch} {
     file mkdir $dir
-    foreach {name value} [list curves.dict $curves mismatch.dict $mismatch] {
+    foreach {name value} [list curves.dict [helpers::stage curves $curves] mismatch.dict [helpers::stage mismatch $mismatch]] {
         set channel [open [file join $dir $name] w]
         puts $channel $value
         close $channel
@@ -278,14 +324,14 @@ proc run_bank {dir curves mismatch} {
     list $code $output
 }
 
-test bank-cli {thimux bank writes bank.dict and the report} -body {
+test bank-cli {thimux bank writes bank.dict under its kind and the report} -body {
     set dir [helpers::run_dir bank cli]
     lassign [run_bank $dir $curves [mismatch 0.0]] code output
     set channel [open [file join $dir bank.dict] r]
     set bank [read $channel]
     close $channel
-    list $code [lindex [split $output \n] 0] [dict keys [dict get $bank outputs]] [file exists [file join $dir report.txt]]
-} -match glob -result {0 {Bank of sky130: * gates, * transistors in blocks and muxes, gate limits 16/16/16/16/16/16/16 (output 1 first)} {1 2 3 4 5 6 7} 1}
+    list $code [lindex [split $output \n] 0] [lrange $bank 0 3] [dict keys [dict get $bank outputs]] [file exists [file join $dir report.txt]]
+} -match glob -result {0 {Bank of sky130: * gates, * transistors in blocks and muxes, gate limits 16/16/16/16/16/16/16 (output 1 first)} {kind bank kit sky130} {1 2 3 4 5 6 7} 1}
 
 test bank-cli-no-checks {a spread without its check on sampled blocks fails} -body {
     lassign [run_bank [helpers::run_dir bank checks] $curves [dict remove [mismatch 0.0] checks]] code output

@@ -101,6 +101,30 @@ test calibrate-carve-coupling {a capacitor between slices stays in both, its far
         [regexp {C2} [join [dict values $slices]]]
 } -result {1 1 0}
 
+# the rails of slices 1 and 2 in pieces, vin and a block output split, a
+# capacitor between two pieces of one net
+set three_rc [string map {
+    "X3 therm[0] trim0[1] trim0[0] vdd " "X3 therm[0] trim0[1] trim0[0] vdd__label9xt1 "
+    "X7 therm[1] trim1[1] trim1[0] vdd " "X7 therm[1] trim1[1] trim1[0] vdd__label9xt2 "
+    "X4 xslice2_blk0 vin " "X4 xslice2_blk0__a_5_7t0 vin__label1xt3 "
+    "X6 therm[1] xslice2_blk0 " "X6 therm[1] xslice2_blk0__a_5_7t1 "
+} $three]
+append three_rc {Rw0 vdd vdd__label9xn0 0.05
+Rw1 vdd__label9xn0 vdd__label9xt1 2.5
+Rw2 vdd__label9xn0 vdd__label9xt2 3.5
+Rw3 vin vin__label1xt3 40
+Rw4 xslice2_blk0__a_5_7t0 xslice2_blk0__a_5_7t1 120
+C9 xslice2_blk0__a_5_7t0 xslice2_blk0__a_5_7t1 1f
+C10 xslice2_blk0__a_5_7t1 vss 5f
+}
+
+test calibrate-carve-rc {a resistance extraction carves as its nets whole} -body {
+    set whole [thimux::calibrate::carve [flat $three] 3]
+    set pieces [thimux::calibrate::carve [flat $three_rc] 3]
+    list [string equal [dict get $pieces 1] [dict get $whole 1]] [string equal [dict get $pieces 3] [dict get $whole 3]] \
+        [string equal [dict get $pieces 2] [string map {".ends" "C10 blk0 vss 5f\n.ends"} [dict get $whole 2]]]
+} -result {1 1 1}
+
 test calibrate-carve-continued {a continued line is joined} -body {
     set text [string map {"X9 therm[2] xslice3_blk0 trim2[2] vss nch w=1 l=0.15" "X9 therm[2] xslice3_blk0\n+ trim2[2] vss nch w=1 l=0.15"} [flat $three]]
     regexp -line {^X9 out blk0 trim\[2\] vss nch w=1 l=0.15$} [dict get [thimux::calibrate::carve $text 3] 3]
@@ -115,7 +139,7 @@ foreach {case text message} [list \
     trim [regsub -line {^(X10 \S+) trim2\[1\]} [flat $three] {\1 vss}] {calibrate: trim2[1] does not reach the slice of output 3} \
     inductor [flat "$three\nL1 xslice1_blk0 vss 1n"] {calibrate: cannot place element 'L1' of the extracted tflash3 in a slice} \
     stray [flat "$three\nC9 xslice1_nowhere vss 1f"] {calibrate: capacitor C9 joins xslice1_nowhere, which no device reaches} \
-    rc [flat "[string map {"X3 therm\[0\] trim0\[1\] trim0\[0\] vdd" "X3 therm\[0\] trim0\[1\] trim0\[0\] vdd__1" "X7 therm\[1\] trim1\[1\] trim1\[0\] vdd" "X7 therm\[1\] trim1\[1\] trim1\[0\] vdd__1"} $three]\nR0 vdd vdd__1 0.1"] {calibrate: outputs 1 and 2 share nets} \
+    resistor [flat "$three\nR0 xslice1_blk0 xslice1_cand0 10"] {calibrate: resistor R0 joins xslice1_blk0 and xslice1_cand0, two nets} \
     undriven [regsub -all -line {^(X\d+) therm\[2\]} [flat $three] {\1 xslice3_out}] {calibrate: no device drives therm[2]} \
 ] {
     test calibrate-carve-$case "a netlist that cannot be carved fails ($case)" -body {

@@ -91,7 +91,7 @@ proc run_command {dir bin unset settings} {
     set stderr [file join $dir stderr.txt]
     set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] calibrate \
         [file join $helpers::root specs tflash3_sky130.spec] -bank $bank \
-        -curves [write_file [file join $dir curves.dict] $curves] -fits $fits >$stdout 2>$stderr}]
+        -curves [write_file [file join $dir curves.dict] [helpers::stage curves $curves]] -fits $fits >$stdout 2>$stderr}]
     foreach name $touched {
         unset -nocomplain ::env($name)
         if {[dict exists $saved $name]} {

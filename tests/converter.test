@@ -120,15 +120,20 @@ test converter-supply-count {each block counts the smaller of its two sums} -bod
     list [expr {1e6 * [dict get $count current]}] [dict get $count blocks]
 } -match near -result {24 3}
 
-foreach {case count} {half-low 0.499e-3 double-high 2.01e-3} {
+test converter-ratio-bounds {the supply band is 0.80 / 1.6 to 0.80 x 1.6} -body {
+    lmap bound [thimux::converter::count_bounds] {format %.3f $bound}
+} -result {0.500 1.280}
+
+# the count at the true ratio, twice and half of it, and just past each bound
+foreach {case count} {double 1.6e-3 half 0.4e-3 past-high 1.281e-3 past-low 0.499e-3} {
     test converter-ratio-$case "a count of $count A against 1 mA fails" -body {
-        thimux::converter::check_ratio "the supply current" 1e-3 $count 0.5 2
-    } -returnCodes error -match glob -result {converter: the count of the supply current is * of the simulation, outside 0.5 to 2}
+        thimux::converter::check_ratio "the supply current" 1e-3 $count {*}[thimux::converter::count_bounds]
+    } -returnCodes error -match glob -result {converter: the count of the supply current is * of the simulation, outside 0.5 to 1.28}
 }
 
-test converter-ratio-inside {0.79 of the simulation passes} -body {
-    format %.4f [thimux::converter::check_ratio "the supply current" 1.8759e-3 1.4772e-3 0.5 2]
-} -result 0.7875
+test converter-ratio-inside {0.80 of the simulation passes} -body {
+    format %.4f [thimux::converter::check_ratio "the supply current" 1.6179e-3 1.2948e-3 {*}[thimux::converter::count_bounds]]
+} -result 0.8003
 
 test converter-ratio-load-past {a far load 10.1 % over its count fails} -body {
     thimux::converter::check_ratio "the load at far_low" 1.0e-12 1.101e-12 0.9 1.1
@@ -151,36 +156,93 @@ test converter-supply-no-column {curves without nand_supply fail} -body {
 set usage_log {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 No. of Data Rows : 1
-timing from here
 Total analysis time (seconds) = 0.125
-No. of Data Rows : 5
-timing points 5
-Total analysis time (seconds) = 0.625
 Total DRAM available = 24101.316 MB.
 Maximum ngspice program size =   85.3 MB.
 Current ngspice program size =   80.1 MB.
 }
 
-# five points in the 0.5 s between the two time lines
-test converter-usage {times and size of a log} -body {
+test converter-usage {time and size of a log} -body {
     thimux::converter::usage $usage_log
-} -result {op_s 0.125 point_ms 100.0 memory_mb 85.3}
+} -result {op_s 0.125 memory_mb 85.3}
 
-test converter-usage-one-time {a log with one time line fails} -body {
-    thimux::converter::usage [regsub {Total analysis time \(seconds\) = 0\.625\n} $usage_log ""]
-} -returnCodes error -result {converter: the log holds 1 analysis times, not 2}
+test converter-usage-two-times {a log with two time lines fails} -body {
+    thimux::converter::usage [string map {"0.125\n" "0.125\nTotal analysis time (seconds) = 0.25\n"} $usage_log]
+} -returnCodes error -result {converter: the log holds 2 analysis times, not 1}
+
+test converter-usage-no-time {a log without a time line fails} -body {
+    thimux::converter::usage [regsub {Total analysis time[^\n]*\n} $usage_log ""]
+} -returnCodes error -result {converter: the log holds 0 analysis times, not 1}
 
 test converter-usage-no-size {a log without the program size fails} -body {
     thimux::converter::usage [regsub {Maximum ngspice[^\n]*\n} $usage_log ""]
 } -returnCodes error -result {converter: the log gives no program size}
 
 test converter-usage-garbled {a garbled time fails} -body {
-    thimux::converter::usage [string map {0.625 0.6x25} $usage_log]
-} -returnCodes error -result {spice: unreadable time line: Total analysis time (seconds) = 0.6x25}
+    thimux::converter::usage [string map {0.125 0.1x25} $usage_log]
+} -returnCodes error -result {spice: unreadable time line: Total analysis time (seconds) = 0.1x25}
 
-test converter-usage-falls {a time that falls fails} -body {
-    thimux::converter::usage [string map {0.625 0.0625} $usage_log]
-} -returnCodes error -result {converter: analysis time falls from 0.125 to 0.0625 s}
+# rail drops at the candidate inverters
+
+proc probe_data {values} {
+    set data {}
+    foreach output {1 2} {
+        for {set k 0} {$k < 8} {incr k} {
+            dict set data v(xdut.xslice${output}_blk$k) 0.9
+            dict set data v(xdut.xslice${output}_cand$k) 0.9
+        }
+    }
+    foreach {net value} $values {
+        dict set data v(xdut.$net) $value
+    }
+    return $data
+}
+
+proc drops {values} {
+    set worst [thimux::converter::rail_drops [probe_data $values] 1.8 {1 2}]
+    lmap net {vdd vss} {
+        lassign [dict get $worst $net] drop where count
+        list [format %.4f [expr {1000 * $drop}]] $where $count
+    }
+}
+
+set probe_pair {xslice1_blk0 0.01 xslice1_cand0 1.7998 xslice2_blk7 1.79 xslice2_cand7 0.0003}
+
+test converter-drops-one-each {one inverter at each rail} -body {
+    drops $probe_pair
+} -result {{0.2000 {1 0} 1} {0.3000 {2 7} 1}}
+
+foreach {case first second} {larger-first 1.7995 1.7997 larger-second 1.7997 1.7995} {
+    test converter-drops-vdd-$case "the larger vdd drop of two is taken, $case" -body {
+        drops [concat $probe_pair xslice1_blk3 0.2 xslice1_cand3 $first xslice2_blk1 0.0 xslice2_cand1 $second]
+    } -result [list [list 0.5000 [expr {$first < $second ? {1 3} : {2 1}}] 3] {0.3000 {2 7} 1}]
+}
+
+foreach {case first second} {larger-first 0.0006 0.0004 larger-second 0.0004 0.0006} {
+    test converter-drops-vss-$case "the larger vss rise of two is taken, $case" -body {
+        drops [concat $probe_pair xslice1_blk5 1.6 xslice1_cand5 $first xslice2_blk2 1.75 xslice2_cand2 $second]
+    } -result [list {0.2000 {1 0} 1} [list 0.6000 [expr {$first > $second ? {1 5} : {2 2}}] 3]]
+}
+
+test converter-drops-mid-input {an inverter with its input 0.31 V from a rail is no probe} -body {
+    drops [concat $probe_pair xslice1_blk4 0.31 xslice1_cand4 1.0]
+} -result {{0.2000 {1 0} 1} {0.3000 {2 7} 1}}
+
+test converter-drops-far-output {a probe 51 mV off its rail fails} -body {
+    drops [concat $probe_pair xslice1_blk4 0.29 xslice1_cand4 1.749]
+} -returnCodes error -result {converter: the inverter of candidate 4 of output 1 reads 1.7490 V with its input at 0.2900 V}
+
+test converter-drops-no-vss {no inverter at vss fails} -body {
+    drops {xslice1_blk0 0.01 xslice1_cand0 1.7998}
+} -returnCodes error -result {converter: no candidate inverter sits at vss, so its drop is not probed}
+
+test converter-drops-missing {a missing column fails} -body {
+    thimux::converter::rail_drops [dict remove [probe_data $probe_pair] v(xdut.xslice2_cand3)] 1.8 {1 2}
+} -returnCodes error -result {converter: the probe data has no column v(xdut.xslice2_cand3)}
+
+test converter-drops-garbled {a garbled value fails} -body {
+    drops [concat $probe_pair xslice1_cand6 1.7x]
+} -returnCodes error -result {converter: v(xdut.xslice1_cand6) reads '1.7x'}
 
 # thermometer code at mid-scale
 
@@ -466,6 +528,62 @@ test converter-compare-column {a window without a candidate's column fails} -bod
     thimux::converter::check_compare $dir $window_transitions $window_spans 1.8
 } -returnCodes error -result {converter: window 1 has no column v(xdut.xslice1_cand1)}
 
+# the ramps of the check
+
+test converter-check-deck {a slow ramp through each group of windows, not a DC sweep} -body {
+    set deck [thimux::converter::check_deck {header h.spice netlist n.spice vdd 1.8} {0 0 0 0 0 0 0} \
+        $window_transitions $window_spans {1 {0.4146 0.4166}}]
+    list [regexp -all -line {^dc } $deck] [regexp -all -line {^tran 2\.5e-06 } $deck] \
+        [regexp -all -line {^tran 1e-06 } $deck] [regexp -line {^vin vin 0 pwl\(0 0 1 0\)$} $deck] \
+        [regexp -line {^wrdata candidates\.data ramp v\(xdut\.xslice1_cand0\) v\(xdut\.xslice1_cand1\)$} $deck] \
+        [regexp -line {^wrdata therms\.data ramp v\(therm0\)$} $deck]
+} -result {0 1 1 1 1 1}
+
+test converter-check-deck-no-candidates {without candidate windows only the outputs are ramped} -body {
+    set deck [thimux::converter::check_deck {header h.spice netlist n.spice vdd 1.8} {0 0 0 0 0 0 0} {} {} {1 {0.4146 0.4166}}]
+    list [regexp -all -line {^tran } $deck] [regexp {candidates\.data} $deck]
+} -result {1 0}
+
+# a ramp through the two windows, cand0 rising at 0.5 V and cand1 at 0.6 V
+proc write_ramp {dir {rows {}}} {
+    global window_spans
+    lassign [thimux::calibrate::ramp_plan $window_spans 0.00025] corners
+    set lines [list "time ramp v(xdut.xslice1_cand0) v(xdut.xslice1_cand1)"]
+    set last [expr {[lindex $corners end-1] + 1e-9}]
+    for {set time 0.0} {$time <= $last} {set time [expr {$time + 2.5e-6}]} {
+        set vin [lindex $corners end]
+        for {set index 2} {$index < [llength $corners]} {incr index 2} {
+            lassign [lrange $corners $index-2 $index+1] t0 v0 t1 v1
+            if {$time <= $t1 + 1e-12} {
+                set vin [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        lappend lines [format "%.9g %.9g %g %g" $time $vin [expr {$vin > 0.5 ? 1.8 : 0}] [expr {$vin > 0.6 ? 1.8 : 0}]]
+    }
+    if {[llength $rows]} {
+        set lines [lrange $lines 0 $rows]
+    }
+    write_text [file join $dir candidates.data] [join $lines \n]\n
+}
+
+test converter-split-ramps {each window of the ramp reads as a sweep of its own} -body {
+    set dir [helpers::run_dir converter split]
+    write_ramp $dir
+    thimux::converter::split_ramps $dir $window_transitions $window_spans {}
+    set first [thimux::spice::read_data [file join $dir window0.data]]
+    set second [thimux::spice::read_data [file join $dir window1.data]]
+    list [dict keys $first] [format %.5f [lindex [dict get $first v-sweep] 0]] \
+        [format %.5f [lindex [dict get $second v-sweep] end]] \
+        [lmap row [thimux::converter::check_compare $dir $window_transitions $window_spans 1.8] {format %.4f [lindex $row 3]}]
+} -result {{v-sweep v(xdut.xslice1_cand0) v(xdut.xslice1_cand1)} 0.49875 0.60125 {0.5001 0.6001}}
+
+test converter-split-ramps-short {a ramp cut short of its last window fails} -body {
+    set dir [helpers::run_dir converter split_short]
+    write_ramp $dir 12
+    thimux::converter::split_ramps $dir $window_transitions $window_spans {}
+} -returnCodes error -match glob -result {calibrate: */candidates.data covers *, not 0.5990 to 0.601? V}
+
 # the largest difference against the 0.5 mV of the check
 
 test converter-worst-either-order {the larger difference wins in either order} -body {
@@ -480,6 +598,21 @@ test converter-worst-below {a difference below the slice counts by its size} -bo
 test converter-worst-none {no compared rows fail} -body {
     thimux::converter::largest_difference {}
 } -returnCodes error -result {converter: no transitions were compared}
+
+test converter-therm-compare-outside {an output that does not cross in its window is kept as outside} -body {
+    set dir [helpers::run_dir converter therm_outside]
+    write_text [file join $dir therm1.data] " v-sweep v(therm0)\n0.4155 0\n0.4156 0.01\n0.4157 0.02\n"
+    set rows [thimux::converter::therm_compare $dir {1 {code 3 volts 0.4156}} {1 {0.4155 0.4157}} 1.8]
+    list $rows [llength [thimux::converter::outside $rows]] [thimux::converter::largest_difference $rows]
+} -result {{{1 3 0.4156 {} {}}} 1 0.0}
+
+test converter-compare-table {a row outside its window is marked, the largest counts the rest} -body {
+    thimux::converter::compare_table {code bench_mV} {{4 5 0.8755 {} {}} {5 6 0.9618 0.9613 -0.0005}} 0.001
+} -result {{output  code        bench_mV   whole_mV   diff_mV} {4       5            875.500    outside         -} {5       6            961.800    961.300    -0.500} {} {largest difference 0.500 mV (limit 0.5 mV), 1 outside the window of 1.0 mV either side}}
+
+test converter-worst-outside {a transition outside its window fails the check} -body {
+    thimux::converter::check_worst 0.0001 1
+} -returnCodes error -result {converter: 1 transitions of the whole converter lie more than 1.0 mV from the slices'}
 
 test converter-worst-at-limit {0.5 mV passes} -body {
     thimux::converter::check_worst 0.0005
@@ -539,7 +672,7 @@ proc write_curves {dir} {
     set curves [helpers::linear_curves 0.3 0.7 1e-4 2e-4 181 1.8]
     dict set curves nand_supply [lmap value [dict get $curves nand] {expr {abs($value) + 1e-6}}]
     dict set curves nor_supply [lmap value [dict get $curves nor] {expr {abs($value) + 1e-6}}]
-    return [write_text [file join $dir curves.dict] [list kit sky130 conditions [list tt_27 $curves]]\n]
+    return [write_text [file join $dir curves.dict] [list kind curves kit sky130 conditions [list tt_27 $curves]]\n]
 }
 
 proc bench_arguments {command dir} {
@@ -555,7 +688,7 @@ proc bench_arguments {command dir} {
 test converter-cli-idd-kit {thimux idd refuses curves of another kit} -setup save_env -body {
     set dir [helpers::run_dir converter cli_idd_kit]
     set_env [full_env $dir]
-    set curves [write_text [file join $dir nokit.dict] [list kit nokit conditions {}]\n]
+    set curves [write_text [file join $dir nokit.dict] [list kind curves kit nokit conditions {}]\n]
     set bin [fake_ngspice [file join $dir bin] "exit 3"]
     run_bench idd $bin [list -bank [file join $::cases bank.dict] -curves $curves]
 } -cleanup restore_env -match glob -result {1 {thimux: */nokit.dict holds curves of nokit, the spec is for sky130}}

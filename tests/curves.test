@@ -121,14 +121,15 @@ test curves-cli-compare {thimux compare exits non-zero when the two differ by mo
     set dir [helpers::run_dir curves cli]
     file mkdir $dir
     set channel [open [file join $dir curves.dict] w]
-    puts $channel [dict create kit sky130 conditions [dict create tt_27 [helpers::linear_curves 0.3 0.7 1e-4 2e-4 181 1.8]]]
+    puts $channel [dict create kind curves kit sky130 conditions [dict create tt_27 [helpers::linear_curves 0.3 0.7 1e-4 2e-4 181 1.8]]]
     close $channel
     set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] compare \
         [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] \
         -out $dir -nand 1 -nor 1} message]
     list $code [regexp {tblk_a1b1 at tt 27 C: curves 566\.667 mV} $message] \
-        [regexp {thimux: curve prediction and block sweep differ by -?[0-9.]+ mV, more than 2\.0 mV} $message]
-} -result {1 1 1}
+        [regexp {thimux: curve prediction and block sweep differ by -?[0-9.]+ mV, more than 2\.0 mV} $message] \
+        [lrange [helpers::read_text [file join $dir compare.dict]] 0 3]
+} -result {1 1 1 {kind compare kit sky130}}
 
 test curves-compare-kit {curves of another kit are refused} -body {
     thimux::curves::compare $spec [thimux::kit::table sky130] [dict replace $linear kit sg13g2] 2 3 \
@@ -139,7 +140,7 @@ test curves-cli-compare-condition {thimux compare names a condition that the cur
     set dir [helpers::run_dir curves cli_condition]
     file mkdir $dir
     set channel [open [file join $dir curves.dict] w]
-    puts $channel [dict create kit sky130 conditions [dict create tt_27 $linear]]
+    puts $channel [dict create kind curves kit sky130 conditions [dict create tt_27 $linear]]
     close $channel
     set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] compare \
         [file join $helpers::root specs tflash3_sky130.spec] -curves [file join $dir curves.dict] \

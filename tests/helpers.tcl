@@ -50,6 +50,11 @@ proc ::helpers::read_text {path} {
     return $text
 }
 
+# a dict as the stage that writes it keeps it, under its kind
+proc ::helpers::stage {kind value} {
+    return "kind $kind $value"
+}
+
 proc ::helpers::read_dict {name} {
     variable cases
     return [read_text [file join $cases $name]]

@@ -609,7 +609,7 @@ test layout-tflash3-vin {vin reaches every block row of every slice through a vi
     list $count [lindex [labelled $drawing vin] 0]
 } -result {56 met2}
 
-test layout-tflash3-supply {every supply column of every slice has a via4 stack of its own net} -body {
+test layout-tflash3-supply {every supply column of every slice has a via3 array of its own net on a met4 plate that a via4 array joins to met5} -body {
     set drawing [flash]
     set height [dict get [converter] tslice1 height]
     set missing {}
@@ -619,9 +619,15 @@ test layout-tflash3-supply {every supply column of every slice has a via4 stack 
             set column [thimux::layout::transform [dict get [converter] $cell anchors columns $net] $x $y $orient $height]
             set column [lmap value $column {thimux::layout::snap sky130 $value}]
             set found 0
-            foreach via [painted $drawing via4 $net] {
-                if {[thimux::layout::gap $via $column] == 0 && [thimux::layout::inside $via [list $column]]} {
-                    set found 1
+            foreach via [painted $drawing via3 $net] {
+                if {![thimux::layout::inside $via [list $column]]} continue
+                foreach plate [painted $drawing met4 $net] {
+                    if {![thimux::layout::inside $via [list $plate]]} continue
+                    foreach upper [painted $drawing via4 $net] {
+                        if {[thimux::layout::inside $upper [list $plate]] && [thimux::layout::inside $upper [painted $drawing met5 $net]]} {
+                            set found 1
+                        }
+                    }
                 }
             }
             if {!$found} {
@@ -631,6 +637,30 @@ test layout-tflash3-supply {every supply column of every slice has a via4 stack 
     }
     list $missing [lindex [labelled $drawing vdd] 0] [lindex [labelled $drawing vss] 0]
 } -result {{} met5 met5}
+
+test layout-tflash3-trunks {the two trunks of a column fill it but the met5 spacing} -body {
+    set drawing [flash]
+    set trunks [dict get $drawing anchors trunks]
+    lmap column {0 1} {
+        lassign [dict get $trunks $column vdd] a0 a1
+        lassign [dict get $trunks $column vss] b0 b1
+        list [format %.2f [expr {$a1 - $a0}]] [format %.2f [expr {$b1 - $b0}]] [format %.2f [expr {$b0 - $a1}]]
+    }
+} -result {{15.49 15.49 1.60} {15.49 15.49 1.60}}
+
+test layout-tflash3-plate-spacing {the wide met4 plates keep 0.40 um from every trim line} -body {
+    set drawing [flash]
+    set plates [concat [painted $drawing met4 vdd] [painted $drawing met4 vss]]
+    set closest 99.0
+    foreach shape [dict get $drawing shapes] {
+        lassign $shape layer net rect
+        if {$layer ne "met4" || ![string match trim* $net]} continue
+        foreach plate $plates {
+            set closest [expr {min($closest, [thimux::layout::gap $plate $rect])}]
+        }
+    }
+    list [llength $plates] [format %.3f $closest]
+} -result {6 0.400}
 
 test layout-tflash3-report {the outline report gives the size, the area and the fill share} -body {
     thimux::layout::outline_report $table [converter] tflash3

@@ -165,7 +165,7 @@ test heuristic-cli-garbled {a fit file that is not a dict fails} -body {
 test heuristic-cli-kit {fits of another kit fail} -body {
     list [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] heuristic $specfile \
         -fits [file join $helpers::cases fits_nokit.dict]} message] $message
-} -result [list 1 "thimux: [file join $helpers::cases fits_nokit.dict] does not hold fits of sky130"]
+} -result [list 1 "thimux: [file join $helpers::cases fits_nokit.dict] holds device fits of nokit, the spec is for sky130"]
 
 test heuristic-cli-term {fits with a term missing fail} -body {
     list [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] heuristic $specfile \

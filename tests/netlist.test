@@ -232,7 +232,7 @@ test netlist-cli-garbled {a bank file that is not a dict fails} -body {
 
 test netlist-cli-no-outputs {a bank without outputs fails} -body {
     set dir [helpers::run_dir netlist empty]
-    run_netlist [write_case $dir bank.dict "kit sky130"] $dir
+    run_netlist [write_case $dir bank.dict "kind bank kit sky130"] $dir
 } -result {1 {thimux: netlist: the bank has no outputs}}
 
 test netlist-cli-bad-block {a candidate with an empty block fails and writes no cell} -body {
@@ -241,7 +241,7 @@ test netlist-cli-bad-block {a candidate with an empty block fails and writes no 
     for {set code 1} {$code < 8} {incr code} {
         lappend candidates [list code $code nand $code nor 1]
     }
-    set bank [write_case $dir bank.dict [list kit sky130 outputs [list 4 [list gates_max 12 candidates $candidates]]]]
+    set bank [write_case $dir bank.dict [list kind bank kit sky130 outputs [list 4 [list gates_max 12 candidates $candidates]]]]
     list {*}[run_netlist $bank [file join $dir out]] [file exists [file join $dir out]]
 } -result {1 {thimux: composition: a block needs at least one gate} 0}
 

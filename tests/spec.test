@@ -231,4 +231,109 @@ test spec-unknown-kit {kit nokit fails naming the key} -body {
     thimux::spec::parse [variant kit nokit]
 } -returnCodes error -match glob -result {*key 'kit'*unknown kit 'nokit'*}
 
+# key table of the reference manual
+
+set manual [helpers::read_text [file join $helpers::root doc spec.rst]]
+
+# Rows of the first list-table as a dict of key and cells, header left out.
+# A cell may run on over lines indented past its dash.
+proc manual_rows {text} {
+    set rows {}
+    set row {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            set inside [string match ".. list-table::*" $line]
+            continue
+        }
+        if {[regexp {^   \* - (.*)$} $line -> cell]} {
+            if {[llength $row]} {
+                lappend rows $row
+            }
+            set row [list $cell]
+        } elseif {[regexp {^     - (.*)$} $line -> cell]} {
+            lappend row $cell
+        } elseif {[regexp {^       +(\S.*)$} $line -> more] && [llength $row]} {
+            lset row end "[lindex $row end] $more"
+        } elseif {[llength $row] && [regexp {^\S} $line]} {
+            break
+        }
+    }
+    if {[llength $row]} {
+        lappend rows $row
+    }
+    set table {}
+    foreach row [lrange $rows 1 end] {
+        dict set table [lindex $row 0] [lrange $row 1 end]
+    }
+    return $table
+}
+
+proc key_differences {text keys} {
+    set listed [dict keys [manual_rows $text]]
+    set read [dict keys $keys]
+    list [lmap key $listed {expr {$key in $read ? [continue] : $key}}] \
+        [lmap key $read {expr {$key in $listed ? [continue] : $key}}]
+}
+
+# a bound such as 2^31 - 1 as a number, or the text where it names a key
+proc manual_bound {text} {
+    if {[regexp {^[0-9.^ -]+$} $text] && ![catch {expr [string map {^ **} $text]} value]} {
+        return $value
+    }
+    return $text
+}
+
+test spec-manual-keys {the manual lists exactly the keys that the reader takes} -body {
+    key_differences $manual $thimux::spec::keys
+} -result {{} {}}
+
+test spec-manual-keys-extra {a key that the reader refuses is caught in the manual} -body {
+    set extra [string map [list "   * - sweep_mv\n" "   * - step_lsb\n     - number\n     - 0.01 to 1.0\n     - step\n   * - sweep_mv\n"] $manual]
+    key_differences $extra $thimux::spec::keys
+} -result {step_lsb {}}
+
+test spec-manual-keys-missing {a key that the manual leaves out is caught} -body {
+    regsub {   \* - block_gates\n(     [^\n]*\n)*} $manual {} shorter
+    key_differences $shorter $thimux::spec::keys
+} -result {{} block_gates}
+
+test spec-manual-rules {every key of the manual has the reader's kind and numeric range, and a meaning} -body {
+    set names {identifier name kit kit integer integer number number counts {list of integers}}
+    set rows [manual_rows $manual]
+    set wrong {}
+    dict for {key rule} $thimux::spec::keys {
+        lassign [dict get $rows $key] kind range meaning
+        lassign $rule reader low high
+        if {$kind ne [dict get $names $reader]} {
+            lappend wrong "$key kind $kind"
+        }
+        if {[string trim $meaning] eq ""} {
+            lappend wrong "$key without a meaning"
+        }
+        switch -- $reader {
+            kit {
+                set listed [regexp -all -inline {``([a-z0-9]+)``} $range]
+                if {[lsort [lmap {match name} $listed {set name}]] ne [lsort [thimux::kit::names]]} {
+                    lappend wrong "$key range $range"
+                }
+            }
+            integer - number - counts {
+                if {![regexp {(\S+) to (.+?)(?: for each output.*)?$} $range -> first last]} {
+                    set first $range
+                    set last $range
+                }
+                set last [manual_bound $last]
+                if {![string is double -strict $first] || $first != $low} {
+                    lappend wrong "$key low $first"
+                }
+                if {[string is double -strict $last] && $last != $high} {
+                    lappend wrong "$key high $last"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
 cleanupTests

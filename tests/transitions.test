@@ -169,6 +169,72 @@ test transitions-mux-error-count {outputs missing for a candidate fail} -body {
     thimux::transitions::mux_error {0.70 0.75} {0.7002}
 } -returnCodes error -result {transitions: 1 outputs through the mux for 2 candidates}
 
+# nearest candidate to out
+
+# candidates 5 and 6 lie 2.43 mV apart, just past the mux limit
+set apart {0.669 0.748 0.762 0.786 0.811 0.8251 0.82753 0.910}
+
+proc nearest_codes {found} {
+    lmap pair [dict get $found nearest] {lindex $pair 0}
+}
+
+test transitions-nearest-own {out 0.25 mV below every candidate lies nearest its own} -body {
+    set found [thimux::transitions::nearest 6 $apart [lmap t $apart {expr {$t - 0.00025}}]]
+    list [nearest_codes $found] [format %.3f [expr {1000 * [lindex [dict get $found nearest] 6 1]}]] \
+        [dict get $found close]
+} -result {{0 1 2 3 4 5 6 7} 0.250 {}}
+
+test transitions-nearest-below {code 6 whose out lies nearest candidate 5 fails} -body {
+    thimux::transitions::nearest 6 $apart [lreplace $apart 6 6 0.82485]
+} -returnCodes error -result {transitions: slice 6 at trim code 6: out at 824.850 mV lies nearest candidate 5 (0.250 mV away), not candidate 6 (2.680 mV away)}
+
+test transitions-nearest-above {code 5 whose out lies nearest candidate 6 fails} -body {
+    thimux::transitions::nearest 6 $apart [lreplace $apart 5 5 0.82778]
+} -returnCodes error -result {transitions: slice 6 at trim code 5: out at 827.780 mV lies nearest candidate 6 (0.250 mV away), not candidate 5 (2.680 mV away)}
+
+test transitions-nearest-close {out nearest a candidate 0.41 mV from its own passes, and the pair is reported} -body {
+    set transitions {0.660 0.752 0.7685 0.798 0.79841 0.829 0.846 0.947}
+    set found [thimux::transitions::nearest 4 $transitions [lreplace $transitions 4 4 0.79795]]
+    list [nearest_codes $found] [lmap pair [dict get $found close] {
+        list {*}[lrange $pair 0 1] [format %.2f [expr {1000 * [lindex $pair 2]}]]
+    }]
+} -result {{0 1 2 3 3 5 6 7} {{3 4 0.41}}}
+
+test transitions-nearest-order {unequal distances decide in either order of the candidates} -body {
+    set rising {0.800 0.80243}
+    set falling {0.80243 0.800}
+    list [nearest_codes [thimux::transitions::nearest 1 $rising {0.8012 0.80125}]] \
+        [nearest_codes [thimux::transitions::nearest 1 $falling {0.80125 0.8012}]] \
+        [catch {thimux::transitions::nearest 1 $rising {0.800 0.8012}} message] $message \
+        [catch {thimux::transitions::nearest 1 $falling {0.8012 0.800}} message] $message
+} -result {{0 1} {0 1} 1 {transitions: slice 1 at trim code 1: out at 801.200 mV lies nearest candidate 0 (1.200 mV away), not candidate 1 (1.230 mV away)} 1 {transitions: slice 1 at trim code 0: out at 801.200 mV lies nearest candidate 1 (1.200 mV away), not candidate 0 (1.230 mV away)}}
+
+test transitions-nearest-equal {eight equal candidates pass whichever out reads, with every pair close} -body {
+    set equal {0.6598 0.6597 0.6598 0.6599 0.6598 0.6597 0.6598 0.6598}
+    set found [thimux::transitions::nearest 1 $equal [lmap t [lreverse $equal] {expr {$t - 0.00025}}]]
+    list [llength [dict get $found close]] [llength [dict get $found nearest]]
+} -result {28 8}
+
+test transitions-nearest-limit {a pair 2.01 mV apart is not close, and out nearest the other fails} -body {
+    list [dict get [thimux::transitions::nearest 2 {0.800 0.80201} {0.80001 0.80200}] close] \
+        [catch {thimux::transitions::nearest 2 {0.800 0.80201} {0.80001 0.8001}} message] $message
+} -result {{} 1 {transitions: slice 2 at trim code 1: out at 800.100 mV lies nearest candidate 0 (0.100 mV away), not candidate 1 (1.910 mV away)}}
+
+test transitions-nearest-garbled {wrong counts and values that are not numbers fail} -body {
+    lmap arguments {{{0.70 0.75} {0.7002}} {{} {}} {{0.70 0.75x} {0.70 0.75}} {{0.70 0.75} {nan 0.75}}} {
+        catch {thimux::transitions::nearest 3 {*}$arguments} message
+        set message
+    }
+} -result {{transitions: 1 outputs through the mux for 2 candidates} {transitions: 0 outputs through the mux for 0 candidates} {transitions: '0.75x' is not a transition} {transitions: 'nan' is not a transition}}
+
+test transitions-figures-close {close pairs print as notes ahead of the figures, and are counted} -body {
+    set result [dict create transitions {0.7 0.7004} outs {0.69975 0.69975} mux_err 0.00065 \
+        close {{0 1 0.0004}} points 20 point_ms 25.0 seconds 1.5]
+    set lines [split [thimux::transitions::figures $result] \n]
+    list [lindex $lines 0] [lsearch -inline $lines {mux_close *}] \
+        [llength [lsearch -all -regexp -inline $lines {^[a-z_0-9]+ = [0-9.]+$}]]
+} -result {{note: candidates 0 and 1 lie 0.40 mV apart, within the 2 mV mux limit, and out cannot tell them apart} {mux_close = 1} 9}
+
 # the command, with a stand-in ngspice first on the path
 
 set fake [file join $helpers::cases ngspice_fake.tcl]
@@ -184,8 +250,8 @@ proc fake_bin {dir script} {
 # SIGNOFF_* names left out and the FAKE_* settings
 proc run_command {dir bin unset settings} {
     global bank curves header
-    write_file [file join $dir bank.dict] $bank
-    write_file [file join $dir curves.dict] $curves
+    write_file [file join $dir bank.dict] [helpers::stage bank $bank]
+    write_file [file join $dir curves.dict] [helpers::stage curves $curves]
     set variables [dict create SIGNOFF_DIR [file join $dir run] \
         SIGNOFF_HEADER [write_file [file join $dir header.spice] $header] \
         SIGNOFF_NETLIST [write_file [file join $dir cells.spice] ".subckt tslice4 vin t2 t1 t0 out vdd vss\n.ends tslice4\n"] \
@@ -226,8 +292,8 @@ test transitions-cli {the figures of a slice, 1 mV off the curves and out 0.3 mV
     list $code [format %.2f [expr {$figure(t3_mv) - [lindex $points 3] * 1000}]] \
         [format %.2f [expr {$figure(out5_mv) - $figure(t5_mv)}]] $figure(mux_err_mv) \
         [expr {$figure(points) > 150 && $figure(points) < 300}] \
-        [expr {abs($figure(point_ms) * $figure(points) - 420.0) < 0.5}] [llength [array names figure]]
-} -result {0 1.00 0.25 0.2500 1 1 20}
+        [expr {abs($figure(point_ms) * $figure(points) - 420.0) < 0.5}] $figure(mux_close) [llength [array names figure]]
+} -result {0 1.00 0.25 0.2500 1 1 0 21}
 
 test transitions-cli-window {a candidate outside its window fails and names slice, candidate and window} -body {
     set dir [helpers::run_dir transitions window]
@@ -243,6 +309,33 @@ test transitions-cli-mux {a code whose out misses its candidate by more than the
         [dict create FAKE_TRANSITIONS $points FAKE_OFFSET 0.012]] code message
     list $code [regexp {slice 4 candidate 0 \(tblk_a0b1\): at trim code 0, v\(out\) does not cross} $message]
 } -result {1 1}
+
+# slice 4 with a3b1 and a4b1 as candidates 5 and 6, whose windows overlap
+proc run_close {dir settings} {
+    global bank fake
+    set saved $bank
+    dict set bank outputs 4 candidates [lreplace [dict get $bank outputs 4 candidates] 5 6 \
+        {code 5 nand 3 nor 1} {code 6 nand 4 nor 1}]
+    try {
+        return [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} $settings]
+    } finally {
+        set bank $saved
+    }
+}
+
+test transitions-cli-wrong-code {a code whose out lies nearest another candidate fails the command} -body {
+    lassign [run_close [helpers::run_dir transitions wrong_code] \
+        [dict create FAKE_TRANSITIONS [lreplace $points 5 6 0.9484 0.95083] FAKE_OFFSET -0.0024]] code message
+    list $code [regexp {^thimux: transitions: slice 4 at trim code 6: out at 948\.\d{3} mV lies nearest candidate 5 \(0\.\d{3} mV away\), not candidate 6 \(2\.\d{3} mV away\)$} $message]
+} -result {1 1}
+
+test transitions-cli-close {candidates 1.6 mV apart pass with a note and a count} -body {
+    lassign [run_close [helpers::run_dir transitions close] \
+        [dict create FAKE_TRANSITIONS [lreplace $points 5 6 0.9484 0.9500] FAKE_OFFSET 0.0003]] code message
+    list $code [regexp -all -line {^note: } $message] \
+        [regexp -line {^note: candidates 5 and 6 lie 1\.[56]\d mV apart, within the 2 mV mux limit, and out cannot tell them apart$} $message] \
+        [regexp -line {^mux_close = 1$} $message]
+} -result {0 1 1 1}
 
 test transitions-cli-inverted {an out that falls as vin rises fails} -body {
     set dir [helpers::run_dir transitions inverted]

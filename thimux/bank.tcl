@@ -733,13 +733,8 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_bank {spec arguments} {
     set options [options $arguments {curves mismatch out}]
     require $options {curves mismatch out}
-    set curves [read_dict [dict get $options curves]]
-    set mismatch [read_dict [dict get $options mismatch]]
-    foreach {what data} [list [dict get $options curves] $curves [dict get $options mismatch] $mismatch] {
-        if {![dict exists $data kit] || [dict get $data kit] ne [dict get $spec kit]} {
-            fail "$what does not hold curves of [dict get $spec kit]"
-        }
-    }
+    set curves [read_stage $spec curves [dict get $options curves]]
+    set mismatch [read_stage $spec mismatch [dict get $options mismatch]]
     if {![dict exists $mismatch checks]} {
         fail "[dict get $options mismatch] holds no check of the spread against sampled blocks"
     }
@@ -748,7 +743,7 @@ proc thimux::cli::cmd_bank {spec arguments} {
     set bank [thimux::bank::build $spec $curves $mismatch]
     set report [thimux::bank::format_report $spec $table $bank $mismatch]
     set out [dict get $options out]
-    write_dict [file join $out bank.dict] $bank
+    write_stage $spec bank [file join $out bank.dict] $bank
     set channel [open [file join $out report.txt] w]
     puts $channel $report
     close $channel
@@ -887,7 +882,7 @@ proc thimux::cli::cmd_montecarlo {spec arguments} {
         fail "option -temp: '$temp' is not a temperature"
     }
     set table [thimux::kit::table [dict get $spec kit]]
-    set results [thimux::bank::montecarlo $spec $table [read_dict $bank] $samples $temp $out $jobs]
+    set results [thimux::bank::montecarlo $spec $table [read_stage $spec bank $bank] $samples $temp $out $jobs]
     set text [thimux::bank::format_montecarlo $spec $results $temp [thimux::spice::core_seconds]]
     set channel [open [file join $out montecarlo.txt] w]
     puts $channel $text

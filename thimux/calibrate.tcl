@@ -86,7 +86,8 @@ proc thimux::calibrate::find {parentVar net} {
 # with the ports of the slice cell. Devices that share a net other than vin
 # and the rails belong to one slice, and each slice is known by its
 # thermometer output. A capacitor between two slices stays in each, its far
-# end on vss, which changes no DC point. Nets keep their extracted names,
+# end on vss, which changes no DC point. The pieces of a net of a resistance
+# extraction are joined, and its wire resistors dropped. Nets keep their extracted names,
 # less the slice's instance prefix, so candidate k is cand<k> and its block
 # output blk<k>. Returns a dict of output to subcircuit text.
 proc thimux::calibrate::carve {text count} {
@@ -123,7 +124,13 @@ proc thimux::calibrate::carve {text count} {
         if {[string index $trimmed 0] eq "."} {
             error "calibrate: '$trimmed' inside tflash3"
         }
-        lappend elements [element $trimmed]
+        lassign [element $trimmed] name connected rest
+        set connected [lmap net $connected {whole_net $net}]
+        if {[regexp {^[CcRr]} $name] && [lindex $connected 0] eq [lindex $connected 1]} continue
+        if {[regexp {^[Rr]} $name]} {
+            error "calibrate: resistor $name joins [join $connected { and }], two nets"
+        }
+        lappend elements [list $name $connected $rest]
     }
     if {!$ended} {
         error "calibrate: tflash3 has no .ends"
@@ -215,6 +222,14 @@ proc thimux::calibrate::carve {text count} {
             [list ".ends $cell"]] \n]\n
     }
     return $slices
+}
+
+# The net of one piece of a resistance extraction, which sign-off names
+# NET__piece. The slices are carved with each net whole, so the wire
+# resistance within a net is left out and the rails hold at the ports.
+proc thimux::calibrate::whole_net {net} {
+    set split [string first __ $net]
+    return [expr {$split > 0 ? [string range $net 0 $split-1] : $net}]
 }
 
 # a net of the extracted tflash3 as the slice of output names it
@@ -861,13 +876,11 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_calibrate {spec arguments} {
     set options [options $arguments {bank curves fits}]
     require $options {bank curves fits}
-    set curves [read_curves $spec [dict get $options curves]]
-    set fits [read_dict [dict get $options fits]]
-    if {[dict exists $fits kit] && [dict get $fits kit] ne [dict get $spec kit]} {
-        fail "[dict get $options fits] holds fits of [dict get $fits kit], the spec is for [dict get $spec kit]"
-    }
+    set bank [read_stage $spec bank [dict get $options bank]]
+    set curves [read_stage $spec curves [dict get $options curves]]
+    set fits [read_stage $spec fits [dict get $options fits]]
     set run [thimux::transitions::signoff_run]
-    set result [thimux::calibrate::run $spec [read_dict [dict get $options bank]] $curves $fits $run]
+    set result [thimux::calibrate::run $spec $bank $curves $fits $run]
     set channel [open [file join [dict get $run dir] calibrate.txt] w]
     puts $channel [thimux::calibrate::format_report $result]
     close $channel

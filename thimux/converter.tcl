@@ -3,8 +3,18 @@ package require csv
 namespace eval thimux::converter {
     namespace export mid_scale supply_count idd_deck cvin_deck
 
-    # the DC points that time a point of the whole converter
-    variable timing_points 5
+    # The count takes each block's weaker network with its output held at
+    # the inverter threshold, where the whole block has nearly the supply
+    # across that network, so it reads 0.80 of the simulated current at
+    # every corner (doc/reports/idd_networks.sp). The band about that ratio
+    # stops a count or a bench off by a factor of 2.
+    variable count_ratio 0.80
+    variable count_band 1.6
+
+    # An inverter whose input lies this close to a rail has its other
+    # device off, so its output sits at its own rail and probes it.
+    variable probe_input 0.3
+    variable probe_output 0.05
 }
 
 # name of the bank condition that a corner run stands for
@@ -103,53 +113,96 @@ proc thimux::converter::circuit {title run codes source} {
     return $lines
 }
 
-# Operating point at mid-scale, then a few DC points about it that time a
-# point of the whole converter.
+# Operating point at mid-scale, with every candidate inverter's input and
+# output, which probe the rails inside the slices.
 proc thimux::converter::idd_deck {run codes vin} {
-    variable timing_points
-    set step 0.0005
-    set low [expr {$vin - $step * ($timing_points - 1) / 2.0}]
-    set high [expr {$low + $step * ($timing_points - 1)}]
     set therm [lmap index {0 1 2 3 4 5 6} {string cat therm $index}]
+    set probes {}
+    for {set output 1} {$output <= [llength $codes]} {incr output} {
+        for {set k 0} {$k < 8} {incr k} {
+            lappend probes xdut.xslice${output}_blk$k [cand_net $output $k]
+        }
+    }
     set lines [circuit "idd: supply current of tflash3 at the centre of code 4" $run $codes "vin vin 0 $vin"]
     lappend lines "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         op "let idd = -i(vdd)" {*}[lmap net $therm {string cat "let $net = v($net)"}] \
-        "wrdata idd.data idd [join $therm]" "echo timing from here" "rusage time" \
-        [format "dc vin %.6f %.6f %.6f" $low $high $step] "echo timing points $timing_points" "rusage time" \
-        "rusage space" .endc .end
+        "wrdata idd.data idd [join $therm]" \
+        "wrdata probes.data [join [lmap net $probes {string cat v( $net )}]]" \
+        "rusage time" "rusage space" .endc .end
     return [join $lines \n]\n
 }
 
-# Analysis seconds before and after the timed points and the peak size of
-# ngspice, from its log.
+# Largest drop of each rail at the candidate inverters, from the columns of
+# the probe data. An inverter counts as a probe of vdd when its input lies
+# within probe_input of vss, and of vss the other way round; its output must
+# then lie within probe_output of that rail.
+proc thimux::converter::rail_drops {data vdd outputs} {
+    variable probe_input
+    variable probe_output
+    set worst [dict create vdd {0.0 {} 0} vss {0.0 {} 0}]
+    foreach output $outputs {
+        for {set k 0} {$k < 8} {incr k} {
+            set values {}
+            foreach name [list xdut.xslice${output}_blk$k [cand_net $output $k]] {
+                if {![dict exists $data v($name)]} {
+                    error "converter: the probe data has no column v($name)"
+                }
+                set value [lindex [dict get $data v($name)] 0]
+                if {![string is double -strict $value]} {
+                    error "converter: v($name) reads '$value'"
+                }
+                lappend values $value
+            }
+            lassign $values input value
+            if {$input < $probe_input} {
+                set net vdd
+                set drop [expr {$vdd - $value}]
+            } elseif {$input > $vdd - $probe_input} {
+                set net vss
+                set drop $value
+            } else {
+                continue
+            }
+            if {abs($drop) > $probe_output} {
+                error [format "converter: the inverter of candidate %d of output %d reads %.4f V with its input at %.4f V" \
+                    $k $output $value $input]
+            }
+            lassign [dict get $worst $net] largest where count
+            if {$drop > $largest || $where eq ""} {
+                set largest $drop
+                set where [list $output $k]
+            }
+            dict set worst $net [list $largest $where [incr count]]
+        }
+    }
+    foreach net {vdd vss} {
+        if {[lindex [dict get $worst $net] 2] == 0} {
+            error "converter: no candidate inverter sits at $net, so its drop is not probed"
+        }
+    }
+    return $worst
+}
+
+# Analysis seconds of the operating point and the peak size of ngspice,
+# from its log.
 proc thimux::converter::usage {log} {
     set times [thimux::spice::analysis_times $log]
-    set points ""
     set peak ""
     foreach line [split $log \n] {
-        if {[regexp {^timing points (\S+)\s*$} $line -> value]} {
-            set points $value
-        } elseif {[regexp {^Maximum ngspice program size =\s*(\S+) MB\.?\s*$} $line -> value]} {
+        if {[regexp {^Maximum ngspice program size =\s*(\S+) MB\.?\s*$} $line -> value]} {
             if {![string is double -strict $value]} {
                 error "converter: unreadable size line: $line"
             }
             set peak $value
         }
     }
-    if {[llength $times] != 2} {
-        error "converter: the log holds [llength $times] analysis times, not 2"
-    }
-    if {![string is entier -strict $points] || $points < 1} {
-        error "converter: the log gives no count of timed points"
+    if {[llength $times] != 1} {
+        error "converter: the log holds [llength $times] analysis times, not 1"
     }
     if {$peak eq ""} {
         error "converter: the log gives no program size"
     }
-    lassign $times before after
-    if {$after < $before} {
-        error "converter: analysis time falls from $before to $after s"
-    }
-    return [dict create op_s $before point_ms [expr {1000.0 * ($after - $before) / $points}] memory_mb $peak]
+    return [dict create op_s [lindex $times 0] memory_mb $peak]
 }
 
 # Transistors inside the subcircuit of one cell, which holds them all once
@@ -189,6 +242,13 @@ proc thimux::converter::check_code {data vdd} {
     }
 }
 
+# the band that the supply count must fall in, as a share of the simulation
+proc thimux::converter::count_bounds {} {
+    variable count_ratio
+    variable count_band
+    return [list [expr {$count_ratio / $count_band}] [expr {$count_ratio * $count_band}]]
+}
+
 # A count that misses the simulation by a factor of 2, or counts the wrong
 # network or gate state, falls outside the bounds given.
 proc thimux::converter::check_ratio {what measured count low high} {
@@ -212,9 +272,9 @@ namespace eval thimux::cli {}
 proc thimux::cli::converter_bench {spec arguments keys} {
     set options [options $arguments $keys]
     require $options $keys
-    set inputs [dict create bank [read_dict [dict get $options bank]] table [thimux::kit::table [dict get $spec kit]]]
+    set inputs [dict create bank [read_stage $spec bank [dict get $options bank]] table [thimux::kit::table [dict get $spec kit]]]
     if {"curves" in $keys} {
-        dict set inputs curves [read_curves $spec [dict get $options curves]]
+        dict set inputs curves [read_stage $spec curves [dict get $options curves]]
     }
     if {"values" in $keys} {
         dict set inputs values [read_file [dict get $options values]]
@@ -233,18 +293,29 @@ proc thimux::cli::cmd_idd {spec arguments} {
     set deck [thimux::converter::idd_deck $run [dict get $point codes] [dict get $point vin]]
     set log [thimux::spice::run $table [dict get $run dir] $deck]
     set data [thimux::spice::read_data [file join [dict get $run dir] idd.data]]
-    thimux::converter::check_code $data [dict get $run vdd]
+    set vdd [dict get $run vdd]
+    thimux::converter::check_code $data $vdd
+    set probes [thimux::spice::read_data [file join [dict get $run dir] probes.data]]
+    set drops [thimux::converter::rail_drops $probes $vdd [thimux::netlist::bank_outputs $bank]]
     set usage [thimux::converter::usage $log]
     set transistors [thimux::converter::device_count [dict get $run netlist] tflash3]
-    thimux::converter::check_ratio "the supply current" [lindex [dict get $data idd] 0] [dict get $count current] 0.5 2
+    thimux::converter::check_ratio "the supply current" [lindex [dict get $data idd] 0] [dict get $count current] \
+        {*}[thimux::converter::count_bounds]
 
     puts [format "mid-scale input %.2f mV, between outputs 4 and 5 at %.2f and %.2f mV, codes %s" \
         [expr {1000 * [dict get $point vin]}] [expr {1000 * [dict get $point low]}] \
         [expr {1000 * [dict get $point high]}] [join [dict get $point codes] {, }]]
+    foreach net {vdd vss} {
+        lassign [dict get $drops $net] drop where probes
+        puts [format "largest %s drop at candidate %d of output %d, over %d inverters at %s" \
+            $net [lindex $where 1] [lindex $where 0] $probes $net]
+    }
     puts [format "idd_mid_ua = %.2f" [expr {1e6 * [lindex [dict get $data idd] 0]}]]
     puts [format "idd_count_ua = %.2f" [expr {1e6 * [dict get $count current]}]]
+    puts [format "vdd_drop_mv = %.4f" [expr {1000 * [lindex [dict get $drops vdd] 0]}]]
+    puts [format "vss_drop_mv = %.4f" [expr {1000 * [lindex [dict get $drops vss] 0]}]]
+    puts [format "supply_drop_mv = %.4f" [expr {1000 * ([lindex [dict get $drops vdd] 0] + [lindex [dict get $drops vss] 0])}]]
     puts [format "op_s = %.3f" [dict get $usage op_s]]
-    puts [format "point_ms = %.1f" [dict get $usage point_ms]]
     puts [format "memory_mb = %.1f" [dict get $usage memory_mb]]
     if {$transistors > 0} {
         puts "transistors = $transistors"
@@ -457,6 +528,9 @@ namespace eval thimux::converter {
     variable check_limit 0.0005
     variable therm_window 0.001
     variable therm_step 0.0001
+
+    # temperature of the corners, at which alone the slice benches run
+    variable slice_temp 27
 }
 
 # Rows of a sign-off values table (spec/values.csv), each a list of row,
@@ -582,31 +656,72 @@ proc thimux::converter::therm_windows {trimmed} {
     return $windows
 }
 
-proc thimux::converter::check_deck {run codes transitions windows {therms {}}} {
-    variable check_step
-    variable therm_step
-    set lines [circuit "dc check: candidate transitions of the whole tflash3" $run $codes "vin vin 0 0"]
+# Vectors of the candidate windows and of each trimmed output's window.
+proc thimux::converter::check_vectors {transitions therms} {
     set vectors {}
     dict for {output candidates} $transitions {
         dict for {k t} $candidates {
             lappend vectors "v([cand_net $output $k])"
         }
     }
+    return [list $vectors [lmap output [dict keys $therms] {string cat "v(therm" [expr {$output - 1}] ")"}]]
+}
+
+# The check ramps vin through its windows in a slow transient, as the trim
+# bench does, rather than sweeping it in DC: under sign-off's init every DC
+# point of the extracted tflash3 is a full operating point of some 34
+# Newton iterations, against 4 or 5 for a step of the ramp. One ramp goes
+# through the candidate windows on the candidates' step and one through the
+# trimmed outputs' windows on theirs.
+proc thimux::converter::check_deck {run codes transitions windows {therms {}}} {
+    variable check_step
+    variable therm_step
+    set lines [circuit "dc check: candidate transitions of the whole tflash3" $run $codes "vin vin 0 pwl(0 0 1 0)"]
+    lassign [check_vectors $transitions $therms] vectors outputs
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    set index 0
-    foreach window $windows {
-        lassign $window low high
-        lappend lines [format "dc vin %.6f %.6f %.6f" $low $high $check_step] \
-            "wrdata window$index.data [join $vectors]"
-        incr index
-    }
-    dict for {output window} $therms {
-        lassign $window low high
-        lappend lines [format "dc vin %.6f %.6f %.6f" $low $high $therm_step] \
-            "wrdata therm$output.data v(therm[expr {$output - 1}])"
+    foreach {file ranges step names} [list candidates.data $windows $check_step $vectors \
+            therms.data [dict values $therms] $therm_step $outputs] {
+        if {![llength $ranges]} continue
+        lassign [thimux::calibrate::ramp_plan $ranges $step] corners
+        set tstep [format %.6g [expr {$step / $thimux::calibrate::rate}]]
+        lappend lines "alter @vin\[pwl\] = \[ [join [lmap value $corners {format %.9g $value}]] \]" \
+            "tran $tstep [format %.9g [lindex $corners end-1]] 0 $tstep" "let ramp = v(vin)" \
+            "wrdata $file ramp [join $names]" "destroy all"
     }
     lappend lines "rusage time" "rusage space" .endc .end
     return [join $lines \n]\n
+}
+
+# Cuts the two ramps into one sweep file a window, window<N>.data and
+# therm<output>.data, with the ramp's input as v-sweep, so that each window
+# reads as a DC sweep of its own.
+proc thimux::converter::split_ramps {dir transitions windows therms} {
+    variable check_step
+    variable therm_step
+    lassign [check_vectors $transitions $therms] vectors outputs
+    set names {}
+    set index 0
+    foreach window $windows {
+        lappend names window$index.data
+        incr index
+    }
+    foreach {file ranges step columns files} [list candidates.data $windows $check_step $vectors $names \
+            therms.data [dict values $therms] $therm_step $outputs [lmap output [dict keys $therms] {string cat therm $output .data}]] {
+        if {![llength $ranges]} continue
+        lassign [thimux::calibrate::ramp_plan $ranges $step] corners spans
+        set pieces [thimux::calibrate::ramp_data [file join $dir $file] $columns $ranges $spans $step]
+        foreach piece $pieces name $files {
+            set lines [list [join [concat v-sweep $columns]]]
+            set index 0
+            foreach vin [dict get $piece ramp] {
+                lappend lines [join [concat $vin [lmap column $columns {lindex [dict get $piece $column] $index}]]]
+                incr index
+            }
+            set channel [open [file join $dir $name] w]
+            puts $channel [join $lines \n]
+            close $channel
+        }
+    }
 }
 
 # each trimmed output's crossing in its own sweep, against the trim bench
@@ -618,12 +733,10 @@ proc thimux::converter::therm_compare {dir trimmed therms vdd} {
         if {![dict exists $columns $vector]} {
             error "converter: the sweep of output $output has no column $vector"
         }
-        thimux::transitions::rising [dict get $columns v-sweep] [dict get $columns $vector] \
-            [expr {$vdd / 2.0}] $vector
-        set whole [thimux::curves::crossing [dict get $columns v-sweep] [dict get $columns $vector] \
-            [expr {$vdd / 2.0}] $vector]
         set bench [dict get $trimmed $output volts]
-        lappend rows [list $output [dict get $trimmed $output code] $bench $whole [expr {$whole - $bench}]]
+        set whole [window_crossing $columns $vector $vdd $vector]
+        lappend rows [list $output [dict get $trimmed $output code] $bench $whole \
+            [expr {$whole eq "" ? "" : $whole - $bench}]]
     }
     return $rows
 }
@@ -649,30 +762,73 @@ proc thimux::converter::check_compare {dir transitions windows vdd} {
             if {![dict exists $columns $vector]} {
                 error "converter: window $index has no column $vector"
             }
-            thimux::transitions::rising [dict get $columns v-sweep] [dict get $columns $vector] \
-                [expr {$vdd / 2.0}] "candidate $k of output $output"
-            set whole [thimux::curves::crossing [dict get $columns v-sweep] [dict get $columns $vector] \
-                [expr {$vdd / 2.0}] "candidate $k of output $output"]
-            lappend rows [list $output $k $t $whole [expr {$whole - $t}]]
+            set whole [window_crossing $columns $vector $vdd "candidate $k of output $output"]
+            lappend rows [list $output $k $t $whole [expr {$whole eq "" ? "" : $whole - $t}]]
         }
     }
     return $rows
 }
 
-# largest |whole - slice| of the compared rows
+# Crossing of vdd/2 in a window, rising and once, or empty where the net
+# does not cross inside the window at all.
+proc thimux::converter::window_crossing {columns vector vdd what} {
+    set vin [dict get $columns v-sweep]
+    set values [dict get $columns $vector]
+    set level [expr {$vdd / 2.0}]
+    thimux::transitions::rising $vin $values $level $what
+    if {![llength [thimux::transitions::once $vin $values $level 1]]} {
+        return ""
+    }
+    return [thimux::curves::crossing $vin $values $level $what]
+}
+
+# largest |whole - slice| of the compared rows that crossed in their window
 proc thimux::converter::largest_difference {rows} {
     if {[llength $rows] == 0} {
         error "converter: no transitions were compared"
     }
     set worst 0.0
     foreach row $rows {
-        set worst [expr {max($worst, abs([lindex $row 4]))}]
+        if {[lindex $row 4] ne ""} {
+            set worst [expr {max($worst, abs([lindex $row 4]))}]
+        }
     }
     return $worst
 }
 
-proc thimux::converter::check_worst {worst} {
+# Table of compared rows (output, second column, reference, whole,
+# difference), with the largest difference under it.
+proc thimux::converter::compare_table {columns rows window} {
     variable check_limit
+    lassign $columns second reference
+    set lines [list [format "%-7s %-9s %10s %10s %9s" output $second $reference whole_mV diff_mV]]
+    foreach row $rows {
+        lassign $row output key value whole diff
+        if {$diff eq ""} {
+            lappend lines [format "%-7d %-9d %10.3f %10s %9s" $output $key [expr {1000 * $value}] outside -]
+        } else {
+            lappend lines [format "%-7d %-9d %10.3f %10.3f %9.3f" $output $key [expr {1000 * $value}] \
+                [expr {1000 * $whole}] [expr {1000 * $diff}]]
+        }
+    }
+    lappend lines "" [format "largest difference %.3f mV (limit %.1f mV), %d outside the window of %.1f mV either side" \
+        [expr {1000 * [largest_difference $rows]}] [expr {1000 * $check_limit}] [llength [outside $rows]] \
+        [expr {1000 * $window}]]
+    return $lines
+}
+
+# rows whose net did not cross inside its window
+proc thimux::converter::outside {rows} {
+    return [lmap row $rows {expr {[lindex $row 4] eq "" ? $row : [continue]}}]
+}
+
+proc thimux::converter::check_worst {worst {outside 0}} {
+    variable check_limit
+    variable check_window
+    if {$outside > 0} {
+        error [format "converter: %d transitions of the whole converter lie more than %.1f mV from the slices'" \
+            $outside [expr {1000 * $check_window}]]
+    }
     if {$worst > $check_limit} {
         error [format "converter: the whole converter moves a transition by %.3f mV, over %.1f mV" \
             [expr {1000 * $worst}] [expr {1000 * $check_limit}]]
@@ -683,51 +839,57 @@ proc thimux::cli::cmd_dccheck {spec arguments} {
     set inputs [converter_bench $spec $arguments {bank values}]
     dict with inputs {}
     set outputs [thimux::netlist::bank_outputs $bank]
-    set transitions [thimux::converter::slice_transitions $values [dict get $run process] $outputs]
+    set vdd [dict get $run vdd]
+    set dir [dict get $run dir]
+
+    # the slice benches run at the corners alone, all at 27 C
+    set transitions {}
+    if {[dict get $run temp] == $thimux::converter::slice_temp} {
+        set transitions [thimux::converter::slice_transitions $values [dict get $run process] $outputs]
+    }
     set windows [thimux::converter::check_windows $transitions]
     set where "[dict get $run process] temp=[format %g [dict get $run temp]]"
     set trimmed [thimux::converter::trim_results $values $where $outputs]
     set codes [lmap output $outputs {dict get $trimmed $output code}]
     set therms [thimux::converter::therm_windows $trimmed]
     set deck [thimux::converter::check_deck $run $codes $transitions $windows $therms]
-    thimux::spice::run $table [dict get $run dir] $deck
-    set rows [thimux::converter::check_compare [dict get $run dir] $transitions $windows [dict get $run vdd]]
-    set worst [thimux::converter::largest_difference $rows]
-    set trim_rows [thimux::converter::therm_compare [dict get $run dir] $trimmed $therms [dict get $run vdd]]
+    set log [thimux::spice::run $table $dir $deck]
+    thimux::converter::split_ramps $dir $transitions $windows $therms
+    set trim_rows [thimux::converter::therm_compare $dir $trimmed $therms $vdd]
     set trim_worst [thimux::converter::largest_difference $trim_rows]
 
-    set points 0
-    foreach window $windows {
-        incr points [expr {round(([lindex $window 1] - [lindex $window 0]) / $thimux::converter::check_step) + 1}]
+    set lines {}
+    if {[llength $windows]} {
+        set rows [thimux::converter::check_compare $dir $transitions $windows $vdd]
+        set worst [thimux::converter::largest_difference $rows]
+        set points 0
+        foreach window $windows {
+            incr points [expr {round(([lindex $window 1] - [lindex $window 0]) / $thimux::converter::check_step) + 1}]
+        }
+        lappend lines "candidate transitions of the whole extracted tflash3 against the slices alone at $name" \
+            [format "%d windows, %d points of a ramp at %.2f mV" [llength $windows] $points \
+                [expr {1000 * $thimux::converter::check_step}]] "" \
+            {*}[thimux::converter::compare_table {candidate slice_mV} $rows $thimux::converter::check_window] ""
+    } else {
+        lappend lines [format "no candidate transitions compared at %s: the slice benches run at %g C only" \
+            $where $thimux::converter::slice_temp] ""
     }
-    set therm_points [expr {[dict size $therms] * (round(2 * $thimux::converter::therm_window / $thimux::converter::therm_step) + 1)}]
-    set lines [list "candidate transitions of the whole extracted tflash3 against the slices alone at $name" \
-        "[llength $windows] windows, $points DC points" "" \
-        [format "%-7s %-9s %10s %10s %9s" output candidate slice_mV whole_mV diff_mV]]
-    foreach row $rows {
-        lassign $row output k t whole diff
-        lappend lines [format "%-7d %-9d %10.3f %10.3f %9.3f" $output $k [expr {1000 * $t}] \
-            [expr {1000 * $whole}] [expr {1000 * $diff}]]
-    }
-    lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $worst}] \
-        [expr {1000 * $thimux::converter::check_limit}]] "" \
-        "trimmed outputs of the whole extracted tflash3 at the trim bench's codes ($where) against the bench" \
-        [format "%d windows of %d DC points at %.2f mV" [dict size $therms] [expr {$therm_points / max(1, [dict size $therms])}] \
+    set therm_points [expr {round(2 * $thimux::converter::therm_window / $thimux::converter::therm_step) + 1}]
+    lappend lines "trimmed outputs of the whole extracted tflash3 at the trim bench's codes ($where) against the bench" \
+        [format "%d windows of %d points of a ramp at %.2f mV" [dict size $therms] $therm_points \
             [expr {1000 * $thimux::converter::therm_step}]] "" \
-        [format "%-7s %-5s %10s %10s %9s" output code bench_mV whole_mV diff_mV]
-    foreach row $trim_rows {
-        lassign $row output code bench whole diff
-        lappend lines [format "%-7d %-5d %10.3f %10.3f %9.3f" $output $code [expr {1000 * $bench}] \
-            [expr {1000 * $whole}] [expr {1000 * $diff}]]
-    }
-    lappend lines "" [format "largest difference %.3f mV (limit %.1f mV)" [expr {1000 * $trim_worst}] \
-        [expr {1000 * $thimux::converter::check_limit}]]
-    set channel [open [file join [dict get $run dir] dccheck.txt] w]
+        {*}[thimux::converter::compare_table {code bench_mV} $trim_rows $thimux::converter::therm_window] \
+        [format "ngspice analysis %.1f s" [lindex [thimux::spice::analysis_times $log] end]]
+    set channel [open [file join $dir dccheck.txt] w]
     puts $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
-    puts [format "dc_diff_mv = %.3f" [expr {1000 * $worst}]]
+    if {[llength $windows]} {
+        puts [format "dc_diff_mv = %.3f" [expr {1000 * $worst}]]
+    }
     puts [format "trim_diff_mv = %.3f" [expr {1000 * $trim_worst}]]
-    thimux::converter::check_worst $worst
-    thimux::converter::check_worst $trim_worst
+    if {[llength $windows]} {
+        thimux::converter::check_worst $worst [llength [thimux::converter::outside $rows]]
+    }
+    thimux::converter::check_worst $trim_worst [llength [thimux::converter::outside $trim_rows]]
 }

@@ -425,7 +425,7 @@ proc thimux::cli::cmd_curves {spec arguments} {
     set table [thimux::kit::table [dict get $spec kit]]
     set chosen [thimux::fit::conditions $spec $table $conditions]
     set curves [thimux::curves::measure_all $spec $table $chosen $out $jobs]
-    write_dict [file join $out curves.dict] $curves
+    write_stage $spec curves [file join $out curves.dict] $curves
     puts [format "curves: %d conditions in %.0f s of ngspice, written to %s" [llength $chosen] \
         [thimux::spice::core_seconds] [file join $out curves.dict]]
 }
@@ -459,7 +459,7 @@ proc thimux::cli::cmd_mismatch {spec arguments} {
             ratio [expr {$predicted / $sampled}] blocks $samples]
     }
     dict set mismatch checks $checks
-    write_dict [file join $out mismatch.dict] $mismatch
+    write_stage $spec mismatch [file join $out mismatch.dict] $mismatch
 
     puts [format "mismatch: %d draws of each gate at tt 27 C in %.0f s of ngspice" [dict get $mismatch draws] $seconds]
     set wrong {}
@@ -483,11 +483,11 @@ proc thimux::cli::cmd_compare {spec arguments} {
     dict with options {}
 
     set table [thimux::kit::table [dict get $spec kit]]
-    set all [read_curves $spec $curves]
+    set all [read_stage $spec curves $curves]
     set curve_data [thimux::curves::condition $all $condition]
     set run [file join $out run_block_[thimux::netlist::tblk_name $nand $nor]_$condition]
     set result [thimux::curves::compare $spec $table $curve_data $nand $nor $run]
-    write_dict [file join $out compare.dict] $result
+    write_stage $spec compare [file join $out compare.dict] $result
 
     set difference_mv [expr {[dict get $result difference] * 1000.0}]
     puts [format "%s at %s %s C: curves %.3f mV, block sweep %.3f mV, difference %+.3f mV" \

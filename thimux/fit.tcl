@@ -274,7 +274,7 @@ proc thimux::cli::cmd_fit {spec arguments} {
 
     set start [clock milliseconds]
     set fits [thimux::fit::measure $spec $table $conditions $out [dict get $options jobs]]
-    write_dict [file join $out fits.dict] $fits
+    write_stage $spec fits [file join $out fits.dict] $fits
     puts [thimux::fit::format_table $fits]
     puts [format "fit: %d conditions in %.1f s, written to %s" [llength $conditions] \
         [expr {([clock milliseconds] - $start) / 1000.0}] [file join $out fits.dict]]

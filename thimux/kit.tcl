@@ -58,6 +58,7 @@ namespace eval thimux::kit {
                 jog     0.50
                 power   {column 2.90 stitch 0.69}
                 wide    {met3 3.00}
+                wide_space {met4 0.40}
                 label   0.3
                 access_step 0.05
                 mux_entry   0.3
@@ -70,7 +71,7 @@ namespace eval thimux::kit {
                     join      0.55
                     trunk     15.00
                     slots     12
-                    bus       16.00
+                    bus       32.00
                     stub      0.30
                     piece     1.20
                 }

@@ -224,10 +224,7 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_heuristic {spec arguments} {
     set options [options $arguments {fits out}]
     require $options fits
-    set fits [read_dict [dict get $options fits]]
-    if {![dict exists $fits kit] || [dict get $fits kit] ne [dict get $spec kit]} {
-        fail "[dict get $options fits] does not hold fits of [dict get $spec kit]"
-    }
+    set fits [read_stage $spec fits [dict get $options fits]]
     if {![dict exists $fits conditions tt_27]} {
         fail "[dict get $options fits] has no fits at tt 27 C"
     }
@@ -235,6 +232,6 @@ proc thimux::cli::cmd_heuristic {spec arguments} {
     puts "heuristic on [dict get $spec kit] at tt 27 C"
     puts [thimux::model::format_heuristic $result]
     if {[dict exists $options out]} {
-        write_dict [file join [dict get $options out] heuristic.dict] $result
+        write_stage $spec heuristic [file join [dict get $options out] heuristic.dict] $result
     }
 }

@@ -191,7 +191,7 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_netlist {spec arguments} {
     set options [options $arguments {bank out}]
     require $options {bank out}
-    set bank [read_dict [dict get $options bank]]
+    set bank [read_stage $spec bank [dict get $options bank]]
     set table [thimux::kit::table [dict get $spec kit]]
     set outputs [thimux::netlist::bank_outputs $bank]
 
@@ -260,7 +260,7 @@ proc thimux::netlist::compare_cells {listed built} {
 proc thimux::cli::cmd_cells {spec arguments} {
     set options [options $arguments {bank config}]
     require $options {bank config}
-    set built [thimux::netlist::bank_cells [read_dict [dict get $options bank]] [dict get $spec bits]]
+    set built [thimux::netlist::bank_cells [read_stage $spec bank [dict get $options bank]] [dict get $spec bits]]
     set listed [thimux::netlist::config_cells [read_file [dict get $options config]]]
     set problems [thimux::netlist::compare_cells $listed $built]
     if {[llength $problems]} {

@@ -313,7 +313,7 @@ proc thimux::cli::cmd_predict {spec arguments} {
     set options [dict merge {jobs 1} [options $arguments {fits out jobs max_mv}]]
     require $options {fits out}
     set table [thimux::kit::table [dict get $spec kit]]
-    set fits [read_dict [dict get $options fits]]
+    set fits [read_stage $spec fits [dict get $options fits]]
     set out [dict get $options out]
     set limit 0.020
     if {[dict exists $options max_mv]} {
@@ -329,7 +329,7 @@ proc thimux::cli::cmd_predict {spec arguments} {
     set report [thimux::predict::format_report $fits $errors $limit]
     set timing [format "%d decks, %.1f s of ngspice on %d jobs, %.1f s wall" [dict get $result decks] \
         [dict get $result core_s] [dict get $options jobs] [dict get $result wall_s]]
-    write_dict [file join $out predict.dict] [dict create errors $errors timing $result]
+    write_stage $spec predict [file join $out predict.dict] [dict create errors $errors timing $result]
     set channel [open [file join $out report.txt] w]
     puts $channel "$report\n\n$timing"
     close $channel

@@ -1,5 +1,5 @@
 namespace eval thimux::transitions {
-    namespace export windows intervals bracket deck measure figures
+    namespace export windows intervals bracket deck measure nearest figures
 
     # sweep steps and the span of out around each candidate (V)
     variable coarse 0.003
@@ -14,6 +14,11 @@ namespace eval thimux::transitions {
     # Each sweep starts with an operating point that costs about two or three
     # points of the sweep, so windows up to this many steps apart share one.
     variable join_steps 3
+
+    # Two candidates within this of each other cannot be told apart through
+    # out, because the rows sliceN_mux_err allow out 2 mV from its candidate.
+    # A code that reaches either one of such a pair passes.
+    variable mux_limit 0.002
 
     variable environment {DIR HEADER NETLIST PROCESS TEMP VDD}
 }
@@ -605,9 +610,11 @@ proc thimux::transitions::measure {bank curves output run {margin {}}} {
     }
     set outs [dict values [stage2 slice $codes]]
     set cost [close_slice slice]
+    set found [nearest $output $transitions $outs]
 
     return [dict merge [dict create slice $output transitions $transitions outs $outs \
-        mux_err [mux_error $transitions $outs]] $cost]
+        mux_err [mux_error $transitions $outs] nearest [dict get $found nearest] \
+        close [dict get $found close]] $cost]
 }
 
 # largest |out - candidate| over the codes
@@ -622,8 +629,68 @@ proc thimux::transitions::mux_error {transitions outs} {
     return $error
 }
 
+# The candidate nearest to out at every code, as {candidate distance}, and
+# every pair of candidates within the mux limit of each other, as {first
+# second gap}. A tie goes to the code's own candidate. A code whose out lies
+# nearest another candidate fails unless the two form such a pair.
+proc thimux::transitions::nearest {output transitions outs} {
+    variable mux_limit
+    if {[llength $transitions] == 0 || [llength $outs] != [llength $transitions]} {
+        error "transitions: [llength $outs] outputs through the mux for [llength $transitions] candidates"
+    }
+    foreach value [concat $transitions $outs] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "transitions: '$value' is not a transition"
+        }
+    }
+
+    set close {}
+    set count [llength $transitions]
+    for {set first 0} {$first < $count} {incr first} {
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            set gap [expr {abs([lindex $transitions $first] - [lindex $transitions $second])}]
+            if {$gap <= $mux_limit} {
+                lappend close [list $first $second $gap]
+            }
+        }
+    }
+
+    set nearest {}
+    set code 0
+    foreach out $outs {
+        set addressed [lindex $transitions $code]
+        set best $code
+        set distance [expr {abs($out - $addressed)}]
+        set k 0
+        foreach t $transitions {
+            if {abs($out - $t) < $distance} {
+                set best $k
+                set distance [expr {abs($out - $t)}]
+            }
+            incr k
+        }
+        if {abs([lindex $transitions $best] - $addressed) > $mux_limit} {
+            error [format "transitions: slice %s at trim code %d: out at %.3f mV lies nearest candidate %d (%.3f mV away), not candidate %d (%.3f mV away)" \
+                $output $code [expr {1000 * $out}] $best [expr {1000 * $distance}] \
+                $code [expr {1000 * abs($out - $addressed)}]]
+        }
+        lappend nearest [list $best $distance]
+        incr code
+    }
+    return [dict create nearest $nearest close $close]
+}
+
+# Notes on close pairs first, then one figure a line. Sign-off reads only
+# the lines of the form name = number.
 proc thimux::transitions::figures {result} {
+    variable mux_limit
     set lines {}
+    foreach pair [dict get $result close] {
+        lassign $pair first second gap
+        lappend lines [format "note: candidates %d and %d lie %.2f mV apart, within the %g mV mux limit, and out cannot tell them apart" \
+            $first $second [expr {1000 * $gap}] [expr {1000 * $mux_limit}]]
+    }
     set k 0
     foreach t [dict get $result transitions] {
         lappend lines [format "t%d_mv = %.4f" $k [expr {$t * 1000}]]
@@ -635,6 +702,7 @@ proc thimux::transitions::figures {result} {
         incr k
     }
     lappend lines [format "mux_err_mv = %.4f" [expr {[dict get $result mux_err] * 1000}]] \
+        "mux_close = [llength [dict get $result close]]" \
         "points = [dict get $result points]" \
         [format "point_ms = %.3f" [dict get $result point_ms]] \
         [format "seconds = %.2f" [dict get $result seconds]]
@@ -655,8 +723,8 @@ proc thimux::cli::cmd_transitions {spec arguments} {
         }
         set margin [expr {$margin / 1000.0}]
     }
-    set curves [read_curves $spec [dict get $options curves]]
-    set result [thimux::transitions::measure [read_dict [dict get $options bank]] $curves \
+    set curves [read_stage $spec curves [dict get $options curves]]
+    set result [thimux::transitions::measure [read_stage $spec bank [dict get $options bank]] $curves \
         [dict get $options slice] [thimux::transitions::signoff_run] $margin]
     puts [thimux::transitions::figures $result]
 }

@@ -3,7 +3,7 @@ namespace eval thimux::cli {}
 proc thimux::cli::cmd_layout {spec arguments} {
     set options [options $arguments {bank magic gds}]
     require $options {bank magic gds}
-    set bank [read_dict [dict get $options bank]]
+    set bank [read_stage $spec bank [dict get $options bank]]
     set table [thimux::kit::table [dict get $spec kit]]
     if {[dict get $table magicrc] eq "" || ![file readable [dict get $table magicrc]]} {
         fail "kit [dict get $spec kit] has no Magic set-up"

@@ -179,9 +179,12 @@ proc thimux::layout::vin_straps {slice} {
 }
 
 # Supply: met5 buses along the top (vdd) and the bottom (vss), a met5 trunk
-# of each net over every slice column of that net, and over each slice's met3
-# supply column a met4 strip joined to the column by via3 and to the trunk by
-# via4. In the left column the strips stop short of the trim bands.
+# of each net over every slice column of that net, as wide as the column
+# allows, and under each trunk a
+# met4 plate of its width over the height of that net's supply columns,
+# joined to the trunk by via4 and to each column by via3. The plates reach
+# the parts of the columns that lie under the other net's bus. In the left
+# column they stop short of the trim bands by the wide met4 spacing.
 proc thimux::layout::tflash3_supply {drawingVar slices placements bands height top} {
     upvar 1 $drawingVar drawing
     set kit [dict get $drawing kit]
@@ -193,6 +196,8 @@ proc thimux::layout::tflash3_supply {drawingVar slices placements bands height t
     set inset3 [dict get [rule $kit enclosure] via3]
     set inset5 [dict get [rule $kit enclosure] via4]
     set cut4 [dict get [rule $kit cut] via4]
+    set apart [expr {[dict get [rule $kit wide_space] met4] - [dict get [rule $kit space] met4]}]
+    set clear [lmap band $bands {list [expr {[lindex $band 0] - $apart}] [expr {[lindex $band 1] + $apart}]}]
 
     # supply columns of every slice, in the converter's coordinates
     set columns {}
@@ -207,13 +212,25 @@ proc thimux::layout::tflash3_supply {drawingVar slices placements bands height t
     # trunks span each net's columns in x, vdd from its bus down to clear of
     # the vss bus and vss the other way round
     set reach [dict create vdd [list [expr {$bus + $space5}] $top] vss [list 0 [expr {$top - $bus - $space5}]]]
+    # the two trunks of a column take its whole width but the met5 spacing
+    set grid [rule $kit grid]
+    set width ""
+    dict for {output placement} $placements {
+        lassign [dict get $columns $output vdd] x0
+        lassign [dict get $columns $output vss] - - x1
+        set room [expr {floor(($x1 - $x0 - $space5) / 2.0 / $grid + 1e-6) * $grid}]
+        set width [expr {$width eq "" ? $room : min($width, $room)}]
+    }
+    if {$width < $trunk - 1e-6} {
+        error [format "layout: the slices leave room for trunks of %.2f um, under the %.2f um of the kit table" $width $trunk]
+    }
     set trunks {}
     dict for {output placement} $placements {
         set column [dict get $placement column]
         lassign [dict get $columns $output vdd] x0
         lassign [dict get $columns $output vss] - - x1
-        dict set trunks $column vdd [list $x0 [expr {$x0 + $trunk}]]
-        dict set trunks $column vss [list [expr {$x1 - $trunk}] $x1]
+        dict set trunks $column vdd [list $x0 [expr {$x0 + $width}]]
+        dict set trunks $column vss [list [expr {$x1 - $width}] $x1]
     }
     foreach net {vdd vss} {
         lassign [dict get $reach $net] low high
@@ -228,28 +245,39 @@ proc thimux::layout::tflash3_supply {drawingVar slices placements bands height t
         label drawing $net met5 $rect $net
     }
 
-    # strips and via stacks
-    dict for {output placement} $placements {
-        set column [dict get $placement column]
+    # plates and via arrays
+    dict for {column spans} $trunks {
         foreach net {vdd vss} {
-            lassign [dict get $columns $output $net] x0 y0 x1 y1
+            lassign [dict get $spans $net] t0 t1
             lassign [dict get $reach $net] low high
-            set spans [list [list [expr {max($y0, $low)}] [expr {min($y1, $high)}]]]
-            if {$column == 0} {
-                set spans [subtract $spans $bands]
+            set outputs {}
+            set ys {}
+            dict for {output placement} $placements {
+                if {[dict get $placement column] != $column} continue
+                lappend outputs $output
+                lassign [dict get $columns $output $net] - y0 - y1
+                lappend ys $y0 $y1
             }
-            lassign [dict get $trunks $column $net] t0 t1
-            foreach span $spans {
-                lassign $span s0 s1
+            set plates [list [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]]
+            if {$column == 0} {
+                set plates [subtract $plates $clear]
+            }
+            foreach plate $plates {
+                lassign $plate s0 s1
                 if {$s1 - $s0 < $piece} continue
-                paint drawing met4 $net [list $x0 $s0 $x1 $s1]
-                paint drawing via3 $net [list [expr {$x0 + $inset3}] [expr {$s0 + $inset3}] \
-                    [expr {$x1 - $inset3}] [expr {$s1 - $inset3}]]
-                set via [list [expr {max($x0, $t0 + $inset5)}] [expr {max($s0, $low + $inset5)}] \
-                    [expr {min($x1, $t1 - $inset5)}] [expr {min($s1, $high - $inset5)}]]
-                lassign $via v0 w0 v1 w1
-                if {$v1 - $v0 >= $cut4 && $w1 - $w0 >= $cut4} {
-                    paint drawing via4 $net $via
+                paint drawing met4 $net [list $t0 $s0 $t1 $s1]
+                set w0 [expr {max($s0, $low) + $inset5}]
+                set w1 [expr {min($s1, $high) - $inset5}]
+                if {$w1 - $w0 >= $cut4} {
+                    paint drawing via4 $net [list [expr {$t0 + $inset5}] $w0 [expr {$t1 - $inset5}] $w1]
+                }
+                foreach output $outputs {
+                    lassign [dict get $columns $output $net] x0 y0 x1 y1
+                    set v0 [expr {max($s0, $y0) + $inset3}]
+                    set v1 [expr {min($s1, $y1) - $inset3}]
+                    if {$v1 - $v0 >= $piece} {
+                        paint drawing via3 $net [list [expr {$x0 + $inset3}] $v0 [expr {$x1 - $inset3}] $v1]
+                    }
                 }
             }
         }

@@ -57,6 +57,8 @@ Each stage reads a dict and writes one folder of `build/`:
 | heuristic | `thimux heuristic SPEC -fits FILE` | the paper's heuristic at tt 27 C, squared errors before and after |
 | predict | `thimux predict SPEC -fits FILE -out DIR [-max_mv 20]` | the model against DC sweeps of every block, with the error per block and condition |
 
+Every dict that a stage writes begins with its kind (`curves`, `mismatch`, `bank`, `fits`, `compare`, `heuristic` or `predict`) and its kit. A command checks both before it reads anything else, and it refuses a file of another kind or kit with a message that names the file, what it holds and what the option takes. A file written before kinds were kept holds none and must be rebuilt.
+
 `make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` and `make dccheck` run the input-load bench and the DC check of the whole extracted tflash3 at tt 27 C (about 4 and 3 minutes of one core on the SKY130 bank, outside CI) and write `doc/reports/load_KIT.txt` and `doc/reports/dccheck_KIT.txt`; the DC check reads the slice transitions of the last `signoff run`. `make bank-report`, `make slice-report` and `make trim-report` write `doc/reports/bank_KIT.txt`, `doc/reports/slice_KIT.txt` and `doc/reports/trim_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
 
 ## Repository
