@@ -15,19 +15,29 @@ Method
 Slices from the extracted converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Sign-off hands the bench the flat extracted netlist of tflash3. With the
-capacitance-only extraction no DC current flows in vin, and the slices share
-nothing else but the rails, so the bench cuts the netlist into its seven
-slices and simulates each alone. Devices that share a net other than vin,
-vdd and vss belong to one slice, and each group is named by the thermometer
-output in it. A group without its three trim inputs, or one that holds two
-thermometer outputs, stops the bench, as does any element other than a
-device, capacitor or resistor. A coupling capacitor between two slices is
-kept in both with its far end on vss, which changes no DC point. Inside a
-slice the nets keep their extracted names less the instance prefix, so the
-inverter output of candidate k is ``cand<k>`` and its block output
-``blk<k>``. The DC check of the whole converter (Converter reference) is
-the comparison that shows the cut loses nothing.
+Sign-off hands the bench the flat extracted netlist of tflash3, which it
+extracts with wire resistance. No DC current flows in vin, and the slices
+share nothing else but the rails, so the bench cuts the netlist into its
+seven slices and simulates each alone. Every piece of a net of the
+resistance extraction (``NET__piece``) is first joined to its net and the
+resistors within a net dropped, so the slices are cut with each net whole
+and ideal rails, as from a capacitance-only extraction. Devices that share a
+net other than vin, vdd and vss belong to one slice, and each group is named
+by the thermometer output in it. A group without its three trim inputs, or
+one that holds two thermometer outputs, stops the bench, as does any element
+other than a device, capacitor or resistor and any resistor between two
+nets. A coupling capacitor between two slices is kept in both with its far
+end on vss, which changes no DC point. Inside a slice the nets keep their
+extracted names less the instance prefix, so the inverter output of
+candidate k is ``cand<k>`` and its block output ``blk<k>``.
+
+The cut leaves out the drop of the supply straps and the wire and diffusion
+resistance inside the slices. The DC check of the whole converter
+(Converter reference) runs the resistance extraction whole and shows what
+that costs: at tt 27 C and ff 125 C it moves transitions by more than the
+0.5 mV of the check, so the trim bench's figures stand for the slices with
+ideal wiring and the difference is an open item (``thimux:calibrate:wiring``
+in ``signoff/pending``).
 
 A quasi-static ramp in place of a DC sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,9 +167,14 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/tflash_sky130.toml`` on
-2026-12-25 on the 218-gate bank (Trim bank reference), and the whole table,
-with every mismatch sample, is ``doc/reports/trim_sky130.txt`` (``make
-trim-report``). Every row is met at every condition.
+2026-12-25 on the 218-gate bank (Trim bank reference), with the
+capacitance-only extraction of tflash3. The whole table, with every
+mismatch sample, is ``doc/reports/trim_sky130.txt`` (``make trim-report``),
+written again from the sign-off run of 22:09, in which tflash3 was
+extracted with wire resistance and the converter's straps had been widened.
+Between the two runs no DNL or INL moved by more than 0.0005 LSB, and the
+codes of outputs 1 and 7, whose eight candidates are equal, changed at
+three conditions. Every row is met at every condition.
 
 .. list-table:: Smallest margin of each row over the fifteen conditions
    :header-rows: 1
@@ -268,6 +283,12 @@ taken as the resident size of every ngspice of the session, sampled every
      - 1.68
      - 0.26
 
+Those two sessions ran on the capacitance-only extraction. On the
+resistance extraction the session first joins the pieces of each net of a
+netlist six times as large, and the tt 27 C session took 15.2 s (16.3 s in a
+first run, 11.9 s of stage 1 and 2.7 s of stage 2) with two other
+single-core jobs on the machine.
+
 Stage 1 includes loading the seven slice decks, about 0.8 s each. Both
 sessions keep within the 30 s and 2.5 GB that one session may take. In the
 sign-off run below, with eight sessions at once, the fifteen sessions of the
@@ -277,15 +298,15 @@ output 4 at the same corner in the same run (``doc/reports/trim_sky130.txt``),
 which is the ratio to carry to a slower machine.
 
 The whole ``signoff run signoff/tflash_sky130.toml`` that made the figures
-above (2026-12-25) took 327.7 s of wall time and 28.4 core-minutes
-(1562 s user, 142 s system) on the 8 cores, with nothing else running: the
-spec check 164 s of wall time (the 55 trim sessions, 35 slice benches and
-5 idd runs) and the faults 163 s, the bit-swap fault's fifteen sessions
-among them. That is within the 45 core-minutes that the SKY130 sign-off
-may take.
+above (2026-12-25, capacitance-only extraction of tflash3) took 327.7 s of
+wall time and 28.4 core-minutes (1562 s user, 142 s system) on the 8 cores,
+with nothing else running: the spec check 164 s of wall time (the 55 trim
+sessions, 35 slice benches and 5 idd runs) and the faults 163 s, the
+bit-swap fault's fifteen sessions among them.
 
-A whole ``.ci/run`` on a clean clone at d314084 (2026-12-25), both kits,
-the tests and every build from source included, took 10 min 24 s of wall
-time and 44.6 core-minutes (2496 s user, 179 s system) on the 8 cores with
-nothing else running. On a machine of 2 cores the same core time needs at
-least 22 minutes, within the 60 of CI.
+With tflash3 extracted with wire resistance, the SKY130 sign-off at 14bffe4
+took 7 min 40 s and 40.3 core-minutes with one single-core job beside it,
+the idd bench's ten operating points of the resistance extraction being the
+growth, and the whole ``.ci/run`` on a clean clone 13 min 49 s and
+58.9 core-minutes (Converter reference, Cost of CI). Both stay within the
+45 core-minutes of the SKY130 sign-off and the 60 minutes of CI on 2 cores.

@@ -4,10 +4,11 @@ Converter
 tflash3 is the seven slices of the bank placed whole, with one vin net, the
 trim lines at the left edge and supply buses at the top and bottom edges
 (Slice of one output reference, sections Converter and Converter supply).
-With the capacitance-only extraction of sign-off no DC current flows in vin,
-and the slices share nothing else but the rails, so a slice alone gives the
-DC behaviour of the converter as long as the rails hold. The benches on this
-page measure what only the whole converter shows: its supply current at
+Sign-off extracts it with wire resistance and the slices with capacitance
+only. No DC current flows in vin, and the slices share nothing else but the
+rails, so a slice alone gives the DC behaviour of the converter as long as
+the rails hold. The benches on this page measure what only the whole
+converter shows: its supply current and the drop of its rails at
 mid-scale, the load that it presents to the input mux, and its 56 candidate
 transitions and trimmed outputs against those of the slices alone. The
 last section gives the run cost of the extracted converter and of its
@@ -15,18 +16,24 @@ slices.
 
 All figures come from ``signoff/tflash_sky130.toml`` on the bank of
 ``doc/reports/bank_sky130.txt`` (218 gates), with the extracted netlists of
-sign-off and sign-off's own ngspice init, except those of the Run budget
-section, which were measured on the earlier bank of 196 gates.
+sign-off and sign-off's own ngspice init. The sign-off run named below is
+that of 2026-12-25 22:09 (``make signoff``, SIGNOFF OPEN).
 
 Supply current
 --------------
 
 The ``idd`` bench (``thimux idd``) sets the input to the centre of code 4,
 halfway between the transitions of outputs 4 and 5 with the codes that the
-code search takes on the curves at that corner, and the trim inputs to those
-codes. It runs an operating point of the extracted tflash3, checks that the
-thermometer reads 1111000 there, and prints the current drawn from vdd as
-``idd_mid_ua``.
+code search takes on the curves at that condition, and the trim inputs to
+those codes. It runs an operating point of the extracted tflash3, checks
+that the thermometer reads 1111000 there, and prints the current drawn from
+vdd as ``idd_mid_ua``. In sign-off it runs at the five corners at 27 C and
+125 C. The specification's row ``idd_mid`` reads the runs at 27 C, and the
+project's stretch row ``idd_mid_hot`` those at 125 C. The sign-off run of
+22:09 also ran it at -40 C. Those five runs were then left out of sign-off
+to keep it within its core time (Run budget), because -40 C draws the least
+current and drops the least (0.30 mV at most, at ff), so the -40 C figures
+below come from that run alone.
 
 The bench also prints a count of the same current from the curves
 (``idd_count_ua``). The curves hold every cell's output at the inverter
@@ -38,61 +45,120 @@ current, so the count takes for each of the 56 candidate blocks the smaller
 of its summed pull-up and pull-down currents at the input voltage. Inverters
 and muxes are left out.
 
-.. list-table:: Supply current at mid-scale, 27 C, ``signoff run`` on 2026-12-25 (uA)
+.. list-table:: Supply current at mid-scale, sign-off run of 2026-12-25 22:09 (uA)
    :header-rows: 1
 
    * - corner
-     - input (mV)
-     - idd_mid
-     - count
+     - -40 C
+     - 27 C
+     - 125 C
      - count / idd_mid
    * - tt
-     - 828.70
-     - 1617.9
-     - 1294.8
-     - 0.80
+     - 532.3
+     - 1551.2
+     - 3394.5
+     - 0.78 to 0.88
    * - ss
-     - 811.20
-     - 739.2
-     - 604.2
-     - 0.82
+     - 173.0
+     - 724.8
+     - 2029.6
+     - 0.80 to 0.88
    * - ff
-     - 849.11
-     - 3371.8
-     - 2690.9
-     - 0.80
+     - 1579.5
+     - 3190.3
+     - 5266.0
+     - 0.79 to 0.89
    * - sf
-     - 741.79
-     - 1511.6
-     - 1216.6
-     - 0.80
+     - 462.9
+     - 1451.9
+     - 3341.1
+     - 0.78 to 0.88
    * - fs
-     - 917.50
-     - 1818.9
-     - 1456.3
-     - 0.80
+     - 671.2
+     - 1743.4
+     - 3444.9
+     - 0.79 to 0.88
 
-The count falls short by 18 to 20 % at every corner, because it takes the
-weaker network with 0.9 V across it, where in the block that network has
-nearly the whole supply across it. An operating point of one tied NAND4 and
-one tied NOR4 at the centre of code 4 at tt 27 C
-(``doc/reports/idd_networks.sp``) gives the NAND4 pull-up 22.2 uA with its
-output held at 0.9 V and 34.5 uA with it at 0 V, and the NOR4 pull-down
-51.4 uA at 0.9 V and 78.8 uA at 1.8 V. The block output stops short of the
-rail, so the true current lies between the two, and the 20 % is of that
-size. The bench fails when the count lies outside 0.5 to 2 times the
-simulated current, so a count or a bench off by a factor of 2 stops
-sign-off.
+The count falls short by 11 to 22 %, because it takes the weaker network
+with 0.9 V across it, where in the block that network has nearly the whole
+supply across it. An operating point of one tied NAND4 and one tied NOR4 at
+the centre of code 4 at tt 27 C (``doc/reports/idd_networks.sp``) gives the
+NAND4 pull-up 22.2 uA with its output held at 0.9 V and 34.5 uA with it at
+0 V, and the NOR4 pull-down 51.4 uA at 0.9 V and 78.8 uA at 1.8 V. The block
+output stops short of the rail, so the true current lies between the two.
+On the capacitance-only extraction the count read 0.80 of the simulation at
+every corner at 27 C. The resistance of the sources and the straps lowers
+the simulated current by 2 to 5 % at 27 C, so the count now reads 0.83 to
+0.84 there, and the ratio grows with temperature. The bench fails when the
+count lies outside 0.80 / 1.6 to 0.80 x 1.6 (0.50 to 1.28) of the simulated
+current. Twice or half the true ratio lies outside that band at every
+condition, so a count or a bench off by a factor of 2 stops sign-off.
 
 The specification names 3700 uA as a stretch figure for the current at
-mid-scale. All five corners lie under it, ff highest at 3372 uA. The bank
-of 196 gates drew 3873 uA there, over the figure, and most of the
-difference is the outer banks, which now hold pure blocks in place of
-mixed compositions (Trim bank reference, Choice of the candidates).
+mid-scale at 27 C. All five corners lie under it, ff highest at 3190 uA. At
+125 C the converter draws up to 5266 uA (ff), which sets the straps' drop
+below.
 
-The supply straps of tflash3 were sized by hand for 4 mA (Slice of one
-output reference, Converter supply), which covers the 3.37 mA of ff, so the
-largest drop across them stays under 0.49 mV a net.
+Supply drop
+-----------
+
+The idd bench also reads the drop of each rail inside the converter at the
+same operating point. Every candidate whose block output lies within 0.3 V
+of one rail has its inverter's other device off, so the inverter's output
+sits at the inverter's own rail and probes it. The bench fails when such an
+output lies more than 50 mV from its rail, or when no inverter sits at one
+of the rails. It prints the largest drop of vdd (``vdd_drop_mv``) and rise of
+vss (``vss_drop_mv``) over those inverters, which slice and candidate they
+fall on, and their sum (``supply_drop_mv``). The figure covers the whole
+path from the ports to the inverters, the converter's straps and the
+slice's own supply network. The inverters sit at the vss end of their block
+rows, so the vss figure misses the drop along a row. On the
+capacitance-only extraction the same probes read 0.025 mV on vdd and
+0.014 mV on vss at ff 125 C, which is the floor of the method.
+
+.. list-table:: Drop from the ports to the candidate inverters, sign-off run of 2026-12-25 22:09 (mV)
+   :header-rows: 1
+
+   * - condition
+     - idd_mid (uA)
+     - vdd_drop
+     - vss_drop
+     - supply_drop
+   * - tt 27 C
+     - 1551.2
+     - 0.222
+     - 0.144
+     - 0.366
+   * - ff 27 C
+     - 3190.3
+     - 0.311
+     - 0.296
+     - 0.607
+   * - tt 125 C
+     - 3394.5
+     - 0.488
+     - 0.317
+     - 0.804
+   * - sf 125 C
+     - 3341.1
+     - 0.497
+     - 0.311
+     - 0.808
+   * - ff 125 C
+     - 5266.0
+     - 0.622
+     - 0.489
+     - 1.110
+
+The project's rows ``supply_drop`` (27 C) and ``supply_drop_hot`` (125 C)
+hold the sum to 1 mV, the figure that finding R8 (design review) gives the
+converter's straps.
+It is taken over the whole path because the slice benches and the trim
+bench run on slices with ideal rails and see neither part. Every condition
+but ff 125 C meets it. At ff 125 C the straps' own share, found by
+simulating each slice alone (Slice of one output reference, Converter
+supply), is 0.777 mV, and the slices' own networks add the rest. The row
+stands in ``signoff/pending`` with the layouts that were tried.
 
 Input load
 ----------
@@ -110,6 +176,10 @@ with their output held at the rail where the gate's block sits at that
 input: high below the block's transition on the curves and low above it. The
 per-gate figures come from the same AC analysis on the kit cells at the same
 input.
+
+The figures below were taken on the capacitance-only extraction, before
+tflash3 was extracted with wire resistance, and ``make load`` has not been
+run on the resistance extraction.
 
 .. list-table:: Input load of the extracted tflash3, tt 27 C, ``make load`` on 2026-12-25 (pF)
    :header-rows: 1
@@ -187,168 +257,213 @@ DC check of the whole converter
 -------------------------------
 
 The ``dccheck`` bench (``thimux dccheck``, run by ``make dccheck`` outside
-CI) reads the 56 candidate transitions of the slice benches of the last
-sign-off run at tt and sweeps vin of the whole extracted tflash3 at tt 27 C
-in 0.25 mV steps over 1 mV either side of each, windows that overlap being
-merged. It takes each candidate's crossing of vdd/2 at its inverter output
-(``v(xdut.xsliceN_candK)``) and fails when one lies more than 0.5 mV from
-the slice's own. It then sets the trim inputs to the codes that the trim
-bench chose at tt 27 C in the same sign-off run and sweeps 1 mV either side
-of each output's transition there in 0.1 mV steps, and fails when a
-thermometer output crosses vdd/2 more than 0.5 mV from the trim bench's
-figure. This is the second simulation of the trim bench's figures: a DC
-sweep of the whole converter against a transient ramp of the slices cut
-from it (Calibration reference). The report is
-``doc/reports/dccheck_sky130.txt``.
+CI) runs the whole extracted tflash3, with its wire resistance, against the
+slices alone. At the corners, where the slice benches run (27 C), it reads
+the 56 candidate transitions of the slice benches of the last sign-off run
+and ramps vin over 1 mV either side of each, windows that overlap being
+merged, in steps of 0.25 mV. It takes each candidate's crossing of vdd/2 at
+its inverter output (``v(xdut.xsliceN_candK)``). At every condition it then
+sets the trim inputs to the codes that the trim bench chose there in the
+same sign-off run and ramps 1 mV either side of each output's transition in
+0.1 mV steps, taking the crossing of each thermometer output. It fails when
+a crossing lies more than 0.5 mV from the slice's or the trim bench's
+figure, and reports a net that does not cross inside its window as outside
+it, which fails too. ``make dccheck`` runs it at tt 27 C and at ff 125 C,
+the largest current, at once, and writes ``doc/reports/dccheck_sky130.txt``
+whether or not the check passes.
 
-The last ``make dccheck`` (2026-12-25, 218-gate bank) swept 15 windows, 150
-DC points, and seven windows of 21 points about the trimmed outputs, in
-5 min 6 s of one core, with up to two other jobs on the 8-core machine.
-All 56 transitions of the whole converter lie within 0.001 mV of the slices'
-own, and the seven trimmed outputs within 0.067 mV of the trim bench's,
-against the limit of 0.5 mV in both. The second figure is of the size of
-the two grids (0.1 mV here, 0.05 mV in the trim bench). The two
-agree this closely because the extraction holds no resistance: the slices
-meet only in vin and the rails, and neither carries a DC drop in the deck.
-The drop on the real straps is the hand calculation of the Slice of one
-output reference (Converter supply), 0.49 mV a net at 4 mA, which this check
-cannot see.
+The input rises at 0.1 mV a microsecond in a transient, as in the trim
+bench (Calibration reference), and not in a DC sweep. On the resistance
+extraction a DC point under sign-off's ngspice init is a full operating
+point of 34 Newton iterations, about 50 s at tt, against 4 or 5 iterations
+for a step of the ramp, so a DC sweep of the 297 points would take over
+four hours of one core at each condition.
+
+The last ``make dccheck`` (2026-12-25, on the sign-off run of 22:09, 28 min
+of wall time and 39.4 core-minutes for both conditions) fails at both. The
+resistance extraction moves the whole converter's transitions by more than
+the 0.5 mV of the check, so the slice benches and the trim bench, which
+simulate the slices with each net whole, no longer stand for the extracted
+converter to that limit (design review, W7).
+
+At tt 27 C the eight pure NOR4 blocks of output 1, the eight pure NAND4
+blocks of output 7 and the pure blocks that other slices share with them
+move by 0.06 to 0.12 mV. The mixed compositions move by 0.2 to 1.0 mV
+inside the window, those that switch below about 780 mV downwards and
+those above it upwards, and the same composition moves alike in every
+slice that holds it. Five candidates cross outside the window: the
+846.5 mV composition of outputs 3 and 6 and candidates 5 and 6 of output 5
+and 6 of output 6, all above mid-scale.
+
+.. list-table:: Trimmed outputs of the whole extracted tflash3 at tt 27 C against the trim bench (mV)
+   :header-rows: 1
+
+   * - output
+     - code
+     - trim bench
+     - whole converter
+     - difference
+   * - 1
+     - 7
+     - 659.493
+     - 659.378
+     - -0.115
+   * - 2
+     - 1
+     - 705.983
+     - 705.000
+     - -0.983
+   * - 3
+     - 2
+     - 758.917
+     - 758.399
+     - -0.518
+   * - 4
+     - 4
+     - 806.111
+     - 806.568
+     - 0.457
+   * - 5
+     - 5
+     - 850.620
+     - outside
+     - more than 1
+   * - 6
+     - 6
+     - 901.010
+     - outside
+     - more than 1
+   * - 7
+     - 0
+     - 947.214
+     - 947.300
+     - 0.086
+
+.. list-table:: Trimmed outputs of the whole extracted tflash3 at ff 125 C against the trim bench (mV)
+   :header-rows: 1
+
+   * - output
+     - code
+     - trim bench
+     - whole converter
+     - difference
+   * - 1
+     - 7
+     - 621.601
+     - 621.678
+     - 0.077
+   * - 2
+     - 2
+     - 698.697
+     - 697.700
+     - -0.997
+   * - 3
+     - 3
+     - 785.165
+     - 785.984
+     - 0.819
+   * - 4
+     - 5
+     - 875.525
+     - 879.0 to 880.0
+     - about 4.0
+   * - 5
+     - 6
+     - 961.783
+     - 966.8 to 967.3
+     - about 5.2
+   * - 6
+     - 6
+     - 1047.272
+     - 1051.3 to 1051.8
+     - about 4.3
+   * - 7
+     - 2
+     - 1127.329
+     - 1127.083
+     - -0.246
+
+Outputs 4 to 6 cross outside the check's window. Their crossing was read
+here from a separate ramp of the same deck over 20 or 30 mV in 0.5 mV steps
+at the same rate, which brackets it to 0.5 mV. Moved so, the steps between
+outputs 3 and 4 and between 6 and 7 change by 3.2 and 4.5 mV, 0.04 and
+0.05 of the LSB at that condition (84.3 mV), against the 0.5 LSB of the
+DNL row and the trim bench's 0.085 LSB there. The drop of the supply at
+ff 125 C, 1.11 mV at most, is too small to move a threshold by 4 mV, so
+most of the movement comes from resistance inside the slices (the wiring of
+the block outputs and the diffusion that the extraction resolves). Which of
+the two it is was not separated.
 
 Run budget
 ----------
 
-All runs below are ``signoff sim signoff/tflash_sky130.toml BENCH --corner
-tt`` on the extracted cells, one at a time on an otherwise idle machine of
-8 cores, with sign-off's ngspice init (compatibility mode). Memory is the
-largest resident set of the run (``/usr/bin/time``), and time a point is
-ngspice's analysis time over the points swept. The same run repeated gave
-times up to 30 % apart.
+The runs below were timed with ``/usr/bin/time`` on the 8-core machine on
+2026-12-25, with two other single-core ngspice jobs of the DC check running
+beside them, and with sign-off's model header, netlist and ngspice init
+(compatibility mode). The same run repeated gives times up to 30 % apart,
+and a loaded machine up to twice the time.
 
-.. list-table:: Extracted slices alone, slice bench at tt 27 C
+.. list-table:: One run of each kind, tt 27 C
    :header-rows: 1
 
-   * - slice
-     - transistors
-     - points
-     - ms a point
-     - ngspice run (s)
-     - memory (MB)
-   * - tslice1
-     - 296
-     - 222
-     - 35.1
-     - 8.90
-     - 394
-   * - tslice2
-     - 352
-     - 220
-     - 48.4 to 61.6
-     - 12.1 to 15.2
-     - 474
-   * - tslice3
-     - 288
-     - 216
-     - 29.6
-     - 7.67
-     - 384
-   * - tslice4
-     - 264
-     - 222
-     - 24.3 to 36.6
-     - 6.48 to 9.47
-     - 347
-   * - tslice5
-     - 296
-     - 220
-     - 41.2
-     - 10.47
-     - 394
-   * - tslice6
-     - 344
-     - 219
-     - 39.1
-     - 10.19
-     - 463
-   * - tslice7
-     - 288
-     - 222
-     - 35.3
-     - 9.12
-     - 384
+   * - run
+     - ngspice
+     - whole run (s)
+     - core time (s)
+     - memory (GB)
+   * - slice bench of tslice1, 182 points
+     - 5.52 s, 25.6 ms a point
+     - 7.0
+     - 7.6
+     - 0.40
+   * - idd bench, four operating points of the resistance extraction at once
+     - 46.8 to 49.1 s an operating point
+     - 79.4
+     - 249
+     - 1.59 a run
+   * - trim session, the seven slices cut from the resistance extraction
+     - 11.9 s stage 1, 2.7 s stage 2
+     - 15.2 and 16.3 (two runs)
+     - 15.3
+     - 0.26 for tclsh
 
-.. list-table:: Extracted tflash3 alone, ``idd`` bench at tt 27 C, three runs
-   :header-rows: 1
+The operating point of the resistance extraction takes about 47 s, against
+the 3.19 s that the review of the converter measured on the
+capacitance-only extraction (design review, W4), and its program size is
+1.56 GB.
+The idd bench therefore runs no DC points any more. In the sign-off run of
+2026-12-25 22:09, with eight runs at once and the two DC check jobs beside
+them, the operating points took 49.5 to 72.6 s.
 
-   * - figure
-     - value
-   * - transistors
-     - 2,128
-   * - operating point
-     - 8.6 to 12.1 s
-   * - a DC point about mid-scale
-     - 2.9 to 3.7 s
-   * - ngspice program size
-     - 1,466 MB
-   * - memory of the run
-     - 1.50 GB
-   * - whole run
-     - 42 s
-
-A DC point of the whole converter costs about 80 times one of a slice, for 7
-times the transistors, so the whole converter is swept only in the DC check.
+A trim session costs 2.8 slice benches of tslice1, both alone
+(15.2 s against 5.52 s of ngspice) and in the sign-off run (21.2 s a
+session against 7.6 s a slice bench, the means over the run). That ratio
+carries the budget to a slower machine: the 30 s that one session may take
+is 5.4 slice benches of tslice1 on this machine, so a session keeps within
+it wherever a slice bench of tslice1 takes under 10.7 s.
 
 Cost of CI
 ~~~~~~~~~~
 
-A whole ``.ci/run`` on a clean clone took 25 min 42 s on 8 cores and
-74 core-minutes (72.0 min user, 2.2 min system, 2026-12-25), with a second
-job of up to two cores sharing the machine. Each stage was then run again
-on its own with ``/usr/bin/time`` on the same clone, at six ngspice runs at
-once, and sign-off of SKY130 once more at eight on an idle machine.
+A whole ``.ci/run`` on a clean clone at 14bffe4 (2026-12-25 23:34), both
+kits, the tests and every build from source included, took 13 min 49 s of
+wall time and 58.9 core-minutes (3344 s user, 192 s system) on the 8 cores,
+with one single-core ngspice job of the DC check beside it. The SKY130
+``signoff run`` was then timed alone on the same clone, with the same job
+beside it: 7 min 40 s of wall time and 40.3 core-minutes (2260 s user,
+158 s system), the spec check 285 s of wall time and the faults 173 s. That
+is within the 45 core-minutes that the SKY130 sign-off may take. The
+previous CI on a clean clone, at b450ec5 with the capacitance-only
+extraction, took 10 min 33 s and 44.2 core-minutes, so the resistance
+extraction of tflash3 and the idd bench on it cost about 15 core-minutes,
+nearly all of it the ten operating points of 48 to 58 s.
 
-.. list-table:: Core time of each CI stage, 2026-12-25 (core-minutes, user and system)
-   :header-rows: 1
-
-   * - stage
-     - core-minutes
-     - wall (s)
-   * - ``make test``
-     - 3.7
-     - 203
-   * - SKY130 ``make predict-short``
-     - 14.8
-     - 166
-   * - SKY130 curves
-     - 3.3
-     - 38
-   * - SKY130 mismatch decks
-     - 17.6
-     - 231
-   * - SKY130 bank search (Tcl, one core)
-     - 2.7
-     - 159
-   * - SKY130 netlists, layout and cell list
-     - 0.5
-     - 33
-   * - SKY130 ``signoff run``, idle machine
-     - 30.1
-     - 612
-   * - SG13G2 ``make predict-short``
-     - 2.1
-     - 26
-   * - SG13G2 ``signoff run``
-     - 1.3
-     - 75
-
-The stages add up to 76 core-minutes. Of the SKY130 sign-off, the spec
-check took 166 s of wall time and the faults 444 s, nearly all of it in
-``make predict-check``, which runs its eight decks one at a time, once clean
-and once with ``pmos_sign_flip`` planted (217 s each). A CI machine of
-2 cores has 120 core-minutes in its 60 minutes, so the calibrate sessions
-of both kits have about 44 core-minutes left, not the 45 a kit that the
-plan allows. Stages that run on one core (the bank search, the tests and
-``make predict-check``) leave the second core idle, so the wall time on
-2 cores is longer than half the core time.
+In the same sign-off run the 35 slice benches took 224 s together and a
+trim session 17.6 s on the mean (15.7 to 19.7 s), 2.7 slice benches. The
+SKY130 sign-off is 10.8 times the slice benches' total, and its 45
+core-minutes are 12.0 times it, which is the ratio to carry to another
+machine. On a machine of 2 cores the whole CI needs at least 30 minutes,
+within the 60 of CI.
 
 Calibrate session
 ~~~~~~~~~~~~~~~~~
@@ -358,6 +473,6 @@ sweeps, at an estimated 42 s, or 19 to 28 s after cutting the points a slice.
 A DC point under sign-off's ngspice init is a full operating point, so the
 trim bench ramps the input in a transient instead, at about a fifth of the
 Newton iterations a point, and resolves every candidate in every session.
-Its measured cost, 13 to 18 s a session and 1.68 GB for the seven live
-slices, is in the Calibration reference, Run budget, which replaces the
-estimates that stood here.
+Its measured cost, 15 to 16 s a session alone and 18 to 25 s in the
+sign-off run of 22:09, with 1.68 GB for the seven live slices, is in the
+Calibration reference, Run budget.

@@ -153,17 +153,17 @@ rerun here.
        check. The top-level straps are sized so that the mid-scale current
        drops less than 1 mV across them.
      - Every slice and tflash3 are laid out and signed off in DRC, LVS and
-       extraction. The strap drop is worked by hand in the Slice of one
-       output reference (Converter supply): 0.49 mV a net at 4 mA, and the
-       idd bench measures at most 3.37 mA (ff). ``make dccheck``: the 56
-       transitions of the whole extracted converter at tt 27 C lie within
-       0.001 mV of the slice benches' (limit 0.5 mV; Converter reference,
-       DC check of the whole converter); the extraction is
-       capacitance-only, so this run does not see the strap drop. The trim
-       bench runs both stages slice by slice on the slices cut from the
-       extracted tflash3, and ``make dccheck`` also sweeps the whole
-       converter at the trim bench's codes at tt 27 C: the seven trimmed
-       outputs lie within 0.067 mV of the bench's (limit 0.5 mV).
+       extraction, tflash3 with wire resistance. The idd bench reads the
+       drop from the ports to the candidate inverters at 27 C and 125 C
+       (rows supply_drop and supply_drop_hot): 1.110 mV at ff 125 C, the
+       largest current, and 0.808 mV at most elsewhere. The straps' own share at ff 125 C, with each slice
+       simulated alone (``make straps``), is 0.777 mV (Slice of one output
+       reference, Converter supply; W2). ``make dccheck`` runs the whole
+       resistance extraction at tt 27 C and ff 125 C against the slice
+       benches and the trim bench, and finds transitions moved by more than
+       0.5 mV (W7). The trim bench runs both stages slice by slice on the
+       slices cut from the extracted tflash3. Pending:
+       ``tflash_sky130:spec:supply_drop_hot`` and ``thimux:calibrate:wiring``.
    * - R9
      - Mismatch across decks. The kit draws mismatch in the order the
        netlist is expanded, so one seed gives other devices in another deck
@@ -320,7 +320,7 @@ and not rerun here.
        between candidates.
      - ``thimux bank`` and its report (Trim bank reference): 0.321 LSB or
        less at every condition. ``tests/bank.test`` (bank-build, bank-meets-limit,
-       bank-holds-inl).
+       bank-holds-inl, bank-inl-refused).
    * - S2
      - Eight candidates of at most 12 gates cannot hold 0.25 LSB over the
        fifteen conditions with the ideal point 0.75 LSB inside the window:
@@ -827,3 +827,134 @@ a pair chosen in the last 0.007 LSB below the limit could fail in stage 2.
 No run came near it (largest chosen DNL 0.433 LSB). Not looked at: SG13G2,
 an RC netlist, the settle bench and how sign-off counts a sample whose run
 fails.
+
+Findings on the converter as built
+----------------------------------
+
+The converter in main at an earlier commit was tried as a new user would, on a
+clean clone whose CI passed, by a reviewer who reproduced the slice bench at
+ss, the supply current at five corners, the strap drop by hand, the largest
+load sample and a mismatch seed. Besides the findings on the bank, it found
+the faults below. Each was acted on here, and W7, found while W2 was
+mended, is still open. Each figure below comes from the runs named in the
+Converter reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The idd bench passed a supply count between 0.5 and 2 times the
+       simulated current, but the count reads 0.80 of it, so a bench that
+       reads half the current passed at 1.6, and the Converter reference
+       claimed that a factor of 2 stopped sign-off.
+     - medium
+     - The band is centred on the ratio that the networks deck explains:
+       0.80 / 1.6 to 0.80 x 1.6 (0.50 to 1.28).
+     - ``tests/converter.test``: converter-ratio-bounds, converter-ratio-double
+       and converter-ratio-half (the true ratio times and over 2, both
+       refused), converter-ratio-past-high and converter-ratio-past-low.
+       The ratio over the fifteen conditions of the sign-off run of 22:09,
+       0.78 to 0.89, is given in the Converter reference (Supply current).
+   * - W2
+     - At ff 125 C the converter draws well over the 4 mA that the straps
+       were sized for (6.50 mA in the review; the bank in main draws 5.61 mA
+       on the capacitance-only extraction and 5.27 mA on the resistance
+       extraction), and by the hand method the straps then drop more than
+       the 1 mV of R8. The capacitance-only extraction could not show a drop,
+       so the DC check's agreement held by construction.
+     - high
+     - tflash3 is extracted with wire resistance in sign-off. The idd bench
+       reads the drop at the candidate inverters at 27 C and 125 C and runs
+       without the timed DC points. The trunks take the whole
+       width of a column, a met4 plate under each trunk reaches the parts
+       of the columns under the other net's bus, and the buses are 32 um
+       high. The slices' share is taken
+       out by simulating each slice alone from its own resistance extraction
+       (``make straps``). The DC check ramps the input and runs on the
+       resistance extraction.
+     - Rows idd_mid_hot, vdd_drop, vss_drop, vdd_drop_hot, vss_drop_hot,
+       supply_drop and supply_drop_hot (1.110 mV at ff 125 C, 0.808 mV at
+       most elsewhere, 0.30 mV at most at -40 C in the one run there; the
+       straps' share 0.777 mV). ``make straps`` (``doc/reports/straps_sky130.txt``) and ``make
+       dccheck`` at tt 27 C and ff 125 C (Converter reference).
+       ``tests/converter.test``: converter-drops-*, converter-check-deck,
+       converter-split-ramps. ``tests/layout.test``: layout-tflash3-supply,
+       layout-tflash3-trunks, layout-tflash3-plate-spacing.
+       ``tests/calibrate.test``: calibrate-carve-rc. The hand calculation of
+       the straps at slice 5 (Slice of one output reference, Converter
+       supply) gives 0.207 mV against 0.420 mV simulated. Pending:
+       ``tflash_sky130:spec:supply_drop_hot``.
+   * - W3
+     - At ss -40 C two candidates of output 6 lay 2.43 mV apart, so a code
+       that reached the wrong one read just over the 2 mV of the mux row.
+       On the bank in main the two lie 31.66 mV apart and the closest pair of
+       that slice 9.37 mV, but nothing checked which candidate out follows.
+     - medium
+     - The slice bench names the candidate nearest to out at every code
+       and fails when it is not the addressed one, unless the two lie
+       within 2 mV of each other, which it reports (``mux_close``).
+     - ``tests/transitions.test``: transitions-nearest-own,
+       transitions-nearest-below, transitions-nearest-above,
+       transitions-nearest-close, transitions-nearest-order,
+       transitions-nearest-limit, transitions-nearest-garbled,
+       transitions-cli-wrong-code. ``signoff sim`` of slice6 at ss -40 C
+       and slice1 at tt (Slice of one output reference).
+   * - W4
+     - The run-budget figures of the Converter reference were not
+       reproduced on an idle machine (an operating point of tflash3 in
+       3.19 s against 8.6 to 12.1 s, the whole CI in 9 min 35 s against
+       21 min 40 s).
+     - low
+     - Every figure is timed again with ``/usr/bin/time`` with the load of
+       the machine stated, and the trim session is also given as a ratio
+       to the slice benches of the same run.
+     - Converter reference (Run budget) and Calibration reference (Run
+       budget).
+   * - W5
+     - The spec reference listed ``step_lsb``, which the reader refuses, and
+       left out ten keys that it takes.
+     - low
+     - The table was brought in line with the reader before this review
+       was acted on; a test now holds the two together.
+     - ``tests/spec.test``: spec-manual-keys, spec-manual-keys-extra,
+       spec-manual-keys-missing, spec-manual-rules.
+   * - W6
+     - A stage's file given where another stage's is expected stopped with
+       a raw Tcl error that named neither the file nor what it should hold.
+     - low
+     - Every stage file carries its kind and kit, and every command checks
+       both first and names the file and the kind it expected.
+     - ``tests/stage.test`` (each reader with every other stage's file, a
+       file of the other kit, one with no kind and a garbled one).
+   * - W7
+     - Found while mending W2. The resistance extraction moves the
+       converter's transitions away from those of the slices with ideal
+       wiring that the slice benches and the trim bench simulate. At
+       tt 27 C the pure blocks move by about 0.1 mV and the mixed
+       compositions by up to 1 mV, five candidates and the trimmed outputs
+       5 and 6 by more; at ff 125 C the trimmed outputs 2 and 3 move by 1.0
+       and 0.8 mV and outputs 4 to 6 by about 4 to 5 mV, 0.05 LSB there.
+       The supply drop explains only a small part of it, and the cause
+       inside the extraction (wire or diffusion resistance) was not
+       separated.
+     - high
+     - Not mended. ``make dccheck`` reports it on every run, and the trim
+       bench states that its figures are those of the slices with ideal
+       wiring.
+     - ``make dccheck`` at tt 27 C and ff 125 C
+       (``doc/reports/dccheck_sky130.txt``). Pending:
+       ``thimux:calibrate:wiring``.
+   * - R14
+     - The plan's bank conditions named only DNL, so a bank with steps of
+       +0.3, +0.3, -0.3 and -0.3 LSB would pass with an INL of 0.6 LSB.
+     - low
+     - The plan names both limits; the builder already held INL.
+     - ``tests/bank.test``: bank-inl-refused (that bank is refused),
+       bank-inl-kept (the same shape bent to an INL of 0.4 LSB holds) and
+       bank-inl-rows.

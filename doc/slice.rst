@@ -458,91 +458,163 @@ margin 3.8 %.
 Converter supply
 ~~~~~~~~~~~~~~~~
 
-vdd is fed from a met5 bus 16 um high along the top edge and vss from one
-along the bottom edge, and each bus is the port of its net. From each bus a
-met5 trunk 15 um wide runs over every slice column of its net, the vdd trunk
-over the slices' vdd columns at their left edge and the vss trunk over their
-vss columns at their right edge. A trunk stops 1.60 um, the met5 spacing,
-short of the other net's bus, so the two nets never cross. Over each slice's
-met3 supply column a met4 strip of the column's width is joined to the
-column by a via3 array and to the trunk by a via4 array. In the left column
-the strips keep 0.30 um clear of the met4 trim lines of the right column.
+vdd is fed from a met5 bus 32 um high along the top edge and vss from one
+along the bottom edge, and each bus is the port of its net. The buses lie
+over the slices, so their height costs no area. From each bus a met5 trunk
+runs over every slice column of its net, the vdd trunk over the slices' vdd
+columns at their left edge and the vss trunk over their vss columns at their
+right edge. The two trunks of a column take its whole width but the met5
+spacing between them (17.79 um each on the SKY130 bank), and a trunk stops
+1.60 um, the met5 spacing, short of the other net's bus. Under each trunk a
+met4 plate of the trunk's width covers the height of that net's supply
+columns in the column, the parts under the other net's bus included, and
+is joined to the trunk by a via4 array wherever the two overlap and to
+every supply column by a via3 array over the column's length. In the left
+column the plates stop 0.40 um, the spacing of met4 wider than 3 um, short
+of the met4 trim lines of the right column. The kit table gives 15 um as
+the least trunk width, and the layout fails where the slices leave less.
 
-The straps are sized from a hand calculation of the static drop from the
-port to the slices' met3 supply columns, with the input at mid-scale, at tt.
-The design current is 4 mA for the converter, spread evenly over the seven
-slices (0.571 mA a slice). The idd bench measures at most 3.37 mA, at ff 27 C
-(Converter reference, Supply current). Each bus is
-taken to be fed at the end that gives the larger drop, the current of a
-trunk to leave its bus at the trunk's far edge, and the current of a slice
-to leave its trunk at the far end of the slice's via arrays. A conductor of
-width w and sheet resistance R that feeds loads I at distances d then drops
-R / w × sum(I × d) at its far end. The resistances are the typical values of
-the extraction section of the PDK's Magic technology file
-(``libs.tech/magic/sky130A.tech`` in ``sky130A``), 29 milliohms per square
-for met5 and 3410 and 380 milliohms a cut for via3 and via4. The cuts of
-each array are counted in the GDS.
+The converter is extracted with wire resistance (``parasitics = "rc"`` in
+``signoff/tflash_sky130.toml``), so the idd bench simulates the drop (Converter
+reference, Supply drop). The largest current of every corner and
+temperature is that of ff 125 C, 5.27 mA at mid-scale. The part of the drop
+that the straps add is found with ``make straps``, which simulates each slice
+alone from a resistance extraction of its own at the same input, codes and
+condition and takes the drop at each candidate inverter of the slice alone
+from the drop at the same inverter in tflash3. The difference is nearly the
+same for every inverter of a slice (all four vdd inverters of slice 5 read
+0.420 mV, and the largest spread inside a slice is 0.06 mV), so it is the
+straps' share and not that of the slice's own network. The table gives the
+largest of each slice.
 
-.. list-table:: Inputs of the strap calculation
+.. list-table:: Drop across the converter straps, ff 125 C, mid-scale, ``make straps`` on the sign-off run of 2026-12-25 22:09 (mV)
    :header-rows: 1
 
-   * - input
-     - value
-   * - current, left column and right column
-     - 2.286 mA, 1.714 mA
-   * - met5 sheet resistance
-     - 0.029 Ohm/sq
-   * - via3, via4
-     - 3.41 Ohm, 0.38 Ohm a cut
-   * - bus
-     - 16 um high, 53.88 um from the outer edge of one trunk to that of the other
-   * - trunk
-     - 15 um wide
-   * - trunk length to the far end of each slice's vias, vdd of the left column
-     - 8.96, 30.45, 57.92, 65.44 um (outputs 4 to 1)
-   * - trunk length to the far end of each slice's vias, vss of the left column
-     - 9.72, 31.21, 58.68, 65.44 um (outputs 1 to 4)
-   * - arrays of the worst slice
-     - vdd of output 1: 140 via3 and 10 via4 cuts, vss of output 4: 126 via3 and 10 via4 cuts
+   * - slice
+     - current alone (uA)
+     - vdd
+     - vss
+   * - 1
+     - 102.0
+     - 0.138
+     - no probe
+   * - 2
+     - 691.4
+     - 0.223
+     - 0.070
+   * - 3
+     - 837.1
+     - 0.197
+     - 0.221
+   * - 4
+     - 1214.8
+     - 0.256
+     - 0.176
+   * - 5
+     - 1231.0
+     - 0.420
+     - 0.357
+   * - 6
+     - 941.9
+     - 0.394
+     - 0.259
+   * - 7
+     - 255.0
+     - no probe
+     - 0.177
 
-The worst slice of each net lies at the far end of the left column, which
-carries four slices, with the bus fed at its right end. The bus then carries
-the right column's current over 15 um and the left column's over 53.88 um.
+The largest drops of the two nets fall on slice 5, the slice that draws the
+most current and lies at the far end of the right column from the vdd bus,
+and add up to 0.777 mV, under the 1 mV of finding R8 (design review). The
+whole report, at all fifteen conditions, is ``doc/reports/straps_sky130.txt``.
 
-.. list-table:: Largest drop across the converter straps, mid-scale, tt (mV)
+The drop was worked by hand at one point, the vdd of slice 5 at ff 125 C,
+with the currents of the slices alone. The extraction places the vdd port
+at (29.09, 83.16) um, on the middle line of the bus. The bus is taken as a
+sheet 32 um high from the port to the trunk, the trunk and plate as a
+conductor 17.79 um wide (met5 alone above the plate, met5 and met4 side by
+side to 33.6 um, met4 alone below), and the current of each slice as
+leaving evenly along its column. The sheet and via resistances are the
+typical values of the extraction section of the PDK's Magic technology file
+(``libs.tech/magic/sky130A.tech`` in ``sky130A``): 29 and 47 milliohms per
+square for met5 and met4 and 3.41 Ohm a via3 cut. The calculation is in
+``doc/reports/straps_hand.tcl`` (``tclsh doc/reports/straps_hand.tcl 1231.0 941.9 255.0``, the currents of slices 5 to 7 alone in uA).
+
+.. list-table:: Hand calculation of the drop to the middle of slice 5's vdd column, ff 125 C
    :header-rows: 1
 
-   * - net
-     - slice
-     - bus
-     - trunk
-     - via4
-     - via3
-     - total
-   * - vdd
-     - xslice1
-     - 0.270
-     - 0.180
-     - 0.022
-     - 0.014
-     - 0.486
-   * - vss
-     - xslice4
-     - 0.270
-     - 0.182
-     - 0.022
-     - 0.015
+   * - part
+     - current (mA)
+     - drop (mV)
+   * - bus, 10.5 um from the port to the trunk
+     - 2.428
+     - 0.023
+   * - met5 from the middle of the bus to the top of the plate
+     - 2.428
+     - 0.034
+   * - met5 and met4 plate to 33.6 um, slices 7 and 6 leaving
+     - 2.43 to 1.59
+     - 0.089
+   * - met4 plate alone to the top of slice 5
+     - 1.59 to 1.23
+     - 0.030
+   * - plate along slice 5 to its middle
+     - 1.23 to 0.62
+     - 0.027
+   * - via3 array of the column (385 cuts), half the slice's current
+     - 0.62
+     - 0.006
+   * - total
+     -
+     - 0.207
+
+The calculation gives 0.207 mV where the simulation gives 0.420 mV, a
+factor of 2.0, so the comparison does not hold the simulation to better than
+a factor of 2. The calculation leaves out the spreading of the current from
+the port, which the extraction places at one point of the bus, and takes
+each via array at its full count of cuts. Where the extraction finds the
+rest was not traced. The rows are judged on the simulation, the larger of
+the two.
+
+Before this network the trunks were 15 um wide, met4 lay only over each
+supply column where it met the trunk, and the buses were 16 um high. The
+straps had been sized by hand for 4 mA at tt with each bus fed at its far
+end, 0.49 mV a net. With the resistance extraction at ff 125 C that layout
+dropped 0.83 mV on vdd and 0.65 mV on vss from the ports to the candidate
+inverters, 1.48 mV together.
+
+Each layout below was run once through the idd bench at ff 125 C
+(``signoff sim`` of a copy of the configuration), the kept one in the sign-off
+run. The three layouts between the first and the kept one had trunks of
+17.75 um.
+
+.. list-table:: supply_drop at ff 125 C for each layout that was tried (mV)
+   :header-rows: 1
+
+   * - layout
+     - vdd
+     - vss
+     - together
+   * - trunks 15 um, met4 only over the columns, buses 16 um
+     - 0.832
+     - 0.646
+     - 1.478
+   * - trunks across the column, met4 plates, buses 16 um
+     - 0.703
+     - 0.605
+     - 1.308
+   * - the same, buses 24 um
+     - 0.646
+     - 0.550
+     - 1.196
+   * - the same, buses 32 um (kept)
+     - 0.622
      - 0.489
-
-The bus term follows the outline of the 218-gate bank. The trunk and via
-terms are those of the first bank, whose slices had the same height and
-supply columns, and were not recounted in the new GDS. Added together, the
-worst drops of the two nets give 0.98 mV, under 1 mV,
-although they fall on different slices. The via3 and via4 arrays of a strip
-lie one over the other, so the strip itself is left out. The drop inside
-each slice, from its supply columns to its gates, comes on top (Supply
-network above). Neither drop has been checked by an
-extraction with wire resistance or by a simulation.
+     - 1.110
+   * - the same, buses 40 um
+     - 0.612
+     - 0.519
+     - 1.131
 
 Transitions after extraction
 ----------------------------
@@ -601,6 +673,29 @@ chose. The deck keeps the seed of the sign-off header, or a seed given to
 ``open_slice`` replaces it, so that every slice deck holds exactly one
 ``.option seed``.
 
+The bench then names the candidate whose transition lies nearest to ``out``
+at every code (``thimux::transitions::nearest``), a tie going to candidate k.
+A code whose nearest candidate is another one fails the run, and the message
+names the slice, the code, ``out``, the nearest candidate and its distance.
+Two candidates that lie within 2 mV of each other (the limit of the
+``sliceN_mux_err`` rows, ``mux_limit`` in ``thimux/transitions.tcl``) cannot
+be told apart through ``out``, and a code that reaches the other one of such a
+pair passes. The bench prints a line for each such pair ahead of its figures
+and counts the pairs in ``mux_close``::
+
+    note: candidates 3 and 4 lie 0.41 mV apart, within the 2 mV mux limit, and out cannot tell them apart
+
+Sign-off reads only the lines of the form ``name = number``, and the notes
+stay in the run's ``command.log``. The eight candidates of outputs 1 and 7
+are equal pure blocks, which puts all 28 pairs of those slices within the
+limit, and the check passes there by design.
+
+The check is aimed at a neighbour that lies between 2 mV and about 3 mV from
+candidate k. ``out`` still crosses inside the sweep when the code reaches
+such a neighbour, and ``mux_err_mv`` would read the distance less the offset
+of the mux, barely over its limit. A neighbour farther away leaves ``out``
+without a crossing, which fails the run already.
+
 .. list-table:: Figures of the slice benches
    :header-rows: 1
 
@@ -612,6 +707,9 @@ chose. The deck keeps the seed of the sign-off header, or a seed given to
      - transition of out at trim code k
    * - mux_err_mv
      - largest \|out_k - t_k\| over the eight codes
+   * - mux_close
+     - pairs of candidates within 2 mV of each other, which ``out`` cannot
+       tell apart
    * - points
      - DC points of both stages
    * - point_ms
@@ -625,19 +723,29 @@ Each figure of output N is the row ``sliceN_`` followed by the figure
 and ``sliceN_mux_err`` (the other outputs) hold the largest error to 2 mV at
 every corner, and every other slice row is a stretch row. A code that
 selects another candidate moves ``out`` by at least the smallest step between
-two candidates of that slice, which on the curves at 27 C ranges from 3.4 mV
-(output 6 at ss) to 10.2 mV (output 4). Beyond 3 mV the sweep finds no
-crossing and the run fails.
+two candidates of that slice. On the curves of the bank, and apart from the
+equal candidates of outputs 1 and 7, the smallest step is 6.13 mV at 27 C,
+4.18 mV at -40 C and 3.46 mV at -40 C and 1.62 V, each between candidates 1
+and 2 of output 3 at ss.
 
 The command exits non-zero and prints no figure when ngspice prints an error
 line or a failed measure, when it exits before the last step, when a data
 file holds a value that is not a number, lacks a column or stops short of its
-sweep, when a candidate or ``out`` does not cross, and when the log lacks the
-analysis time. Two copies of the extracted ``tslice4`` netlist were run by
-``thimux transitions`` at tt. With ``cand3`` tied to vss through 1 Ohm the run
+sweep, when a candidate or ``out`` does not cross, when ``out`` at a code lies
+nearest a candidate more than 2 mV from the addressed one, and when the log
+lacks the analysis time. Two copies of the extracted ``tslice4`` netlist were
+run by ``thimux transitions`` at tt. With ``cand3`` tied to vss through 1 Ohm the run
 stopped on candidate 3 and its window (792 to 807 mV). With trim[0] and
 trim[2] swapped at the subcircuit's ports it stopped at code 1, where ``out``
 did not cross within 3 mV of candidate 1.
+
+With the check of the nearest candidate in place, ``signoff sim`` ran the
+extracted ``tslice6`` at ss and -40 C and the extracted ``tslice1`` at tt and
+27 C. Every code of ``tslice6`` lay nearest its own candidate, 0.25 mV from
+it, and no pair was close (``mux_close = 0``). Its closest candidates are 1
+and 2, 9.37 mV apart, and candidates 5 and 6 lie 31.66 mV apart. ``tslice1``
+printed a note for each of its 28 pairs, all 0.00 mV apart, and passed with
+``mux_close = 28`` and ``mux_err_mv`` at 0.25 mV.
 
 The command bench replaced a deck bench of output 4 that swept the whole
 input range in 10 mV steps and the whole window of the slice in 0.5 mV steps
@@ -651,7 +759,9 @@ the same at every corner.
 The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
 ``spec/values.csv``) with the deck bench, at 27 C, and
 ``doc/reports/slice_sky130.txt`` sets them beside the curves
-(``make slice-report``, which now reads the rows of every slice).
+(``make slice-report``, which now reads the rows of every slice). The report
+also gives the candidate nearest to ``out`` at every code and the close pairs
+of each corner.
 
 .. list-table:: Candidate transitions of tslice4 (mV)
    :header-rows: 1
