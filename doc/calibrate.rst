@@ -36,8 +36,9 @@ resistance inside the slices. The DC check of the whole converter
 (Converter reference) runs the resistance extraction whole and shows what
 that costs: at tt 27 C and ff 125 C it moves transitions by more than the
 0.5 mV of the check, so the trim bench's figures stand for the slices with
-ideal wiring and the difference is an open item (``thimux:calibrate:wiring``
-in ``signoff/pending``).
+ideal wiring and the difference is an open item, written with the row
+``tflash_sky130:spec:supply_drop_hot`` of ``signoff/pending``, which waits
+on the same resistance inside the slices.
 
 A quasi-static ramp in place of a DC sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

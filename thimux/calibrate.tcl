@@ -86,10 +86,10 @@ proc thimux::calibrate::find {parentVar net} {
 # with the ports of the slice cell. Devices that share a net other than vin
 # and the rails belong to one slice, and each slice is known by its
 # thermometer output. A capacitor between two slices stays in each, its far
-# end on vss, which changes no DC point. The pieces of a net of a resistance
-# extraction are joined, and its wire resistors dropped. Nets keep their extracted names,
-# less the slice's instance prefix, so candidate k is cand<k> and its block
-# output blk<k>. Returns a dict of output to subcircuit text.
+# end on vss, which changes no DC point. The pieces of a net of a
+# resistance extraction are joined, and its wire resistors dropped. Nets
+# keep their extracted names, less the slice's instance prefix, so candidate
+# k is cand<k> and its block output blk<k>. Returns a dict of output to subcircuit text.
 proc thimux::calibrate::carve {text count} {
     variable nets
     set lines {}
@@ -302,16 +302,21 @@ proc thimux::calibrate::ramp_plan {ranges step} {
     return [list $corners $windows]
 }
 
+# The input source set to the corners and the transient through them, on
+# one sample a step, with the input kept as the vector ramp.
+proc thimux::calibrate::ramp_start {corners step} {
+    variable rate
+    set values [join [lmap value $corners {format %.9g $value}]]
+    set tstep [format %.6g [expr {$step / $rate}]]
+    return [list "alter @vin\[pwl\] = \[ $values \]" \
+        "tran $tstep [format %.9g [lindex $corners end-1]] 0 $tstep" "let ramp = v(vin)"]
+}
+
 # Commands of one ramp along the corners, written to file with the given
 # nets. The plot is dropped afterwards, so that a long session does not
 # grow.
 proc thimux::calibrate::ramp_commands {file corners step nets} {
-    variable rate
-    set values [join [lmap value $corners {format %.9g $value}]]
-    set tstep [format %.6g [expr {$step / $rate}]]
-    set commands [list "alter @vin\[pwl\] = \[ $values \]" \
-        "tran $tstep [format %.9g [lindex $corners end-1]] 0 $tstep" \
-        "let ramp = v(vin)"]
+    set commands [ramp_start $corners $step]
     foreach net $nets {
         if {![regexp {^[a-z][a-z0-9_]*$} $net] || $net in {ramp time}} {
             error "calibrate: '$net' is not a net of the slice"

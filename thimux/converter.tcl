@@ -132,47 +132,61 @@ proc thimux::converter::idd_deck {run codes vin} {
     return [join $lines \n]\n
 }
 
-# Largest drop of each rail at the candidate inverters, from the columns of
-# the probe data. An inverter counts as a probe of vdd when its input lies
-# within probe_input of vss, and of vss the other way round; its output must
-# then lie within probe_output of that rail.
-proc thimux::converter::rail_drops {data vdd outputs} {
+# Drop of each rail at the eight candidate inverters of one slice (what
+# names it), whose nodes are prefix blk<k> and prefix cand<k> in the probe
+# data: a dict of
+# net to a dict of candidate to drop. An inverter counts as a probe of vdd
+# when its input lies within probe_input of vss, and of vss the other way
+# round; its output must then lie within probe_output of that rail.
+proc thimux::converter::probe_drops {data prefix vdd what} {
     variable probe_input
     variable probe_output
+    set drops {vdd {} vss {}}
+    for {set k 0} {$k < 8} {incr k} {
+        set values {}
+        foreach name [list ${prefix}blk$k ${prefix}cand$k] {
+            if {![dict exists $data v($name)]} {
+                error "converter: the probe data has no column v($name)"
+            }
+            set value [lindex [dict get $data v($name)] 0]
+            if {![string is double -strict $value]} {
+                error "converter: v($name) reads '$value'"
+            }
+            lappend values $value
+        }
+        lassign $values input value
+        if {$input < $probe_input} {
+            set net vdd
+            set drop [expr {$vdd - $value}]
+        } elseif {$input > $vdd - $probe_input} {
+            set net vss
+            set drop $value
+        } else {
+            continue
+        }
+        if {abs($drop) > $probe_output} {
+            error [format "converter: the inverter of candidate %d of %s reads %.4f V with its input at %.4f V" \
+                $k $what $value $input]
+        }
+        dict set drops $net $k $drop
+    }
+    return $drops
+}
+
+# Largest drop of each rail over the candidate inverters of every slice of
+# the converter, as {drop {output candidate} inverters}.
+proc thimux::converter::rail_drops {data vdd outputs} {
     set worst [dict create vdd {0.0 {} 0} vss {0.0 {} 0}]
     foreach output $outputs {
-        for {set k 0} {$k < 8} {incr k} {
-            set values {}
-            foreach name [list xdut.xslice${output}_blk$k [cand_net $output $k]] {
-                if {![dict exists $data v($name)]} {
-                    error "converter: the probe data has no column v($name)"
+        dict for {net found} [probe_drops $data xdut.xslice${output}_ $vdd "output $output"] {
+            dict for {k drop} $found {
+                lassign [dict get $worst $net] largest where count
+                if {$drop > $largest || $where eq ""} {
+                    set largest $drop
+                    set where [list $output $k]
                 }
-                set value [lindex [dict get $data v($name)] 0]
-                if {![string is double -strict $value]} {
-                    error "converter: v($name) reads '$value'"
-                }
-                lappend values $value
+                dict set worst $net [list $largest $where [incr count]]
             }
-            lassign $values input value
-            if {$input < $probe_input} {
-                set net vdd
-                set drop [expr {$vdd - $value}]
-            } elseif {$input > $vdd - $probe_input} {
-                set net vss
-                set drop $value
-            } else {
-                continue
-            }
-            if {abs($drop) > $probe_output} {
-                error [format "converter: the inverter of candidate %d of output %d reads %.4f V with its input at %.4f V" \
-                    $k $output $value $input]
-            }
-            lassign [dict get $worst $net] largest where count
-            if {$drop > $largest || $where eq ""} {
-                set largest $drop
-                set where [list $output $k]
-            }
-            dict set worst $net [list $largest $where [incr count]]
         }
     }
     foreach net {vdd vss} {
@@ -306,9 +320,9 @@ proc thimux::cli::cmd_idd {spec arguments} {
         [expr {1000 * [dict get $point vin]}] [expr {1000 * [dict get $point low]}] \
         [expr {1000 * [dict get $point high]}] [join [dict get $point codes] {, }]]
     foreach net {vdd vss} {
-        lassign [dict get $drops $net] drop where probes
+        lassign [dict get $drops $net] drop where inverters
         puts [format "largest %s drop at candidate %d of output %d, over %d inverters at %s" \
-            $net [lindex $where 1] [lindex $where 0] $probes $net]
+            $net [lindex $where 1] [lindex $where 0] $inverters $net]
     }
     puts [format "idd_mid_ua = %.2f" [expr {1e6 * [lindex [dict get $data idd] 0]}]]
     puts [format "idd_count_ua = %.2f" [expr {1e6 * [dict get $count current]}]]
@@ -683,9 +697,7 @@ proc thimux::converter::check_deck {run codes transitions windows {therms {}}} {
             therms.data [dict values $therms] $therm_step $outputs] {
         if {![llength $ranges]} continue
         lassign [thimux::calibrate::ramp_plan $ranges $step] corners
-        set tstep [format %.6g [expr {$step / $thimux::calibrate::rate}]]
-        lappend lines "alter @vin\[pwl\] = \[ [join [lmap value $corners {format %.9g $value}]] \]" \
-            "tran $tstep [format %.9g [lindex $corners end-1]] 0 $tstep" "let ramp = v(vin)" \
+        lappend lines {*}[thimux::calibrate::ramp_start $corners $step] \
             "wrdata $file ramp [join $names]" "destroy all"
     }
     lappend lines "rusage time" "rusage space" .endc .end

@@ -52,21 +52,6 @@ proc slice_deck {output header netlist vdd vin levels} {
     return [join $lines \n]\n
 }
 
-# drop of each rail at every candidate inverter that probes it, k to volts
-proc inverter_drops {data prefix vdd} {
-    set drops {vdd {} vss {}}
-    for {set k 0} {$k < 8} {incr k} {
-        set input [lindex [dict get $data v(${prefix}blk$k)] 0]
-        set value [lindex [dict get $data v(${prefix}cand$k)] 0]
-        if {$input < $thimux::converter::probe_input} {
-            dict set drops vdd $k [expr {$vdd - $value}]
-        } elseif {$input > $vdd - $thimux::converter::probe_input} {
-            dict set drops vss $k $value
-        }
-    }
-    return $drops
-}
-
 set conditions [lsort [glob -nocomplain -type d -directory $runs *_temp_*]]
 if {![llength $conditions]} {
     quit "$runs holds no idd runs"
@@ -106,8 +91,12 @@ foreach run $conditions {
     set worst {vdd {0 -} vss {0 -}}
     foreach output $outputs {
         set alone [thimux::spice::read_data [file join $work $where slice$output probes.data]]
-        set mine [inverter_drops $alone x1. $vdd]
-        set there [inverter_drops $whole xdut.xslice${output}_ $vdd]
+        if {[catch {thimux::converter::probe_drops $alone x1. $vdd "slice $output alone"} mine]} {
+            quit "$where: $mine"
+        }
+        if {[catch {thimux::converter::probe_drops $whole xdut.xslice${output}_ $vdd "output $output"} there]} {
+            quit "$where: $there"
+        }
         set fields {}
         set totals {}
         foreach net {vdd vss} {

@@ -180,11 +180,11 @@ proc thimux::layout::vin_straps {slice} {
 
 # Supply: met5 buses along the top (vdd) and the bottom (vss), a met5 trunk
 # of each net over every slice column of that net, as wide as the column
-# allows, and under each trunk a
-# met4 plate of its width over the height of that net's supply columns,
-# joined to the trunk by via4 and to each column by via3. The plates reach
-# the parts of the columns that lie under the other net's bus. In the left
-# column they stop short of the trim bands by the wide met4 spacing.
+# allows, and under each trunk a met4 plate of its width over the height of
+# that net's supply columns, joined to the trunk by via4 and to each column
+# by via3. The plates reach the parts of the columns that lie under the
+# other net's bus. In the left column they stop short of the trim bands by
+# the wide met4 spacing.
 proc thimux::layout::tflash3_supply {drawingVar slices placements bands height top} {
     upvar 1 $drawingVar drawing
     set kit [dict get $drawing kit]
