@@ -196,6 +196,27 @@ test bank-interval-hand {the Wilson interval of 50 of 100 and of 195 of 200} -bo
     lmap value [concat [thimux::bank::interval 0.5 100] [thimux::bank::interval 0.975 200]] {format %.4f $value}
 } -result {0.4038 0.5962 0.9428 0.9893}
 
+test bank-yield-short-limit {a low end of the interval at bank_yield meets it, one just under falls short} -body {
+    set low [lindex [thimux::bank::interval 0.99 2000] 0]
+    list [thimux::bank::yield_short [dict replace $spec bank_yield $low] 0.99 2000] \
+        [thimux::bank::yield_short [dict replace $spec bank_yield [expr {$low + 1e-12}]] 0.99 2000] \
+        [thimux::bank::yield_short [dict replace $spec bank_yield $low] [expr {0.99 - 1e-9}] 2000]
+} -result {0 1 1}
+
+test bank-yield-short-draws {the same yield on fewer draws has a lower low end and falls short} -body {
+    set low [lindex [thimux::bank::interval 0.99 2000] 0]
+    list [thimux::bank::yield_short [dict replace $spec bank_yield $low] 0.99 20000] \
+        [thimux::bank::yield_short [dict replace $spec bank_yield $low] 0.99 200]
+} -result {0 1}
+
+test bank-yield-short-garbled {a yield that is not a number fails} -body {
+    thimux::bank::yield_short $spec 0.99x 2000
+} -returnCodes error -result {bank: yield '0.99x' is not a share}
+
+test bank-yield-short-no-draws {a yield of no draws fails} -body {
+    thimux::bank::yield_short $spec 0.99 0
+} -returnCodes error -result {bank: '0' is not a count of draws}
+
 test bank-key {a multiple keeps its point under the composition in lowest terms} -body {
     list [thimux::bank::key {6 4}] [thimux::bank::key {0 7}] [thimux::bank::key {5 0}] [thimux::bank::key {3 5}]
 } -result {{3 2} {0 1} {1 0} {3 5}}
@@ -399,5 +420,67 @@ test bank-montecarlo-span {the span of each sample is T7 - T1 of its codes, and 
     }]
     list [lindex [split [lindex $texts 0] \n] 1] [lindex [split [lindex $texts 0] \n] end] [lindex [split [lindex $texts 1] \n] end]
 } -result {{1       192.00    32.00     0.400     0.200  0 0 0 0 0 0 0   pass} {span 192.00 to 288.00 mV} {span 192.00 to 288.00 mV}}
+
+# one candidate an output, 30 mV apart from 600 mV
+proc single_bank {} {
+    set bank [dict create kit sky130 outputs {}]
+    foreach output {1 2 3 4 5 6 7} composition {{0 1} {1 4} {1 2} {1 1} {2 1} {4 1} {1 0}} {
+        lassign $composition nand nor
+        dict set bank outputs $output candidates \
+            [list [dict create code 0 nand $nand nor $nor vsw [expr {0.57 + 0.03 * $output}]]]
+    }
+    return $bank
+}
+
+# Stand-in for ngspice: every candidate of a deck crosses vdd/2 at its vsw,
+# output 7 one mV later for each step of the deck's seed, and the data of
+# the seed in ::stub_short lacks output 7.
+proc stub_run_all {table runs jobs} {
+    foreach {dir deck} $runs {
+        regexp -line {^\.option seed=(\d+)$} $deck -> seed
+        regexp -line {^wrdata sample\.data (.*)$} $deck -> names
+        lappend ::stub_seeds $seed
+        if {$seed == $::stub_short} {
+            set names [lsearch -all -inline -not $names c7_*]
+        }
+        set lines [list "v-sweep [join $names]"]
+        foreach v {0.0 1.8} {
+            set row $v
+            foreach name $names {
+                regexp {^c(\d)_} $name -> output
+                set at [expr {0.57 + 0.03 * $output + ($output == 7 ? 0.001 * $seed : 0.0)}]
+                append row " " [expr {0.9 + $v - $at}]
+            }
+            lappend lines $row
+        }
+        file mkdir $dir
+        set channel [open [file join $dir sample.data] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+}
+
+set stub_setup {
+    set ::stub_seeds {}
+    set ::stub_short 0
+    rename ::thimux::spice::run_all ::thimux::spice::saved_run_all
+    proc ::thimux::spice::run_all {table runs jobs} {stub_run_all $table $runs $jobs}
+}
+set stub_cleanup {
+    rename ::thimux::spice::run_all {}
+    rename ::thimux::spice::saved_run_all ::thimux::spice::run_all
+}
+
+test bank-montecarlo-seeds {every seed 1 to N gets its deck and its sample, the last one included} -setup $stub_setup -body {
+    set results [thimux::bank::montecarlo $spec [thimux::kit::table sky130] [single_bank] 3 27 [helpers::run_dir bank montecarlo seeds] 1]
+    list $::stub_seeds [llength $results] [lmap result $results {
+        format %.1f [expr {1000 * ([lindex [dict get $result transitions] end] - 0.78)}]
+    }]
+} -cleanup $stub_cleanup -result {{1 2 3} 3 {1.0 2.0 3.0}}
+
+test bank-montecarlo-short-data {the data of the last seed without output 7 fails naming its run} -setup $stub_setup -body {
+    set ::stub_short 3
+    thimux::bank::montecarlo $spec [thimux::kit::table sky130] [single_bank] 3 27 [helpers::run_dir bank montecarlo short] 1
+} -cleanup $stub_cleanup -returnCodes error -match glob -result {bank: run */run_seed3: no column 'c7_0' in sample.data}
 
 cleanupTests

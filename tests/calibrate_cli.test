@@ -222,4 +222,16 @@ test calibrate-cli-seed {sample 3 gives slice N the seed 300 plus N, once in its
     list $code $seeds [llength [lsort -unique $seeds]]
 } -result {0 {seed=301 seed=302 seed=303 seed=304 seed=305 seed=306 seed=307} 7}
 
+test calibrate-cli-early {out 0.3 mV before its candidate reads a mux error of 0.3 mV, as sign-off mostly sees} -body {
+    set dir [helpers::run_dir calibrate_cli early]
+    lassign [run_command $dir [ramp_bin $dir] {} [dict merge [fake_settings $table] {FAKE_OFFSET -0.0003}]] \
+        code out err
+    array set figure [regsub -all { = } $out { }]
+    set codes [lmap output {1 2 3 4 5 6 7} {set figure(out${output}_code)}]
+    set shifted [lmap output {1 2 3 4 5 6 7} k $codes row $table {
+        within $figure(out${output}_mv) [expr {[lindex $row $k] - 0.3}] 0.03
+    }]
+    list $code $err $codes [within $figure(mux_err_mv) 0.3 0.03] $figure(mux_wrong) $shifted
+} -result {0 {} {0 1 1 2 3 4 7} 1 0 {1 1 1 1 1 1 1}}
+
 cleanupTests

@@ -244,6 +244,26 @@ test converter-drops-garbled {a garbled value fails} -body {
     drops [concat $probe_pair xslice1_cand6 1.7x]
 } -returnCodes error -result {converter: v(xdut.xslice1_cand6) reads '1.7x'}
 
+# supply drop, the two rails added
+
+foreach {case extra sum} {
+    vdd-larger {xslice1_blk3 0.2 xslice1_cand3 1.7995} 0.8000
+    vss-larger {} 0.5000
+} {
+    test converter-supply-drop-$case "the vdd drop and the vss rise add, $case" -body {
+        set worst [thimux::converter::rail_drops [probe_data [concat $probe_pair $extra]] 1.8 {1 2}]
+        format %.4f [expr {1000 * [thimux::converter::supply_drop $worst]}]
+    } -result $sum
+}
+
+test converter-supply-drop-missing {drops without vss fail} -body {
+    thimux::converter::supply_drop {vdd {0.0002 {1 0} 1}}
+} -returnCodes error -result {converter: the rail drops hold no vss}
+
+test converter-supply-drop-garbled {a drop that is not a number fails} -body {
+    thimux::converter::supply_drop {vdd {0.0002 {1 0} 1} vss {0.3x {2 7} 1}}
+} -returnCodes error -result {converter: the vss drop reads '0.3x'}
+
 # thermometer code at mid-scale
 
 proc thermometer {bits} {

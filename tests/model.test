@@ -149,6 +149,38 @@ test heuristic-ratio-zero {a zero error before cannot give a ratio} -body {
     thimux::model::percent 0.0 0.0
 } -returnCodes error -match glob -result {*zero, so no ratio*}
 
+# heuristic table as printed
+
+# the bent line of heuristic-table in both forms, simulated on the model
+proc heuristic_result {} {
+    set thresholds {0.0 0.15 0.30 0.80 1.0}
+    set table [thimux::model::heuristic_table $thresholds 5]
+    dict set table predicted $thresholds
+    dict set table simulated_before [dict get $table before]
+    dict set table simulated_after [dict get $table after]
+    dict create q 4 outputs 5 simulated $thresholds stack $table paper $table
+}
+
+proc heuristic_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 7 && [string is entier -strict [lindex $words 0]]} {
+            lappend rows $words
+        }
+    }
+    return $rows
+}
+
+test heuristic-format-outputs {the output column counts from 1 in both forms, each row beside its own ideal point} -body {
+    set rows [heuristic_rows [thimux::model::format_heuristic [heuristic_result]]]
+    list [lmap row $rows {lindex $row 0}] [lindex $rows 1] [lindex $rows end]
+} -result {{1 2 3 4 5 1 2 3 4 5} {2 250.00 1 150.00 2 300.00 300.00} {5 1000.00 4 1000.00 4 1000.00 1000.00}}
+
+test heuristic-format-no-form {a result without the paper form fails} -body {
+    thimux::model::format_heuristic [dict remove [heuristic_result] paper]
+} -returnCodes error -result {key "paper" not known in dictionary}
+
 # command line
 set specfile [file join $helpers::root specs tflash3_sky130.spec]
 

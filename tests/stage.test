@@ -38,6 +38,7 @@ set phrases {
 foreach kind [dict keys $phrases] {
     set file($kind) [write_case $kind.dict [list kind $kind kit sky130]]
 }
+set file(curves) [write_case curves.dict {kind curves kit sky130 conditions {}}]
 set out [file join $dir out]
 set config [file join $helpers::cases cells_full.toml]
 set values [file join $helpers::cases converter values.csv]
@@ -108,6 +109,16 @@ test stage-kit-reversed {a sky130 file for an sg13g2 spec fails naming both kits
 test stage-nokit {a file of a kit that Thimux does not know fails naming it} -body {
     run bank [list -curves [write_case nokit.dict {kind curves kit nokit}] -mismatch $file(mismatch) -out $out]
 } -result [list 1 "thimux: [file join $dir nokit.dict] holds curves of nokit, the spec is for sky130"]
+
+# curves without their conditions, for every reader of curves
+
+set bare_curves [file join $helpers::cases curves_no_conditions.dict]
+foreach {command kind others} $readers {
+    if {$kind ne "curves"} continue
+    test stage-$command-curves-no-conditions "thimux $command refuses curves that hold no conditions" -body {
+        run $command [list -curves $bare_curves {*}$others]
+    } -result [list 1 "thimux: $bare_curves holds curves of no condition"]
+}
 
 test stage-kind-first {the kind is checked before the keys that a command looks up} -body {
     run heuristic [list -fits [write_case curves_of_bank.dict [list kind bank kit sky130 outputs {}]]]

@@ -401,14 +401,13 @@ proc thimux::bank::strengthen {spec gate_limits pools points names spreads desig
     set limits [search_limits $spec]
     set bounds [bounds $spec]
     set dnl_target [dict get $spec bank_yield_dnl_lsb]
-    set target [dict get $spec bank_yield]
     set count [llength $names]
     set typical [lsearch $names tt_27]
     set outputs [llength $gate_limits]
 
     set value [yield [lindex [tables $design $points $count] $typical] [sigmas $design $spreads] $normals $floor $dnl_target]
     set steps 0
-    while {[lindex [interval $value [llength $normals]] 0] < $target} {
+    while {[yield_short $spec $value [llength $normals]]} {
         set table [lindex [tables $design $points $count] $typical]
         set sigmas [sigmas $design $spreads]
         set places [used $table $sigmas [lrange $normals 0 199] $floor $limits]
@@ -474,6 +473,18 @@ proc thimux::bank::interval {share count} {
     set centre [expr {($share + $z * $z / (2.0 * $count)) / (1 + $z * $z / $count)}]
     set half [expr {$z / (1 + $z * $z / $count) * sqrt($share * (1 - $share) / $count + $z * $z / (4.0 * $count * $count))}]
     return [list [expr {$centre - $half}] [expr {$centre + $half}]]
+}
+
+# 1 when the low end of the yield's 95 % interval falls under bank_yield.
+# A low end equal to bank_yield meets it.
+proc thimux::bank::yield_short {spec yield draws} {
+    if {![string is double -strict $yield] || $yield != $yield} {
+        error "bank: yield '$yield' is not a share"
+    }
+    if {![string is entier -strict $draws] || $draws < 1} {
+        error "bank: '$draws' is not a count of draws"
+    }
+    return [expr {[lindex [interval $yield $draws] 0] < [dict get $spec bank_yield]}]
 }
 
 proc thimux::bank::limits {spec} {
@@ -749,8 +760,8 @@ proc thimux::cli::cmd_bank {spec arguments} {
     close $channel
     puts $report
 
-    set low [lindex [thimux::bank::interval [dict get $bank yield] [dict get $bank draws]] 0]
-    if {$low < [dict get $spec bank_yield]} {
+    if {[thimux::bank::yield_short $spec [dict get $bank yield] [dict get $bank draws]]} {
+        set low [lindex [thimux::bank::interval [dict get $bank yield] [dict get $bank draws]] 0]
         fail [format "predicted yield %.4f (%.4f at the low end of its interval) is under %.3f and no move within the gate limits raises it" \
             [dict get $bank yield] $low [dict get $spec bank_yield]]
     }

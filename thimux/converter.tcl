@@ -15,6 +15,12 @@ namespace eval thimux::converter {
     # device off, so its output sits at its own rail and probes it.
     variable probe_input 0.3
     variable probe_output 0.05
+
+    # The whole resistance extraction is solved with KLU: its operating
+    # point at ff 125 C took 1.3 s against 57 s with the default solver,
+    # with every probe the same to 1e-11 V. The slices keep the default,
+    # under which their sweeps converge in a sixth of the iterations.
+    variable solver ".options klu"
 }
 
 # name of the bank condition that a corner run stands for
@@ -124,7 +130,7 @@ proc thimux::converter::idd_deck {run codes vin} {
         }
     }
     set lines [circuit "idd: supply current of tflash3 at the centre of code 4" $run $codes "vin vin 0 $vin"]
-    lappend lines "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+    lappend lines $thimux::converter::solver "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         op "let idd = -i(vdd)" {*}[lmap net $therm {string cat "let $net = v($net)"}] \
         "wrdata idd.data idd [join $therm]" \
         "wrdata probes.data [join [lmap net $probes {string cat v( $net )}]]" \
@@ -195,6 +201,22 @@ proc thimux::converter::rail_drops {data vdd outputs} {
         }
     }
     return $worst
+}
+
+# largest vdd drop and vss rise together, in volts
+proc thimux::converter::supply_drop {drops} {
+    set sum 0.0
+    foreach net {vdd vss} {
+        if {![dict exists $drops $net]} {
+            error "converter: the rail drops hold no $net"
+        }
+        set drop [lindex [dict get $drops $net] 0]
+        if {![string is double -strict $drop] || $drop != $drop} {
+            error "converter: the $net drop reads '$drop'"
+        }
+        set sum [expr {$sum + $drop}]
+    }
+    return $sum
 }
 
 # Analysis seconds of the operating point and the peak size of ngspice,
@@ -328,7 +350,7 @@ proc thimux::cli::cmd_idd {spec arguments} {
     puts [format "idd_count_ua = %.2f" [expr {1e6 * [dict get $count current]}]]
     puts [format "vdd_drop_mv = %.4f" [expr {1000 * [lindex [dict get $drops vdd] 0]}]]
     puts [format "vss_drop_mv = %.4f" [expr {1000 * [lindex [dict get $drops vss] 0]}]]
-    puts [format "supply_drop_mv = %.4f" [expr {1000 * ([lindex [dict get $drops vdd] 0] + [lindex [dict get $drops vss] 0])}]]
+    puts [format "supply_drop_mv = %.4f" [expr {1000 * [thimux::converter::supply_drop $drops]}]]
     puts [format "op_s = %.3f" [dict get $usage op_s]]
     puts [format "memory_mb = %.1f" [dict get $usage memory_mb]]
     if {$transistors > 0} {
@@ -688,9 +710,11 @@ proc thimux::converter::check_vectors {transitions therms} {
 # through the candidate windows on the candidates' step and one through the
 # trimmed outputs' windows on theirs.
 proc thimux::converter::check_deck {run codes transitions windows {therms {}}} {
+    variable solver
     variable check_step
     variable therm_step
     set lines [circuit "dc check: candidate transitions of the whole tflash3" $run $codes "vin vin 0 pwl(0 0 1 0)"]
+    lappend lines $solver
     lassign [check_vectors $transitions $therms] vectors outputs
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     foreach {file ranges step names} [list candidates.data $windows $check_step $vectors \
