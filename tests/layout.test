@@ -428,7 +428,7 @@ test layout-tslice-straps {every rail but the bottom one has a strap of its net,
 } -result {{1 vdd 0.860} {2 vss 1.790} {3 vdd 1.790} {4 vss 1.790} {5 vdd 1.790} {6 vss 1.790} {7 vdd 1.790} {8 vss 1.790} {9 vdd 1.135}}
 
 # the layout section of the slice reference uses these stitch gaps
-test layout-tslice-stitches {every rail has via stacks no more than 2.07 um apart along its strap} -body {
+test layout-tslice-stitches {every rail has via stacks no more than 2.04 um apart along its strap} -body {
     set drawing [slice]
     set wrong {}
     dict for {k xs} [dict get $drawing anchors stitches] {
@@ -437,7 +437,7 @@ test layout-tslice-stitches {every rail has via stacks no more than 2.07 um apar
             continue
         }
         foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-            if {$right - $left > 2.07 + 1e-6} {
+            if {$right - $left > 2.04 + 1e-6} {
                 lappend wrong "rail $k from $left to $right"
             }
         }
@@ -461,7 +461,7 @@ test layout-slice-24 {a bank with a gate limit of 24 gives blocks of 24 slots an
     set wide {}
     dict for {k xs} [dict get $slice anchors stitches] {
         foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-            if {$right - $left > 2.07 + 1e-6} {
+            if {$right - $left > 2.04 + 1e-6} {
                 lappend wide "rail $k from $left to $right"
             }
         }
@@ -637,6 +637,31 @@ test layout-tflash3-supply {every supply column of every slice has a via3 array 
     }
     list $missing [lindex [labelled $drawing vdd] 0] [lindex [labelled $drawing vss] 0]
 } -result {{} met5 met5}
+
+test layout-tflash3-junctions {every via3 array of the supply lies where a strap of its net meets a supply column} -body {
+    set drawing [flash]
+    set height [dict get [converter] tslice1 height]
+    set stray {}
+    foreach net {vdd vss} {
+        set junctions {}
+        foreach instance [dict get $drawing instances] {
+            lassign $instance id cell x y orient
+            lassign [thimux::layout::transform [dict get [converter] $cell anchors columns $net] $x $y $orient $height] x0 - x1
+            dict for {k strap} [dict get [converter] $cell anchors straps] {
+                lassign $strap strap_net from low to high
+                if {$strap_net ne $net} continue
+                lassign [thimux::layout::transform [list $from $low $to $high] $x $y $orient $height] - y0 - y1
+                lappend junctions [lmap value [list $x0 $y0 $x1 $y1] {thimux::layout::snap sky130 $value}]
+            }
+        }
+        foreach via [painted $drawing via3 $net] {
+            if {![thimux::layout::inside $via $junctions]} {
+                lappend stray "$net [thimux::layout::format_rect $via]"
+            }
+        }
+    }
+    list [llength [painted $drawing via3 vdd]] [llength [painted $drawing via3 vss]] $stray
+} -result {24 28 {}}
 
 test layout-tflash3-trunks {the two trunks of a column fill it but the met5 spacing} -body {
     set drawing [flash]

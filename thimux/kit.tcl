@@ -56,7 +56,7 @@ namespace eval thimux::kit {
                 tracks  {0.40 1.03 1.66 2.29}
                 y_track 1.36
                 jog     0.50
-                power   {column 2.90 stitch 0.69}
+                power   {column 2.90 stitch 0.51}
                 wide    {met3 3.00}
                 wide_space {met4 0.40}
                 label   0.3

@@ -182,9 +182,9 @@ proc thimux::layout::vin_straps {slice} {
 # of each net over every slice column of that net, as wide as the column
 # allows, and under each trunk a met4 plate of its width over the height of
 # that net's supply columns, joined to the trunk by via4 and to each column
-# by via3. The plates reach the parts of the columns that lie under the
-# other net's bus. In the left column they stop short of the trim bands by
-# the wide met4 spacing.
+# by via3 wherever a strap of the net meets it. The plates reach the parts
+# of the columns that lie under the other net's bus. In the left column they
+# stop short of the trim bands by the wide met4 spacing.
 proc thimux::layout::tflash3_supply {drawingVar slices placements bands height top} {
     upvar 1 $drawingVar drawing
     set kit [dict get $drawing kit]
@@ -199,13 +199,21 @@ proc thimux::layout::tflash3_supply {drawingVar slices placements bands height t
     set apart [expr {[dict get [rule $kit wide_space] met4] - [dict get [rule $kit space] met4]}]
     set clear [lmap band $bands {list [expr {[lindex $band 0] - $apart}] [expr {[lindex $band 1] + $apart}]}]
 
-    # supply columns of every slice, in the converter's coordinates
+    # supply columns of every slice and the heights of its straps, in the
+    # converter's coordinates
     set columns {}
+    set junctions {}
     dict for {output placement} $placements {
+        lassign [list [dict get $placement x] [dict get $placement y] [dict get $placement orient]] x y orient
         foreach net {vdd vss} {
             set rect [dict get [dict get $slices $output] anchors columns $net]
-            dict set columns $output $net [transform $rect [dict get $placement x] [dict get $placement y] \
-                [dict get $placement orient] $height]
+            dict set columns $output $net [transform $rect $x $y $orient $height]
+            dict set junctions $output $net {}
+        }
+        dict for {k strap} [dict get [dict get $slices $output] anchors straps] {
+            lassign $strap net from low to high
+            lassign [transform [list $from $low $to $high] $x $y $orient $height] - y0 - y1
+            dict set junctions $output $net [linsert [dict get $junctions $output $net] end [list $y0 $y1]]
         }
     }
 
@@ -271,8 +279,17 @@ proc thimux::layout::tflash3_supply {drawingVar slices placements bands height t
                 if {$w1 - $w0 >= $cut4} {
                     paint drawing via4 $net [list [expr {$t0 + $inset5}] $w0 [expr {$t1 - $inset5}] $w1]
                 }
+                # Each via3 array covers one strap's junction with the column
+                # rather than the column's length: Magic's resistance
+                # extraction joins a whole array at one node, which would
+                # feed the column at a single height.
+                lassign [dict get $columns [lindex $outputs 0] $net] x0 - x1
+                set heights {}
                 foreach output $outputs {
-                    lassign [dict get $columns $output $net] x0 y0 x1 y1
+                    lappend heights {*}[dict get $junctions $output $net]
+                }
+                foreach junction [union $heights] {
+                    lassign $junction y0 y1
                     set v0 [expr {max($s0, $y0) + $inset3}]
                     set v1 [expr {min($s1, $y1) - $inset3}]
                     if {$v1 - $v0 >= $piece} {
@@ -283,6 +300,20 @@ proc thimux::layout::tflash3_supply {drawingVar slices placements bands height t
         }
     }
     return $trunks
+}
+
+# union of intervals, those that overlap or touch joined
+proc thimux::layout::union {spans} {
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span s0 s1
+        if {[llength $merged] && $s0 <= [lindex $merged end 1] + 1e-6} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $s1)}]
+        } else {
+            lappend merged [list $s0 $s1]
+        }
+    }
+    return $merged
 }
 
 # intervals left of a list of intervals once the bands are taken out
