@@ -14,7 +14,7 @@ BANK    := $(CURVES) thimux/codes.tcl thimux/bank.tcl
 SIGNOFF_NEEDS_sky130 := netlist layout cells fit
 SIGNOFF_NEEDS_sg13g2 :=
 
-.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report trim-report load dccheck straps netlist layout cells signoff test lock clean \
+.PHONY: all setup kit curves mismatch bank bank-report bank-mc slice-report trim-report load dccheck straps reduction netlist layout cells signoff test lock clean \
 	fit heuristic predict-short predict-check predict-report
 .DELETE_ON_ERROR:
 
@@ -100,6 +100,13 @@ straps:
 	signoff extract $(BUILD)/straps/straps.toml tslice1 tslice2 tslice3 tslice4 tslice5 tslice6 tslice7
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/tflash_$(KIT)/spice tclsh doc/reports/write_straps.tcl $(KIT) \
 		build/signoff/tflash_$(KIT)/spec/idd build/extracted $(BUILD)/straps doc/reports/straps_$(KIT).txt
+
+# The slice bench of slice 5 at ff 125 C on the reduced and the full view of
+# the slice carved from the extracted tflash3 of the last sign-off run,
+# outside CI (a few minutes of one core); the report is committed.
+reduction:
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/tflash_$(KIT)/spice tclsh doc/reports/write_reduction.tcl $(KIT) \
+		build/signoff/tflash_$(KIT)/spec/trim/ff_temp_125 5 ff 125 $(BUILD)/reduction doc/reports/reduction_$(KIT).txt
 
 # the trim bench at every condition and sample of the last sign-off run
 trim-report:

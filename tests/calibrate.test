@@ -91,12 +91,12 @@ C3 net_1 vin 4f
 }
 
 test calibrate-carve {three slices, renamed to the slice's ports and nets} -body {
-    set slices [thimux::calibrate::carve [flat $three] 3]
+    set slices [thimux::calibrate::carve [flat $three] 3 full]
     list [dict keys $slices] [lrange [split [string trim [dict get $slices 2]] \n] 1 end]
 } -result {{1 2 3} {{.subckt tslice2 vin trim[2] trim[1] trim[0] out vdd vss} {X4 blk0 vin net_1 vss nch w=1 l=0.15} {X5 net_1 vin vss vss nch w=1 l=0.15} {X6 out blk0 trim[2] vss nch w=1 l=0.15} {X7 out trim[1] trim[0] vdd pch w=1 l=0.15} {C1 vss blk0 2f} {C3 net_1 vin 4f} {.ends tslice2}}}
 
 test calibrate-carve-coupling {a capacitor between slices stays in both, its far end on vss} -body {
-    set slices [thimux::calibrate::carve [flat $three] 3]
+    set slices [thimux::calibrate::carve [flat $three] 3 full]
     list [regexp -line {^C1 cand0 vss 2f$} [dict get $slices 1]] [regexp -line {^C1 vss blk0 2f$} [dict get $slices 2]] \
         [regexp {C2} [join [dict values $slices]]]
 } -result {1 1 0}
@@ -108,6 +108,7 @@ set three_rc [string map {
     "X7 therm[1] trim1[1] trim1[0] vdd " "X7 therm[1] trim1[1] trim1[0] vdd__label9xt2 "
     "X4 xslice2_blk0 vin " "X4 xslice2_blk0__a_5_7t0 vin__label1xt3 "
     "X6 therm[1] xslice2_blk0 " "X6 therm[1] xslice2_blk0__a_5_7t1 "
+    "C1 xslice1_cand0 xslice2_blk0 " "C1 xslice1_cand0 xslice2_blk0__a_5_7t1 "
 } $three]
 append three_rc {Rw0 vdd vdd__label9xn0 0.05
 Rw1 vdd__label9xn0 vdd__label9xt1 2.5
@@ -118,12 +119,82 @@ C9 xslice2_blk0__a_5_7t0 xslice2_blk0__a_5_7t1 1f
 C10 xslice2_blk0__a_5_7t1 vss 5f
 }
 
-test calibrate-carve-rc {a resistance extraction carves as its nets whole} -body {
-    set whole [thimux::calibrate::carve [flat $three] 3]
-    set pieces [thimux::calibrate::carve [flat $three_rc] 3]
-    list [string equal [dict get $pieces 1] [dict get $whole 1]] [string equal [dict get $pieces 3] [dict get $whole 3]] \
-        [string equal [dict get $pieces 2] [string map {".ends" "C10 blk0 vss 5f\n.ends"} [dict get $whole 2]]]
-} -result {1 1 1}
+proc carved_lines {slices output} {
+    lrange [split [string trim [dict get $slices $output]] \n] 2 end-1
+}
+
+test calibrate-carve-rc-full {the full view keeps each piece, and the rail wiring goes to both slices it feeds} -body {
+    set slices [thimux::calibrate::carve [flat $three_rc] 3 full]
+    list [lsearch -all -inline -regexp [carved_lines $slices 1] {^(Rw|X3)}] \
+        [lsearch -all -inline -regexp [carved_lines $slices 2] {^(Rw|C9|C10|X4 )}] \
+        [string equal [dict get [thimux::calibrate::carve [flat $three] 3 full] 3] \
+            [string map {"full view, 0" "full view, 0"} [dict get $slices 3]]]
+} -result {{{X3 out trim[1] trim[0] vdd__label9xt1 pch w=1 l=0.15} {Rw0 vdd vdd__label9xn0 0.05} {Rw1 vdd__label9xn0 vdd__label9xt1 2.5} {Rw2 vdd__label9xn0 vdd__label9xt2 3.5}} {{X4 blk0__a_5_7t0 vin__label1xt3 net_1 vss nch w=1 l=0.15} {Rw0 vdd vdd__label9xn0 0.05} {Rw1 vdd__label9xn0 vdd__label9xt1 2.5} {Rw2 vdd__label9xn0 vdd__label9xt2 3.5} {Rw3 vin vin__label1xt3 40} {Rw4 blk0__a_5_7t0 blk0__a_5_7t1 120} {C9 blk0__a_5_7t0 blk0__a_5_7t1 1f} {C10 blk0__a_5_7t1 vss 5f}} 1}
+
+test calibrate-carve-rc-reduced {the reduced view merges the small rail resistor and drops capacitors} -body {
+    set slices [thimux::calibrate::carve [flat $three_rc] 3]
+    list [lsearch -all -inline -regexp [carved_lines $slices 1] {^(Rw|C)}] \
+        [lsearch -all -inline -regexp [carved_lines $slices 2] {^(Rw|C)}] [lindex [split [dict get $slices 2] \n] 0]
+} -result {{{Rw1 vdd vdd__label9xt1 2.5}} {{Rw2 vdd vdd__label9xt2 3.5} {Rw3 vin vin__label1xt3 40} {Rw4 blk0__a_5_7t0 blk0__a_5_7t1 120}} {* tslice2, carved from the extracted tflash3 (reduced view, 3 resistors, 0 between slices left out)}}
+
+# Slice 1 of three in the kit's device names: vin and the trim inputs meet
+# only gates, a rail resistor either side of the 2 Ohm merge, a dead branch
+# on the candidate output, a loop of vdd wiring that no device reaches and
+# a block output in two pieces that its drains feed.
+set gates {
+X0 xslice1_blk0__a_1t0 vin__label1xt1 vss__label2xt1 vss__label2xt1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 xslice1_cand0 xslice1_blk0__a_1t1 vss__label2xt2 vss__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 therm[0] trim0[2]__label3xt1 vss__label2xt2 vss__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 therm[0] xslice1_cand0 vdd__label4xt1 vdd__label4xt1 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X7 therm[0] trim0[1] trim0[0] vss__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 xslice2_blk0 vin__label1xt2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X5 therm[1] xslice2_blk0 trim1[2] vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X6 therm[1] trim1[1] trim1[0] vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X8 xslice3_blk0 vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X9 therm[2] xslice3_blk0 trim2[2] vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X10 therm[2] trim2[1] trim2[0] vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+R0 vin vin__label1xn1 30
+R1 vin__label1xn1 vin__label1xt1 50
+R2 vin__label1xn1 vin__label1xt2 50
+R3 trim0[2] trim0[2]__label3xt1 200
+R4 vss vss__label2xt1 1.99
+R5 vss vss__label2xt2 2.01
+R6 vdd vdd__label4xt1 7
+R7 xslice1_blk0__a_1t0 xslice1_blk0__a_1t1 25
+R8 xslice1_cand0 xslice1_cand0__a_1t2 60
+R9 xslice1_cand0__a_1t2 xslice1_cand0__a_1t3 60
+R10 vdd vdd__label4xt8 5
+R11 vdd__label4xt8 vdd__label4xt9 5
+R12 vdd__label4xt9 vdd 5
+C0 xslice1_cand0__a_1t3 vss 1f
+}
+
+test calibrate-carve-reduced-slice {vin and trim joined, the rails either side of 2 Ohm, the dead branch and the loop gone} -body {
+    carved_lines [thimux::calibrate::carve [flat $gates] 3] 1
+} -result {{X0 blk0__a_1t0 vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15} {X1 cand0 blk0__a_1t1 vss__label2xt2 vss__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15} {X2 out trim[2] vss__label2xt2 vss__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15} {X3 out cand0 vdd__label4xt1 vdd__label4xt1 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15} {X7 out trim[1] trim[0] vss__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15} {R5 vss vss__label2xt2 2.01} {R6 vdd vdd__label4xt1 7} {R7 blk0__a_1t0 blk0__a_1t1 25}}
+
+test calibrate-carve-full-slice {the full view keeps the wiring of vin and trim, the dead branch and its capacitor} -body {
+    lsearch -all -inline -regexp [carved_lines [thimux::calibrate::carve [flat $gates] 3 full] 1] {^[RC]}
+} -result {{R0 vin vin__label1xn1 30} {R1 vin__label1xn1 vin__label1xt1 50} {R2 vin__label1xn1 vin__label1xt2 50} {R3 trim[2] trim0[2]__label3xt1 200} {R4 vss vss__label2xt1 1.99} {R5 vss vss__label2xt2 2.01} {R6 vdd vdd__label4xt1 7} {R7 blk0__a_1t0 blk0__a_1t1 25} {R8 cand0 cand0__a_1t2 60} {R9 cand0__a_1t2 cand0__a_1t3 60} {C0 cand0__a_1t3 vss 1f}}
+
+test calibrate-carve-merge-order {a 2.01 Ohm rail resistor is kept and a 1.99 Ohm one merged, in either place} -body {
+    set swapped [string map {"vss__label2xt1 1.99" "vss__label2xt1 2.01" "vss__label2xt2 2.01" "vss__label2xt2 1.99"} [flat $gates]]
+    lsearch -all -inline -regexp [carved_lines [thimux::calibrate::carve $swapped 3] 1] {^R[45] }
+} -result {{R4 vss vss__label2xt1 2.01}}
+
+test calibrate-carve-view {an unknown view fails} -body {
+    thimux::calibrate::carve [flat $gates] 3 joined
+} -returnCodes error -result {calibrate: view 'joined' is not reduced or full}
+
+foreach {case value} {garbled 1.2.3 zero 0 negative -5 word ohm} {
+    test calibrate-carve-ohms-$case "a resistor value that is no resistance fails ($case)" -body {
+        thimux::calibrate::carve [string map [list "R6 vdd vdd__label4xt1 7" "R6 vdd vdd__label4xt1 $value"] [flat $gates]] 3
+    } -returnCodes error -result "calibrate: resistor R6 has the value '$value'"
+}
+
+test calibrate-ohms-suffix {SPICE suffixes scale the value} -body {
+    lmap value {2.5 1k 1.5meg 10m 3e2} {thimux::calibrate::ohms R0 $value}
+} -result {2.5 1000.0 1500000.0 0.01 300.0}
 
 test calibrate-carve-continued {a continued line is joined} -body {
     set text [string map {"X9 therm[2] xslice3_blk0 trim2[2] vss nch w=1 l=0.15" "X9 therm[2] xslice3_blk0\n+ trim2[2] vss nch w=1 l=0.15"} [flat $three]]
@@ -397,5 +468,36 @@ test calibrate-live-two-slices {the seeds of two slices of one sample draw apart
     }
     expr {$largest > 0.001}
 } -result 1
+
+# rails of followed at 10 % and 90 % of vdd, one sample of out and of
+# each candidate
+proc levels {out candidates} {
+    set samples [dict create out [list [list 0.9 $out]]]
+    set k 0
+    foreach level $candidates {
+        dict set samples cand$k [list [list 0.9 $level]]
+        incr k
+    }
+    return $samples
+}
+
+test calibrate-followed-low-rail {with out high, candidates under 0.18 V of 1.8 V are not followed, those over it are} -body {
+    list [thimux::calibrate::followed [levels 1.8 {0.10 0.17 0.19 0.90}] 4 1.8] \
+        [thimux::calibrate::followed [levels 1.2 {0.10 0.13}] 2 1.2]
+} -result {{2 3} 1}
+
+test calibrate-followed-high-rail {with out low, candidates over 1.62 V of 1.8 V are not followed, those under it are} -body {
+    thimux::calibrate::followed [levels 0.0 {1.70 1.63 1.61 1.00}] 4 1.8
+} -result {2 3}
+
+test calibrate-followed-out-rails {out just inside either rail's 10 % band is at that rail, just outside it is not} -body {
+    lmap {out candidate} {0.17 1.8 0.19 1.8 1.63 0.0 1.61 0.0} {
+        thimux::calibrate::followed [levels $out [list $candidate]] 1 1.8
+    }
+} -result {{} 0 {} 0}
+
+test calibrate-followed-missing {a candidate without samples fails} -body {
+    thimux::calibrate::followed [levels 1.8 {0.9}] 2 1.8
+} -returnCodes error -result {key "cand1" not known in dictionary}
 
 cleanupTests

@@ -248,7 +248,7 @@ proc fake_bin {dir script} {
 
 # exit status and output of thimux transitions for slice 4, with the given
 # SIGNOFF_* names left out and the FAKE_* settings
-proc run_command {dir bin unset settings} {
+proc run_command {dir bin unset settings args} {
     global bank curves header
     write_file [file join $dir bank.dict] [helpers::stage bank $bank]
     write_file [file join $dir curves.dict] [helpers::stage curves $curves]
@@ -270,7 +270,7 @@ proc run_command {dir bin unset settings} {
     }
     set code [catch {exec [info nameofexecutable] [file join $helpers::root thimux thimux] transitions \
         [file join $helpers::root specs tflash3_sky130.spec] -bank [file join $dir bank.dict] \
-        -curves [file join $dir curves.dict] -slice 4} message]
+        -curves [file join $dir curves.dict] -slice 4 {*}$args} message]
     foreach name $touched {
         unset -nocomplain ::env($name)
         if {[dict exists $saved $name]} {
@@ -419,6 +419,53 @@ test transitions-cli-wrong-cell {a netlist without the slice fails} -body {
     set dir [helpers::run_dir transitions wrong_cell]
     run_command $dir [fake_bin [file join $dir bin] "exit 0"] {} \
         [dict create SIGNOFF_NETLIST [write_file [file join $dir other.spice] ".subckt tslice3 vin\n.ends\n"]]
-} -match glob -result {1 {thimux: transitions: */other.spice holds no subcircuit tslice4}}
+} -match glob -result {1 {thimux: transitions: */other.spice holds no subcircuit tslice4 or tflash3}}
+
+test transitions-cli-tflash3 {an extracted tflash3 is carved, and the bench sweeps slice 4 cut from it} -body {
+    set dir [helpers::run_dir transitions tflash3]
+    lassign [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} \
+        [dict create FAKE_TRANSITIONS $points SIGNOFF_NETLIST [file join $helpers::cases calibrate tflash3_flat.spice]]] code message
+    set slice [file join $dir run slice.spice]
+    list $code [string match "* tslice4, carved from the extracted tflash3 (reduced view*" [helpers::read_text $slice]] \
+        [expr {[string first ".include \"$slice\"" [helpers::read_text [file join $dir run deck.sp]]] >= 0}]
+} -result {0 1 1}
+
+test transitions-cli-view {the full view is carved on request, an unknown view fails} -body {
+    set dir [helpers::run_dir transitions view]
+    set netlist [dict create FAKE_TRANSITIONS $points SIGNOFF_NETLIST [file join $helpers::cases calibrate tflash3_flat.spice]]
+    set full [run_command $dir [fake_bin [file join $dir bin] "exec tclsh $fake \"\$@\""] {} $netlist -view full]
+    set header [lindex [split [helpers::read_text [file join $dir run slice.spice]] \n] 0]
+    list [lindex $full 0] [string match "*(full view*" $header] \
+        [run_command $dir [fake_bin [file join $dir bin] "exit 0"] {} $netlist -view joined]
+} -result {0 1 {1 {thimux: view 'joined' is not reduced or full}}}
+
+# two views of one slice in mV: t1 moves most, by +0.19 mV
+set reduced_view [thimux::transitions::read_figures [helpers::read_text [file join $helpers::cases view_reduced.txt]]]
+set full_view [thimux::transitions::read_figures [helpers::read_text [file join $helpers::cases view_full.txt]]]
+
+test transitions-view-difference {every transition and out, and the largest move} -body {
+    lassign [thimux::transitions::view_difference $reduced_view $full_view] rows worst
+    list [lmap row $rows {format "%s %.2f" [lindex $row 0] [lindex $row 3]}] [format "%.2f %s" {*}$worst]
+} -result {{{out0_mv -0.10} {out1_mv 0.01} {t0_mv -0.05} {t1_mv 0.19}} {0.19 t1_mv}}
+
+test transitions-view-difference-order {the largest move is found with the views either way round} -body {
+    lassign [thimux::transitions::view_difference $full_view $reduced_view] rows worst
+    format "%.2f %s" {*}$worst
+} -result {0.19 t1_mv}
+
+test transitions-view-difference-first {a move of the first row is the largest when it is} -body {
+    lassign [thimux::transitions::view_difference [dict replace $reduced_view out0_mv 621.0] $full_view] rows worst
+    format "%.2f %s" {*}$worst
+} -result {1.10 out0_mv}
+
+test transitions-view-difference-missing {a transition missing from either view fails} -body {
+    list [catch {thimux::transitions::view_difference $reduced_view [dict remove $full_view t1_mv]} one] $one \
+        [catch {thimux::transitions::view_difference [dict remove $reduced_view out1_mv] $full_view} two] $two
+} -result {1 {transitions: the second view has no t1_mv} 1 {transitions: the first view has no out1_mv}}
+
+test transitions-read-figures-garbled {a figure that is no number fails, and so does one printed twice} -body {
+    list [catch {thimux::transitions::read_figures "t0_mv = 622.3x"} one] $one \
+        [catch {thimux::transitions::read_figures "t0_mv = 1\nt0_mv = 2"} two] $two
+} -result {1 {transitions: t0_mv reads '622.3x'} 1 {transitions: t0_mv is printed twice}}
 
 cleanupTests

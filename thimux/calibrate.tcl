@@ -25,6 +25,11 @@ namespace eval thimux::calibrate {
     variable seed_stride 100
 
     variable nets {vin vdd vss}
+
+    # Rail resistors under this are merged into the ports in the reduced
+    # view: the metal of the converter's straps and the slice's columns,
+    # which every slice shares.
+    variable rail_merge 2.0
 }
 
 # A sample's seed and one output give that slice's own seed, so that no two
@@ -85,13 +90,26 @@ proc thimux::calibrate::find {parentVar net} {
 # Splits the flat extracted tflash3 into one subcircuit a slice, tsliceN
 # with the ports of the slice cell. Devices that share a net other than vin
 # and the rails belong to one slice, and each slice is known by its
-# thermometer output. A capacitor between two slices stays in each, its far
-# end on vss, which changes no DC point. The pieces of a net of a
-# resistance extraction are joined, and its wire resistors dropped. Nets
-# keep their extracted names, less the slice's instance prefix, so candidate
-# k is cand<k> and its block output blk<k>. Returns a dict of output to subcircuit text.
-proc thimux::calibrate::carve {text count} {
+# thermometer output. The pieces of a net of a resistance extraction stay
+# apart with their resistors. The wiring of vin and the rails, which the
+# slices share, goes into every slice whose devices it reaches, and a
+# capacitor between two slices stays in each with its far end on vss.
+#
+# The full view keeps every element. The reduced view is for DC sweeps and
+# slow ramps: capacitors are dropped, the nets that carry no DC current are
+# joined, rail resistors under rail_merge are merged into the ports and
+# branches that no current flows through are pruned. Only the merged rail
+# resistors change the solution, and on slice 5 at ff 125 C the two views
+# agree within 0.2 mV (Calibration reference, Wiring).
+#
+# Nets keep their extracted names, less the slice's instance prefix, so
+# candidate k is cand<k> and its block output blk<k>. Returns a dict of
+# output to subcircuit text.
+proc thimux::calibrate::carve {text count {view reduced}} {
     variable nets
+    if {$view ni {reduced full}} {
+        error "calibrate: view '$view' is not reduced or full"
+    }
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\+} $line]} {
@@ -125,10 +143,12 @@ proc thimux::calibrate::carve {text count} {
             error "calibrate: '$trimmed' inside tflash3"
         }
         lassign [element $trimmed] name connected rest
-        set connected [lmap net $connected {whole_net $net}]
-        if {[regexp {^[CcRr]} $name] && [lindex $connected 0] eq [lindex $connected 1]} continue
         if {[regexp {^[Rr]} $name]} {
-            error "calibrate: resistor $name joins [join $connected { and }], two nets"
+            lassign [lmap net $connected {whole_net $net}] first second
+            if {$first ne $second} {
+                error "calibrate: resistor $name joins $first and $second, two nets"
+            }
+            ohms $name [lindex $rest 0]
         }
         lappend elements [list $name $connected $rest]
     }
@@ -136,14 +156,27 @@ proc thimux::calibrate::carve {text count} {
         error "calibrate: tflash3 has no .ends"
     }
 
-    # slices joined by the nets of their devices
+    # pieces joined into nodes
+    set node [joins $elements $view]
+    set kept {}
+    foreach item $elements {
+        lassign $item name connected rest
+        set connected [lmap net $connected {dict get $node $net}]
+        if {[regexp {^[CcRr]} $name]} {
+            if {[lindex $connected 0] eq [lindex $connected 1]} continue
+        }
+        lappend kept [list $name $connected $rest]
+    }
+    set elements $kept
+
+    # slices joined by the nets of their devices and wires
     set parent {}
     foreach item $elements {
         lassign $item name connected
-        if {![string match {[Xx]*} $name]} continue
+        if {[regexp {^[Cc]} $name]} continue
         set first ""
         foreach net $connected {
-            if {$net in $nets} continue
+            if {[shared $net]} continue
             if {![dict exists $parent $net]} {
                 dict set parent $net $net
             }
@@ -156,7 +189,7 @@ proc thimux::calibrate::carve {text count} {
                 }
             }
         }
-        if {$first eq ""} {
+        if {$first eq "" && [regexp {^[Xx]} $name]} {
             error "calibrate: device $name touches only vin and the rails, so it belongs to no slice"
         }
     }
@@ -182,51 +215,441 @@ proc thimux::calibrate::carve {text count} {
         }
     }
 
+    # slices of every node of the shared wiring, ports aside
+    if {$view eq "full"} {
+        set share [share_parts $elements parent $owner]
+    } else {
+        set share [share_nearest $elements parent $owner]
+    }
+
     set bodies {}
+    set between 0
     foreach item $elements {
         lassign $item name connected rest
-        set roots {}
-        foreach net $connected {
-            if {$net in $nets} continue
-            if {![dict exists $parent $net]} {
-                error "calibrate: capacitor $name joins $net, which no device reaches"
-            }
-            set root [find parent $net]
-            if {![dict exists $owner $root]} {
-                error "calibrate: net $net reaches no thermometer output"
-            }
-            if {[dict get $owner $root] ni $roots} {
-                lappend roots [dict get $owner $root]
-            }
-        }
-        foreach output $roots {
-            set renamed {}
+        if {[regexp {^[Xx]} $name]} {
+            set outputs [list [slice_of $name $connected parent $owner]]
+        } else {
+            set sets {}
             foreach net $connected {
-                if {$net in $nets} {
-                    lappend renamed $net
-                } elseif {[dict get $owner [find parent $net]] != $output} {
-                    lappend renamed vss
+                if {$net in $nets} continue
+                if {[shared $net]} {
+                    lappend sets [expr {[dict exists $share $net] ? [dict get $share $net] : {}}]
+                } elseif {![dict exists $parent $net]} {
+                    error "calibrate: capacitor $name joins $net, which no device reaches"
                 } else {
-                    lappend renamed [local_net $net $output]
+                    set root [find parent $net]
+                    if {![dict exists $owner $root]} {
+                        error "calibrate: net $net reaches no thermometer output"
+                    }
+                    lappend sets [list [dict get $owner $root]]
                 }
             }
-            dict lappend bodies $output [join [concat $name $renamed $rest]]
+            if {[regexp {^[Cc]} $name]} {
+                if {$view eq "reduced"} continue
+                set outputs [lsort -unique -integer [concat {*}$sets]]
+            } else {
+                # a wire between the parts of two slices goes to neither
+                set outputs [lindex $sets 0]
+                foreach found [lrange $sets 1 end] {
+                    set outputs [lmap output $outputs {expr {$output in $found ? $output : [continue]}}]
+                }
+                if {![llength $outputs] && [llength [lsort -unique [concat {*}$sets]]] > 1} {
+                    incr between
+                }
+            }
+        }
+        foreach output $outputs {
+            set renamed {}
+            foreach net $connected {
+                if {$net in $nets || ([shared $net] && [dict exists $share $net] && $output in [dict get $share $net])
+                        || (![shared $net] && [dict get $owner [find parent $net]] == $output)} {
+                    lappend renamed [local_net $net $output]
+                } else {
+                    lappend renamed vss
+                }
+            }
+            dict lappend bodies $output [list $name $renamed $rest]
         }
     }
 
     set slices {}
     for {set output 1} {$output <= $count} {incr output} {
         set cell [thimux::netlist::tslice_name $output]
-        dict set slices $output [join [concat [list "* $cell, carved from the extracted tflash3" \
-            ".subckt $cell vin trim\[2\] trim\[1\] trim\[0\] out vdd vss"] [dict get $bodies $output] \
-            [list ".ends $cell"]] \n]\n
+        set body [dict get $bodies $output]
+        if {$view eq "reduced"} {
+            set body [combine [prune $body]]
+        }
+        set resistors [llength [lsearch -all -regexp -index 0 $body {^[Rr]}]]
+        dict set slices $output [join [concat \
+            [list "* $cell, carved from the extracted tflash3 ($view view, $resistors resistors, $between between slices left out)" \
+            ".subckt $cell vin trim\[2\] trim\[1\] trim\[0\] out vdd vss"] \
+            [lmap item $body {join [concat {*}$item]}] [list ".ends $cell"]] \n]\n
     }
     return $slices
 }
 
+# whether a node lies on vin or a rail, which every slice reaches
+proc thimux::calibrate::shared {net} {
+    variable nets
+    return [expr {[whole_net $net] in $nets}]
+}
+
+# the slice of a device, by its first net of its own
+proc thimux::calibrate::slice_of {name connected parentVar owner} {
+    upvar 1 $parentVar parent
+    foreach net $connected {
+        if {![shared $net]} {
+            return [dict get $owner [find parent $net]]
+        }
+    }
+    error "calibrate: device $name belongs to no slice"
+}
+
+# Nodes of vin and the rails apart from the ports, each with the slices it
+# goes to: the wiring falls into parts that meet only at the ports, and a
+# part goes to every slice whose devices reach it. A part that no device of
+# a slice reaches carries none of its current.
+proc thimux::calibrate::share_parts {elements parentVar owner} {
+    upvar 1 $parentVar parent
+    variable nets
+    set area {}
+    foreach item $elements {
+        lassign $item name connected
+        set inner [lmap net $connected {expr {[shared $net] && $net ni $nets ? $net : [continue]}}]
+        foreach net $inner {
+            if {![dict exists $area $net]} {
+                dict set area $net $net
+            }
+        }
+        if {[regexp {^[Rr]} $name] && [llength $inner] == 2} {
+            set first [find area [lindex $inner 0]]
+            set second [find area [lindex $inner 1]]
+            if {$first ne $second} {
+                dict set area $second $first
+            }
+        }
+    }
+    set reached {}
+    foreach item $elements {
+        lassign $item name connected
+        if {![regexp {^[Xx]} $name]} continue
+        set output [slice_of $name $connected parent $owner]
+        foreach net $connected {
+            if {[dict exists $area $net]} {
+                dict set reached [find area $net] $output 1
+            }
+        }
+    }
+    set share {}
+    foreach net [dict keys $area] {
+        set part [find area $net]
+        if {[dict exists $reached $part]} {
+            dict set share $net [lsort -integer [dict keys [dict get $reached $part]]]
+        }
+    }
+    return $share
+}
+
+# The same for the reduced view, where the parts left after the merge still
+# join the slices through the extraction's mesh of the whole rail: each node
+# goes to the slices whose devices lie nearest to it through the wiring, and
+# a node that devices of several slices touch goes to all of them.
+proc thimux::calibrate::share_nearest {elements parentVar owner} {
+    upvar 1 $parentVar parent
+    variable nets
+    set wires {}
+    set distance {}
+    set share {}
+    foreach item $elements {
+        lassign $item name connected rest
+        set inner [lmap net $connected {expr {[shared $net] && $net ni $nets ? $net : [continue]}}]
+        if {[regexp {^[Rr]} $name] && [llength $inner]} {
+            set value [ohms $name [lindex $rest 0]]
+            lassign $connected first second
+            dict lappend wires $first [list $second $value]
+            dict lappend wires $second [list $first $value]
+        } elseif {[regexp {^[Xx]} $name]} {
+            set output [slice_of $name $connected parent $owner]
+            foreach net $inner {
+                dict set distance $net 0.0
+                if {![dict exists $share $net] || $output ni [dict get $share $net]} {
+                    dict lappend share $net $output
+                }
+            }
+        }
+    }
+
+    # nearest first, from every device's node at once
+    set heap {}
+    dict for {net value} $distance {
+        heap_push heap [list 0.0 $net]
+    }
+    while {[llength $heap]} {
+        lassign [heap_pop heap] reach net
+        if {$reach > [dict get $distance $net]} continue
+        if {![dict exists $wires $net]} continue
+        foreach wire [dict get $wires $net] {
+            lassign $wire other value
+            if {$other in $nets} continue
+            set next [expr {$reach + $value}]
+            if {![dict exists $distance $other] || $next < [dict get $distance $other]} {
+                dict set distance $other $next
+                dict set share $other [dict get $share $net]
+                heap_push heap [list $next $other]
+            } elseif {$next == [dict get $distance $other]} {
+                dict set share $other [lsort -unique -integer [concat [dict get $share $other] [dict get $share $net]]]
+            }
+        }
+    }
+
+    # Each device's path to its port, nearest first, goes to its slice as
+    # well, so that no node of a slice is cut off from the port by a part
+    # that lies nearer to another slice.
+    set reach {}
+    set up {}
+    set heap {}
+    foreach port $nets {
+        dict set reach $port 0.0
+        heap_push heap [list 0.0 $port]
+    }
+    while {[llength $heap]} {
+        lassign [heap_pop heap] far net
+        if {$far > [dict get $reach $net] || ![dict exists $wires $net]} continue
+        foreach wire [dict get $wires $net] {
+            lassign $wire other value
+            set next [expr {$far + $value}]
+            if {![dict exists $reach $other] || $next < [dict get $reach $other]} {
+                dict set reach $other $next
+                dict set up $other $net
+                heap_push heap [list $next $other]
+            }
+        }
+    }
+    dict for {net value} $distance {
+        foreach output [dict get $share $net] {
+            set node $net
+            while {[dict exists $up $node]} {
+                set node [dict get $up $node]
+                if {$node in $nets} break
+                if {[dict exists $share $node] && $output in [dict get $share $node]} break
+                dict lappend share $node $output
+            }
+        }
+    }
+    return [dict map {net outputs} $share {lsort -integer -unique $outputs}]
+}
+
+# binary heap of {key value} pairs, smallest key on top
+proc thimux::calibrate::heap_push {heapVar entry} {
+    upvar 1 $heapVar heap
+    lappend heap $entry
+    set index [expr {[llength $heap] - 1}]
+    while {$index > 0} {
+        set up [expr {($index - 1) / 2}]
+        if {[lindex $heap $up 0] <= [lindex $entry 0]} break
+        lset heap $index [lindex $heap $up]
+        set index $up
+    }
+    lset heap $index $entry
+}
+
+proc thimux::calibrate::heap_pop {heapVar} {
+    upvar 1 $heapVar heap
+    set top [lindex $heap 0]
+    set last [lindex $heap end]
+    set heap [lreplace $heap end end]
+    set count [llength $heap]
+    if {$count} {
+        set index 0
+        while {1} {
+            set child [expr {2 * $index + 1}]
+            if {$child >= $count} break
+            if {$child + 1 < $count && [lindex $heap $child+1 0] < [lindex $heap $child 0]} {
+                incr child
+            }
+            if {[lindex $heap $child 0] >= [lindex $last 0]} break
+            lset heap $index [lindex $heap $child]
+            set index $child
+        }
+        lset heap $index $last
+    }
+    return $top
+}
+
+# A resistor's value in Ohm, with the suffixes of SPICE.
+proc thimux::calibrate::ohms {name value} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?:ohms?)?$} $value -> number suffix]} {
+        error "calibrate: resistor $name has the value '$value'"
+    }
+    set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
+    set ohms [expr {$number * $scale}]
+    if {!($ohms > 0)} {
+        error "calibrate: resistor $name has the value '$value'"
+    }
+    return $ohms
+}
+
+# Node of every piece, as a dict of piece to node name. The full view keeps
+# every piece. The reduced view joins the pieces of a rail tied by a
+# resistor under rail_merge, which puts the converter's straps into the
+# ports, and every piece of a net that meets no drain, source or bulk, which
+# carries no DC current. A node takes the name of its net where it holds
+# the named piece or the whole net, and of its first piece otherwise.
+proc thimux::calibrate::joins {elements view} {
+    variable rail_merge
+    set parent {}
+    set pieces {}
+    set carrying {}
+    foreach item $elements {
+        lassign $item name connected
+        foreach net $connected {
+            if {![dict exists $parent $net]} {
+                dict set parent $net $net
+                dict lappend pieces [whole_net $net] $net
+            }
+        }
+        if {[regexp {^[Xx]} $name]} {
+            set terminals $connected
+            if {[llength $connected] == 4 && [regexp {(?:\m|_)(nfet|pfet|nmos|pmos)} [lindex $item 2 0]]} {
+                set terminals [lreplace $connected 1 1]
+            }
+            foreach net $terminals {
+                dict set carrying [whole_net $net] 1
+            }
+        }
+    }
+    if {$view eq "reduced"} {
+        foreach item $elements {
+            lassign $item name connected rest
+            if {![regexp {^[Rr]} $name] || [whole_net [lindex $connected 0]] ni {vdd vss}} continue
+            if {[ohms $name [lindex $rest 0]] < $rail_merge} {
+                set first [find parent [lindex $connected 0]]
+                set second [find parent [lindex $connected 1]]
+                if {$first ne $second} {
+                    dict set parent $second $first
+                }
+            }
+        }
+        dict for {net members} $pieces {
+            if {[dict exists $carrying $net]} continue
+            set first [find parent [lindex $members 0]]
+            foreach piece [lrange $members 1 end] {
+                set other [find parent $piece]
+                if {$other ne $first} {
+                    dict set parent $other $first
+                }
+            }
+        }
+    }
+
+    set members {}
+    dict for {piece up} $parent {
+        dict lappend members [find parent $piece] $piece
+    }
+    set node {}
+    dict for {root group} $members {
+        set plain {}
+        foreach piece $group {
+            if {[whole_net $piece] eq $piece} {
+                lappend plain $piece
+            }
+        }
+        set whole [whole_net [lindex $group 0]]
+        if {[llength $plain]} {
+            set label [lindex $plain 0]
+        } elseif {[llength $group] == [llength [dict get $pieces $whole]]} {
+            set label $whole
+        } else {
+            set label [lindex [lsort $group] 0]
+        }
+        foreach piece $group {
+            dict set node $piece $label
+        }
+    }
+    return $node
+}
+
+# resistors between the same two nodes, as one of their parallel value
+proc thimux::calibrate::combine {body} {
+    set first {}
+    set conductance {}
+    set index 0
+    foreach item $body {
+        lassign $item name connected rest
+        if {[regexp {^[Rr]} $name]} {
+            set pair [lsort $connected]
+            if {![dict exists $first $pair]} {
+                dict set first $pair $index
+                dict set conductance $pair 0.0
+            }
+            dict set conductance $pair [expr {[dict get $conductance $pair] + 1.0 / [ohms $name [lindex $rest 0]]}]
+        }
+        incr index
+    }
+    set combined {}
+    set index 0
+    foreach item $body {
+        lassign $item name connected rest
+        if {[regexp {^[Rr]} $name]} {
+            set pair [lsort $connected]
+            if {[dict get $first $pair] != $index} {
+                incr index
+                continue
+            }
+            set rest [lreplace $rest 0 0 [format %.6g [expr {1.0 / [dict get $conductance $pair]}]]]
+        }
+        lappend combined [list $name $connected $rest]
+        incr index
+    }
+    return $combined
+}
+
+# Resistors of a branch that ends in a node with nothing else on it carry
+# no current, and are dropped until none is left. Named nodes and the
+# ports stay, so that every probe of the benches finds its net.
+proc thimux::calibrate::prune {body} {
+    set degree {}
+    set wires {}
+    set index 0
+    foreach item $body {
+        foreach net [lindex $item 1] {
+            dict incr degree $net
+            if {[regexp {^[Rr]} [lindex $item 0]]} {
+                dict lappend wires $net $index
+            }
+        }
+        incr index
+    }
+    set dropped {}
+    set queue [dict keys $wires]
+    while {[llength $queue]} {
+        set net [lindex $queue end]
+        set queue [lrange $queue 0 end-1]
+        if {[dict get $degree $net] != 1 || [string first __ $net] <= 0} continue
+        foreach index [dict get $wires $net] {
+            if {[dict exists $dropped $index]} continue
+            dict set dropped $index 1
+            foreach end [lindex $body $index 1] {
+                dict incr degree $end -1
+                if {$end ne $net} {
+                    lappend queue $end
+                }
+            }
+        }
+    }
+    set pruned {}
+    set index 0
+    foreach item $body {
+        if {![dict exists $dropped $index]} {
+            lappend pruned $item
+        }
+        incr index
+    }
+    return $pruned
+}
+
 # The net of one piece of a resistance extraction, which sign-off names
-# NET__piece. The slices are carved with each net whole, so the wire
-# resistance within a net is left out and the rails hold at the ports.
+# NET__piece.
 proc thimux::calibrate::whole_net {net} {
     set split [string first __ $net]
     return [expr {$split > 0 ? [string range $net 0 $split-1] : $net}]

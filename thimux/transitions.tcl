@@ -473,12 +473,16 @@ proc thimux::transitions::open_slice {bank curves output run {margin {}}} {
     set windows [windows [predicted $condition $blocks] $margin $coarse $vdd]
 
     set netlist [dict get $run netlist]
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" [read_text $netlist]]} {
-        error "transitions: $netlist holds no subcircuit $cell"
-    }
+    set text [read_text $netlist]
     file mkdir $dir
     foreach old [glob -nocomplain -directory $dir *.data run.log] {
         file delete $old
+    }
+    if {[regexp -nocase -line {^\s*\.subckt\s+tflash3\s(.*)$} $text -> ports]} {
+        set view [expr {[dict exists $run view] ? [dict get $run view] : "reduced"}]
+        set netlist [carved $text [llength [lsearch -all [split $ports] therm*]] $output $dir $view]
+    } elseif {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+        error "transitions: $netlist holds no subcircuit $cell or tflash3"
     }
     set seed [expr {[dict exists $run seed] ? [dict get $run seed] : ""}]
     set channel [open [file join $dir deck.sp] w]
@@ -493,6 +497,21 @@ proc thimux::transitions::open_slice {bank curves output run {margin {}}} {
     dict set slice points 0
     send slice {}
     return $slice
+}
+
+# The slice of output cut from an extracted tflash3 with its wiring, in the
+# reduced or full view of thimux::calibrate::carve, written to the run
+# folder.
+proc thimux::transitions::carved {text count output dir {view reduced}} {
+    set slices [thimux::calibrate::carve $text $count $view]
+    if {![dict exists $slices $output]} {
+        error "transitions: tflash3 has no slice $output"
+    }
+    set path [file join $dir slice.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [dict get $slices $output]
+    close $channel
+    return $path
 }
 
 # columns of a sweep that the session wrote, its points counted
@@ -709,11 +728,56 @@ proc thimux::transitions::figures {result} {
     return [join $lines \n]
 }
 
+# The figures that a bench printed, as a dict of name to value, from its
+# lines of the form name = number. Notes and other words are passed over.
+proc thimux::transitions::read_figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![string is double -strict $value] || $value != $value} {
+            error "transitions: $name reads '$value'"
+        }
+        if {[dict exists $figures $name]} {
+            error "transitions: $name is printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The candidate transitions and the outputs through the mux of one slice in
+# two views, row by row as {name first second difference} in mV, and the
+# largest |difference| with its name.
+proc thimux::transitions::view_difference {first second} {
+    set rows {}
+    set worst {0.0 {}}
+    set names [lsort -dictionary [lsearch -all -inline -regexp [dict keys $first] {^(t|out)[0-9]+_mv$}]]
+    if {![llength $names]} {
+        error "transitions: the first view holds no transitions"
+    }
+    foreach name $names {
+        if {![dict exists $second $name]} {
+            error "transitions: the second view has no $name"
+        }
+        set difference [expr {[dict get $second $name] - [dict get $first $name]}]
+        lappend rows [list $name [dict get $first $name] [dict get $second $name] $difference]
+        if {abs($difference) > [lindex $worst 0] || [lindex $worst 1] eq ""} {
+            set worst [list [expr {abs($difference)}] $name]
+        }
+    }
+    foreach name [dict keys $second] {
+        if {[regexp {^(t|out)[0-9]+_mv$} $name] && $name ni $names} {
+            error "transitions: the first view has no $name"
+        }
+    }
+    return [list $rows $worst]
+}
+
 namespace eval thimux::cli {}
 
 # a sign-off command bench: one slice at the corner that sign-off names
 proc thimux::cli::cmd_transitions {spec arguments} {
-    set options [options $arguments {bank curves slice margin_mv}]
+    set options [options $arguments {bank curves slice margin_mv view}]
     require $options {bank curves slice}
     set margin ""
     if {[dict exists $options margin_mv]} {
@@ -723,8 +787,15 @@ proc thimux::cli::cmd_transitions {spec arguments} {
         }
         set margin [expr {$margin / 1000.0}]
     }
+    if {[dict exists $options view] && [dict get $options view] ni {reduced full}} {
+        fail "view '[dict get $options view]' is not reduced or full"
+    }
     set curves [read_stage $spec curves [dict get $options curves]]
-    set result [thimux::transitions::measure [read_stage $spec bank [dict get $options bank]] $curves \
-        [dict get $options slice] [thimux::transitions::signoff_run] $margin]
+    set bank [read_stage $spec bank [dict get $options bank]]
+    set run [thimux::transitions::signoff_run]
+    if {[dict exists $options view]} {
+        dict set run view [dict get $options view]
+    }
+    set result [thimux::transitions::measure $bank $curves [dict get $options slice] $run $margin]
     puts [thimux::transitions::figures $result]
 }
