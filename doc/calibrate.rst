@@ -18,27 +18,46 @@ Slices from the extracted converter
 Sign-off hands the bench the flat extracted netlist of tflash3, which it
 extracts with wire resistance. No DC current flows in vin, and the slices
 share nothing else but the rails, so the bench cuts the netlist into its
-seven slices and simulates each alone. Every piece of a net of the
-resistance extraction (``NET__piece``) is first joined to its net and the
-resistors within a net dropped, so the slices are cut with each net whole
-and ideal rails, as from a capacitance-only extraction. Devices that share a
+seven slices and simulates each alone, with its wiring. Devices that share a
 net other than vin, vdd and vss belong to one slice, and each group is named
 by the thermometer output in it. A group without its three trim inputs, or
 one that holds two thermometer outputs, stops the bench, as does any element
-other than a device, capacitor or resistor and any resistor between two
-nets. A coupling capacitor between two slices is kept in both with its far
-end on vss, which changes no DC point. Inside a slice the nets keep their
-extracted names less the instance prefix, so the inverter output of
-candidate k is ``cand<k>`` and its block output ``blk<k>``.
+other than a device, capacitor or resistor, any resistor between two nets
+and any resistor value that is no resistance. Inside a slice the nets keep
+their extracted names less the instance prefix, so the inverter output of
+candidate k is ``cand<k>`` and its block output ``blk<k>``, and the pieces of
+a net (``NET__piece``) keep theirs.
 
-The cut leaves out the drop of the supply straps and the wire and diffusion
-resistance inside the slices. The DC check of the whole converter
-(Converter reference) runs the resistance extraction whole and shows what
-that costs: at tt 27 C and ff 125 C it moves transitions by more than the
-0.5 mV of the check, so the trim bench's figures stand for the slices with
-ideal wiring and the difference is an open item, written with the row
-``tflash_sky130:spec:supply_drop_hot`` of ``signoff/pending``, which waits
-on the same resistance inside the slices.
+The resistance inside a slice moves its transitions. Source resistance
+through contacts, local interconnect and diffusion at the trip-point current
+is about three quarters of it, and the crowbar current of the joined block
+outputs through their wiring the rest (design review, R17). The slice
+benches and both stages of the trim bench therefore run on the slices cut
+with their resistors, in a reduced view that keeps the DC solution:
+
+* capacitors are dropped, since the ramps and sweeps are DC-like;
+* a net that meets no drain, source or bulk (vin, the trim inputs) carries
+  no DC current, and its pieces are joined;
+* rail resistors under 2 Ohm, the metal of the converter's straps and of
+  the slices' columns, are merged into the ports;
+* the rail wiring left after the merge still joins the slices through the
+  extraction's mesh of the whole rail, so each node of it goes to the slice
+  whose devices lie nearest through the wiring, and also to every slice for
+  which it lies on a device's shortest path to the port, so that no device
+  is cut off from its rail; a resistor between two slices' parts is left
+  out of both (226 in the converter of the bank in main, almost all of
+  kilo-ohms and more);
+* branches that end in a node with nothing else on it are pruned, and
+  parallel resistors combined.
+
+Only the merge and the shared-out mesh change the solution. The full view
+keeps every element, the whole wiring of vin and the rails in every slice
+that it reaches and a coupling capacitor between two slices in each with its
+far end on vss. ``make reduction`` runs the slice bench of slice 5 at
+ff 125 C, the largest current, on both views (Wiring, below). The drop of the
+converter's straps, which every slice shares, is left out with the merge,
+and ``make dccheck`` measures it on the whole converter (Converter
+reference).
 
 A quasi-static ramp in place of a DC sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -158,24 +177,16 @@ It fails, with no figures, when a net crosses nowhere within reach of its
 window (twelve extensions of 24 mV), crosses more than once or against its
 sense, when no code pair is left, when a data file lacks a column or ends
 short, when ngspice prints an error or exits with one, or when sign-off's
-environment or its ngspice init is missing. The cut into slices follows
-the capacitance-only extraction of sign-off. An RC extraction names the
-pieces of vin and the rails apart (``vdd__1``), and a piece shared by two
-slices stops the bench with "outputs share nets" (a case written in
-``tests/calibrate.test``). No RC netlist of tflash3 was run.
+environment or its ngspice init is missing.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/tflash_sky130.toml`` on
-2026-12-25 on the 218-gate bank (Trim bank reference), with the
-capacitance-only extraction of tflash3. The whole table, with every
-mismatch sample, is ``doc/reports/trim_sky130.txt`` (``make trim-report``),
-written again from the sign-off run of 22:09, in which tflash3 was
-extracted with wire resistance and the converter's straps had been widened.
-Between the two runs no DNL or INL moved by more than 0.0005 LSB, and the
-codes of outputs 1 and 7, whose eight candidates are equal, changed at
-three conditions. Every row is met at every condition.
+The figures below come from ``signoff run signoff/tflash_sky130.toml`` of
+2026-12-26 04:38 on the 218-gate bank (Trim bank reference), with tflash3
+extracted with wire resistance and its slices cut with their wiring. The
+whole table, with every mismatch sample, is ``doc/reports/trim_sky130.txt``
+(``make trim-report``). Every row is met at every condition.
 
 .. list-table:: Smallest margin of each row over the fifteen conditions
    :header-rows: 1
@@ -187,24 +198,24 @@ three conditions. Every row is met at every condition.
      - margin
    * - dnl_trim
      - 0.5 LSB
-     - 0.129 LSB
-     - ff 27 C
-     - 0.371 LSB
+     - 0.193 LSB
+     - ff 125 C
+     - 0.307 LSB
    * - inl_trim
      - 0.5 LSB
-     - 0.119 LSB
-     - sf -40 C
-     - 0.381 LSB
+     - 0.115 LSB
+     - sf 125 C
+     - 0.385 LSB
    * - lsb
      - at least 20 mV
-     - 28.53 mV
+     - 28.55 mV
      - ss -40 C
-     - 8.53 mV
+     - 8.55 mV
    * - predict
      - 20 mV
-     - 16.27 mV
+     - 16.45 mV
      - ss 125 C
-     - 3.73 mV
+     - 3.55 mV
    * - trim_mux_err
      - 2 mV
      - 0.98 mV
@@ -214,34 +225,59 @@ three conditions. Every row is met at every condition.
      - 0
      - 0
      - every condition
-     - 
+     -
 
-The largest |DNL| lies between 0.051 and 0.129 LSB over the fifteen
-conditions, the LSB between 28.53 mV (ss -40 C) and 84.29 mV (ff 125 C).
-At every condition the largest miss of the predict row is on a pure block
-(``tblk_a0b4``, ``tblk_a0b1`` or ``tblk_a1b0``), as the Threshold model
-reference leads one to expect of the stack form at the ends of the span.
+The largest |DNL| lies between 0.052 and 0.193 LSB over the fifteen
+conditions, the LSB between 28.55 mV (ss -40 C) and 84.26 mV (ff 125 C).
+At every condition the largest miss of the predict row is on a pure block,
+as the Threshold model reference leads one to expect of the stack form at
+the ends of the span.
 
 The 40 mismatch samples at tt 27 C all trim to 0.5 LSB or less, so
-mc_trim_yield is 1.0 against its 0.9. The largest |DNL| is 0.436 LSB
-(sample 5), the median 0.18 LSB, and the out of every sample follows its
-chosen candidate, within 0.36 to 0.68 mV.
+mc_trim_yield is 1.0 against its 0.9. The largest |DNL| is 0.346 LSB
+(sample 19), and the out of every sample follows its chosen candidate,
+within 0.38 to 0.63 mV.
 
 The bit-swap fault (``tests/faults/trim_bit_swap.patch``, which reverses
 the bit order of every trim word in the code writer) fails dnl_trim at all
-fifteen conditions, with 2.01 to 2.40 LSB, so no condition passes by chance.
+fifteen conditions, with 2.02 to 3.13 LSB, so no condition passes by chance.
+
+Wiring
+~~~~~~
+
+Against the same bench on slices with each net joined (the sign-off run of
+2026-12-26 03:37 at 97921e2, on the earlier layout of the converter's
+supply), the trimmed outputs whose code did not change moved by -1.5 to
++4.4 mV, most at 125 C and on the mixed blocks of outputs 4 to 6, and the
+largest |DNL| rose from 0.129 to 0.193 LSB. Nineteen codes of outputs 1 and
+7, whose candidates are equal, and four codes of the inner outputs changed
+(output 5 at ff 125 C and at fs 125 C, output 4 at fs 125 C, output 2 at
+ss 125 C). At ss -40 C the outputs moved by 0.31 mV at most.
+
+``make reduction`` (``doc/reports/reduction_sky130.txt``) runs the slice
+bench of slice 5 at ff 125 C, where the current and so the wiring's effect
+are largest, on the reduced and on the full view of the slice cut from the
+extraction of the run above. The full view holds 17,057 resistors and the
+reduced one 2,301, and every candidate and out at every code lie within
+0.136 mV of each other (limit 0.2 mV, which the reduction must hold). On
+the earlier layout, where the via3 array of each supply column fed it at a
+single node, the same check read 0.278 mV with the rail resistors merged
+under 2 Ohm and 0.189 mV with them merged under 0.2 Ohm, and sharing out the
+rail mesh among the slices moved no figure by more than 0.007 mV.
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
 Stage 1 of the trim bench at the five corners at 27 C lies within
-0.0072 mV of the slice benches, which sweep the extracted slices alone in DC
-(``doc/reports/trim_sky130.txt``), so neither the ramp nor the cut moves a
-transition. ``make dccheck`` sweeps the whole extracted tflash3 in DC at
-tt 27 C with the codes that the trim bench chose there, and its seven
-outputs lie within 0.067 mV of the bench's (limit 0.5 mV; Converter
-reference, DC check of the whole converter). The figures of the bench are
-those of its stage 2, and that DC sweep is their second simulation.
+0.0073 mV of the slice benches, which sweep the same slices in DC
+(``doc/reports/trim_sky130.txt``), so the ramp moves no transition.
+``make dccheck`` ramps the whole resistance extraction of tflash3 with the
+codes that the trim bench chose, and its seven outputs lie within 0.077 mV
+of the bench's at tt 27 C and 0.275 mV at ff 125 C (limit 0.5 mV;
+Converter reference, DC check of the whole converter). The figures of the
+bench are those of its stage 2, and that check is their second simulation.
+``make reduction`` holds the reduced view of the slices to the full one
+(Wiring, above).
 
 The DNL and INL arithmetic is checked by hand in ``tests/calibrate.test``
 (calibrate-figures-hand, and steps just past and just inside 0.5 LSB), and
@@ -251,63 +287,44 @@ the predict figure against the model's switching point worked by hand
 Run budget
 ----------
 
-One session was timed alone on one core of an otherwise idle 8-core machine
-(``taskset``, sign-off's header, netlist and ngspice init), and its memory
-taken as the resident size of every ngspice of the session, sampled every
-0.2 s, with that of tclsh beside it.
+One session at tt 27 C was timed on one core (``taskset``, sign-off's
+header, netlist and ngspice init) on the 8-core machine with four or five
+other single-core jobs running, once with the default solver and once with
+KLU. Both gave the same codes and transitions (out4 at 806.4882 mV, DNL
+0.1129 LSB). A session keeps the seven slice decks open from stage 1 to
+stage 2, each ngspice at 0.26 GB at most, so about 1.8 GB in all.
 
-.. list-table:: One trim session on one core, 2026-12-25
+.. list-table:: One trim session at tt 27 C on one core, 2026-12-26
    :header-rows: 1
 
-   * - run
+   * - slices
+     - solver
      - points
      - stage 1 (s)
-     - search (s)
-     - stage 2 (s)
      - session (s)
-     - ngspice (GB)
-     - tclsh (GB)
-   * - tt 27 C
+   * - with their wiring
+     - KLU
+     - 765
+     - 10.89
+     - 16.28
+   * - with their wiring
+     - default
+     - 765
+     - 27.68
+     - 36.03
+   * - nets joined (2026-12-25, idle machine)
+     - default
      - 763
      - 11.90
-     - 0.000
-     - 2.72
      - 14.79
-     - 1.68
-     - 0.26
-   * - tt 27 C, mismatch sample 5
-     - 949
-     - 13.72
-     - 0.001
-     - 2.67
-     - 16.57
-     - 1.68
-     - 0.26
 
-Those two sessions ran on the capacitance-only extraction. On the
-resistance extraction the session first joins the pieces of each net of a
-netlist six times as large, and the tt 27 C session took 15.2 s (16.3 s in a
-first run, 11.9 s of stage 1 and 2.7 s of stage 2) with two other
-single-core jobs on the machine.
-
-Stage 1 includes loading the seven slice decks, about 0.8 s each. Both
-sessions keep within the 30 s and 2.5 GB that one session may take. In the
-sign-off run below, with eight sessions at once, the fifteen sessions of the
-conditions took 13.4 to 17.0 s each and the 40 of the mismatch samples
-15.0 to 18.4 s, the first 1.8 to 2.4 times the slice bench of
-output 4 at the same corner in the same run (``doc/reports/trim_sky130.txt``),
-which is the ratio to carry to a slower machine.
-
-The whole ``signoff run signoff/tflash_sky130.toml`` that made the figures
-above (2026-12-25, capacitance-only extraction of tflash3) took 327.7 s of
-wall time and 28.4 core-minutes (1562 s user, 142 s system) on the 8 cores,
-with nothing else running: the spec check 164 s of wall time (the 55 trim
-sessions, 35 slice benches and 5 idd runs) and the faults 163 s, the
-bit-swap fault's fifteen sessions among them.
-
-With tflash3 extracted with wire resistance, the SKY130 sign-off at 14bffe4
-took 7 min 40 s and 40.3 core-minutes with one single-core job beside it,
-the idd bench's ten operating points of the resistance extraction being the
-growth, and the whole ``.ci/run`` on a clean clone 13 min 49 s and
-58.9 core-minutes (Converter reference, Cost of CI). Both stay within the
-45 core-minutes of the SKY130 sign-off and the 60 minutes of CI on 2 cores.
+The trim bench therefore ramps with KLU, and one session stays within the
+30 s and 2.5 GB that it may take. The slice benches sweep in DC, where KLU
+took 45,132 Newton iterations for the 251 points of one sweep of slice 5
+against 7,389 with the default solver (36.3 s against 12.2 s), so they keep
+the default. In the sign-off run of 2026-12-26 04:38, with eight jobs at
+once, the fifteen sessions of the conditions took 15.2 to 21.5 s each and the
+40 of the mismatch samples 16.9 to 24.5 s, 0.59 to 0.74 times the slice
+bench of output 4 at the same corner (``doc/reports/trim_sky130.txt``),
+which is the ratio to carry to a slower machine. The whole run and the CI are given
+in the Converter reference (Cost of CI).

@@ -4,10 +4,11 @@ Converter
 tflash3 is the seven slices of the bank placed whole, with one vin net, the
 trim lines at the left edge and supply buses at the top and bottom edges
 (Slice of one output reference, sections Converter and Converter supply).
-Sign-off extracts it with wire resistance and the slices with capacitance
-only. No DC current flows in vin, and the slices share nothing else but the
-rails, so a slice alone gives the DC behaviour of the converter as long as
-the rails hold. The benches on this page measure what only the whole
+Sign-off extracts it with wire resistance, and the slice benches and the
+trim bench cut their slices from that extraction with their wiring. No DC
+current flows in vin, and the slices share nothing else but the rails, so a
+slice alone gives the DC behaviour of the converter as long as the
+converter's straps hold. The benches on this page measure what only the whole
 converter shows: its supply current and the drop of its rails at
 mid-scale, the load that it presents to the input mux, and its 56 candidate
 transitions and trimmed outputs against those of the slices alone. The
@@ -17,7 +18,10 @@ slices.
 All figures come from ``signoff/tflash_sky130.toml`` on the bank of
 ``doc/reports/bank_sky130.txt`` (218 gates), with the extracted netlists of
 sign-off and sign-off's own ngspice init. The sign-off run named below is
-that of 2026-12-25 22:09 (``make signoff``, SIGNOFF OPEN).
+that of 2026-12-25 22:09 (``make signoff``, SIGNOFF OPEN) on the earlier
+layout of the converter's supply, except where the run of 2026-12-26 04:38
+on the present layout is named. The two differ by under 0.1 % in supply
+current.
 
 Supply current
 --------------
@@ -116,7 +120,7 @@ rows, so the vss figure misses the drop along a row. On the
 capacitance-only extraction the same probes read 0.025 mV on vdd and
 0.014 mV on vss at ff 125 C, which is the floor of the method.
 
-.. list-table:: Drop from the ports to the candidate inverters, sign-off run of 2026-12-25 22:09 (mV)
+.. list-table:: Drop from the ports to the candidate inverters, sign-off run of 2026-12-26 04:38 (mV)
    :header-rows: 1
 
    * - condition
@@ -125,40 +129,40 @@ capacitance-only extraction the same probes read 0.025 mV on vdd and
      - vss_drop
      - supply_drop
    * - tt 27 C
-     - 1551.2
-     - 0.222
-     - 0.144
-     - 0.366
+     - 1551.9
+     - 0.180
+     - 0.135
+     - 0.314
    * - ff 27 C
-     - 3190.3
-     - 0.311
-     - 0.296
-     - 0.607
+     - 3193.1
+     - 0.217
+     - 0.276
+     - 0.493
    * - tt 125 C
-     - 3394.5
-     - 0.488
-     - 0.317
-     - 0.804
+     - 3396.9
+     - 0.398
+     - 0.296
+     - 0.694
    * - sf 125 C
-     - 3341.1
-     - 0.497
-     - 0.311
-     - 0.808
+     - 3343.3
+     - 0.408
+     - 0.291
+     - 0.700
    * - ff 125 C
-     - 5266.0
-     - 0.622
-     - 0.489
-     - 1.110
+     - 5270.3
+     - 0.468
+     - 0.341
+     - 0.810
 
 The project's rows ``supply_drop`` (27 C) and ``supply_drop_hot`` (125 C)
 hold the sum to 1 mV, the figure that finding R8 (design review) gives the
-converter's straps.
-It is taken over the whole path because the slice benches and the trim
-bench run on slices with ideal rails and see neither part. Every condition
-but ff 125 C meets it. At ff 125 C the straps' own share, found by
-simulating each slice alone (Slice of one output reference, Converter
-supply), is 0.777 mV, and the slices' own networks add the rest. The row
-stands in ``signoff/pending`` with the layouts that were tried.
+converter's straps, taken over the whole path from the ports to the
+inverters. Every condition meets it. On the earlier layout, with one via3
+array over the length of each supply column and the slices' via stacks
+every 0.69 um, the sum was 1.110 mV at ff 125 C. The layouts that were tried
+are listed in the Slice of one output reference (Converter supply), and the
+straps' own share, found by simulating each slice alone, is 0.289 mV on vdd
+and 0.167 mV on vss at ff 125 C (``make straps``).
 
 Input load
 ----------
@@ -275,124 +279,41 @@ whether or not the check passes.
 The input rises at 0.1 mV a microsecond in a transient, as in the trim
 bench (Calibration reference), and not in a DC sweep. On the resistance
 extraction a DC point under sign-off's ngspice init is a full operating
-point of 34 Newton iterations, about 50 s at tt, against 4 or 5 iterations
-for a step of the ramp, so a DC sweep of the 297 points would take over
-four hours of one core at each condition.
+point of 34 Newton iterations, against 4 or 5 iterations for a step of the
+ramp. The deck solves the whole extraction with KLU, which cut the
+operating point of the idd bench from 57 s to 1.3 s with every probe the
+same to 1e-11 V.
 
-The last ``make dccheck`` (2026-12-25, on the sign-off run of 22:09, 28 min
-of wall time and 39.4 core-minutes for both conditions) fails at both. The
-resistance extraction moves the whole converter's transitions by more than
-the 0.5 mV of the check, so the slice benches and the trim bench, which
-simulate the slices with each net whole, no longer stand for the extracted
-converter to that limit (design review, W7).
+Both sides run on the same wiring: the slice benches and the trim bench cut
+their slices from the resistance extraction of tflash3 with their
+resistors (Calibration reference, Slices from the extracted converter), and
+the check runs the whole extraction. What is left between them is the drop
+of the converter's straps, which every slice shares and which the slices
+fold into their ports, and the sharing out of the rail mesh. The last
+``make dccheck`` (on the sign-off run of 2026-12-26 04:38, 168 s of wall time and 4.5 core-minutes for both conditions)
+passes at both conditions.
 
-At tt 27 C the eight pure NOR4 blocks of output 1, the eight pure NAND4
-blocks of output 7 and the pure blocks that other slices share with them
-move by 0.06 to 0.12 mV. The mixed compositions move by 0.2 to 1.0 mV
-inside the window, those that switch below about 780 mV downwards and
-those above it upwards, and the same composition moves alike in every
-slice that holds it. Five candidates cross outside the window: the
-846.5 mV composition of outputs 3 and 6 and candidates 5 and 6 of output 5
-and 6 of output 6, all above mid-scale.
-
-.. list-table:: Trimmed outputs of the whole extracted tflash3 at tt 27 C against the trim bench (mV)
+.. list-table:: Largest difference of the whole extracted tflash3 from the slices, ``make dccheck`` (mV, limit 0.5)
    :header-rows: 1
 
-   * - output
-     - code
-     - trim bench
-     - whole converter
-     - difference
-   * - 1
-     - 7
-     - 659.493
-     - 659.378
-     - -0.115
-   * - 2
-     - 1
-     - 705.983
-     - 705.000
-     - -0.983
-   * - 3
-     - 2
-     - 758.917
-     - 758.399
-     - -0.518
-   * - 4
-     - 4
-     - 806.111
-     - 806.568
-     - 0.457
-   * - 5
-     - 5
-     - 850.620
-     - outside
-     - more than 1
-   * - 6
-     - 6
-     - 901.010
-     - outside
-     - more than 1
-   * - 7
-     - 0
-     - 947.214
-     - 947.300
-     - 0.086
-
-.. list-table:: Trimmed outputs of the whole extracted tflash3 at ff 125 C against the trim bench (mV)
-   :header-rows: 1
-
-   * - output
-     - code
-     - trim bench
-     - whole converter
-     - difference
-   * - 1
-     - 7
-     - 621.601
-     - 621.678
+   * - condition
+     - 56 candidates against the slice benches
+     - 7 trimmed outputs against the trim bench
+   * - tt 27 C
+     - 0.067
      - 0.077
-   * - 2
-     - 2
-     - 698.697
-     - 697.700
-     - -0.997
-   * - 3
-     - 3
-     - 785.165
-     - 785.984
-     - 0.819
-   * - 4
-     - 5
-     - 875.525
-     - 879.0 to 880.0
-     - about 4.0
-   * - 5
-     - 6
-     - 961.783
-     - 966.8 to 967.3
-     - about 5.2
-   * - 6
-     - 6
-     - 1047.272
-     - 1051.3 to 1051.8
-     - about 4.3
-   * - 7
-     - 2
-     - 1127.329
-     - 1127.083
-     - -0.246
+   * - ff 125 C
+     - not run (the slice benches run at 27 C)
+     - 0.275
 
-Outputs 4 to 6 cross outside the check's window. Their crossing was read
-here from a separate ramp of the same deck over 20 or 30 mV in 0.5 mV steps
-at the same rate, which brackets it to 0.5 mV. Moved so, the steps between
-outputs 3 and 4 and between 6 and 7 change by 3.2 and 4.5 mV, 0.04 and
-0.05 of the LSB at that condition (84.3 mV), against the 0.5 LSB of the
-DNL row and the trim bench's 0.085 LSB there. The drop of the supply at
-ff 125 C, 1.11 mV at most, is too small to move a threshold by 4 mV, so
-most of the movement comes from resistance inside the slices (the wiring of
-the block outputs and the diffusion that the extraction resolves). Which of
-the two it is was not separated.
+At ff 125 C, the largest current, the straps' share moves the trimmed
+outputs by -0.210 to +0.275 mV, against the 1 mV that the plan expected of straps
+sized to 1 mV there (design review, R21). The supply drop at mid-scale is
+0.81 mV there from the ports to the inverters, of which the straps carry
+part (Slice of one output reference, Converter supply). Before the slices
+were cut with their wiring the same check moved the mixed compositions by
+up to 1 mV at tt 27 C and the trimmed outputs 4 to 6 by 4 to 5 mV at
+ff 125 C (design review, W7 and X1).
 
 Run budget
 ----------

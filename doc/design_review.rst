@@ -155,15 +155,13 @@ rerun here.
      - Every slice and tflash3 are laid out and signed off in DRC, LVS and
        extraction, tflash3 with wire resistance. The idd bench reads the
        drop from the ports to the candidate inverters at 27 C and 125 C
-       (rows supply_drop and supply_drop_hot): 1.110 mV at ff 125 C, the
-       largest current, and 0.808 mV at most elsewhere. The straps' own share at ff 125 C, with each slice
-       simulated alone (``make straps``), is 0.777 mV (Slice of one output
-       reference, Converter supply; W2). ``make dccheck`` runs the whole
+       (rows supply_drop and supply_drop_hot): 0.810 mV at ff 125 C, the
+       largest current, in the sign-off run of 2026-12-26 04:38 (Converter
+       reference, Supply drop; W2 and R21). ``make dccheck`` runs the whole
        resistance extraction at tt 27 C and ff 125 C against the slice
-       benches and the trim bench, and finds transitions moved by more than
-       0.5 mV (W7). The trim bench runs both stages slice by slice on the
-       slices cut from the extracted tflash3. Pending:
-       ``tflash_sky130:spec:supply_drop_hot``, whose reason also holds W7.
+       benches and the trim bench, both on slices cut with their wiring,
+       and finds them within 0.275 mV (W7, X1). The trim bench runs both
+       stages slice by slice on the slices cut from the extracted tflash3.
    * - R9
      - Mismatch across decks. The kit draws mismatch in the order the
        netlist is expanded, so one seed gives other devices in another deck
@@ -879,17 +877,15 @@ Converter reference.
        (``make straps``). The DC check ramps the input and runs on the
        resistance extraction.
      - Rows idd_mid_hot, vdd_drop, vss_drop, vdd_drop_hot, vss_drop_hot,
-       supply_drop and supply_drop_hot (1.110 mV at ff 125 C, 0.808 mV at
-       most elsewhere, 0.30 mV at most at -40 C in the one run there; the
-       straps' share 0.777 mV). ``make straps`` (``doc/reports/straps_sky130.txt``) and ``make
+       supply_drop and supply_drop_hot (1.110 mV at ff 125 C before the
+       junction arrays of R21 in the fourth review, 0.810 mV after them;
+       0.30 mV at most at -40 C in the one run there). ``make straps`` (``doc/reports/straps_sky130.txt``) and ``make
        dccheck`` at tt 27 C and ff 125 C (Converter reference).
        ``tests/converter.test``: converter-drops-*, converter-check-deck,
        converter-split-ramps. ``tests/layout.test``: layout-tflash3-supply,
        layout-tflash3-trunks, layout-tflash3-plate-spacing.
-       ``tests/calibrate.test``: calibrate-carve-rc. The hand calculation of
-       the straps at slice 5 (Slice of one output reference, Converter
-       supply) gives 0.207 mV against 0.420 mV simulated. Pending:
-       ``tflash_sky130:spec:supply_drop_hot``.
+       ``tests/calibrate.test``: calibrate-carve-rc-full. The hand
+       calculation of the straps is X2 of the fourth review.
    * - W3
      - At ss -40 C two candidates of output 6 lay 2.43 mV apart, so a code
        that reached the wrong one read just over the 2 mV of the mux row.
@@ -944,13 +940,12 @@ Converter reference.
        inside the extraction (wire or diffusion resistance) was not
        separated.
      - high
-     - Not mended. ``make dccheck`` reports it on every run, and the trim
-       bench states that its figures are those of the slices with ideal
-       wiring.
+     - Mended with X1 of the fourth review: the trim bench and the slice
+       benches cut their slices with their resistors, and the DC check
+       compares the whole converter with them on the same wiring.
      - ``make dccheck`` at tt 27 C and ff 125 C
-       (``doc/reports/dccheck_sky130.txt``). Pending:
-       ``tflash_sky130:spec:supply_drop_hot``, whose reason also holds this
-       item, since the project's own pending rows are locked.
+       (``doc/reports/dccheck_sky130.txt``): within 0.077 mV at tt 27 C
+       and 0.275 mV at ff 125 C, against 0.5 mV. X1 below.
    * - R14
      - The plan's bank conditions named only DNL, so a bank with steps of
        +0.3, +0.3, -0.3 and -0.3 LSB would pass with an INL of 0.6 LSB.
@@ -959,3 +954,154 @@ Converter reference.
      - ``tests/bank.test``: bank-inl-refused (that bank is refused),
        bank-inl-kept (the same shape bent to an INL of 0.4 LSB holds) and
        bank-inl-rows.
+
+Findings of the fourth review
+-----------------------------
+
+The converter in main at 97921e2 was tried on a clean clone whose CI passed
+(12 min 33 s and 54.3 core-minutes on an idle 8-core machine), as a new user
+would. The reviewer separated the wiring effect of W7 on slice 5 by shorting
+one class of resistors at a time, reworked the strap hand calculation, and
+scored the unit suite with 20 mutants (16 killed, a score and not a gate).
+The plan was changed for R17, R19 and R21 (Design review of the Thimux plan,
+Review of the settling budget and the trim wiring). Every figure below was
+made on the layout and runs named in the Calibration, Converter and Slice of
+one output references.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1, R17
+     - The trim bench and the slice benches joined the pieces of each net
+       and dropped its resistors, so their figures were those of ideal
+       wiring. On slice 5 at ff 125 C, code 6, the resistance view put out
+       5.1 mV above the joined view, three quarters of it source resistance
+       through contacts, local interconnect and diffusion and a quarter the
+       crowbar current of the joined block outputs through their wiring.
+     - high
+     - Both benches cut their slices from the resistance extraction of
+       tflash3 with the resistors kept, in a reduced view (rail resistors
+       under 2 Ohm merged into the ports, nets without DC current joined,
+       capacitors dropped, the rail mesh shared out by nearness and by each
+       device's path to its port, dead branches pruned, parallel resistors
+       combined). The slice benches are command benches of tflash3. The
+       trim rows, the 40 samples and the bit-swap fault were rerun on it.
+     - ``make reduction``: the slice bench of slice 5 at ff 125 C on the
+       reduced and the full view, within 0.136 mV of each other (limit
+       0.2 mV, ``doc/reports/reduction_sky130.txt``). Sign-off of
+       2026-12-26 04:38: dnl_trim 0.193 LSB at most, inl_trim 0.115 LSB,
+       lsb 28.55 mV, predict 16.45 mV, mc_trim_yield 1.0 with the largest
+       DNL 0.346 LSB, bit-swap fault caught at all fifteen conditions with
+       2.02 to 3.13 LSB. ``tests/calibrate.test``: calibrate-carve-rc-full,
+       calibrate-carve-rc-reduced, calibrate-carve-reduced-slice,
+       calibrate-carve-full-slice, calibrate-carve-merge-order,
+       calibrate-carve-path, calibrate-carve-path-full, calibrate-combine,
+       calibrate-carve-ohms-*. ``tests/transitions.test``:
+       transitions-cli-tflash3, transitions-cli-view,
+       transitions-view-difference*.
+   * - R19
+     - The calibrate line of the run budget (30 core-minutes) was measured
+       on joined slices, and slices with their resistors cost about three
+       times as much.
+     - high
+     - The ramps of the trim bench run with KLU, which gives the same
+       figures in less than half the time on the slices with their
+       wiring. The idd bench and the DC check solve the whole resistance
+       extraction with KLU. The slice benches' DC sweeps keep the default
+       solver, under which they converge in a sixth of the iterations.
+     - One session at tt 27 C on one core: 16.3 s with KLU and 36.0 s
+       without, the same figures to 0.1 uV; the idd operating point at
+       ff 125 C in 1.3 s against 57 s (Calibration reference and Converter
+       reference, Run budget). ``tests/calibrate.test``: calibrate-deck-klu.
+   * - R21
+     - On the capacitance-only view the DC check of the whole converter
+       differed from the slices by construction, and the straps had been
+       sized at one condition.
+     - medium
+     - The DC check runs the resistance extraction with KLU against slices
+       cut with their wiring. The via3 arrays of the converter's supply lie
+       at each junction of a strap with its column, and the slices' via
+       stacks lie every 0.51 um, which brings supply_drop_hot to 0.810 mV.
+     - ``make dccheck`` (``doc/reports/dccheck_sky130.txt``): the 56
+       candidates at tt 27 C within 0.067 mV of the slice benches, the
+       trimmed outputs within 0.077 mV at tt 27 C and 0.275 mV at
+       ff 125 C (limit 0.5 mV). Rows supply_drop and supply_drop_hot in
+       sign-off. ``tests/layout.test``: layout-tflash3-junctions,
+       layout-tslice-stitches.
+   * - X2
+     - The strap hand calculation treated the bus as a sheet that carried
+       slices 5 to 7 alone and gave 0.207 mV against 0.420 mV simulated at
+       slice 5, a factor of 2.
+     - medium
+     - The hand calculation lets the whole current spread from the port
+       and crowd into the via3 arrays, and a resistor mesh of the drawn
+       shapes (``doc/reports/straps_mesh.py``) is the second simulation.
+       On the layout of 97921e2 they gave 0.323 and 0.324 mV against the
+       extraction's 0.420 mV, which was shown to lump each via3 array into
+       one node. That finding led to the junction arrays of R21. On the
+       present layout the hand calculation gives 0.350 mV, the mesh
+       0.355 mV and ``make straps`` 0.289 mV, 21 % apart, the extraction
+       low at the port. The vss path was not worked by hand, and there the
+       mesh reads up to 0.2 mV more than the extraction, which is not
+       traced.
+     - ``tests/straps.test``. Slice of one output reference, Converter
+       supply.
+   * - X3
+     - Dropping the abs of the trim bench's mux error passed every test,
+       because the only case put out 0.3 mV after its candidate, where in
+       sign-off most outputs switch before theirs.
+     - low
+     - A case with out 0.3 mV before its candidate.
+     - ``tests/calibrate_cli.test``: calibrate-cli-early.
+   * - X4
+     - The supply drop row added the two rail drops inside cmd_idd, and a
+       max in place of the sum passed every test.
+     - low
+     - The sum is its own proc (``thimux::converter::supply_drop``).
+     - ``tests/converter.test``: converter-supply-drop-vdd-larger,
+       converter-supply-drop-vss-larger, converter-supply-drop-missing,
+       converter-supply-drop-garbled.
+   * - X5
+     - ``thimux bank`` given curves of the right kind and kit without their
+       conditions stopped with a raw Tcl error naming no file.
+     - low
+     - Every reader of curves refuses such a file and names it.
+     - ``tests/stage.test``: stage-*-curves-no-conditions.
+   * - M1
+     - No test printed the output column of the heuristic table, so an
+       output numbered from 0 passed.
+     - low
+     - A test of the printed table.
+     - ``tests/model.test``: heuristic-format-outputs,
+       heuristic-format-no-form.
+   * - M2
+     - The bank's yield check at exactly bank_yield was not tested, so <
+       and <= both passed.
+     - low
+     - The check is one proc (``thimux::bank::yield_short``); a low end
+       equal to the limit meets it.
+     - ``tests/bank.test``: bank-yield-short-limit,
+       bank-yield-short-draws, bank-yield-short-garbled,
+       bank-yield-short-no-draws.
+   * - M3
+     - ``thimux::bank::montecarlo`` was called by no test, so a loop that
+       dropped the last seed passed.
+     - low
+     - A test with the simulator stubbed.
+     - ``tests/bank.test``: bank-montecarlo-seeds,
+       bank-montecarlo-short-data.
+   * - M4
+     - The rail levels of ``followed`` were tested only at 0, 0.05, 1.75
+       and 1.8 V, so 0.1 / vdd passed for 0.1 * vdd.
+     - low
+     - Cases at 0.10, 0.17 and 0.19 V and their mirror images at vdd 1.8 V,
+       and one at vdd 1.2 V.
+     - ``tests/calibrate.test``: calibrate-followed-low-rail,
+       calibrate-followed-high-rail, calibrate-followed-out-rails,
+       calibrate-followed-missing.

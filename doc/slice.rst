@@ -246,8 +246,10 @@ wide. The strap of the mux's top rail must clear the mux's highest track, so
 it is 0.86 um wide and sits above the rail, and the strap of the top rail
 stops at the slice edge (1.135 um). The bottom rail carries only the mux and
 is drawn in met1 to the vss column. Via stacks (one via1 and one via2) join
-each strap to its rail every 0.69 um wherever they clear the candidate
-columns and the vin column, which leaves at most 2.07 um between two stacks.
+each strap to its rail every 0.51 um, the via2 pad on met2 and the met2
+spacing, wherever they clear the candidate columns and the vin column, which
+leaves at most 2.04 um between two stacks (535 stacks a slice). The hand
+calculation below was made on the first pitch of 0.69 um (393 stacks).
 
 The supply network is sized from a hand calculation of the static drop with
 the input at mid-scale, at tt. Every slot is taken to hold a gate that draws
@@ -469,7 +471,13 @@ spacing between them (17.79 um each on the SKY130 bank), and a trunk stops
 met4 plate of the trunk's width covers the height of that net's supply
 columns in the column, the parts under the other net's bus included, and
 is joined to the trunk by a via4 array wherever the two overlap and to
-every supply column by a via3 array over the column's length. In the left
+every supply column by a via3 array wherever a strap of its net meets the
+column. Where two slices share a rail their two straps take one array, and
+the strap over the mux's top rail takes none, since it is shorter than the
+1.20 um that the kit table gives as the least length of a via3 array. Magic's
+resistance extraction joins a whole via array at one node in its middle, so
+a single array over the column's length fed each column at one height, and
+the column carried the current of two or three slices to it. In the left
 column the plates stop 0.40 um, the spacing of met4 wider than 3 um, short
 of the met4 trim lines of the right column. The kit table gives 15 um as
 the least trunk width, and the layout fails where the slices leave less.
@@ -482,12 +490,17 @@ that the straps add is found with ``make straps``, which simulates each slice
 alone from a resistance extraction of its own at the same input, codes and
 condition and takes the drop at each candidate inverter of the slice alone
 from the drop at the same inverter in tflash3. The difference is nearly the
-same for every inverter of a slice (all four vdd inverters of slice 5 read
-0.420 mV, and the largest spread inside a slice is 0.06 mV), so it is the
-straps' share and not that of the slice's own network. The table gives the
-largest of each slice.
+same for every inverter of a slice, so it is the straps' share and not that
+of the slice's own network. The table gives the largest of each slice.
 
-.. list-table:: Drop across the converter straps, ff 125 C, mid-scale, ``make straps`` on the sign-off run of 2026-12-25 22:09 (mV)
+The right column's vdd plate feeds each supply column through a via3 array
+at every junction of a strap with the column. Slice 5's column, 2.9 um wide
+from 3.755 to 25.72 um, takes arrays at 9.16, 14.60, 20.04 and 25.48 um, the
+last shared with slice 6. Each array is 2.6 um by 1.4 um and holds 28 cuts,
+0.122 Ohm at 3.41 Ohm a cut. The strap over the mux's top rail takes none.
+
+
+.. list-table:: Drop across the converter straps, ff 125 C, mid-scale, ``make straps`` on the sign-off run of 2026-12-26 04:38 (mV)
    :header-rows: 1
 
    * - slice
@@ -496,85 +509,196 @@ largest of each slice.
      - vss
    * - 1
      - 102.0
-     - 0.138
+     - 0.111
      - no probe
    * - 2
-     - 691.4
-     - 0.223
-     - 0.070
+     - 691.5
+     - 0.119
+     - 0.042
    * - 3
      - 837.1
-     - 0.197
-     - 0.221
+     - 0.101
+     - 0.167
    * - 4
-     - 1214.8
-     - 0.256
-     - 0.176
+     - 1214.9
+     - 0.124
+     - 0.157
    * - 5
-     - 1231.0
-     - 0.420
-     - 0.357
+     - 1231.2
+     - 0.289
+     - 0.041
    * - 6
      - 941.9
-     - 0.394
-     - 0.259
+     - 0.233
+     - 0.039
    * - 7
      - 255.0
      - no probe
-     - 0.177
+     - 0.083
 
-The largest drops of the two nets fall on slice 5, the slice that draws the
-most current and lies at the far end of the right column from the vdd bus,
-and add up to 0.777 mV, under the 1 mV of finding R8 (design review). The
-whole report, at all fifteen conditions, is ``doc/reports/straps_sky130.txt``.
+The largest vdd drop still falls on slice 5, at the far end of the right
+column from the vdd bus. The largest vss drop now falls on slice 3, and the
+two add up to 0.455 mV, against 0.777 mV on the layout of 97921e2 and the
+1 mV of finding R8 (design review). The whole report, at the ten conditions
+of the idd bench, is ``doc/reports/straps_sky130.txt``.
 
-The drop was worked by hand at one point, the vdd of slice 5 at ff 125 C,
-with the currents of the slices alone. The extraction places the vdd port
-at (29.09, 83.16) um, on the middle line of the bus. The bus is taken as a
-sheet 32 um high from the port to the trunk, the trunk and plate as a
-conductor 17.79 um wide (met5 alone above the plate, met5 and met4 side by
-side to 33.6 um, met4 alone below), and the current of each slice as
-leaving evenly along its column. The sheet and via resistances are the
-typical values of the extraction section of the PDK's Magic technology file
-(``libs.tech/magic/sky130A.tech`` in ``sky130A``): 29 and 47 milliohms per
-square for met5 and met4 and 3.41 Ohm a via3 cut. The calculation is in
-``doc/reports/straps_hand.tcl`` (``tclsh doc/reports/straps_hand.tcl 1231.0 941.9 255.0``, the currents of slices 5 to 7 alone in uA).
+Hand calculation and mesh
+.........................
 
-.. list-table:: Hand calculation of the drop to the middle of slice 5's vdd column, ff 125 C
+On the layout of 97921e2 each column had one via3 array along its whole
+length. The drop to the middle of slice 5's vdd column at ff 125 C was
+0.323 mV by hand, 0.324 mV on the resistor mesh and 0.420 mV from ``make
+straps``. The difference lay in the extraction. Magic's resistance network
+joins a whole via array at one node, so slice 5's column was fed at a single
+height, the top of the slice, where the arrays of slices 5 and 6 met, and
+carried the slice's current down its own met3 alone (Rw5083, 0.0887 Ohm for
+5.44 um). This led to the arrays at the junctions.
+
+The drop is worked at the same point on the new layout, with the currents of
+the slices alone from the table above. Both methods take the typical values
+of the extraction section of the Magic technology file of sky130A, 29
+milliohms per square for met5, 47 for met4 and met3, 3.41 Ohm a via3 cut and
+0.38 Ohm a via4 cut, and both draw each slice's current evenly along its
+column.
+
+The hand calculation (``tclsh doc/reports/straps_hand.tcl 102.0 691.5 837.1
+1214.9 1231.2 941.9 255.0``, run on 2026-12-26 at 04:37) keeps the path of
+the old layout down the bus, trunk and plate. The plate now hands slice 5's
+current to the column at the four arrays. The array at 14.60 um, nearest the
+middle of the column at 14.74 um, feeds the column from halfway to the array
+below to halfway to the one above, 5.44 of its 21.965 um, or 0.305 mA. The
+plate beside the arrays feeds them sideways, and that drop is taken as if
+the draw were even along the plate's edge. The column meets the plate only at
+the arrays, but the arrays hand it its share of the flow within about 6 um,
+so it is still counted in parallel with the plate.
+
+The mesh (``python3 doc/reports/straps_mesh.py build/sky130/gds/tflash3.gds``
+with the same currents, on the GDS of the sign-off run at 87293f8, run on
+2026-12-26 at 04:37) lays cells of 0.25 um over met3, met4 and met5 and
+solves its 100,081 nodes with ngspice on one thread in 4.2 s. It now also
+reads the plate over and the column under the via3 array nearest the middle
+of the column. At 0.5, 0.25 and 0.125 um it gives 0.335, 0.355 and
+0.371 mV, the steps being the spreading at the port.
+
+.. list-table:: vdd drop from the port to the middle of slice 5's column, ff 125 C, by hand and on the mesh of 0.25 um (mV)
    :header-rows: 1
 
-   * - part
+   * - stretch
      - current (mA)
-     - drop (mV)
-   * - bus, 10.5 um from the port to the trunk
-     - 2.428
-     - 0.023
-   * - met5 from the middle of the bus to the top of the plate
-     - 2.428
-     - 0.034
-   * - met5 and met4 plate to 33.6 um, slices 7 and 6 leaving
-     - 2.43 to 1.59
-     - 0.089
-   * - met4 plate alone to the top of slice 5
-     - 1.59 to 1.23
-     - 0.030
-   * - plate along slice 5 to its middle
-     - 1.23 to 0.62
+     - hand
+     - mesh
+   * - port to the trunk at the top of the plate (74.68 um)
+     - 5.274, then 2.428
+     - 0.155
+     - 0.159
+   * - trunk and plate to the end of the trunk (33.6 um)
+     - 2.428 to 1.590
+     - 0.099
+     - 0.100
+   * - plate and slice 6's column to the top of slice 5 (25.72 um)
+     - 1.590 to 1.252
+     - 0.025
      - 0.027
-   * - via3 array of the column (385 cuts), half the slice's current
-     - 0.62
-     - 0.006
+   * - plate and slice 5's column to its middle (14.74 um)
+     - 1.252 to 0.616
+     - 0.023
+     - 0.023
+   * - across the plate to the via3 array at 14.60 um
+     - 1.231
+     - 0.009
+     - 0.011
+   * - through the array (28 cuts) into the column
+     - 0.305
+     - 0.037
+     - 0.036
    * - total
      -
-     - 0.207
+     - 0.350
+     - 0.355
 
-The calculation gives 0.207 mV where the simulation gives 0.420 mV, a
-factor of 2.0, so the comparison does not hold the simulation to better than
-a factor of 2. The calculation leaves out the spreading of the current from
-the port, which the extraction places at one point of the bus, and takes
-each via array at its full count of cuts. Where the extraction finds the
-rest was not traced. The rows are judged on the simulation, the larger of
-the two.
+The array now carries a quarter of the slice's current through 28 cuts, where
+the strip of 385 cuts carried all of it, so the last step grew from 0.011 to
+0.037 mV. The stretches above it are unchanged within 0.002 mV.
+
+Comparison with the extraction
+..............................
+
+The hand calculation gives 0.350 mV and the extraction 0.289 mV, 21 % apart,
+and the mesh agrees with the hand calculation to 0.005 mV. The extraction is
+now the lower figure. To find where, tflash3 was extracted again at 87293f8
+(``signoff extract signoff/tflash_sky130.toml tflash3``, 2026-12-26 04:38,
+28 s), whose vdd resistors under 1 Ohm match the sign-off run's netlist by
+name and value. The idd deck of the sign-off run at ff 125 C was run again
+on that netlist, drawing the same 5270.3 uA. Sign-off folds most inner nodes
+of Magic's network into the netlist, so the nodes of the plate were solved
+from Magic's own network with the nodes that the netlist keeps held at their
+simulated potential. The mesh gives the mean over the plate's width, and the
+extraction a single node at the column's middle line.
+
+.. list-table:: vdd drop on the path to slice 5's column, ff 125 C, mesh of 0.25 um and extraction (mV)
+   :header-rows: 1
+
+   * - point
+     - mesh
+     - extraction
+     - Magic's resistors on the way
+   * - trunk and plate at 54.14 um
+     - 0.207
+     - 0.099
+     - R3949, 0.0407 Ohm, from the port
+   * - plate at 41.80 um
+     - 0.236
+     - 0.171
+     - R3963, 0.0331 Ohm
+   * - plate at 20.04 um
+     - 0.299
+     - 0.249
+     - R3962, R3961, R3960 and R3959, 0.0149 Ohm each
+   * - column at 14.60 um
+     - 0.355
+     - 0.291
+     - R3958, 0.0633 Ohm, and R3953, 0.0320 Ohm
+
+Most of the difference lies at the port. Magic keeps one node, n8737 at
+(48.525, 54.14) um, for the whole trunk and plate of the right column and
+joins it to the port by R3949. Neither the spreading from the port nor the
+bus and the upper trunk appear in that resistor, and the extraction is
+0.066 mV under the mesh by the plate at 41.80 um. In the sign-off netlist
+that node is folded away, and the port reaches slice 6's column at 36.36 um
+through Rw5072 (0.1315 Ohm). The spreading at a point port depends on how
+the supply is brought to the bus, which the layout does not draw, and the
+hand calculation and the mesh both take it for a port of 0.05 um radius.
+
+Below 41.80 um the extraction's errors nearly cancel. Down to the plate at
+20.04 um it drops 0.016 mV more than the mesh. The arrays at 20.04, 25.48 and
+36.36 um are extracted at their 0.1223 Ohm (R3954, R3955 and R3957), but the
+plate below 20.04 um and the arrays at 14.60 and 9.16 um have no resistors of
+their own. A single node at 14.60 um, n6260, stands for them. It is joined to
+the plate at 20.04 um by R3958, to the column at 14.60 um by R3953 and to the
+column at 9.16 um by R3990 (0.0357 Ohm), so the drop from the plate at
+20.04 um to the column at 14.60 um is 0.042 mV, where the mesh finds
+0.056 mV. The column node at 14.60 um reads 0.291 mV, close to the 0.289 mV
+of ``make straps``.
+
+The extraction is therefore the figure that is off. It understates the drawn
+path to slice 5 by about 0.06 mV, nearly all of it at the port, and the hand
+calculation is held to the mesh.
+
+Slice 5 has the largest vdd figure in both. The mesh gives 0.223, 0.232,
+0.210, 0.209 and 0.299 mV at slices 1, 2, 3, 4 and 6, and ``make straps``
+gives less at every slice that it probes. supply_drop_hot stays judged on
+sign-off's extraction, and no figure of the hand calculation or the mesh
+replaces it.
+
+vss was not worked by hand, and the extraction's vss path was not traced.
+The mesh with ``--net vss`` (same run) gives 0.198 mV at slice 5 against
+0.041 mV from ``make straps``, and its largest figure, 0.355 mV, falls on
+slice 4, where ``make straps`` has its largest on slice 3 (0.167 mV). The vss
+port lies at (48.475, 16.00) um, over slice 5. Taken at the mesh's figure,
+the vss straps would add about 0.2 mV to slice 4's vss drop, which would put
+supply_drop_hot at about 1.0 mV in place of the extraction's 0.810 mV. The
+row is judged on the extraction, and the vss path is an open item of this
+reference until it is traced.
 
 Before this network the trunks were 15 um wide, met4 lay only over each
 supply column where it met the trunk, and the buses were 16 um high. The
@@ -583,9 +707,10 @@ end, 0.49 mV a net. With the resistance extraction at ff 125 C that layout
 dropped 0.83 mV on vdd and 0.65 mV on vss from the ports to the candidate
 inverters, 1.48 mV together.
 
-Each layout below was run once through the idd bench at ff 125 C
-(``signoff sim`` of a copy of the configuration), the kept one in the sign-off
-run. The three layouts between the first and the kept one had trunks of
+Each layout below was run once through the idd bench at ff 125 C in
+``signoff sim``, the first five on a copy of the configuration and the last
+three on the configuration itself, and the one with buses of 32 um also in
+the sign-off run. The layouts with buses of 16, 24 and 40 um had trunks of
 17.75 um.
 
 .. list-table:: supply_drop at ff 125 C for each layout that was tried (mV)
@@ -607,7 +732,7 @@ run. The three layouts between the first and the kept one had trunks of
      - 0.646
      - 0.550
      - 1.196
-   * - the same, buses 32 um (kept)
+   * - the same, buses 32 um
      - 0.622
      - 0.489
      - 1.110
@@ -615,16 +740,32 @@ run. The three layouts between the first and the kept one had trunks of
      - 0.612
      - 0.519
      - 1.131
+   * - buses 32 um, slice via stacks every 0.51 um
+     - 0.601
+     - 0.479
+     - 1.080
+   * - buses 32 um, a via3 array at every strap of a column
+     - 0.489
+     - 0.351
+     - 0.840
+   * - both (kept)
+     - 0.468
+     - 0.341
+     - 0.810
 
 Transitions after extraction
 ----------------------------
 
 Every slice has a sign-off bench of its own (``slice1`` to ``slice7``). It is
-a command bench that runs ``thimux transitions`` on the slice that sign-off
-passes in ``SIGNOFF_NETLIST``. For a command bench that file holds the named
-cell alone: the flat extracted subcircuit of ``tsliceN`` (264 transistors and
-638 capacitors for output 4), or, with ``--schematic``, the slice and every
-subcircuit below it down to the kit cells. No other slice is in it.
+a command bench of cell tflash3 that runs ``thimux transitions`` on the
+resistance extraction of the converter that sign-off passes in
+``SIGNOFF_NETLIST``, and cuts slice N from it with its wiring in the reduced
+view of the trim bench (Calibration reference, Slices from the extracted
+converter), so that both benches see the same slice. Given a netlist that
+holds ``tsliceN`` itself, as a capacitance-only extraction of the slice or,
+with ``--schematic``, the slice down to the kit cells, the bench sweeps that
+subcircuit as it stands. ``-view full`` cuts the full view instead, which
+``make reduction`` uses.
 
 The command writes its deck in ``SIGNOFF_DIR`` from the header of sign-off,
 the slice and the sources, and starts one ngspice on it in pipe mode

@@ -182,6 +182,44 @@ test calibrate-carve-merge-order {a 2.01 Ohm rail resistor is kept and a 1.99 Oh
     lsearch -all -inline -regexp [carved_lines [thimux::calibrate::carve $swapped 3] 1] {^R[45] }
 } -result {{R4 vss vss__label2xt1 2.01}}
 
+# slice 1 reaches the vdd port only through a node nearer slice 2, and a
+# wire joins the two slices' nodes directly
+set paths [string map {
+    "X3 therm[0] trim0[1] trim0[0] vdd " "X3 therm[0] trim0[1] trim0[0] vdd__label9xt1 "
+    "X7 therm[1] trim1[1] trim1[0] vdd " "X7 therm[1] trim1[1] trim1[0] vdd__label9xt2 "
+} $three]
+append paths {R0 vdd__label9xt1 vdd__label9xn1 50
+R1 vdd__label9xt2 vdd__label9xn1 10
+R2 vdd__label9xn1 vdd 5
+R3 vdd__label9xt1 vdd__label9xt2 1000
+}
+
+test calibrate-carve-path {a slice keeps its path to the port through a node nearer another slice} -body {
+    set slices [thimux::calibrate::carve [flat $paths] 3]
+    list [lsearch -all -inline -regexp [carved_lines $slices 1] {^R}] [lsearch -all -inline -regexp [carved_lines $slices 2] {^R}] \
+        [lindex [split [dict get $slices 1] \n] 0]
+} -result {{{R0 vdd__label9xt1 vdd__label9xn1 50} {R2 vdd__label9xn1 vdd 5}} {{R1 vdd__label9xt2 vdd__label9xn1 10} {R2 vdd__label9xn1 vdd 5}} {* tslice1, carved from the extracted tflash3 (reduced view, 2 resistors, 1 between slices left out)}}
+
+test calibrate-carve-path-full {the full view keeps the whole rail wiring in both slices} -body {
+    set slices [thimux::calibrate::carve [flat $paths] 3 full]
+    list [llength [lsearch -all -regexp [carved_lines $slices 1] {^R}]] [llength [lsearch -all -regexp [carved_lines $slices 2] {^R}]]
+} -result {4 4}
+
+test calibrate-combine {parallel resistors become one of their parallel value, in either order of their ends} -body {
+    thimux::calibrate::combine {{R1 {a b} 30} {X1 {a b c d} nch} {R2 {b a} 60} {R3 {a c} 5} {R4 {c a} 20}}
+} -result {{R1 {a b} 20} {X1 {a b c d} nch} {R3 {a c} 4}}
+
+test calibrate-combine-garbled {a resistor value that is no number fails} -body {
+    thimux::calibrate::combine {{R1 {a b} 30} {R2 {b a} 6x}}
+} -returnCodes error -result {calibrate: resistor R2 has the value '6x'}
+
+test calibrate-deck-klu {the ramps run with KLU and the slice benches' sweeps with the default solver} -body {
+    set ramps [split [thimux::calibrate::deck 5 "* tt\n" /tmp/slice.spice 1.8 ""] \n]
+    set sweeps [split [thimux::transitions::deck tslice5 "* tt\n" /tmp/slice.spice 1.8] \n]
+    list [expr {[lsearch $ramps .options*] < [lsearch $ramps .control]}] [lsearch -all -inline $ramps .options*] \
+        [lsearch -all -inline $sweeps .options*]
+} -result {1 {{.options klu}} {}}
+
 test calibrate-carve-view {an unknown view fails} -body {
     thimux::calibrate::carve [flat $gates] 3 joined
 } -returnCodes error -result {calibrate: view 'joined' is not reduced or full}

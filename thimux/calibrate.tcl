@@ -571,35 +571,32 @@ proc thimux::calibrate::joins {elements view} {
 
 # resistors between the same two nodes, as one of their parallel value
 proc thimux::calibrate::combine {body} {
-    set first {}
-    set conductance {}
-    set index 0
-    foreach item $body {
-        lassign $item name connected rest
-        if {[regexp {^[Rr]} $name]} {
-            set pair [lsort $connected]
-            if {![dict exists $first $pair]} {
-                dict set first $pair $index
-                dict set conductance $pair 0.0
-            }
-            dict set conductance $pair [expr {[dict get $conductance $pair] + 1.0 / [ohms $name [lindex $rest 0]]}]
-        }
-        incr index
-    }
     set combined {}
-    set index 0
+    set place {}
+    set conductance {}
+    set merged {}
     foreach item $body {
         lassign $item name connected rest
-        if {[regexp {^[Rr]} $name]} {
-            set pair [lsort $connected]
-            if {[dict get $first $pair] != $index} {
-                incr index
-                continue
-            }
-            set rest [lreplace $rest 0 0 [format %.6g [expr {1.0 / [dict get $conductance $pair]}]]]
+        if {![regexp {^[Rr]} $name]} {
+            lappend combined $item
+            continue
         }
-        lappend combined [list $name $connected $rest]
-        incr index
+        set pair [lsort $connected]
+        set value [expr {1.0 / [ohms $name [lindex $rest 0]]}]
+        if {[dict exists $place $pair]} {
+            dict set conductance $pair [expr {[dict get $conductance $pair] + $value}]
+            dict set merged $pair 1
+            continue
+        }
+        dict set place $pair [llength $combined]
+        dict set conductance $pair $value
+        lappend combined $item
+    }
+    foreach pair [dict keys $merged] {
+        set index [dict get $place $pair]
+        lassign [lindex $combined $index] name connected rest
+        set rest [lreplace $rest 0 0 [format %.6g [expr {1.0 / [dict get $conductance $pair]}]]]
+        lset combined $index [list $name $connected $rest]
     }
     return $combined
 }
@@ -672,11 +669,14 @@ proc thimux::calibrate::local_net {net output} {
 }
 
 # Circuit of one slice session. vin is a piecewise-linear source, which
-# each ramp rewrites.
+# each ramp rewrites. The ramps of a slice with its wiring run in less than
+# half the time with KLU, with the same figures (Calibration reference, Run
+# budget); the DC sweeps of the slice benches do not gain from it.
 proc thimux::calibrate::deck {output header netlist vdd seed} {
     set cell [thimux::netlist::tslice_name $output]
     return [thimux::transitions::deck $cell $header $netlist $vdd $seed \
-        "calibration of output $output on $cell, carved from the extracted tflash3" "vin vin 0 pwl(0 0 1 0)"]
+        "calibration of output $output on $cell, carved from the extracted tflash3" "vin vin 0 pwl(0 0 1 0)" \
+        {".options klu"}]
 }
 
 # Node of a net of the session: out is the slice output at the top, every

@@ -197,7 +197,7 @@ proc thimux::transitions::seeded {header seed} {
 # Circuit of one slice run. The sweeps are sent to the running ngspice
 # afterwards, so that every step of a slice draws on the same sample. The
 # trim bench drives vin from a piecewise-linear source instead.
-proc thimux::transitions::deck {cell header netlist vdd {seed {}} {title {}} {source "vin vin 0 0"}} {
+proc thimux::transitions::deck {cell header netlist vdd {seed {}} {title {}} {source "vin vin 0 0"} {options {}}} {
     if {$title eq ""} {
         set title "candidate transitions of $cell and its output through the trim mux"
     }
@@ -212,6 +212,7 @@ proc thimux::transitions::deck {cell header netlist vdd {seed {}} {title {}} {so
         "vtrim2 trim2 0 0" \
         "vtrim1 trim1 0 0" \
         "vtrim0 trim0 0 0" \
+        {*}$options \
         "" \
         .control \
         "set num_threads=1" \

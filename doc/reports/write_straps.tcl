@@ -52,7 +52,11 @@ proc slice_deck {output header netlist vdd vin levels} {
     return [join $lines \n]\n
 }
 
-set conditions [lsort [glob -nocomplain -type d -directory $runs *_temp_*]]
+# a run at 27 C is named by its corner alone, one at another temperature
+# corner_temp_T
+set conditions [lsort [lmap dir [glob -nocomplain -type d -directory $runs *] {
+    expr {[file exists [file join $dir deck.sp]] ? $dir : [continue]}
+}]]
 if {![llength $conditions]} {
     quit "$runs holds no idd runs"
 }

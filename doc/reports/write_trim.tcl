@@ -109,8 +109,8 @@ lappend report "" [format "%d of %d samples at or under 0.5 LSB (mc_trim_yield %
     largest %.4f LSB, sample %s" $passed [llength $samples] \
     [lindex [dict values [dict get $values mc_trim_yield]] 0] {*}$largest]
 
-# Stage 1 ramps the carved slices, and the slice benches sweep the
-# extracted slices alone in DC, at the corners at 27 C.
+# Stage 1 ramps the slices cut from tflash3 with their wiring, and the
+# slice benches sweep the same slices in DC, at the corners at 27 C.
 proc stage1 {path} {
     if {![file readable $path]} {
         quit "cannot read $path"
@@ -129,8 +129,8 @@ proc stage1 {path} {
     }
     return $found
 }
-lappend report "" "Stage 1 (transient ramp of the slices carved from tflash3) against the slice benches" \
-    "(DC sweeps of the extracted slices alone), the 56 candidates at 27 C, and the session time" \
+lappend report "" "Stage 1 (transient ramp of the slices cut from tflash3 with their wiring) against the" \
+    "slice benches (DC sweeps of the same slices), the 56 candidates at 27 C, and the session time" \
     "against the run of the slice bench of output 4 in the same sign-off run" "" \
     [format "%-8s %12s %12s %12s" corner "mean (mV)" "largest (mV)" "session/slice4"]
 foreach corner {tt ss ff sf fs} {

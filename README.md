@@ -9,7 +9,7 @@ What is built today:
 - the netlists of every candidate block (`tblk_aAbB`, A NAND4 and B NOR4 cells), the trim mux (`tmux8`), the seven slices (`tslice1` to `tslice7`) and `tflash3`;
 - the SKY130 layout of every cell of the bank, the seven slices and tflash3 included, through DRC, LVS and extraction in sign-off (`doc/slice.rst`);
 - a sign-off bench for every slice that measures its eight candidate transitions and each trim code through its mux (`thimux transitions`), and benches of the whole extracted converter for its supply current, input load and DC transitions (`doc/converter.rst`);
-- the trim bench (`thimux calibrate`): the extracted tflash3 cut into its slices, every candidate's transition, the code search, and each chosen code measured through its mux, at the fifteen conditions and on 40 mismatch samples, with the bit-swap fault of the code writer (`doc/calibrate.rst`).
+- the trim bench (`thimux calibrate`): the extracted tflash3 cut into its slices with their wiring, every candidate's transition, the code search, and each chosen code measured through its mux, at the fifteen conditions and on 40 mismatch samples, with the bit-swap fault of the code writer (`doc/calibrate.rst`). The slice benches cut their slice the same way.
 
 The input mux and the SG13G2 cells are listed in `signoff/pending`.
 
@@ -48,7 +48,7 @@ Each stage reads a dict and writes one folder of `build/`:
 | netlist | `thimux netlist SPEC -bank FILE -out DIR` | SPICE of every `tblk`, `tmux8`, `tsliceN` and `tflash3` |
 | layout | `thimux layout SPEC -bank FILE -magic DIR -gds DIR` | Magic scripts and GDS of every cell of the bank, tflash3 included, and the outline and fill share of tflash3 |
 | cells | `thimux cells SPEC -bank FILE -config FILE` | fails when the sign-off configuration does not list exactly the cells of the bank |
-| transitions | `thimux transitions SPEC -bank FILE -curves FILE -slice N [-margin_mv MV]` | run by `signoff` as the command bench of slice N: its candidate transitions over windows predicted from the curves, and out at each trim code |
+| transitions | `thimux transitions SPEC -bank FILE -curves FILE -slice N [-margin_mv MV] [-view reduced\|full]` | run by `signoff` as the command bench of slice N, cut with its wiring from the extracted tflash3: its candidate transitions over windows predicted from the curves, and out at each trim code |
 | calibrate | `thimux calibrate SPEC -bank FILE -curves FILE -fits FILE` | run by `signoff` as the trim bench on the extracted tflash3: both stages of the calibration slice by slice, the code search between them, and the linearity, prediction error and mux error of the trimmed converter |
 | idd | `thimux idd SPEC -bank FILE -curves FILE` | run by `signoff` on the extracted tflash3 (wire resistance included): supply current at the centre of code 4, its count from the curves, the drop of both rails at the candidate inverters, and the run's time and memory |
 | load | `thimux load SPEC -bank FILE -curves FILE` | run by `make load`: input capacitance of the extracted tflash3 over the span against a count of gates |
@@ -59,7 +59,7 @@ Each stage reads a dict and writes one folder of `build/`:
 
 Every dict that a stage writes begins with its kind (`curves`, `mismatch`, `bank`, `fits`, `compare`, `heuristic` or `predict`) and its kit. A command checks both before it reads anything else, and it refuses a file of another kind or kit with a message that names the file, what it holds and what the option takes. A file written before kinds were kept holds none and must be rebuilt.
 
-`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` runs the input-load bench of the whole extracted tflash3 at tt 27 C and writes `doc/reports/load_KIT.txt`. `make dccheck` runs the DC check at tt 27 C and ff 125 C at once (about 28 minutes of wall time on two cores for the SKY130 bank, outside CI), reads the slice and trim benches of the last `signoff run`, and writes `doc/reports/dccheck_KIT.txt` even when the check fails. `make straps` simulates each slice alone from a resistance extraction of its own at every condition of the idd bench of the last `signoff run` and writes the drop across the converter's straps to `doc/reports/straps_KIT.txt` (about a minute on 8 cores). `make bank-report`, `make slice-report` and `make trim-report` write `doc/reports/bank_KIT.txt`, `doc/reports/slice_KIT.txt` and `doc/reports/trim_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
+`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` runs the input-load bench of the whole extracted tflash3 at tt 27 C and writes `doc/reports/load_KIT.txt`. `make dccheck` runs the DC check at tt 27 C and ff 125 C at once (about 28 minutes of wall time on two cores for the SKY130 bank, outside CI), reads the slice and trim benches of the last `signoff run`, and writes `doc/reports/dccheck_KIT.txt` even when the check fails. `make straps` simulates each slice alone from a resistance extraction of its own at every condition of the idd bench of the last `signoff run` and writes the drop across the converter's straps to `doc/reports/straps_KIT.txt` (about a minute on 8 cores). `make reduction` runs the slice bench of slice 5 at ff 125 C of the last `signoff run` on the reduced and the full view of the slice and writes `doc/reports/reduction_KIT.txt` (a few minutes of one core). `make bank-report`, `make slice-report` and `make trim-report` write `doc/reports/bank_KIT.txt`, `doc/reports/slice_KIT.txt` and `doc/reports/trim_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
 
 ## Repository
 
