@@ -45,8 +45,8 @@ with their resistors, in a reduced view that keeps the DC solution:
   whose devices lie nearest through the wiring, and also to every slice for
   which it lies on a device's shortest path to the port, so that no device
   is cut off from its rail; a resistor between two slices' parts is left
-  out of both (226 in the converter of the bank in main, almost all of
-  kilo-ohms and more);
+  out of both (292 in the extracted converter of the bank in main, one of
+  329 Ohm and the rest of 4.1 kOhm and more);
 * branches that end in a node with nothing else on it are pruned, and
   parallel resistors combined.
 
@@ -288,43 +288,68 @@ Run budget
 ----------
 
 One session at tt 27 C was timed on one core (``taskset``, sign-off's
-header, netlist and ngspice init) on the 8-core machine with four or five
-other single-core jobs running, once with the default solver and once with
-KLU. Both gave the same codes and transitions (out4 at 806.4882 mV, DNL
-0.1129 LSB). A session keeps the seven slice decks open from stage 1 to
-stage 2, each ngspice at 0.26 GB at most, so about 1.8 GB in all.
+header, netlist and ngspice init) of the 8-core machine, idle but for the
+runs named, with KLU and with the default solver. Both give the same codes
+and transitions (out4 at 806.4882 mV, DNL 0.1129 LSB). A session keeps the
+seven slice decks open from stage 1 to stage 2, each ngspice at 0.26 GB at
+most, so about 1.8 GB in all.
 
 .. list-table:: One trim session at tt 27 C on one core, 2026-12-26
    :header-rows: 1
 
    * - slices
      - solver
+     - beside it
      - points
      - stage 1 (s)
      - session (s)
    * - with their wiring
      - KLU
+     - none, or one other session
+     - 765
+     - 13.04 to 13.49
+     - 18.07 to 19.56
+   * - with their wiring
+     - default
+     - none, or one other session
+     - 765
+     - 13.66 to 13.81
+     - 19.25 to 20.04
+   * - with their wiring
+     - KLU
+     - four or five single-core jobs
      - 765
      - 10.89
      - 16.28
    * - with their wiring
      - default
+     - four or five single-core jobs
      - 765
      - 27.68
      - 36.03
-   * - nets joined (2026-12-25, idle machine)
+   * - nets joined (2026-12-25)
      - default
+     - idle
      - 763
      - 11.90
      - 14.79
 
-The trim bench therefore ramps with KLU, and one session stays within the
-30 s and 2.5 GB that it may take. The slice benches sweep in DC, where KLU
-took 45,132 Newton iterations for the 251 points of one sweep of slice 5
-against 7,389 with the default solver (36.3 s against 12.2 s), so they keep
-the default. In the sign-off run of 2026-12-26 04:38, with eight jobs at
-once, the fifteen sessions of the conditions took 15.2 to 21.5 s each and the
-40 of the mismatch samples 16.9 to 24.5 s, 0.59 to 0.74 times the slice
-bench of output 4 at the same corner (``doc/reports/trim_sky130.txt``),
-which is the ratio to carry to a slower machine. The whole run and the CI are given
-in the Converter reference (Cost of CI).
+The first two rows are three sessions of each kind, one alone and two
+side by side with one of the other kind. The two solvers lie within 7 % of
+each other there, KLU the faster in two of the three pairs. The
+two loaded rows ran one after the other while other jobs came and went,
+and their factor of 2.2 is the load's, not the solver's. The trim bench
+ramps with KLU, and one session on its wiring costs about 1.3 times one on
+joined slices and stays within the 30 s and 2.5 GB that it may take. The
+slice benches sweep in DC, where KLU took 45,132 Newton iterations for the
+251 points of one sweep of slice 5 against 7,389 with the default solver,
+so they keep the default.
+
+In the CI run of 2026-12-26 04:51 on a clean clone (Converter reference,
+Cost of CI), with eight jobs at once, the fifteen sessions of the
+conditions took 14.9 to 21.1 s each and the 40 of the mismatch samples
+15.9 to 22.0 s, 18.7 s on the mean against 18.1 s for a slice bench of the
+same run. In the sign-off run of 04:38 a session took 0.59 to 0.74 times
+the slice bench of output 4 at the same corner
+(``doc/reports/trim_sky130.txt``), which is the ratio to carry to a slower
+machine.

@@ -319,72 +319,91 @@ Run budget
 ----------
 
 The runs below were timed with ``/usr/bin/time`` on the 8-core machine on
-2026-12-25, with two other single-core ngspice jobs of the DC check running
-beside them, and with sign-off's model header, netlist and ngspice init
-(compatibility mode). The same run repeated gives times up to 30 % apart,
-and a loaded machine up to twice the time.
+2026-12-26, with sign-off's model header, netlist and ngspice init
+(compatibility mode), each on one core while other single-core jobs ran
+beside it (their number given). The same run repeated gives times up to
+30 % apart, and a loaded machine up to twice the time.
 
-.. list-table:: One run of each kind, tt 27 C
+.. list-table:: One run of each kind
    :header-rows: 1
 
    * - run
      - ngspice
      - whole run (s)
-     - core time (s)
-     - memory (GB)
-   * - slice bench of tslice1, 182 points
-     - 5.52 s, 25.6 ms a point
-     - 7.0
-     - 7.6
-     - 0.40
-   * - idd bench, four operating points of the resistance extraction at once
-     - 46.8 to 49.1 s an operating point
-     - 79.4
-     - 249
-     - 1.59 a run
-   * - trim session, the seven slices cut from the resistance extraction
-     - 11.9 s stage 1, 2.7 s stage 2
-     - 15.2 and 16.3 (two runs)
-     - 15.3
-     - 0.26 for tclsh
+     - jobs beside it
+   * - idd operating point of the resistance extraction at ff 125 C, KLU
+     - 1.26 s analysis, 1.6 GB
+     - 7.3
+     - about seven
+   * - the same with the default solver
+     - 56.8 s analysis, 1.6 GB
+     - 63.9
+     - about seven
+   * - DC sweep of slice 5 with its wiring (2,918 resistors, earlier supply layout), 251 points, ff 125 C
+     - 12.2 s, 7,389 iterations
+     - 13.1
+     - three to five
+   * - the same with KLU
+     - 36.3 s, 45,132 iterations
+     - 37.2
+     - three to five
+   * - the same slice with each net joined
+     - 4.1 s, 7,170 iterations
+     - 5.0
+     - three to five
+   * - trim session at tt 27 C, slices with their wiring, KLU
+     - 13.0 to 13.5 s stage 1
+     - 18.1 to 19.6
+     - none or one
 
-The operating point of the resistance extraction takes about 47 s, against
-the 3.19 s that the review of the converter measured on the
-capacitance-only extraction (design review, W4), and its program size is
-1.56 GB.
-The idd bench therefore runs no DC points any more. In the sign-off run of
-2026-12-25 22:09, with eight runs at once and the two DC check jobs beside
-them, the operating points took 49.5 to 72.6 s.
-
-A trim session costs 2.8 slice benches of tslice1, both alone
-(15.2 s against 5.52 s of ngspice) and in the sign-off run (21.2 s a
-session against 7.6 s a slice bench, the means over the run). That ratio
-carries the budget to a slower machine: the 30 s that one session may take
-is 5.4 slice benches of tslice1 on this machine, so a session keeps within
-it wherever a slice bench of tslice1 takes under 10.7 s.
+KLU solves the whole resistance extraction 45 times faster with the same
+figures, so the idd bench and the DC check use it. A DC sweep of a slice
+under the compatibility mode solves a full operating point at every point,
+and there KLU needs six times the Newton iterations, so the slice benches
+keep the default solver. The trim bench's ramps take the same time with
+either solver, within 7 % (Calibration reference, Run budget).
 
 Cost of CI
 ~~~~~~~~~~
 
-A whole ``.ci/run`` on a clean clone at 14bffe4 (2026-12-25 23:34), both
-kits, the tests and every build from source included, took 13 min 49 s of
-wall time and 58.9 core-minutes (3344 s user, 192 s system) on the 8 cores,
-with one single-core ngspice job of the DC check beside it. The SKY130
-``signoff run`` was then timed alone on the same clone, with the same job
-beside it: 7 min 40 s of wall time and 40.3 core-minutes (2260 s user,
-158 s system), the spec check 285 s of wall time and the faults 173 s. That
-is within the 45 core-minutes that the SKY130 sign-off may take. The
-previous CI on a clean clone, at b450ec5 with the capacitance-only
-extraction, took 10 min 33 s and 44.2 core-minutes, so the resistance
-extraction of tflash3 and the idd bench on it cost about 15 core-minutes,
-nearly all of it the ten operating points of 48 to 58 s.
+A whole ``.ci/run`` on a clean clone at fb25045 (2026-12-26 04:51, empty
+HOME), both kits, the 915 tests and every build from source included, took
+14 min 04 s of wall time and 61.9 core-minutes (3509 s user, 207 s system)
+on the 8 cores, with nothing else running. The reference run of the same
+CI, at 97921e2 on an idle machine, took 12 min 33 s and 54.3 core-minutes,
+so this run is 1.12 times it in wall time and 1.14 times in core time.
 
-In the same sign-off run the 35 slice benches took 224 s together and a
-trim session 17.6 s on the mean (15.7 to 19.7 s), 2.7 slice benches. The
-SKY130 sign-off is 10.8 times the slice benches' total, and its 45
-core-minutes are 12.0 times it, which is the ratio to carry to another
-machine. On a machine of 2 cores the whole CI needs at least 30 minutes,
-within the 60 of CI.
+In its SKY130 sign-off the 55 trim sessions took 1026 s together (14.9 to
+22.0 s each) and the 35 slice benches 634 s (11.0 to 25.6 s each), where
+the slices with each net joined had taken 224 s. The ten idd operating
+points took 7.8 to 9.4 s each with KLU, against 48 to 58 s before.
+
+.. list-table:: Stages of the SKY130 sign-off that changed, CI run of 2026-12-26 04:51
+   :header-rows: 1
+
+   * - stage
+     - core-minutes
+     - slice benches of the same run
+     - plan's line
+   * - 55 trim sessions and the bit-swap fault's 15
+     - about 22
+     - 2.1
+     - 30 (calibrate)
+   * - 35 slice benches
+     - 10.6
+     - 1.0
+     - part of 15 (sign-off apart from calibrate)
+   * - 10 idd operating points
+     - 1.4
+     - 0.13
+     - part of 15
+
+The calibrate line holds with 8 core-minutes to spare. The slice benches
+grew by 7 core-minutes and the idd bench shrank by about 7, so the rest of
+the SKY130 sign-off keeps near its line, and nothing else had to give. On a
+machine of 2 cores the whole CI needs at least 31 minutes, within the 60 of
+CI. The whole CI is 5.9 times the slice benches' total, which is the ratio
+to carry to another machine.
 
 Calibrate session
 ~~~~~~~~~~~~~~~~~
@@ -394,6 +413,7 @@ sweeps, at an estimated 42 s, or 19 to 28 s after cutting the points a slice.
 A DC point under sign-off's ngspice init is a full operating point, so the
 trim bench ramps the input in a transient instead, at about a fifth of the
 Newton iterations a point, and resolves every candidate in every session.
-Its measured cost, 15 to 16 s a session alone and 18 to 25 s in the
-sign-off run of 22:09, with 1.68 GB for the seven live slices, is in the
-Calibration reference, Run budget.
+On the slices with their wiring its measured cost, 18.1 to 19.6 s a
+session on one idle core and 14.9 to 22.0 s in the CI run of 2026-12-26
+04:51, with about 1.8 GB for the seven live slices, is in the Calibration
+reference, Run budget.

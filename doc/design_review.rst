@@ -1010,15 +1010,18 @@ one output references.
        on joined slices, and slices with their resistors cost about three
        times as much.
      - high
-     - The ramps of the trim bench run with KLU, which gives the same
-       figures in less than half the time on the slices with their
-       wiring. The idd bench and the DC check solve the whole resistance
-       extraction with KLU. The slice benches' DC sweeps keep the default
+     - The first resistance session was timed with and without KLU. On an
+       idle core the two solvers give the same figures and times within
+       7 %, and the ramps of the trim bench run with KLU. The idd bench
+       and the DC check solve the whole resistance extraction with KLU,
+       45 times faster. The slice benches' DC sweeps keep the default
        solver, under which they converge in a sixth of the iterations.
-     - One session at tt 27 C on one core: 16.3 s with KLU and 36.0 s
-       without, the same figures to 0.1 uV; the idd operating point at
-       ff 125 C in 1.3 s against 57 s (Calibration reference and Converter
-       reference, Run budget). ``tests/calibrate.test``: calibrate-deck-klu.
+     - One session at tt 27 C on one idle core: 18.1 to 19.6 s with KLU
+       and 19.3 to 20.0 s without, against 14.8 s on joined slices; in the
+       CI run of 2026-12-26 04:51 the 55 sessions took 17.1 core-minutes
+       and with the bit-swap fault's 15 about 22, within the 30 of the
+       line (Calibration reference and Converter reference, Run budget).
+       ``tests/calibrate.test``: calibrate-deck-klu.
    * - R21
      - On the capacitance-only view the DC check of the whole converter
        differed from the slices by construction, and the straps had been

@@ -95,12 +95,14 @@ proc thimux::calibrate::find {parentVar net} {
 # slices share, goes into every slice whose devices it reaches, and a
 # capacitor between two slices stays in each with its far end on vss.
 #
-# The full view keeps every element. The reduced view is for DC sweeps and
-# slow ramps: capacitors are dropped, the nets that carry no DC current are
-# joined, rail resistors under rail_merge are merged into the ports and
-# branches that no current flows through are pruned. Only the merged rail
-# resistors change the solution, and on slice 5 at ff 125 C the two views
-# agree within 0.2 mV (Calibration reference, Wiring).
+# The full view keeps every element that reaches the slice. The reduced
+# view is for DC sweeps and slow ramps: capacitors are dropped, the nets
+# that carry no DC current are joined, rail resistors under rail_merge are
+# merged into the ports, the rail mesh left is shared out among the slices
+# (share_nearest) and branches that no current flows through are pruned.
+# The merge and the sharing out change the solution a little, and on
+# slice 5 at ff 125 C the two views agree within 0.2 mV (Calibration
+# reference, Wiring).
 #
 # Nets keep their extracted names, less the slice's instance prefix, so
 # candidate k is cand<k> and its block output blk<k>. Returns a dict of
@@ -669,9 +671,9 @@ proc thimux::calibrate::local_net {net output} {
 }
 
 # Circuit of one slice session. vin is a piecewise-linear source, which
-# each ramp rewrites. The ramps of a slice with its wiring run in less than
-# half the time with KLU, with the same figures (Calibration reference, Run
-# budget); the DC sweeps of the slice benches do not gain from it.
+# each ramp rewrites. The ramps give the same figures with KLU and run a
+# few per cent faster; the DC sweeps of the slice benches need six times
+# the iterations with it and keep the default.
 proc thimux::calibrate::deck {output header netlist vdd seed} {
     set cell [thimux::netlist::tslice_name $output]
     return [thimux::transitions::deck $cell $header $netlist $vdd $seed \

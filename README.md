@@ -59,7 +59,7 @@ Each stage reads a dict and writes one folder of `build/`:
 
 Every dict that a stage writes begins with its kind (`curves`, `mismatch`, `bank`, `fits`, `compare`, `heuristic` or `predict`) and its kit. A command checks both before it reads anything else, and it refuses a file of another kind or kit with a message that names the file, what it holds and what the option takes. A file written before kinds were kept holds none and must be rebuilt.
 
-`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` runs the input-load bench of the whole extracted tflash3 at tt 27 C and writes `doc/reports/load_KIT.txt`. `make dccheck` runs the DC check at tt 27 C and ff 125 C at once (about 28 minutes of wall time on two cores for the SKY130 bank, outside CI), reads the slice and trim benches of the last `signoff run`, and writes `doc/reports/dccheck_KIT.txt` even when the check fails. `make straps` simulates each slice alone from a resistance extraction of its own at every condition of the idd bench of the last `signoff run` and writes the drop across the converter's straps to `doc/reports/straps_KIT.txt` (about a minute on 8 cores). `make reduction` runs the slice bench of slice 5 at ff 125 C of the last `signoff run` on the reduced and the full view of the slice and writes `doc/reports/reduction_KIT.txt` (a few minutes of one core). `make bank-report`, `make slice-report` and `make trim-report` write `doc/reports/bank_KIT.txt`, `doc/reports/slice_KIT.txt` and `doc/reports/trim_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
+`make predict-short` runs fit, heuristic and predict at tt 27 C, ss -40 C and ff 125 C and fails when a block misses the 20 mV of the predict row. `make predict-check` does the same at tt 27 C alone and is the command of the `pmos_sign_flip` fault. `make predict-report` runs every condition (about half an hour of ngspice on SKY130) and writes `doc/reports/predict_KIT.txt`, which is committed. `make bank-mc` runs the whole bank under mismatch at 27 C and -40 C, 40 seeds each (`thimux montecarlo`, about 57 core-minutes at 27 C and 49 at -40 C on the SKY130 bank, outside CI), and writes `doc/reports/bank_mc_KIT.txt`. `make load` runs the input-load bench of the whole extracted tflash3 at tt 27 C and writes `doc/reports/load_KIT.txt`. `make dccheck` runs the DC check at tt 27 C and ff 125 C at once (about 3 minutes of wall time and 4.5 core-minutes for the SKY130 bank, outside CI), reads the slice and trim benches of the last `signoff run`, and writes `doc/reports/dccheck_KIT.txt` even when the check fails. `make straps` simulates each slice alone from a resistance extraction of its own at every condition of the idd bench of the last `signoff run` and writes the drop across the converter's straps to `doc/reports/straps_KIT.txt` (about a minute on 8 cores). `make reduction` runs the slice bench of slice 5 at ff 125 C of the last `signoff run` on the reduced and the full view of the slice and writes `doc/reports/reduction_KIT.txt` (a few minutes of one core). `make bank-report`, `make slice-report` and `make trim-report` write `doc/reports/bank_KIT.txt`, `doc/reports/slice_KIT.txt` and `doc/reports/trim_KIT.txt` from the last build and sign-off run. `thimux compare SPEC -curves FILE -out DIR` sweeps one block against the curves, which shows the instance counts rather than the method. The reference manual is in `doc/`.
 
 ## Repository
 
