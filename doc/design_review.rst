@@ -1021,7 +1021,8 @@ one output references.
        CI run of 2026-12-26 04:51 the 55 sessions took 17.1 core-minutes
        and with the bit-swap fault's 15 about 22, within the 30 of the
        line (Calibration reference and Converter reference, Run budget).
-       ``tests/calibrate.test``: calibrate-deck-klu.
+       ``tests/calibrate.test``: calibrate-deck-klu. ``tests/converter.test``:
+       converter-decks-klu.
    * - R21
      - On the capacitance-only view the DC check of the whole converter
        differed from the slices by construction, and the straps had been

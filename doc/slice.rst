@@ -575,7 +575,7 @@ so it is still counted in parallel with the plate.
 The mesh (``python3 doc/reports/straps_mesh.py build/sky130/gds/tflash3.gds``
 with the same currents, on the GDS of the sign-off run at 87293f8, run on
 2026-12-26 at 04:37) lays cells of 0.25 um over met3, met4 and met5 and
-solves its 100,081 nodes with ngspice on one thread in 4.2 s. It now also
+solves its 100,081 nodes with ngspice on one thread in 4.2 s. It also
 reads the plate over and the column under the via3 array nearest the middle
 of the column. At 0.5, 0.25 and 0.125 um it gives 0.335, 0.355 and
 0.371 mV, the steps being the spreading at the port.

@@ -559,6 +559,15 @@ test converter-check-deck {a slow ramp through each group of windows, not a DC s
         [regexp -line {^wrdata therms\.data ramp v\(therm0\)$} $deck]
 } -result {0 1 1 1 1 1}
 
+test converter-decks-klu {the idd and check decks solve the whole extraction with KLU, ahead of the control block} -body {
+    set run {header h.spice netlist n.spice vdd 1.8}
+    set check [split [thimux::converter::check_deck $run {0 0 0 0 0 0 0} {} {} {1 {0.4146 0.4166}}] \n]
+    set idd [split [thimux::converter::idd_deck $run {0 0 0 0 0 0 0} 0.8] \n]
+    lmap deck [list $check $idd] {
+        expr {[lsearch -exact $deck ".options klu"] >= 0 && [lsearch -exact $deck ".options klu"] < [lsearch -exact $deck .control]}
+    }
+} -result {1 1}
+
 test converter-check-deck-no-candidates {without candidate windows only the outputs are ramped} -body {
     set deck [thimux::converter::check_deck {header h.spice netlist n.spice vdd 1.8} {0 0 0 0 0 0 0} {} {} {1 {0.4146 0.4166}}]
     list [regexp -all -line {^tran } $deck] [regexp {candidates\.data} $deck]

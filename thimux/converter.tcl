@@ -122,6 +122,7 @@ proc thimux::converter::circuit {title run codes source} {
 # Operating point at mid-scale, with every candidate inverter's input and
 # output, which probe the rails inside the slices.
 proc thimux::converter::idd_deck {run codes vin} {
+    variable solver
     set therm [lmap index {0 1 2 3 4 5 6} {string cat therm $index}]
     set probes {}
     for {set output 1} {$output <= [llength $codes]} {incr output} {
@@ -130,7 +131,7 @@ proc thimux::converter::idd_deck {run codes vin} {
         }
     }
     set lines [circuit "idd: supply current of tflash3 at the centre of code 4" $run $codes "vin vin 0 $vin"]
-    lappend lines $thimux::converter::solver "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+    lappend lines $solver "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         op "let idd = -i(vdd)" {*}[lmap net $therm {string cat "let $net = v($net)"}] \
         "wrdata idd.data idd [join $therm]" \
         "wrdata probes.data [join [lmap net $probes {string cat v( $net )}]]" \
