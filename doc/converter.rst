@@ -369,11 +369,18 @@ Cost of CI
 A whole ``.ci/run`` on a clean clone at fb25045 (2026-12-26 04:51, empty
 HOME), both kits, the 915 tests and every build from source included, took
 14 min 04 s of wall time and 61.9 core-minutes (3509 s user, 207 s system)
-on the 8 cores, with nothing else running. The reference run of the same
-CI, at 97921e2 on an idle machine, took 12 min 33 s and 54.3 core-minutes,
-so this run is 1.12 times it in wall time and 1.14 times in core time.
+on the 8 cores, with nothing else of the project's running. The reference
+run of the same CI, at 97921e2 on an idle machine, took 12 min 33 s and
+54.3 core-minutes, so this run is 1.12 times it in wall time and 1.14 times
+in core time. The run at 016317a (05:11, the same figures, 916 tests) took
+17 min 03 s and 76.1 core-minutes, 1.36 and 1.40 times the reference, with
+no other job of the project on the machine. Its trim sessions took 22.5 to
+33.6 s each and its slice benches 818 s together, 1.47 and 1.29 times those
+of the run at 04:51, while the ngspice time of the prediction sweep before
+sign-off was the same in both, so the machine, not the runs, was slower
+during its sign-off.
 
-In its SKY130 sign-off the 55 trim sessions took 1026 s together (14.9 to
+In the SKY130 sign-off of the run at 04:51 the 55 trim sessions took 1026 s together (14.9 to
 22.0 s each) and the 35 slice benches 634 s (11.0 to 25.6 s each), where
 the slices with each net joined had taken 224 s. The ten idd operating
 points took 7.8 to 9.4 s each with KLU, against 48 to 58 s before.
@@ -401,9 +408,10 @@ points took 7.8 to 9.4 s each with KLU, against 48 to 58 s before.
 The calibrate line holds with 8 core-minutes to spare. The slice benches
 grew by 7 core-minutes and the idd bench shrank by about 7, so the rest of
 the SKY130 sign-off keeps near its line, and nothing else had to give. On a
-machine of 2 cores the whole CI needs at least 31 minutes, within the 60 of
-CI. The whole CI is 5.9 times the slice benches' total, which is the ratio
-to carry to another machine.
+machine of 2 cores the whole CI needs at least 31 minutes at the core time
+of the run at 04:51 and 38 minutes at that of 05:11, within the 60 of CI.
+The whole CI is 5.9 times the slice benches' total in the first run and 5.6
+times in the second, which is the ratio to carry to another machine.
 
 Calibrate session
 ~~~~~~~~~~~~~~~~~
