@@ -439,6 +439,11 @@ test transitions-cli-view {the full view is carved on request, an unknown view f
         [run_command $dir [fake_bin [file join $dir bin] "exit 0"] {} $netlist -view joined]
 } -result {0 1 {1 {thimux: view 'joined' is not reduced or full}}}
 
+test transitions-cli-view-slice {a view asked of a netlist that holds the slice itself fails} -body {
+    set dir [helpers::run_dir transitions view_slice]
+    run_command $dir [fake_bin [file join $dir bin] "exit 0"] {} {} -view full
+} -match glob -result {1 {thimux: transitions: */cells.spice holds tslice4 itself, which has no view to cut}}
+
 # two views of one slice in mV: t1 moves most, by +0.19 mV
 set reduced_view [thimux::transitions::read_figures [helpers::read_text [file join $helpers::cases view_reduced.txt]]]
 set full_view [thimux::transitions::read_figures [helpers::read_text [file join $helpers::cases view_full.txt]]]

@@ -484,6 +484,8 @@ proc thimux::transitions::open_slice {bank curves output run {margin {}}} {
         set netlist [carved $text [llength [lsearch -all [split $ports] therm*]] $output $dir $view]
     } elseif {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
         error "transitions: $netlist holds no subcircuit $cell or tflash3"
+    } elseif {[dict exists $run view]} {
+        error "transitions: $netlist holds $cell itself, which has no view to cut"
     }
     set seed [expr {[dict exists $run seed] ? [dict get $run seed] : ""}]
     set channel [open [file join $dir deck.sp] w]
