@@ -114,8 +114,8 @@ Composition choice
 The candidates of every output come from ``thimux bank`` (Trim bank
 reference). Those of output 4 are below, with their transitions on the
 tt 27 C curves and the spread of the transition from the measured per-gate
-mismatch (``doc/reports/bank_sky130.txt``). Codes 3 and 4 are the ones that
-the code search takes on the nominal curves, and the other six are the
+mismatch (``doc/reports/bank_sky130.txt``). Codes 3, 4 and 5 are the ones
+that the code search takes on the nominal curves, and the other five are the
 cheapest compositions that keep the switching order.
 
 .. list-table:: Candidates of output 4, SKY130, tt 27 C
@@ -152,23 +152,23 @@ cheapest compositions that keep the switching order.
      - 798.41
      - 9.93
    * - 4
+     - 6
+     - 5
+     - 11
+     - 806.45
+     - 4.29
+   * - 5
      - 3
      - 2
      - 5
      - 816.30
      - 6.48
-   * - 5
+   * - 6
      - 2
      - 1
      - 3
      - 828.95
      - 8.58
-   * - 6
-     - 3
-     - 1
-     - 4
-     - 846.49
-     - 7.73
    * - 7
      - 1
      - 0
@@ -795,11 +795,10 @@ with the trim code at 0:
   outside the step, since the fine sweep reaches that point by another path.
 
 The margin is set by the distance between the extracted transitions and the
-curves. It is largest at ff, where the slice of output 4 lies up to 3.04 mV
-below the curves (pure NAND4 block), and the same compositions on the
-schematics of the other slices give the same transitions to within 0.01 mV.
-The margin of 6 mV is twice that distance, and the grid adds up to one more
-step. Under mismatch the transitions move by their own sigma (6.5 to
+curves. It is largest for the pure NAND4 block at ff, which lies 2.98 to
+3.07 mV below the curves in the slices of outputs 2 to 7 at 27 C. The
+margin of 6 mV is about twice that distance, and the grid adds up to one
+more step. Under mismatch the transitions move by their own sigma (4.3 to
 13.3 mV at tt 27 C on output 4), so a calibration under mismatch must widen
 each window by its candidate's spread. ``thimux::transitions::open_slice``
 takes one margin or one a candidate (``-margin_mv`` sets one for all).
@@ -890,21 +889,20 @@ printed a note for each of its 28 pairs, all 0.00 mV apart, and passed with
 
 The command bench replaced a deck bench of output 4 that swept the whole
 input range in 10 mV steps and the whole window of the slice in 0.5 mV steps
-(898 points). Both ran on the extracted ``tslice4`` at tt in
-``signoff sim``, the deck bench on a copy of the configuration that still
-held it. Their sixteen transitions agree to within 0.0005 mV, and
-``mux_err_mv`` is 0.2503 and 0.2500. At ss, ff, sf and fs the transitions agree
-with the tables below to within 0.01 mV, and the largest error of ``out`` is
-the same at every corner.
+(898 points). Both ran on ``tslice4`` of an earlier bank, extracted on its
+own, at tt in ``signoff sim``, the deck bench on a copy of the configuration
+that still held it. Their sixteen transitions agree to within 0.0005 mV, and
+``mux_err_mv`` is 0.2503 and 0.2500. At ss, ff, sf and fs the command bench
+agreed with the figures of the deck bench to within 0.01 mV, and the largest
+error of ``out`` was the same at every corner.
 
-The figures below come from ``signoff run signoff/tflash_sky130.toml`` (its
-``spec/values.csv``) with the deck bench, at 27 C, and
-``doc/reports/slice_sky130.txt`` sets them beside the curves
-(``make slice-report``, which now reads the rows of every slice). The report
-also gives the candidate nearest to ``out`` at every code and the close pairs
-of each corner.
+The figures below come from the sign-off run of 2026-12-26 04:38 at 27 C, on
+slice 4 cut from the resistance extraction of tflash3 in the reduced view.
+``make slice-report`` sets the figures of every slice beside the curves in
+``doc/reports/slice_sky130.txt``, which also gives the candidate nearest to
+``out`` at every code and the close pairs of each corner.
 
-.. list-table:: Candidate transitions of tslice4 (mV)
+.. list-table:: Candidate transitions of tslice4, sign-off run of 2026-12-26 04:38, 27 C (mV)
    :header-rows: 1
 
    * - code
@@ -914,74 +912,70 @@ of each corner.
      - sf
      - fs
    * - 0
-     - 659.77
-     - 669.04
-     - 642.66
-     - 579.02
-     - 743.03
+     - 659.65
+     - 668.94
+     - 642.58
+     - 578.89
+     - 742.91
    * - 1
-     - 751.87
-     - 748.09
-     - 748.69
-     - 670.93
-     - 836.49
+     - 751.17
+     - 747.63
+     - 748.04
+     - 670.21
+     - 835.83
    * - 2
-     - 768.51
-     - 761.84
-     - 769.31
-     - 687.24
-     - 853.84
+     - 768.09
+     - 761.54
+     - 769.17
+     - 686.79
+     - 853.49
    * - 3
-     - 798.41
-     - 786.26
-     - 807.45
-     - 716.37
-     - 885.29
+     - 798.62
+     - 786.29
+     - 808.46
+     - 716.53
+     - 885.62
    * - 4
-     - 816.29
-     - 800.73
-     - 830.83
-     - 733.71
-     - 904.25
+     - 806.85
+     - 792.90
+     - 819.28
+     - 724.51
+     - 894.33
    * - 5
-     - 828.95
-     - 810.94
-     - 847.57
-     - 745.96
-     - 917.71
+     - 816.93
+     - 800.98
+     - 832.64
+     - 734.28
+     - 905.04
    * - 6
-     - 846.49
-     - 825.10
-     - 870.92
-     - 762.90
-     - 936.43
+     - 829.85
+     - 811.34
+     - 849.85
+     - 746.77
+     - 918.79
    * - 7
-     - 947.45
-     - 910.22
-     - 999.74
-     - 860.21
-     - 1043.93
+     - 947.52
+     - 910.28
+     - 999.72
+     - 860.28
+     - 1043.98
 
 Each transition lies where the block output reaches the inverter's own
-threshold, not vdd/2, so it lies above the block's vdd/2 crossing by 0.8 to
-10.5 mV at 27 C, least at fs and most at sf, and by up to 3 mV less for
-the pure blocks, whose output moves faster with the input. These figures
-were read from the slice of the earlier bank, which shares its nominal
-transitions with this one, against curves held at vdd/2. The bank's curves
-now hold the gate outputs at the inverter threshold of each condition, so
-they include the offset (Trim bank reference). Against those curves the
-extracted transitions differ by less than 0.01 mV at tt, sf and fs. At ss
-and ff they differ by up to 0.53 and 3.04 mV, most for the pure NAND4
-block. The sign-off corners ss and ff carry the high and the low passive
-corner, which the curves do not, and that difference was not traced
-further.
+threshold, not vdd/2. The bank's curves hold the gate outputs at the
+inverter threshold of each condition, so they include that offset (Trim bank
+reference). Against those curves the transitions above lie within -0.70 to
++0.90 mV at tt, -0.85 to -0.06 mV at ss, -0.72 to +0.81 mV at sf and -0.66
+to +1.08 mV at fs. At ff they lie within -1.36 to +0.55 mV, apart from the
+pure NAND4 block at 3.06 mV below. The sign-off corners ss and ff carry the
+high and the low passive corner, which the curves do not, and these
+differences were not traced further.
 
 Measured against each condition's own ideal point of output 4, the two
-candidates that the code search takes there (codes 3 and 4) lie at -0.11
-and +0.26 LSB at tt 27 C, -0.07 and +0.30 at sf and -0.16 and +0.21 at fs
+candidates that the code search takes there (codes 3 and 4) lie at -0.10
+and +0.07 LSB at tt 27 C, -0.07 and +0.10 at sf and -0.16 and +0.02 at fs
 (``doc/reports/slice_sky130.txt``).
 
-.. list-table:: Transitions of out through the trim mux (mV)
+.. list-table:: Transitions of out through the trim mux, sign-off run of 2026-12-26 04:38, 27 C (mV)
    :header-rows: 1
 
    * - code
@@ -991,53 +985,53 @@ and +0.26 LSB at tt 27 C, -0.07 and +0.30 at sf and -0.16 and +0.21 at fs
      - sf
      - fs
    * - 0
-     - 659.52
-     - 668.79
-     - 641.91
-     - 578.27
-     - 743.28
+     - 659.40
+     - 668.69
+     - 641.83
+     - 578.14
+     - 743.16
    * - 1
-     - 751.62
-     - 747.84
-     - 747.94
-     - 670.18
-     - 836.74
+     - 750.92
+     - 747.38
+     - 747.29
+     - 669.46
+     - 836.08
    * - 2
-     - 768.26
-     - 761.59
-     - 768.57
-     - 686.49
-     - 854.10
+     - 767.84
+     - 761.29
+     - 768.42
+     - 686.04
+     - 853.74
    * - 3
-     - 798.16
-     - 786.01
-     - 806.70
-     - 715.62
-     - 885.54
+     - 798.37
+     - 786.04
+     - 807.71
+     - 715.78
+     - 885.87
    * - 4
-     - 816.04
-     - 800.48
-     - 830.08
-     - 732.96
-     - 904.50
+     - 806.60
+     - 792.65
+     - 818.53
+     - 723.76
+     - 894.58
    * - 5
-     - 828.70
-     - 810.69
-     - 846.82
-     - 745.21
-     - 917.96
+     - 816.68
+     - 800.73
+     - 831.89
+     - 733.53
+     - 905.29
    * - 6
-     - 846.24
-     - 824.85
-     - 870.17
-     - 762.15
-     - 936.68
+     - 829.60
+     - 811.09
+     - 849.10
+     - 746.02
+     - 919.04
    * - 7
-     - 947.20
-     - 909.97
-     - 998.99
-     - 859.46
-     - 1044.18
+     - 947.27
+     - 910.03
+     - 998.97
+     - 859.53
+     - 1044.23
    * - largest \|out - t\|
      - 0.25
      - 0.25

@@ -6,9 +6,10 @@ namespace eval thimux::transitions {
     variable fine 0.0005
     variable trim_span 0.003
 
-    # The extracted slice of output 4 sat up to 3.04 mV below the curves at
-    # ff, whose passive corner the curves do not model. The margin is twice
-    # that, and the coarse grid widens it by up to one step.
+    # The pure NAND4 block of the extracted slices sits up to 3.07 mV below
+    # the curves at ff, whose passive corner the curves do not model. The
+    # margin is about twice that, and the coarse grid widens it by up to one
+    # step.
     variable margin 0.006
 
     # Each sweep starts with an operating point that costs about two or three
