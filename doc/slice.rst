@@ -965,10 +965,10 @@ threshold, not vdd/2. The bank's curves hold the gate outputs at the
 inverter threshold of each condition, so they include that offset (Trim bank
 reference). Against those curves the transitions above lie within -0.70
 to +0.90 mV at tt, -0.85 to -0.06 mV at ss, -0.72 to +0.81 mV at sf and
--0.66 to +1.08 mV at fs. At ff they lie within -1.36 to +0.55 mV, apart from the
-pure NAND4 block at 3.06 mV below. The sign-off corners ss and ff carry the
-high and the low passive corner, which the curves do not, and these
-differences were not traced further.
+-0.66 to +1.08 mV at fs. At ff they lie within -1.36 to +0.55 mV, apart
+from the pure NAND4 block at 3.06 mV below. The sign-off corners ss and ff
+carry the high and the low passive corner, which the curves do not, and
+these differences were not traced further.
 
 Measured against each condition's own ideal point of output 4, the two
 candidates that the code search takes there (codes 3 and 4) lie at -0.10
